@@ -1,0 +1,110 @@
+comparator resolve time and energy at 10 mV, both signs
+* ==============================================================================
+* comparator.sp    comparator resolve time and energy deck
+* ==============================================================================
+
+.param wire=1
+.param tper=250p tedge=15p vstep=5m cclk_other=12f
+
+* supplies
+Vdut   vdd    0 {vdd}
+Vdrv   vdrv   0 {vdd}
+
+* bench clock, 50 ohm source
+Vph    ph_src 0 PULSE(0 {vdd} 100p {tedge} {tedge} {tper/2-tedge} {tper})
+Rph    ph_src ph 50
+
+* bench clock driver
+* Two kit inverters stand in for the clock buffer's last stages, and cclk_other
+* for the clock pins of the other six comparators and the track-and-hold.
+Ndrv1n  ckm  ph   0    0    nmos_lvt l=20n nfin=4
+Ndrv1p  ckm  ph   vdrv vdrv pmos_lvt l=20n nfin=6
+Ndrv2n  clk  ckm  0    0    nmos_lvt l=20n nfin=12
+Ndrv2p  clk  ckm  vdrv vdrv pmos_lvt l=20n nfin=18
+Cckm    ckm  0 {0.15f*wire*cscale}
+Cclk    clk  0 {cclk_other+0.4f*wire*cscale}
+
+* input, sign alternates every cycle
+Vinp   inp_src 0 PULSE({vdd/2-vstep} {vdd/2+vstep} 270p {tedge} {tedge} {tper-tedge} {2*tper})
+Vinn   inn_src 0 PULSE({vdd/2+vstep} {vdd/2-vstep} 270p {tedge} {tedge} {tper-tedge} {2*tper})
+Rinp   inp_src inp 50
+Rinn   inn_src inn 50
+
+* zero threshold
+Vref   ref_src 0 {vdd/2}
+Rrefp  ref_src refp 50
+Rrefn  ref_src refn 50
+
+* trims at zero
+Vtrim  trim 0 0
+
+* device under test
+Xdut   inp inn refp refn clk trim trim trim trim trim trim q qb vdd 0 comparator
+
+* encoder input and wire
+Cq     q  0 {1f+0.4f*wire*cscale}
+Cqb    qb 0 {1f+0.4f*wire*cscale}
+
+.control
+tran 0.2p 1.45n
+
+* Every figure starts at -1 and is printed only if its measures succeeded,
+* because a failed measure keeps whatever value its name held before.
+let half = 0.5*v(vdd)[0]
+let tend = time[length(time)-1]
+let tck_pos = -1
+let tck_neg = -1
+let tq_pos = -1
+let tqb_pos = -1
+let tq_neg = -1
+let tqb_neg = -1
+let charge = 1
+let resolve_pos = -1
+let resolve_neg = -1
+
+if tend gt 1.449e-9
+  meas tran tck_pos when v(clk)=$&half rise=4
+  meas tran tck_neg when v(clk)=$&half rise=5
+  meas tran charge integ i(Vdut) from=300p to=1300p
+end
+
+* positive input: q rises, qb falls
+if tck_pos gt 0
+  meas tran tq_pos when v(q)=$&half rise=1 td=$&tck_pos
+  meas tran tqb_pos when v(qb)=$&half fall=1 td=$&tck_pos
+end
+if tq_pos gt 0 & tqb_pos gt 0
+  let resolve_pos = (tq_pos gt tqb_pos)*tq_pos + (tq_pos le tqb_pos)*tqb_pos - tck_pos
+end
+
+* negative input: qb rises, q falls
+if tck_neg gt 0
+  meas tran tq_neg when v(q)=$&half fall=1 td=$&tck_neg
+  meas tran tqb_neg when v(qb)=$&half rise=1 td=$&tck_neg
+end
+if tq_neg gt 0 & tqb_neg gt 0
+  let resolve_neg = (tq_neg gt tqb_neg)*tq_neg + (tq_neg le tqb_neg)*tqb_neg - tck_neg
+end
+
+* a decision counts only inside its own clock period
+let resolve_pos_ps = resolve_pos*1e12
+let resolve_neg_ps = resolve_neg*1e12
+if resolve_pos gt 0 & resolve_pos lt 250e-12
+  echo "resolve_pos_ps = $&resolve_pos_ps"
+end
+if resolve_neg gt 0 & resolve_neg lt 250e-12
+  echo "resolve_neg_ps = $&resolve_neg_ps"
+end
+if resolve_pos gt 0 & resolve_pos lt 250e-12 & resolve_neg gt 0 & resolve_neg lt 250e-12
+  let resolve_ps = (resolve_pos_ps gt resolve_neg_ps)*resolve_pos_ps + (resolve_pos_ps le resolve_neg_ps)*resolve_neg_ps
+  echo "resolve_ps = $&resolve_ps"
+end
+
+* four decisions in the window
+if charge lt 0
+  let comparator_energy_fj = -charge*v(vdd)[0]/4*1e15
+  echo "comparator_energy_fj = $&comparator_energy_fj"
+end
+.endc
+
+.end

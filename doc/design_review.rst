@@ -1,0 +1,121 @@
+.. ==============================================================================
+.. design_review.rst    review findings of the plan and their cover
+.. ==============================================================================
+
+LAVA-TRELLIS design review
+==========================
+
+1. Findings on the plan
+-----------------------
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan. Each finding below was shown with a failing case worked by hand or with a short numpy run
+on the technique's example channel. The table gives the case, its severity, the fix taken into
+the plan and the test or run that covers it. A run marked *pending* belongs to a part that is
+not built yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A fixed tail mirror against loads that scale with rscale puts the CTLE output at 0.26 V at
+       ss_hot and 0.44 V at ff_cold, so the pair or tail leaves saturation.
+     - high
+     - Replica-R bias holds every common mode within 25 mV; the ladder midpoint sits at vdd/2.
+     - ``ctle`` bench prints ``vcm_out`` and ``vds_min``; ``lane`` prints ``vcm_ctle_out_v``,
+       ``vcm_hold_v`` and ``vcm_ladder_v``.
+   * - R2
+     - Trimming every comparator at a zero reference misses the outer thresholds by 17 to 39 mV
+       because the reference pair compresses.
+     - high
+     - Each comparator is trimmed at its own threshold through the cal bus.
+     - Offset bench (pending).
+   * - R3
+     - Calibrating against a live line trims a common offset of 0.6 to 1 LSB into every
+       comparator, and the model knew no CTLE offset.
+     - high
+     - Far end idles during calibration, the CTLE has its own trim, the model characterises it.
+     - CTLE trim port built; calibration steps in the logic bench (pending).
+   * - R4
+     - Self-synchronised PRBS7 on a closed raw eye converges to wrong taps and 46 errors in 712
+       bits.
+     - high
+     - Correlation at all 127 lags, LMS against the aligned free-running sequence.
+     - ``tests/test_training.py`` (closed-eye alignment case).
+   * - R5
+     - About 200 simulated UI leave fewer than 127 compared bits after flight, pipeline and window.
+     - medium
+     - At least 300 UI, only aligned and compared bits counted, an early stop fails.
+     - ``lane`` prints ``bits_simulated`` and ``prbs_bits``; ``tests/test_spice.py`` fails a short
+       transient.
+   * - R6
+     - Folding the whole track window stacks stale samples on the sampling phase and turns the
+       eye from +1.02 to -0.85 of the DC level.
+     - high
+     - Fold only the last UI of each track window, for model and transistors alike.
+     - Eye function and its test (pending with the eye rows).
+   * - R7
+     - Forcing the other trims to full scale kicks comparator j by -6k where mission gives
+       (8-2j)k, a trim error of 8 to 15 mV.
+     - medium
+     - Own-threshold calibration in the mission pattern, on whole loaded slices.
+     - Offset bench (pending).
+   * - R8
+     - A decoder at B = 64, P = 16, F = 25 runs 52.5 steps per cycle, 45,000 to 70,000 cells.
+     - high
+     - Modulo metrics with widths from the Python decoder, B from one engine's synthesis.
+     - ``tests/test_decoder.py`` (modulo against unbounded metrics); flow bench (pending).
+   * - R9
+     - A layout fault that reruns the flow puts two flows in series past the CI time.
+     - high
+     - Flow runs once in the build; the fault damages the routed database only.
+     - CI prints its time per stage; flow bench (pending).
+   * - R10
+     - With the LSB set from h0 to h3 alone, a pre-cursor of 0.10 h0 raises the BER estimate from
+       1e-20 to 2e-8.
+     - medium
+     - Whole pulse response and trimmed offsets in the model; free-intercept extrapolation.
+     - ``lane`` uses the whole sampled pulse with its pre-cursor; model bench (pending).
+
+2. Cases from a second reading
+------------------------------
+
+A second reading of the plan found three more cases. The first is fixed in the lane. The other
+two belong to benches that are not built yet, so their rules are written into those benches'
+pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 28 19
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The model chose the ladder span per corner, which no on-chip logic can know, so a chip
+       would run at a setting never signed off.
+     - high
+     - One span value, the register default, at every corner. Training does not change it.
+     - ``lane`` at every corner runs the default span (``SPAN`` in the lane bench).
+   * - S2
+     - Trimmed offset measured on the calibration path hides a threshold error of about 10 mV
+       that appears in mission when the two pairs' common modes differ.
+     - high
+     - After trimming, measure every threshold through the track switch with the input at the
+       corner's CTLE output common mode, and give those offsets to the model.
+     - Offset bench (pending).
+   * - S3
+     - A Gaussian fit from inflated noise cannot see an error floor from quantisation, offset and
+       residual ISI at the stated noise.
+     - medium
+     - At each phase also decode long random data at the stated noise and search the worst
+       noise-free pattern; an error in either rejects the phase.
+     - Model bench (pending).

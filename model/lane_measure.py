@@ -1,0 +1,113 @@
+# ==============================================================================
+# lane_measure.py    waveform measurements of the transistor lane
+# ==============================================================================
+
+import numpy as np
+
+from model.spice import SpiceError
+
+CODES_PER_WORD = 16
+BITS_PER_CODE = 3
+
+
+# ------------------------------------------------------------------------------
+# Far-end driver
+# ------------------------------------------------------------------------------
+
+def driver_pwl(bits, ui, edge, high, low, start):
+    """Corner points of an NRZ waveform; each edge is centred on its UI boundary."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("driver bits must be a non-empty 0/1 sequence")
+    if not 0 < edge < ui:
+        raise ValueError("edge must be shorter than a UI")
+    level = [low, high]
+    points = [(0.0, level[bits[0]])]
+    for index in range(1, bits.size):
+        if bits[index] != bits[index - 1]:
+            centre = start + index * ui
+            points.append((centre - edge / 2, level[bits[index - 1]]))
+            points.append((centre + edge / 2, level[bits[index]]))
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def open_circuit_swing(time, positive, negative):
+    """Peak-to-peak differential swing of the driver's source nodes."""
+    differential = np.asarray(positive) - np.asarray(negative)
+    if differential.size < 2 or not np.all(np.isfinite(differential)):
+        raise SpiceError("driver waveform missing or not finite")
+    return float(differential.max() - differential.min())
+
+
+# ------------------------------------------------------------------------------
+# Parallel words
+# ------------------------------------------------------------------------------
+
+def rising_edges(time, clock, threshold):
+    """Times where clock rises through threshold, by linear interpolation."""
+    time = np.asarray(time)
+    clock = np.asarray(clock)
+    if time.shape != clock.shape or time.size < 2:
+        raise SpiceError("clock waveform missing")
+    below = clock[:-1] < threshold
+    above = clock[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_words(time, clock, bit_waves, vdd, delay):
+    """Sample every bit `delay` after each rising clock edge.
+
+    Returns (bits[word, bit], marginal) where marginal counts samples within
+    10% of vdd of the switching threshold.
+    """
+    time = np.asarray(time)
+    if not bit_waves:
+        raise SpiceError("no word bits given")
+    edges = rising_edges(time, clock, vdd / 2)
+    edges = edges[edges + delay <= time[-1]]
+    if edges.size == 0:
+        raise SpiceError("no complete word clock period in the waveform")
+    samples = np.empty((edges.size, len(bit_waves)))
+    for column, wave in enumerate(bit_waves):
+        wave = np.asarray(wave)
+        if wave.shape != time.shape:
+            raise SpiceError(f"word bit {column} has {wave.size} points, time has {time.size}")
+        samples[:, column] = np.interp(edges + delay, time, wave)
+    marginal = int(np.count_nonzero(np.abs(samples - vdd / 2) < 0.1 * vdd))
+    return (samples > vdd / 2).astype(np.uint8), marginal
+
+
+def words_to_codes(bits):
+    """Flatten words of 16 three-bit codes, oldest code in bits [2:0], into a stream."""
+    bits = np.asarray(bits)
+    if bits.ndim != 2 or bits.shape[1] != CODES_PER_WORD * BITS_PER_CODE:
+        raise SpiceError(f"words must be 48 bits wide, got shape {bits.shape}")
+    grouped = bits.reshape(bits.shape[0], CODES_PER_WORD, BITS_PER_CODE).astype(np.int64)
+    codes = grouped[:, :, 0] + 2 * grouped[:, :, 1] + 4 * grouped[:, :, 2]
+    return codes.reshape(-1)
+
+
+# ------------------------------------------------------------------------------
+# Supply energy
+# ------------------------------------------------------------------------------
+
+def energy_per_bit(time, supply_current, vdd, start, stop, symbol_rate):
+    """Supply energy per symbol over [start, stop]; current flows out of the supply."""
+    time = np.asarray(time)
+    current = np.asarray(supply_current)
+    if time.shape != current.shape or time.size < 2:
+        raise SpiceError("supply current waveform missing")
+    if not 0 <= start < stop <= time[-1] * (1 + 1e-9):
+        raise SpiceError(f"energy window [{start}, {stop}] lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise SpiceError("energy window holds fewer than two points")
+    charge = np.trapezoid(current[inside], time[inside])
+    symbols = (time[inside][-1] - time[inside][0]) * symbol_rate
+    return vdd * charge / symbols

@@ -1,0 +1,146 @@
+# ==============================================================================
+# spice.py    ngspice runs and binary raw files
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ngspice prints these and may still exit 0
+FATAL_PATTERNS = (
+    r"^\s*error",
+    r"timestep too small",
+    r"simulation\(s\) aborted",
+    r"doAnalyses: .*fail",
+    r"could not find a valid modelname",
+    r"unknown subckt",
+    r"no such vector",
+    r"could not find include file",
+    r"unable to open",
+    r"is not a valid .* line",
+    r"undefined parameter",
+    r"too (few|many) parameters for subcircuit",
+    r"^\s*fatal\b",
+)
+
+
+def write_spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SpiceError(f"device model library missing: {osdi}")
+    text = "set num_threads=1\nset ng_nomodcheck\nosdi " + str(osdi) + "\n"
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def run(deck_text, folder, name, timeout_s=3600):
+    """Run one batch deck in folder; return the log text or raise."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SpiceError("ngspice is not on the PATH")
+    try:
+        done = subprocess.run([executable, "-b", deck.name], cwd=folder,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, errors="replace", timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout_s} s") from exc
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exit {done.returncode}, see {log}")
+    for pattern in FATAL_PATTERNS:
+        hit = re.search(pattern, done.stdout, re.IGNORECASE | re.MULTILINE)
+        if hit:
+            line = done.stdout[hit.start():].splitlines()[0]
+            raise SpiceError(f"{name}: {line.strip()} (see {log})")
+    return done.stdout
+
+
+def measures(log_text, names):
+    """Values of `name = number` lines in a log; a missing or failed one raises."""
+    values = {}
+    for name in names:
+        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log_text,
+                          re.IGNORECASE | re.MULTILINE)
+        if not hits:
+            raise SpiceError(f"measure {name} missing from the log")
+        try:
+            value = float(hits[-1])
+        except ValueError as exc:
+            raise SpiceError(f"measure {name} unreadable: {hits[-1]}") from exc
+        if not np.isfinite(value):
+            raise SpiceError(f"measure {name} is not finite")
+        values[name] = value
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Binary raw files
+# ------------------------------------------------------------------------------
+
+def read_raw(path):
+    """Read one real-valued binary plot; return {vector name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"raw file missing: {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path}: no binary section")
+    header = data[:marker].decode("ascii", errors="strict").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise SpiceError(f"{path}: unreadable variable line {line!r}")
+            names.append(parts[1].lower())
+            continue
+        if line.startswith("Variables:"):
+            in_variables = True
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise SpiceError(f"{path}: complex plots are not read here")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as exc:
+        raise SpiceError(f"{path}: header lacks its counts") from exc
+    if count != len(names) or count < 2:
+        raise SpiceError(f"{path}: {len(names)} variables listed, {count} declared")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SpiceError(f"{path}: {len(body)} bytes where {8 * count * points} were due")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise SpiceError(f"{path}: values that are not finite")
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def check_finished(vectors, stop_time, path="transient"):
+    """A transient that stopped short of its end time fails."""
+    time = vectors.get("time")
+    if time is None or len(time) < 2:
+        raise SpiceError(f"{path}: no time axis")
+    if np.any(np.diff(time) < 0):
+        raise SpiceError(f"{path}: time runs backwards")
+    if time[-1] < stop_time * (1 - 1e-6):
+        raise SpiceError(f"{path}: stopped at {time[-1]:.4g} s of {stop_time:.4g} s")

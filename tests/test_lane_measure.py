@@ -1,0 +1,121 @@
+# ==============================================================================
+# test_lane_measure.py    known answers for the lane measurements
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import lane_measure as lm
+from model.spice import SpiceError
+
+UI = 62.5e-12
+
+
+# driver waveform
+
+def test_driver_edges_centred_on_boundaries():
+    points = lm.driver_pwl([0, 1, 1, 0], UI, 15e-12, 0.5, 0.3, 1e-9)
+    assert points[0] == (0.0, 0.3)
+    assert points[1] == pytest.approx((1e-9 + UI - 7.5e-12, 0.3))
+    assert points[2] == pytest.approx((1e-9 + UI + 7.5e-12, 0.5))
+    assert points[3] == pytest.approx((1e-9 + 3 * UI - 7.5e-12, 0.5))
+    assert points[4] == pytest.approx((1e-9 + 3 * UI + 7.5e-12, 0.3))
+    assert len(points) == 5
+
+
+def test_driver_rejects_garbled_bits():
+    with pytest.raises(ValueError):
+        lm.driver_pwl([0, 2, 1], UI, 15e-12, 0.5, 0.3, 0)
+    with pytest.raises(ValueError):
+        lm.driver_pwl([], UI, 15e-12, 0.5, 0.3, 0)
+
+
+def test_open_circuit_swing():
+    time = np.linspace(0, 1e-9, 101)
+    positive = 0.45 + 0.1125 * np.sign(np.sin(2e10 * time))
+    negative = 0.9 - positive
+    assert lm.open_circuit_swing(time, positive, negative) == pytest.approx(0.45)
+    with pytest.raises(SpiceError):
+        lm.open_circuit_swing(time, positive * np.nan, negative)
+
+
+# word sampling
+
+def clock_and_bits():
+    time = np.arange(0, 4e-9, 1e-12)
+    clock = np.where((time % 1e-9) < 0.5e-9, 0.0, 0.7)
+    # bit 0 follows the word count, bit 1 its complement, updated 50 ps after the rising edge
+    count = np.floor((time - 0.55e-9) / 1e-9) + 1
+    bit0 = np.where(count % 2 == 1, 0.7, 0.0)
+    bit1 = 0.7 - bit0
+    return time, clock, bit0, bit1
+
+
+def test_sample_words_after_rising_edges():
+    time, clock, bit0, bit1 = clock_and_bits()
+    bits, marginal = lm.sample_words(time, clock, [bit0, bit1], 0.7, 0.5e-9)
+    # rising edges at 0.5, 1.5, 2.5 ns; the sample at 3.5 + 0.5 ns is past the end
+    assert bits[:, 0].tolist() == [1, 0, 1]
+    assert bits[:, 1].tolist() == [0, 1, 0]
+    assert marginal == 0
+
+
+def test_sample_words_falling_edge_would_differ():
+    time, clock, bit0, bit1 = clock_and_bits()
+    inverted = 0.7 - clock
+    bits, _ = lm.sample_words(time, inverted, [bit0, bit1], 0.7, 0.3e-9)
+    # rising edges of the inverted clock sit on the falling edges, at 1, 2, 3 ns
+    assert bits[:, 0].tolist() == [1, 0, 1]
+    edges = lm.rising_edges(time, inverted, 0.35)
+    assert edges[0] == pytest.approx(1e-9, abs=1e-12)
+
+
+def test_sample_words_garbled():
+    time, clock, bit0, _ = clock_and_bits()
+    with pytest.raises(SpiceError):
+        lm.sample_words(time, clock, [bit0[:-5]], 0.7, 0.1e-9)
+    with pytest.raises(SpiceError):
+        lm.sample_words(time, clock, [], 0.7, 0.1e-9)
+    with pytest.raises(SpiceError):
+        lm.sample_words(time, np.zeros_like(time), [bit0], 0.7, 0.1e-9)
+
+
+def test_marginal_samples_are_counted():
+    time, clock, bit0, _ = clock_and_bits()
+    middle = np.full_like(time, 0.36)
+    _, marginal = lm.sample_words(time, clock, [bit0, middle], 0.7, 0.5e-9)
+    assert marginal == 3
+
+
+def test_words_to_codes_oldest_first():
+    word = np.zeros((1, 48), dtype=np.uint8)
+    word[0, 0:3] = [1, 0, 0]       # code 1 oldest
+    word[0, 3:6] = [0, 1, 1]       # code 6
+    word[0, 45:48] = [1, 1, 1]     # code 7 newest
+    codes = lm.words_to_codes(word)
+    assert codes[:2].tolist() == [1, 6]
+    assert codes[-1] == 7
+    assert codes.size == 16
+    with pytest.raises(SpiceError):
+        lm.words_to_codes(np.zeros((2, 47)))
+
+
+# supply energy
+
+def test_energy_known_answer():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.full_like(time, 10e-3)
+    energy = lm.energy_per_bit(time, current, 0.7, 2e-9, 10e-9, 16e9)
+    assert energy == pytest.approx(0.7 * 10e-3 / 16e9, rel=1e-9)
+
+
+def test_energy_window_and_garbled():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where(time < 5e-9, 20e-3, 10e-3)
+    early = lm.energy_per_bit(time, current, 0.7, 0, 4e-9, 16e9)
+    late = lm.energy_per_bit(time, current, 0.7, 6e-9, 10e-9, 16e9)
+    assert early == pytest.approx(2 * late, rel=1e-3)
+    with pytest.raises(SpiceError):
+        lm.energy_per_bit(time, current, 0.7, 2e-9, 20e-9, 16e9)
+    with pytest.raises(SpiceError):
+        lm.energy_per_bit(time[:10], current, 0.7, 0, 1e-9, 16e9)
