@@ -1,4 +1,4 @@
-ctle signoff bench: pad-to-output AC response on the stand-in load
+ctle signoff bench: pad-to-output AC response loaded by four slices
 * ==============================================================================
 * ctle.sp    CTLE AC response, common modes and headroom
 * ==============================================================================
@@ -20,9 +20,24 @@ Xterm   padp padn vcm vdd 0 term
 Xbias   ibias nbias_ctle nbias_ladder vdd 0 bias
 Xctle   padp padn outp outn nbias_ctle 0 0 0 0 0 vdd 0 ctle
 
-* track_hold stand-in load
-Cldp    outp    0       {40f*cscale}
-Cldn    outn    0       {40f*cscale}
+* four slices, two tracking and two holding, with the CTLE-to-slice wire
+Vcal    calbus  0       {vdd/2}
+Cwp     outp    0       {0.2f*80*wire*cscale}
+Cwn     outn    0       {0.2f*80*wire*cscale}
+Xhold0  outp outn 0   0 calbus calbus hold0p hold0n vdd 0 track_hold
+Xhold1  outp outn 0   0 calbus calbus hold1p hold1n vdd 0 track_hold
+Xhold2  outp outn vdd 0 calbus calbus hold2p hold2n vdd 0 track_hold
+Xhold3  outp outn vdd 0 calbus calbus hold3p hold3n vdd 0 track_hold
+
+* seven comparator inputs and the slice wire on each hold node
+Ccmp0p  hold0p  0       {10f*cscale}
+Ccmp0n  hold0n  0       {10f*cscale}
+Ccmp1p  hold1p  0       {10f*cscale}
+Ccmp1n  hold1n  0       {10f*cscale}
+Ccmp2p  hold2p  0       {10f*cscale}
+Ccmp2n  hold2n  0       {10f*cscale}
+Ccmp3p  hold3p  0       {10f*cscale}
+Ccmp3n  hold3n  0       {10f*cscale}
 
 .control
 op

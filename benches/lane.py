@@ -24,14 +24,13 @@ SWING_PPD     = 0.450       # open-circuit differential, V peak to peak
 BIAS_CURRENT  = 50e-6
 SPAN          = 2           # ladder span register default, the same at every corner
 CLOCK_START   = 0.5e-9      # first rising edge of ph_0 before the phase is chosen
-DATA_START    = 0.25e-9
-PULSE_SYMBOL  = 8
-PULSE_LENGTH  = 96          # symbols after the lone +1
-LANE_SYMBOLS  = 384
+DATA_START    = 1.0e-9      # the far end idles until then
+FRONT_SYMBOLS = 112         # PRBS7 symbols of each front-end characterisation run
+STEP          = 2e-12
+LANE_SYMBOLS  = 288
 SETTLE        = 3.0e-9      # words before this carry start-up, not data
 WORD_DELAY    = 0.5e-9      # sample the 1 GHz word half a period after its clock
 HOLD_READ     = 12e-12      # held value read this long after ckb rises
-APERTURE      = 5e-12       # track switch opens this long after ckb crosses vdd/2
 DROP_HEAD     = 16          # decisions without a full start-up run
 
 TRIM_PORTS = [f"s{slice_}_trim_{k}_{bit}" for slice_ in range(4)
@@ -56,23 +55,16 @@ def corner():
 # ------------------------------------------------------------------------------
 
 def deck(setting, title, body):
-    includes = [setting["header"], setting["netlist"],
-                ROOT / "benches/lib/channel.sp", ROOT / "benches/lib/slice.sp",
-                ROOT / "benches/lib/lane.sp"]
+    includes = [setting["header"], setting["netlist"]] + [
+        ROOT / "benches/lib" / name for name in ("channel.sp", "slice.sp", "front_end.sp", "lane.sp")]
     lines = [f"* {title}", ".param wire=1"]
     lines += [f".include {path}" for path in includes]
     return "\n".join(lines) + "\n" + body + "\n.end\n"
 
 
-def lane_instance():
-    span = ["vdd" if (SPAN >> bit) & 1 else "0" for bit in range(2)]
-    ports = (["padp", "padn", "ph_0", "ph_1", "ph_2", "ph_3", "ibias", "0", "0", "0", "0"]
-             + span + ["0"] * 5 + ["0"] * len(TRIM_PORTS)
-             + [f"w16_{bit}" for bit in range(48)] + ["clk1", "vdd", "0"])
-    text = "Xlane"
-    line = text
-    rows = []
-    for port in ports + ["lane"]:
+def instance(name, ports, subckt):
+    rows, line = [], name
+    for port in ports + [subckt]:
         if len(line) + len(port) > 96:
             rows.append(line)
             line = "+"
@@ -81,9 +73,16 @@ def lane_instance():
     return "\n".join(rows)
 
 
+def control_ports():
+    span = ["supply" if (SPAN >> bit) & 1 else "0" for bit in range(2)]
+    return ["0"] * 4 + span + ["0"] * 5 + ["0"] * len(TRIM_PORTS)
+
+
 def supplies():
-    return (f"Vdd vdd 0 {{vdd}}\n"
-            f"Ibias vdd ibias {BIAS_CURRENT}\n")
+    # No rail is called vdd on the long instance lines: ngspice's parameter pass renames a
+    # node that shares a parameter's name there, which leaves the lane unpowered.
+    return (f"Vdd supply 0 {{vdd}}\n"
+            f"Ibias supply ibias {BIAS_CURRENT}\n")
 
 
 def clocks(first_edge, vdd):
@@ -98,102 +97,129 @@ def clocks(first_edge, vdd):
 
 def driver(bits, common_mode):
     half = SWING_PPD / 4
-    positive = lane_measure.driver_pwl(bits, UI, EDGE, common_mode + half, common_mode - half, DATA_START)
-    negative = lane_measure.driver_pwl(bits, UI, EDGE, common_mode - half, common_mode + half, DATA_START)
+    positive = lane_measure.driver_pwl(bits, UI, EDGE, common_mode + half, common_mode - half,
+                                       DATA_START, idle=common_mode)
+    negative = lane_measure.driver_pwl(bits, UI, EDGE, common_mode - half, common_mode + half,
+                                       DATA_START, idle=common_mode)
     return (f"Vdrvp drvp 0 PWL({lane_measure.pwl_text(positive)})\n"
             f"Vdrvn drvn 0 PWL({lane_measure.pwl_text(negative)})\n"
             "Rdrvp drvp txp 50\nRdrvn drvn txn 50\n"
             "Xchannel txp txn padp padn 0 channel")
 
 
-def transient(stop, vectors, raw_name):
+def transient(stop, vectors, raw_name, start_state, prefix):
+    """Transient from the bias operating point, without a DC solution of the whole lane.
+
+    The 28 comparators and the flip-flops leave ngspice's operating-point search without a
+    solution, so the run starts from the bias point (uic) and every other node from 0 V.
+    """
     saves = " ".join(vectors)
-    return (".control\n"
-            f"tran 1p {stop:.6e} 0 1p\n"
+    held = " ".join(f"v({name if top_level(name) else prefix + name})={value:.6g}"
+                    for name, value in start_state.items())
+    return (f".ic {held}\n"
+            ".options klu\n"
+            ".control\n"
+            f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e} uic\n"
             f"linearize {saves}\n"
             f"write {raw_name} {saves}\n"
             ".endc")
 
 
 # ------------------------------------------------------------------------------
-# Operating point: pad common mode and ladder thresholds
+# Bias point: pad common mode, ladder thresholds and the start state
 # ------------------------------------------------------------------------------
 
-def operating_point(setting):
-    taps = [f"v(xlane.refp_{k}) v(xlane.refn_{k})" for k in range(1, 8)]
+TOP_NODES = ("padp", "padn", "ibias", "txp", "txn")
+
+
+def top_level(name):
+    return name in TOP_NODES or name.startswith("xchannel.")
+
+
+def bias_point(setting, common_mode=None):
+    """Operating point of the bias, equaliser and ladder, with the far end idle when given."""
+    ladder = " ".join([f"refp_{k}" for k in range(1, 8)] + [f"refn_{k}" for k in range(1, 8)])
+    span = " ".join("supply" if (SPAN >> bit) & 1 else "0" for bit in range(2))
+    far_end = []
+    if common_mode is not None:
+        far_end = [f"Vdrvp drvp 0 {common_mode:.6g}", f"Vdrvn drvn 0 {common_mode:.6g}",
+                   "Rdrvp drvp txp 50", "Rdrvn drvn txn 50", "Xchannel txp txn padp padn 0 channel"]
     body = "\n".join([
-        supplies(), clocks(CLOCK_START, setting["vdd"]), lane_instance(),
-        ".control", "op",
-        "print v(xlane.vcm) " + " ".join(taps),
-        ".endc"])
-    log = spice.run(deck(setting, "lane operating point", body), setting["folder"], "op")
-    names = ["v(xlane.vcm)"] + [f"v(xlane.ref{side}_{k})" for k in range(1, 8) for side in "pn"]
-    values = spice.measures(log, names)
-    thresholds = np.array([values[f"v(xlane.refp_{k})"] - values[f"v(xlane.refn_{k})"]
-                           for k in range(1, 8)])
-    ladder_cm = np.mean([(values[f"v(xlane.refp_{k})"] + values[f"v(xlane.refn_{k})"]) / 2
-                         for k in range(1, 8)])
-    return values["v(xlane.vcm)"], thresholds, ladder_cm
+        supplies(), *far_end,
+        "Xterm padp padn vcm supply 0 term",
+        "Xbias ibias nbias_ctle nbias_ladder supply 0 bias",
+        "Xctle padp padn ctlep ctlen nbias_ctle 0 0 0 0 0 supply 0 ctle",
+        f"Xladder {ladder} calp caln 0 0 0 {span} nbias_ladder supply 0 ref_ladder",
+        ".control", "op", "print all", ".endc"])
+    name = "bias" if common_mode is None else "bias_idle"
+    log = spice.run(deck(setting, "lane bias point", body), setting["folder"], name)
+    state = {}
+    for line in log.splitlines():
+        parts = line.split(" = ")
+        if len(parts) != 2 or "#" in parts[0] or "(" in parts[0] or parts[0] == "supply":
+            continue
+        if parts[0] in ("drvp", "drvn"):
+            continue
+        state[parts[0].strip()] = float(parts[1])
+    needed = ["vcm", "ctlep", "ctlen", "nbias_ctle"] + [f"ref{side}_{k}" for k in range(1, 8) for side in "pn"]
+    missing = [name for name in needed if name not in state]
+    if missing:
+        raise spice.SpiceError(f"bias point lacks {missing}")
+    thresholds = np.array([state[f"refp_{k}"] - state[f"refn_{k}"] for k in range(1, 8)])
+    return state, thresholds
 
 
 # ------------------------------------------------------------------------------
 # Pulse response at the CTLE output and at the hold capacitors
 # ------------------------------------------------------------------------------
 
-HOLD = [f"v(xlane.xslice{index}.holdp) v(xlane.xslice{index}.holdn)" for index in range(4)]
-CKB = [f"v(xlane.ckb_{index})" for index in range(4)]
+def front_end_instance():
+    ports = (["padp", "padn", "ph_0", "ph_1", "ph_2", "ph_3", "ibias"] + control_ports()
+             + [f"code{slice_}_{bit}" for slice_ in range(4) for bit in range(3)]
+             + [f"ckb_{slice_}" for slice_ in range(4)] + ["supply", "0"])
+    return instance("Xfront", ports, "front_end")
 
 
-def pulse_run(setting, common_mode, first_edge, name):
-    bits = np.zeros(PULSE_SYMBOL + 1 + PULSE_LENGTH, dtype=int)
-    bits[PULSE_SYMBOL] = 1
+def lane_instance():
+    ports = (["padp", "padn", "ph_0", "ph_1", "ph_2", "ph_3", "ibias"] + control_ports()
+             + [f"w16_{bit}" for bit in range(48)] + ["clk1", "supply", "0"])
+    return instance("Xlane", ports, "lane")
+
+
+def node_names(prefix):
+    hold = [f"v({prefix}xslice{index}.hold{side})" for index in range(4) for side in "pn"]
+    return [f"v({prefix}ctlep)", f"v({prefix}ctlen)"], hold
+
+
+def front_end_run(setting, common_mode, start_state, first_edge, bits, name):
     stop = DATA_START + bits.size * UI
-    vectors = ["v(xlane.ctlep)", "v(xlane.ctlen)"] + HOLD + CKB
+    ctle, hold = node_names("xfront.")
+    ckb = [f"v(ckb_{index})" for index in range(4)]
     body = "\n".join([supplies(), clocks(first_edge, setting["vdd"]), driver(bits, common_mode),
-                      lane_instance(), transient(stop, vectors, f"{name}.raw")])
-    spice.run(deck(setting, f"lane pulse response {name}", body), setting["folder"], name)
+                      front_end_instance(),
+                      transient(stop, ctle + hold + ckb, f"{name}.raw", start_state, "xfront.")])
+    spice.run(deck(setting, f"lane front end {name}", body), setting["folder"], name)
     waves = spice.read_raw(setting["folder"] / f"{name}.raw")
     spice.check_finished(waves, stop, name)
-    return waves
+    return {key.replace("xfront.", ""): value for key, value in waves.items()}
 
 
-def ctle_pulse(waves):
-    time = waves["time"]
-    differential = waves["v(xlane.ctlep)"] - waves["v(xlane.ctlen)"]
-    baseline = differential[time < DATA_START + PULSE_SYMBOL * UI].mean()
-    return time, (differential - baseline) / 2
-
-
-def held_samples(waves, vdd):
-    """Held differential value of every slice, in time order, with each sample's slice."""
+def held_samples(waves, vdd, prefix=""):
+    """Aperture times and held differential values of every slice, in time order."""
     time = waves["time"]
     records = []
     for index in range(4):
-        edges = lane_measure.rising_edges(time, waves[f"v(xlane.ckb_{index})"], vdd / 2)
-        edges = edges[edges + HOLD_READ <= time[-1]]
-        held = (np.interp(edges + HOLD_READ, time, waves[f"v(xlane.xslice{index}.holdp)"])
-                - np.interp(edges + HOLD_READ, time, waves[f"v(xlane.xslice{index}.holdn)"]))
-        records += [(edge, index, value) for edge, value in zip(edges, held)]
+        edges = lane_measure.rising_edges(time, waves[f"v({prefix}ckb_{index})"], vdd / 2)
+        # the buffer output rises once at power-up, before the bench clocks start
+        edges = edges[(edges > CLOCK_START) & (edges + HOLD_READ <= time[-1])]
+        held = (np.interp(edges + HOLD_READ, time, waves[f"v({prefix}xslice{index}.holdp)"])
+                - np.interp(edges + HOLD_READ, time, waves[f"v({prefix}xslice{index}.holdn)"]))
+        records += list(zip(edges, held))
     records.sort()
-    return np.array([record[0] for record in records]), np.array([record[1] for record in records]), \
-        np.array([record[2] for record in records])
-
-
-def sampled_pulse(waves, vdd):
-    """Symbol-spaced pulse response at the hold capacitors, each slice against its own baseline."""
-    edges, slices, held = held_samples(waves, vdd)
+    edges = np.array([record[0] for record in records])
     if np.any(np.abs(np.diff(edges) - UI) > 0.2 * UI):
         raise spice.SpiceError("slice sampling instants are not one UI apart")
-    arrival = DATA_START + PULSE_SYMBOL * UI
-    pulse = np.empty_like(held)
-    for index in range(4):
-        mine = slices == index
-        before = mine & (edges < arrival)
-        if np.count_nonzero(before) < 2:
-            raise spice.SpiceError(f"slice {index} has no baseline before the pulse")
-        pulse[mine] = (held[mine] - held[before].mean()) / 2
-    baseline = np.mean([held[(slices == index) & (edges < arrival)].mean() for index in range(4)])
-    return edges, pulse, baseline
+    return edges, np.array([record[1] for record in records])
 
 
 # ------------------------------------------------------------------------------
@@ -201,11 +227,17 @@ def sampled_pulse(waves, vdd):
 # ------------------------------------------------------------------------------
 
 def aperture_delay(waves, first_edge, vdd):
-    """ph_0 falling edge to the slice 0 track switch opening."""
-    edges = lane_measure.rising_edges(waves["time"], waves["v(xlane.ckb_0)"], vdd / 2)
-    falls = first_edge + 2 * UI + np.arange(64) * 4 * UI
-    delays = [edge - falls[np.argmin(np.abs(falls - edge))] for edge in edges]
-    return float(np.median(delays)) + APERTURE
+    """ph_0 falling edge to the instant of the CTLE output that the slices hold."""
+    time = waves["time"]
+    edges = lane_measure.rising_edges(time, waves["v(ckb_0)"], vdd / 2)
+    edges = edges[edges > CLOCK_START]
+    falls = first_edge + 2 * UI + np.arange(edges.size + 8) * 4 * UI
+    buffer_delay = float(np.median([edge - falls[np.argmin(np.abs(falls - edge))] for edge in edges]))
+    instants, held = held_samples(waves, vdd)
+    settled = instants > DATA_START + 16 * UI
+    offset = link.sampling_offset(time, waves["v(ctlep)"] - waves["v(ctlen)"],
+                                  instants[settled], held[settled])
+    return buffer_delay + offset
 
 
 def clock_for_phase(phase, delay):
@@ -218,13 +250,14 @@ def clock_for_phase(phase, delay):
 # The lane
 # ------------------------------------------------------------------------------
 
-def lane_run(setting, common_mode, first_edge, bits):
+def lane_run(setting, common_mode, start_state, first_edge, bits):
     stop = DATA_START + bits.size * UI
+    ctle, hold = node_names("xlane.xfront.")
     vectors = ([f"v(w16_{bit})" for bit in range(48)] + ["v(clk1)", "v(drvp)", "v(drvn)", "i(vdd)",
-               "v(xlane.ctlep)", "v(xlane.ctlen)", "v(xlane.refp_4)", "v(xlane.refn_4)", "v(xlane.vcm)"]
-               + HOLD)
+               "v(xlane.xfront.refp_4)", "v(xlane.xfront.refn_4)"] + ctle + hold)
     body = "\n".join([supplies(), clocks(first_edge, setting["vdd"]), driver(bits, common_mode),
-                      lane_instance(), transient(stop, vectors, "lane.raw")])
+                      lane_instance(),
+                      transient(stop, vectors, "lane.raw", start_state, "xlane.xfront.")])
     spice.run(deck(setting, "lane PRBS7", body), setting["folder"], "lane")
     waves = spice.read_raw(setting["folder"] / "lane.raw")
     spice.check_finished(waves, stop, "lane")
@@ -236,22 +269,26 @@ def main():
     vdd = setting["vdd"]
     setting["folder"].mkdir(parents=True, exist_ok=True)
 
-    # operating point
-    common_mode, thresholds, ladder_cm = operating_point(setting)
+    # bias point, far end idle
+    start_state, thresholds = bias_point(setting)
+    common_mode = start_state["vcm"]
+    start_state, thresholds = bias_point(setting, common_mode)
     if np.any(np.diff(thresholds) <= 0):
         raise SystemExit(f"lane: ladder thresholds do not rise: {thresholds}")
 
-    # phase from the CTLE output pulse
-    first = pulse_run(setting, common_mode, CLOCK_START, "pulse_scan")
-    time, wave = ctle_pulse(first)
-    phase, _, _ = link.best_phase(time, wave, DATA_START + PULSE_SYMBOL * UI)
+    # sampling phase from the CTLE output
+    front_bits = prbs.prbs7(FRONT_SYMBOLS)
+    front_symbols = prbs.symbols(front_bits)
+    first = front_end_run(setting, common_mode, start_state, CLOCK_START, front_bits, "front_scan")
+    ctle_wave = first["v(ctlep)"] - first["v(ctlen)"]
+    phase, _, _, _ = link.best_phase(first["time"], ctle_wave, front_symbols, DATA_START)
     first_edge = clock_for_phase(phase, aperture_delay(first, CLOCK_START, vdd))
 
     # model from the held samples at that phase
-    second = pulse_run(setting, common_mode, first_edge, "pulse")
-    _, pulse, baseline = sampled_pulse(second, vdd)
-    main_index, window = link.cursors(pulse, pre=1, post=12)
-    offset = baseline + pulse.sum()
+    second = front_end_run(setting, common_mode, start_state, first_edge, front_bits, "front")
+    apertures, held = held_samples(second, vdd)
+    pulse, offset = link.fit_pulse(apertures, held, front_symbols, DATA_START)
+    _, window = link.cursors(pulse, pre=1, post=12)
     symbols_sent = prbs.symbols(prbs.prbs7(LANE_SYMBOLS))
     model_codes = link.flash_codes(link.levels(window, symbols_sent, offset), thresholds)
     alignment = training.align(model_codes)
@@ -263,22 +300,24 @@ def main():
 
     # transistor lane
     bits = prbs.prbs7(LANE_SYMBOLS)
-    waves, stop = lane_run(setting, common_mode, first_edge, bits)
+    waves, stop = lane_run(setting, common_mode, start_state, first_edge, bits)
     words, marginal = lane_measure.sample_words(
         waves["time"], waves["v(clk1)"], [waves[f"v(w16_{bit})"] for bit in range(48)], vdd, WORD_DELAY)
     edges = lane_measure.rising_edges(waves["time"], waves["v(clk1)"], vdd / 2)
     edges = edges[edges + WORD_DELAY <= waves["time"][-1]]
     codes = lane_measure.words_to_codes(words[edges >= SETTLE])
     decided = decoder.decode(codes, taps_fixed)
-    errors, compared, lag = measure_errors.measure_errors(decided[DROP_HEAD:])
+    # a lane that does not align still reports its error count at the best lag
+    errors, compared, lag = measure_errors.measure_errors(decided[DROP_HEAD:], max_error_rate=1.0)
 
     swing = lane_measure.open_circuit_swing(waves["time"], waves["v(drvp)"], waves["v(drvn)"])
     energy = lane_measure.energy_per_bit(waves["time"], -waves["i(vdd)"], vdd, 2e-9, stop, 1 / UI)
     time = waves["time"]
     steady = time >= 2e-9
-    ctle_cm = ((waves["v(xlane.ctlep)"] + waves["v(xlane.ctlen)"]) / 2)[steady].mean()
-    hold_cm = ((waves["v(xlane.xslice0.holdp)"] + waves["v(xlane.xslice0.holdn)"]) / 2)[steady].mean()
-    tap_cm = ((waves["v(xlane.refp_4)"] + waves["v(xlane.refn_4)"]) / 2)[steady].mean()
+    inside = "xlane.xfront."
+    ctle_cm = ((waves[f"v({inside}ctlep)"] + waves[f"v({inside}ctlen)"]) / 2)[steady].mean()
+    hold_cm = ((waves[f"v({inside}xslice0.holdp)"] + waves[f"v({inside}xslice0.holdn)"]) / 2)[steady].mean()
+    tap_cm = ((waves[f"v({inside}refp_4)"] + waves[f"v({inside}refn_4)"]) / 2)[steady].mean()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_seconds = cpu.ru_utime + cpu.ru_stime
 
@@ -305,7 +344,7 @@ def main():
         "vcm_ctle_out_v": ctle_cm,
         "vcm_hold_v": hold_cm,
         "vcm_ladder_v": tap_cm,
-        "vcm_ladder_op_v": ladder_cm,
+        "vcm_ladder_op_v": (start_state["refp_4"] + start_state["refn_4"]) / 2,
         "cpu_s": cpu_seconds,
         "cpu_s_per_bit": cpu_seconds / bits.size,
     }

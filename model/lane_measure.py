@@ -14,15 +14,23 @@ BITS_PER_CODE = 3
 # Far-end driver
 # ------------------------------------------------------------------------------
 
-def driver_pwl(bits, ui, edge, high, low, start):
-    """Corner points of an NRZ waveform; each edge is centred on its UI boundary."""
+def driver_pwl(bits, ui, edge, high, low, start, idle=None):
+    """Corner points of an NRZ waveform; each edge is centred on its UI boundary.
+
+    With idle given, the leg holds that level (electrical idle) until the first symbol.
+    """
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
         raise ValueError("driver bits must be a non-empty 0/1 sequence")
     if not 0 < edge < ui:
         raise ValueError("edge must be shorter than a UI")
     level = [low, high]
-    points = [(0.0, level[bits[0]])]
+    if idle is None:
+        points = [(0.0, level[bits[0]])]
+    else:
+        if start < edge:
+            raise ValueError("idle needs the first symbol to start after one edge")
+        points = [(0.0, idle), (start - edge / 2, idle), (start + edge / 2, level[bits[0]])]
     for index in range(1, bits.size):
         if bits[index] != bits[index - 1]:
             centre = start + index * ui

@@ -16,20 +16,6 @@ class LinkError(ValueError):
 # Pulse response
 # ------------------------------------------------------------------------------
 
-def pulse_from_runs(baseline, pulsed):
-    """Symbol-spaced pulse response from a run with all symbols -1 and one with a lone +1.
-
-    Both runs hold the same samples, so the response to the +1 is half the difference.
-    """
-    baseline = np.asarray(baseline, dtype=float)
-    pulsed = np.asarray(pulsed, dtype=float)
-    if baseline.shape != pulsed.shape or baseline.ndim != 1 or baseline.size < 8:
-        raise LinkError("pulse runs must be equal, one-dimensional and at least 8 samples")
-    if not (np.all(np.isfinite(baseline)) and np.all(np.isfinite(pulsed))):
-        raise LinkError("pulse runs hold values that are not finite")
-    return (pulsed - baseline) / 2
-
-
 def cursors(pulse, pre=1, post=8):
     """Main cursor at the peak, with `pre` samples before and `post` after it."""
     pulse = np.asarray(pulse, dtype=float)
@@ -39,33 +25,80 @@ def cursors(pulse, pre=1, post=8):
     return main, pulse[main - pre:main + post + 1]
 
 
-def best_phase(wave_time, wave, symbol_start, ui=UI, steps=32, pre=1, post=3):
+def fit_pulse(sample_times, values, symbols, data_start, span=24, ui=UI):
+    """Least-squares pulse response from samples of a run driven with known symbols.
+
+    Sample k sees symbol n(k) = floor((t_k - data_start) / ui) and the span-1 symbols before
+    it; a constant and a linear drift are fitted beside them. Returns (pulse, constant),
+    pulse[j] being the response to symbol n(k) - j.
+    """
+    sample_times = np.asarray(sample_times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    symbols = np.asarray(symbols, dtype=float)
+    if sample_times.shape != values.shape or sample_times.ndim != 1:
+        raise LinkError("sample times and values must match")
+    if not np.all(np.isfinite(values)):
+        raise LinkError("samples hold values that are not finite")
+    index = np.floor((sample_times - data_start) / ui).astype(int)
+    usable = (index >= span - 1) & (index < symbols.size)
+    if np.count_nonzero(usable) < 2 * span + 4:
+        raise LinkError(f"{np.count_nonzero(usable)} usable samples are too few for {span} taps")
+    index = index[usable]
+    rows = np.stack([symbols[index - j] for j in range(span)], axis=1)
+    times = sample_times[usable]
+    drift = (times - times.mean()) / (times.max() - times.min() + 1e-30)
+    rows = np.column_stack([rows, np.ones(index.size), drift])
+    solution = np.linalg.lstsq(rows, values[usable], rcond=None)[0]
+    return solution[:span], solution[span]
+
+
+def best_phase(wave_time, wave, symbols, data_start, ui=UI, steps=32, pre=1, post=3, span=24):
     """Sampling phase (fraction of a UI) that maximises main cursor less pre-cursor and tail.
 
-    wave is the response to one +1 symbol (baseline removed) at a node, symbol_start
-    the time at which that symbol begins at the far end.
+    wave is a node's waveform in a run driven with the given symbols from data_start.
+    Returns (phase, main cursor index, merit, pulse at that phase).
     """
     wave_time = np.asarray(wave_time)
     wave = np.asarray(wave)
     best = None
     for step in range(steps):
         phase = step / steps
-        times = symbol_start + (np.arange(0, 400) + phase) * ui
+        times = data_start + (np.arange(symbols.size) + phase) * ui
         times = times[times <= wave_time[-1]]
-        if times.size < 16:
-            raise LinkError("pulse waveform too short for the phase scan")
-        samples = np.interp(times, wave_time, wave)
-        main = int(np.argmax(samples))
+        pulse, _ = fit_pulse(times, np.interp(times, wave_time, wave), symbols, data_start, span, ui)
+        main = int(np.argmax(pulse))
         if main < pre:
             continue
-        head = np.abs(samples[main - pre:main]).sum()
-        tail = np.abs(samples[main + post + 1:]).sum()
-        merit = samples[main] - head - tail
-        if best is None or merit > best[0]:
-            best = (merit, phase, main)
+        head = np.abs(pulse[main - pre:main]).sum()
+        tail = np.abs(pulse[main + post + 1:]).sum()
+        merit = pulse[main] - head - tail
+        if best is None or merit > best[2]:
+            best = (phase, main, merit, pulse)
     if best is None:
         raise LinkError("no sampling phase leaves room for a pre-cursor")
-    return best[1], best[2], best[0]
+    return best
+
+
+def sampling_offset(wave_time, wave, instants, held, search=40e-12, step=0.5e-12):
+    """Delay from clock instants to the point of a node's waveform that the held values match.
+
+    A gain is fitted at every trial delay, and the delay with the least residual is taken.
+    """
+    wave_time = np.asarray(wave_time)
+    instants = np.asarray(instants, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if instants.shape != held.shape or instants.size < 8:
+        raise LinkError("at least eight held samples with their instants are needed")
+    best = None
+    for delay in np.arange(-search, search + step / 2, step):
+        reference = np.interp(instants + delay, wave_time, wave)
+        gain = np.dot(reference, held) / max(np.dot(reference, reference), 1e-30)
+        residual = np.sum((held - gain * reference) ** 2)
+        if gain > 0 and (best is None or residual < best[0]):
+            best = (residual, delay)
+    if best is None:
+        raise LinkError("held samples do not follow the waveform at any delay")
+    return float(best[1])
 
 
 # ------------------------------------------------------------------------------

@@ -24,7 +24,7 @@ def _check_bits(decided):
     return decided.astype(np.int64)
 
 
-def measure_errors(decided, sent=None, window=decoder.LOOK_AHEAD):
+def measure_errors(decided, sent=None, window=decoder.LOOK_AHEAD, max_error_rate=MAX_ERROR_RATE):
     """Errors of a decided bit stream against the PRBS7 sent.
 
     Every bit but the last `window` is compared, because a decoder that stops
@@ -32,6 +32,9 @@ def measure_errors(decided, sent=None, window=decoder.LOOK_AHEAD):
     lag L (bit k against pattern bit (k - L) mod 127) is searched over all
     127 values, and the lowest lag wins a tie. Polarity is not searched, so
     an inverted stream finds no alignment.
+
+    A best lag at or above max_error_rate raises; a bench that must report a
+    failed lane passes 1.0 and reads the error count at the best lag.
 
     Returns (errors, compared_bits, lag).
     """
@@ -59,7 +62,7 @@ def measure_errors(decided, sent=None, window=decoder.LOOK_AHEAD):
     errors = expected @ (totals - ones) + (1 - expected) @ ones
 
     lag = int(np.argmin(errors))
-    if errors[lag] >= MAX_ERROR_RATE * compared.size:
+    if errors[lag] >= max_error_rate * compared.size:
         raise ValueError(f"no alignment: best lag {lag} has {int(errors[lag])} errors "
                          f"in {compared.size} bits")
     return int(errors[lag]), int(compared.size), lag

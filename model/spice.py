@@ -142,5 +142,6 @@ def check_finished(vectors, stop_time, path="transient"):
         raise SpiceError(f"{path}: no time axis")
     if np.any(np.diff(time) < 0):
         raise SpiceError(f"{path}: time runs backwards")
-    if time[-1] < stop_time * (1 - 1e-6):
+    # linearize may end up to one grid step short of the stop time
+    if time[-1] < stop_time - 1.5 * (time[-1] - time[-2]):
         raise SpiceError(f"{path}: stopped at {time[-1]:.4g} s of {stop_time:.4g} s")

@@ -23,6 +23,15 @@ def test_driver_edges_centred_on_boundaries():
     assert len(points) == 5
 
 
+def test_driver_idle_preamble():
+    points = lm.driver_pwl([1, 0], UI, 15e-12, 0.5, 0.3, 1e-9, idle=0.4)
+    flat = [value for point in points for value in point]
+    assert flat == pytest.approx([0.0, 0.4, 1e-9 - 7.5e-12, 0.4, 1e-9 + 7.5e-12, 0.5,
+                                  1e-9 + UI - 7.5e-12, 0.5, 1e-9 + UI + 7.5e-12, 0.3])
+    with pytest.raises(ValueError):
+        lm.driver_pwl([1, 0], UI, 15e-12, 0.5, 0.3, 5e-12, idle=0.4)
+
+
 def test_driver_rejects_garbled_bits():
     with pytest.raises(ValueError):
         lm.driver_pwl([0, 2, 1], UI, 15e-12, 0.5, 0.3, 0)

@@ -10,20 +10,32 @@ from model import link
 PULSE = np.array([0.02, 0.30, 0.18, 0.08, 0.04, 0.01])
 
 
-def test_pulse_from_runs_halves_the_difference():
-    baseline = np.full(12, -0.5)
-    pulsed = baseline.copy()
-    pulsed[3:6] += 2 * np.array([0.3, 0.2, 0.1])
-    pulse = link.pulse_from_runs(baseline, pulsed)
-    assert pulse[3:6] == pytest.approx([0.3, 0.2, 0.1])
-    assert pulse[:3] == pytest.approx(0)
+def test_fit_pulse_recovers_a_known_response():
+    rng = np.random.default_rng(7)
+    symbols = rng.choice([-1.0, 1.0], size=300)
+    start = 1e-9
+    times = start + (np.arange(300) + 0.5) * link.UI
+    # y_k = 0.01 + sum_j p_j b_{k-j}; the response lags its symbol by two UI
+    truth = np.zeros(10)
+    truth[2:6] = [0.05, 0.30, 0.12, -0.03]
+    values = 0.01 + np.convolve(symbols, truth)[:300]
+    pulse, constant = link.fit_pulse(times, values, symbols, start, span=10)
+    assert pulse == pytest.approx(truth, abs=1e-9)
+    assert constant == pytest.approx(0.01, abs=1e-9)
+    # a sign error in the symbols would flip every cursor
+    flipped, _ = link.fit_pulse(times, values, -symbols, start, span=10)
+    assert flipped[3] == pytest.approx(-0.30, abs=1e-9)
 
 
-def test_pulse_from_runs_garbled():
+def test_fit_pulse_garbled():
+    symbols = np.ones(50)
+    times = 1e-9 + np.arange(50) * link.UI
     with pytest.raises(link.LinkError):
-        link.pulse_from_runs(np.zeros(12), np.zeros(11))
+        link.fit_pulse(times, np.zeros(49), symbols, 1e-9)
     with pytest.raises(link.LinkError):
-        link.pulse_from_runs(np.zeros(12), np.full(12, np.nan))
+        link.fit_pulse(times, np.full(50, np.nan), symbols, 1e-9, span=4)
+    with pytest.raises(link.LinkError):
+        link.fit_pulse(times, np.zeros(50), symbols, 1e-9, span=40)
 
 
 def test_cursors_pick_the_peak():
@@ -53,12 +65,40 @@ def test_flash_codes_count_thresholds():
 
 def test_best_phase_avoids_pre_cursor():
     ui = link.UI
-    # a triangle that peaks 0.25 UI after its start, rising over 1 UI, falling over 0.5 UI
-    time = np.arange(0, 40 * ui, ui / 64)
-    start = 5 * ui
-    rise = np.clip((time - start) / ui, 0, None)
-    wave = np.where(time < start + ui, rise, np.clip(1 - 2 * (time - start - ui) / ui, 0, None))
-    phase, main, merit = link.best_phase(time, wave, start, steps=32, pre=1, post=3)
-    # sampled exactly at the apex the pre-cursor is zero and the main cursor one
-    assert phase == pytest.approx(0.0, abs=1 / 32)
-    assert merit == pytest.approx(1.0, abs=0.1)
+    rng = np.random.default_rng(3)
+    symbols = rng.choice([-1.0, 1.0], size=200)
+    start = 0.5e-9
+    # response to one symbol: a triangle with its apex 1.25 UI after the symbol starts,
+    # rising over one UI and falling over half a UI
+    time = np.arange(0, start + 202 * ui, ui / 64)
+    def single(t):
+        rise = np.clip((t - 0.25 * ui) / ui, 0, None)
+        return np.where(t < 1.25 * ui, rise, np.clip(1 - 2 * (t - 1.25 * ui) / ui, 0, None))
+    wave = sum(b * single(time - start - n * ui) for n, b in enumerate(symbols))
+    phase, main, merit, pulse = link.best_phase(time, wave, symbols, start, steps=32, span=8)
+    # sampled on the apex the pre-cursor and the tail are zero and the main cursor one
+    assert phase == pytest.approx(0.25, abs=1 / 32)
+    assert main == 1
+    assert merit == pytest.approx(1.0, abs=0.05)
+
+
+def test_sampling_offset_known_delay():
+    time = np.arange(0, 5e-9, 0.5e-12)
+    rng = np.random.default_rng(5)
+    # band-limited random wave
+    wave = np.convolve(rng.standard_normal(time.size), np.ones(40) / 40, mode="same")
+    instants = np.arange(0.5e-9, 4.5e-9, 62.5e-12)
+    held = 0.9 * np.interp(instants - 7e-12, time, wave)
+    assert link.sampling_offset(time, wave, instants, held) == pytest.approx(-7e-12, abs=0.6e-12)
+    later = 0.9 * np.interp(instants + 12e-12, time, wave)
+    assert link.sampling_offset(time, wave, instants, later) == pytest.approx(12e-12, abs=0.6e-12)
+
+
+def test_sampling_offset_garbled():
+    time = np.arange(0, 1e-9, 1e-12)
+    wave = np.sin(2e10 * time)
+    with pytest.raises(link.LinkError):
+        link.sampling_offset(time, wave, np.arange(3) * 1e-10, np.zeros(3))
+    instants = np.arange(10) * 5e-11 + 1e-10
+    with pytest.raises(link.LinkError):
+        link.sampling_offset(time, wave, instants, np.zeros(10))

@@ -108,3 +108,16 @@ def test_bad_pattern_or_window_raises():
         measure_errors(bits, sent=np.full(127, 3))
     with pytest.raises(ValueError):
         measure_errors(bits, window=-1)
+
+
+def test_best_lag_reported_above_the_alignment_limit():
+    sent = prbs.pattern()
+    rng = np.random.default_rng(11)
+    decided = rng.integers(0, 2, 400)
+    with pytest.raises(ValueError):
+        measure_errors(decided)
+    errors, compared, _ = measure_errors(decided, max_error_rate=1.0)
+    assert compared == 400 - 25
+    assert 0.25 * compared <= errors < 0.5 * compared
+    clean = np.resize(sent, 400)
+    assert measure_errors(clean, max_error_rate=1.0)[0] == 0

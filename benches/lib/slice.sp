@@ -7,21 +7,21 @@
 + trim_2_0 trim_2_1 trim_2_2 trim_2_3 trim_2_4 trim_2_5 trim_3_0 trim_3_1 trim_3_2 trim_3_3 trim_3_4
 + trim_3_5 trim_4_0 trim_4_1 trim_4_2 trim_4_3 trim_4_4 trim_4_5 trim_5_0 trim_5_1 trim_5_2 trim_5_3
 + trim_5_4 trim_5_5 trim_6_0 trim_6_1 trim_6_2 trim_6_3 trim_6_4 trim_6_5 trim_7_0 trim_7_1 trim_7_2
-+ trim_7_3 trim_7_4 trim_7_5 code_0 code_1 code_2 vdd vss
++ trim_7_3 trim_7_4 trim_7_5 code_0 code_1 code_2 supply vss
 
 * track and hold
-Xhold inp inn clk cal_en calp caln holdp holdn vdd vss track_hold
+Xhold inp inn clk cal_en calp caln holdp holdn supply vss track_hold
 Cw_holdp holdp vss {0.2f*20*wire*cscale}
 Cw_holdn holdn vss {0.2f*20*wire*cscale}
 
 * seven comparators
-Xcomp1 holdp holdn refp_1 refn_1 clk trim_1_0 trim_1_1 trim_1_2 trim_1_3 trim_1_4 trim_1_5 t_1 tb_1 vdd vss comparator
-Xcomp2 holdp holdn refp_2 refn_2 clk trim_2_0 trim_2_1 trim_2_2 trim_2_3 trim_2_4 trim_2_5 t_2 tb_2 vdd vss comparator
-Xcomp3 holdp holdn refp_3 refn_3 clk trim_3_0 trim_3_1 trim_3_2 trim_3_3 trim_3_4 trim_3_5 t_3 tb_3 vdd vss comparator
-Xcomp4 holdp holdn refp_4 refn_4 clk trim_4_0 trim_4_1 trim_4_2 trim_4_3 trim_4_4 trim_4_5 t_4 tb_4 vdd vss comparator
-Xcomp5 holdp holdn refp_5 refn_5 clk trim_5_0 trim_5_1 trim_5_2 trim_5_3 trim_5_4 trim_5_5 t_5 tb_5 vdd vss comparator
-Xcomp6 holdp holdn refp_6 refn_6 clk trim_6_0 trim_6_1 trim_6_2 trim_6_3 trim_6_4 trim_6_5 t_6 tb_6 vdd vss comparator
-Xcomp7 holdp holdn refp_7 refn_7 clk trim_7_0 trim_7_1 trim_7_2 trim_7_3 trim_7_4 trim_7_5 t_7 tb_7 vdd vss comparator
+Xcomp1 holdp holdn refp_1 refn_1 clk trim_1_0 trim_1_1 trim_1_2 trim_1_3 trim_1_4 trim_1_5 t_1 tb_1 supply vss comparator
+Xcomp2 holdp holdn refp_2 refn_2 clk trim_2_0 trim_2_1 trim_2_2 trim_2_3 trim_2_4 trim_2_5 t_2 tb_2 supply vss comparator
+Xcomp3 holdp holdn refp_3 refn_3 clk trim_3_0 trim_3_1 trim_3_2 trim_3_3 trim_3_4 trim_3_5 t_3 tb_3 supply vss comparator
+Xcomp4 holdp holdn refp_4 refn_4 clk trim_4_0 trim_4_1 trim_4_2 trim_4_3 trim_4_4 trim_4_5 t_4 tb_4 supply vss comparator
+Xcomp5 holdp holdn refp_5 refn_5 clk trim_5_0 trim_5_1 trim_5_2 trim_5_3 trim_5_4 trim_5_5 t_5 tb_5 supply vss comparator
+Xcomp6 holdp holdn refp_6 refn_6 clk trim_6_0 trim_6_1 trim_6_2 trim_6_3 trim_6_4 trim_6_5 t_6 tb_6 supply vss comparator
+Xcomp7 holdp holdn refp_7 refn_7 clk trim_7_0 trim_7_1 trim_7_2 trim_7_3 trim_7_4 trim_7_5 t_7 tb_7 supply vss comparator
 Cw_t_1 t_1 vss {0.2f*5*wire*cscale}
 Cw_tb_1 tb_1 vss {0.2f*5*wire*cscale}
 Cw_t_2 t_2 vss {0.2f*5*wire*cscale}
@@ -38,6 +38,6 @@ Cw_t_7 t_7 vss {0.2f*5*wire*cscale}
 Cw_tb_7 tb_7 vss {0.2f*5*wire*cscale}
 
 * thermometer to count
-Xencode t_1 t_2 t_3 t_4 t_5 t_6 t_7 code_0 code_1 code_2 vdd vss encoder
+Xencode t_1 t_2 t_3 t_4 t_5 t_6 t_7 code_0 code_1 code_2 supply vss encoder
 
 .ends slice

@@ -1,0 +1,128 @@
+* ==============================================================================
+* deserializer.sp 8-code words at 2 GHz to 16 codes at 1 GHz
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* static master-slave flip-flop, rising edge of ck
+* ------------------------------------------------------------------------------
+.subckt deserializer_dff d ck ckb q vdd vss
+
+* master
+Nt1n    m      ckb    d      vss nmos_lvt  l=20n nfin=1   $ minimum fin, clock load
+Nt1p    m      ck     d      vdd pmos_lvt  l=20n nfin=1
+Ni1p    mb     m      vdd    vdd pmos_lvt  l=20n nfin=1
+Ni1n    mb     m      vss    vss nmos_lvt  l=20n nfin=1
+Nf1p    mf     mb     vdd    vdd pmos_lvt  l=20n nfin=1
+Nf1n    mf     mb     vss    vss nmos_lvt  l=20n nfin=1
+Ng1n    m      ck     mf     vss nmos_lvt  l=20n nfin=1
+Ng1p    m      ckb    mf     vdd pmos_lvt  l=20n nfin=1
+
+* slave
+Nt2n    s      ck     mb     vss nmos_lvt  l=20n nfin=1
+Nt2p    s      ckb    mb     vdd pmos_lvt  l=20n nfin=1
+Ni2p    q      s      vdd    vdd pmos_lvt  l=20n nfin=1   $ drives one flop and wire
+Ni2n    q      s      vss    vss nmos_lvt  l=20n nfin=1
+Nf2p    sf     q      vdd    vdd pmos_lvt  l=20n nfin=1
+Nf2n    sf     q      vss    vss nmos_lvt  l=20n nfin=1
+Ng2n    s      ckb    sf     vss nmos_lvt  l=20n nfin=1
+Ng2p    s      ck     sf     vdd pmos_lvt  l=20n nfin=1
+
+* wire loads
+Cw_m  m  vss {0.15f*wire*cscale}
+Cw_mb mb vss {0.15f*wire*cscale}
+Cw_mf mf vss {0.15f*wire*cscale}
+Cw_s  s  vss {0.15f*wire*cscale}
+Cw_sf sf vss {0.15f*wire*cscale}
+
+.ends deserializer_dff
+
+* ------------------------------------------------------------------------------
+* three-bit register
+* ------------------------------------------------------------------------------
+.subckt deserializer_reg3 d_0 d_1 d_2 ck ckb q_0 q_1 q_2 vdd vss
+X0 d_0 ck ckb q_0 vdd vss deserializer_dff
+X1 d_1 ck ckb q_1 vdd vss deserializer_dff
+X2 d_2 ck ckb q_2 vdd vss deserializer_dff
+.ends deserializer_reg3
+
+* ------------------------------------------------------------------------------
+* deserializer
+* ------------------------------------------------------------------------------
+.subckt deserializer word8_0 word8_1 word8_2 word8_3 word8_4 word8_5 word8_6 word8_7 word8_8 word8_9
++ word8_10 word8_11 word8_12 word8_13 word8_14 word8_15 word8_16 word8_17 word8_18 word8_19 word8_20
++ word8_21 word8_22 word8_23 clk2 clk1 word16_0 word16_1 word16_2 word16_3 word16_4 word16_5
++ word16_6 word16_7 word16_8 word16_9 word16_10 word16_11 word16_12 word16_13 word16_14 word16_15
++ word16_16 word16_17 word16_18 word16_19 word16_20 word16_21 word16_22 word16_23 word16_24
++ word16_25 word16_26 word16_27 word16_28 word16_29 word16_30 word16_31 word16_32 word16_33
++ word16_34 word16_35 word16_36 word16_37 word16_38 word16_39 word16_40 word16_41 word16_42
++ word16_43 word16_44 word16_45 word16_46 word16_47 vdd vss
+
+* local clock buffers
+Nchap   ckhb   clk2   vdd    vdd pmos_lvt  l=20n nfin=6   $ 24 flops, as the retimer word clock
+Nchan   ckhb   clk2   vss    vss nmos_lvt  l=20n nfin=6
+Nchbp   ckh    ckhb   vdd    vdd pmos_lvt  l=20n nfin=8
+Nchbn   ckh    ckhb   vss    vss nmos_lvt  l=20n nfin=8
+Ncwap   ckwb   clk1   vdd    vdd pmos_lvt  l=20n nfin=8   $ 48 flops
+Ncwan   ckwb   clk1   vss    vss nmos_lvt  l=20n nfin=8
+Ncwbp   ckw    ckwb   vdd    vdd pmos_lvt  l=20n nfin=12
+Ncwbn   ckw    ckwb   vss    vss nmos_lvt  l=20n nfin=12
+
+* previous word on clk2
+Xh0   word8_0 word8_1 word8_2 ckh  ckhb  h_0 h_1 h_2 vdd vss deserializer_reg3
+Xh1   word8_3 word8_4 word8_5 ckh  ckhb  h_3 h_4 h_5 vdd vss deserializer_reg3
+Xh2   word8_6 word8_7 word8_8 ckh  ckhb  h_6 h_7 h_8 vdd vss deserializer_reg3
+Xh3   word8_9 word8_10 word8_11 ckh  ckhb  h_9 h_10 h_11 vdd vss deserializer_reg3
+Xh4   word8_12 word8_13 word8_14 ckh  ckhb  h_12 h_13 h_14 vdd vss deserializer_reg3
+Xh5   word8_15 word8_16 word8_17 ckh  ckhb  h_15 h_16 h_17 vdd vss deserializer_reg3
+Xh6   word8_18 word8_19 word8_20 ckh  ckhb  h_18 h_19 h_20 vdd vss deserializer_reg3
+Xh7   word8_21 word8_22 word8_23 ckh  ckhb  h_21 h_22 h_23 vdd vss deserializer_reg3
+
+* word register on clk1, previous word in the low half
+Xw0   h_0 h_1 h_2 ckw  ckwb  word16_0 word16_1 word16_2 vdd vss deserializer_reg3
+Xw1   h_3 h_4 h_5 ckw  ckwb  word16_3 word16_4 word16_5 vdd vss deserializer_reg3
+Xw2   h_6 h_7 h_8 ckw  ckwb  word16_6 word16_7 word16_8 vdd vss deserializer_reg3
+Xw3   h_9 h_10 h_11 ckw  ckwb  word16_9 word16_10 word16_11 vdd vss deserializer_reg3
+Xw4   h_12 h_13 h_14 ckw  ckwb  word16_12 word16_13 word16_14 vdd vss deserializer_reg3
+Xw5   h_15 h_16 h_17 ckw  ckwb  word16_15 word16_16 word16_17 vdd vss deserializer_reg3
+Xw6   h_18 h_19 h_20 ckw  ckwb  word16_18 word16_19 word16_20 vdd vss deserializer_reg3
+Xw7   h_21 h_22 h_23 ckw  ckwb  word16_21 word16_22 word16_23 vdd vss deserializer_reg3
+Xw8   word8_0 word8_1 word8_2 ckw  ckwb  word16_24 word16_25 word16_26 vdd vss deserializer_reg3
+Xw9   word8_3 word8_4 word8_5 ckw  ckwb  word16_27 word16_28 word16_29 vdd vss deserializer_reg3
+Xw10  word8_6 word8_7 word8_8 ckw  ckwb  word16_30 word16_31 word16_32 vdd vss deserializer_reg3
+Xw11  word8_9 word8_10 word8_11 ckw  ckwb  word16_33 word16_34 word16_35 vdd vss deserializer_reg3
+Xw12  word8_12 word8_13 word8_14 ckw  ckwb  word16_36 word16_37 word16_38 vdd vss deserializer_reg3
+Xw13  word8_15 word8_16 word8_17 ckw  ckwb  word16_39 word16_40 word16_41 vdd vss deserializer_reg3
+Xw14  word8_18 word8_19 word8_20 ckw  ckwb  word16_42 word16_43 word16_44 vdd vss deserializer_reg3
+Xw15  word8_21 word8_22 word8_23 ckw  ckwb  word16_45 word16_46 word16_47 vdd vss deserializer_reg3
+
+* wire loads
+Cw_ckh  ckh  vss {0.15f*wire*cscale}
+Cw_ckhb ckhb vss {0.15f*wire*cscale}
+Cw_ckw  ckw  vss {0.15f*wire*cscale}
+Cw_ckwb ckwb vss {0.15f*wire*cscale}
+Cw_h_0  h_0  vss {0.15f*wire*cscale}
+Cw_h_1  h_1  vss {0.15f*wire*cscale}
+Cw_h_2  h_2  vss {0.15f*wire*cscale}
+Cw_h_3  h_3  vss {0.15f*wire*cscale}
+Cw_h_4  h_4  vss {0.15f*wire*cscale}
+Cw_h_5  h_5  vss {0.15f*wire*cscale}
+Cw_h_6  h_6  vss {0.15f*wire*cscale}
+Cw_h_7  h_7  vss {0.15f*wire*cscale}
+Cw_h_8  h_8  vss {0.15f*wire*cscale}
+Cw_h_9  h_9  vss {0.15f*wire*cscale}
+Cw_h_10 h_10 vss {0.15f*wire*cscale}
+Cw_h_11 h_11 vss {0.15f*wire*cscale}
+Cw_h_12 h_12 vss {0.15f*wire*cscale}
+Cw_h_13 h_13 vss {0.15f*wire*cscale}
+Cw_h_14 h_14 vss {0.15f*wire*cscale}
+Cw_h_15 h_15 vss {0.15f*wire*cscale}
+Cw_h_16 h_16 vss {0.15f*wire*cscale}
+Cw_h_17 h_17 vss {0.15f*wire*cscale}
+Cw_h_18 h_18 vss {0.15f*wire*cscale}
+Cw_h_19 h_19 vss {0.15f*wire*cscale}
+Cw_h_20 h_20 vss {0.15f*wire*cscale}
+Cw_h_21 h_21 vss {0.15f*wire*cscale}
+Cw_h_22 h_22 vss {0.15f*wire*cscale}
+Cw_h_23 h_23 vss {0.15f*wire*cscale}
+
+.ends deserializer

@@ -1,0 +1,94 @@
+.. ==============================================================================
+.. design_notes.rst    design failures met while building, with cause and fix
+.. ==============================================================================
+
+LAVA-TRELLIS design notes
+=========================
+
+Each entry is a failure met while the lane was built, with its cause and the fix taken.
+
+1. Front end
+------------
+
+1.1 Error-amplifier offset in the bias
+   The first replica amplifier (NMOS inputs, PMOS mirror) left the CTLE output common mode 3 to
+   6 mV off vdd/2, and 13 mV off at ss_hot after one resize, because its mirror diode sat away
+   from the nbias level. PMOS inputs with an NMOS mirror at the tail's current density bring the
+   error under 1 mV.
+
+1.2 CTLE peaking at ss_hot
+   The first sizing (Rs 300 ohm, Cs 350 fF, 195 input fins) gave 4.1 dB at ss_hot, because gm/ID
+   falls when hot and the output RC grows by 32%. Rs of 470 ohm and 225 input fins give 6.2 dB
+   on the stand-in load.
+
+1.3 Trim capacitance on the CTLE output
+   A two-level steering tree for the offset trim added 5.4 fF to each output. One level of
+   switches with NAND and AND decoding cut the CTLE's own output capacitance from 13.5 to
+   10.5 fF.
+
+1.4 CTLE deck printing after a failed analysis
+   The deck printed a peak frequency of 0 after a failed analysis, and a dead stage (nbias
+   shorted) showed 19.8 dB of peaking. The deck now takes the peak from the swept vector alone
+   and prints ``peaking_db`` only when the output common mode and the DC gain are plausible, so
+   a dead stage fails on a missing figure.
+
+1.5 CTLE peaking under the real slice load
+   On its 40 fF stand-in load the CTLE peaked 6.2 dB at ss_hot. Loaded by four track-and-hold
+   slices (20 fF hold capacitors, 24-fin switches, two slices tracking at a time) it peaks
+   5.3 dB at tt, 6.1 dB at ff_cold and 3.4 dB at ss_hot, below the 5 dB row. The row stays open
+   until the hold capacitor, the switch or the CTLE output pole is rebalanced.
+
+2. Slice
+--------
+
+2.1 Latch state held the decision
+   The previous decision loaded the StrongARM outputs unevenly through the SR latch, so 10 mV
+   could not flip it. The latch now drives the lower device of each NAND stack.
+
+2.2 Slow SR latch
+   The SR latch took the comparator to 65 ps at ss_hot. Larger slvt devices bring it to 41 ps
+   before the kickback fixes below.
+
+2.3 Trim switches on a precharged node
+   NMOS trim switches on the precharged integration node never conducted (1 mV full scale), and
+   PMOS ones saturated and went non-monotonic. The switches now ground the far plate of each
+   trim capacitor, and all 64 codes converge and step monotonically at every corner.
+
+2.4 Kickback in a full slice
+   Seven comparators pulled the hold-capacitor common mode 50 to 70 mV below the ladder during a
+   decision, so the signal pair lost gain against the reference pair and comparator 7 switched
+   near 147 mV in place of 90 mV, beyond any trim. Each pair now has its own current-limited
+   tail, the reference gates sit on 3 fF behind 13 kohm so they are kicked like the signal
+   side, 0.4 fF cross-coupled capacitors cancel the gate-drain kick, and half-size dummy
+   switches take the track switch's charge. Comparator 7 now switches between 86 and 94 mV,
+   at a cost of 8 ps at ss_hot.
+
+3. Lane bench
+-------------
+
+3.1 Lane unpowered through a renamed rail
+   With the supply node called ``vdd``, the lane drew only the bench bias current. ngspice's
+   parameter pass rewrote the node ``vdd`` on the long lane and front-end instance lines as the
+   parameter ``{vdd}``, a separate node. The fault came back one level down once the front end
+   became its own subcircuit. The rail is now called ``supply`` in the decks and in the slice,
+   front-end and lane levels, and only the leaf blocks keep ``vdd``.
+
+3.2 No operating point for the whole lane
+   The operating-point search of the whole lane (gmin stepping, source stepping, then a
+   transient ramp) had not finished after 5 minutes. The 28 StrongARM latches and the
+   flip-flops give it many metastable solutions. The bench now solves the bias, equaliser,
+   ladder and channel alone, which takes under a second, and starts every transient from that
+   point with ``uic``. The latches and flip-flops settle within the first nanosecond, before
+   the far end leaves electrical idle.
+
+3.3 Baseline drift from the channel's dielectric branches
+   A first pulse run started the channel at 0 V, and the slow R-C branches of its dielectric
+   model drifted the baseline by 2 mV over 40 UI, which read as a long negative tail. The
+   channel's nodes now start from the idle operating point, and the pulse response is a
+   least-squares fit over a PRBS7 run with a drift term, in place of one isolated pulse.
+
+3.4 Sampling phase off by 0.3 UI
+   The first phase choice took the track switch to open 5 ps after the buffered clock crossed
+   vdd/2, and the held pulse came out as 47 and 29 mV where the CTLE peak was 64 mV. The held
+   values match the CTLE output 8 ps before that crossing. The bench now fits that delay from
+   the held samples of the first run and places the clock with it.
