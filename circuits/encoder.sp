@@ -1,5 +1,5 @@
 * ==============================================================================
-* encoder.sp    thermometer to 3-bit ones count
+* encoder.sp    thermometer to 3-bit count of ones
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -8,19 +8,19 @@
 .subckt encoder_fa a b c cob sb vdd vss
 
 * carry
-Ncn1  cn1  a    vss  vss nmos_slvt  l=20n nfin=2   $ two fins drive one adder input and its wire
-Ncn2  cn1  b    vss  vss nmos_slvt  l=20n nfin=2
-Ncn3  cob  c    cn1  vss nmos_slvt  l=20n nfin=2
-Ncn4  cob  a    cn2  vss nmos_slvt  l=20n nfin=2
-Ncn5  cn2  b    vss  vss nmos_slvt  l=20n nfin=2
-Ncp1  cp1  a    vdd  vdd pmos_slvt  l=20n nfin=2
-Ncp2  cp1  b    vdd  vdd pmos_slvt  l=20n nfin=2
-Ncp3  cob  c    cp1  vdd pmos_slvt  l=20n nfin=2
-Ncp4  cob  a    cp2  vdd pmos_slvt  l=20n nfin=2
-Ncp5  cp2  b    vdd  vdd pmos_slvt  l=20n nfin=2
+Ncn1  cn1  a    vss  vss nmos_slvt  l=20n nfin=3   $ carry feeds its own sum and the next rank
+Ncn2  cn1  b    vss  vss nmos_slvt  l=20n nfin=3
+Ncn3  cob  c    cn1  vss nmos_slvt  l=20n nfin=3
+Ncn4  cob  a    cn2  vss nmos_slvt  l=20n nfin=3
+Ncn5  cn2  b    vss  vss nmos_slvt  l=20n nfin=3
+Ncp1  cp1  a    vdd  vdd pmos_slvt  l=20n nfin=3
+Ncp2  cp1  b    vdd  vdd pmos_slvt  l=20n nfin=3
+Ncp3  cob  c    cp1  vdd pmos_slvt  l=20n nfin=3
+Ncp4  cob  a    cp2  vdd pmos_slvt  l=20n nfin=3
+Ncp5  cp2  b    vdd  vdd pmos_slvt  l=20n nfin=3
 
 * sum
-Nsn1  sn1  a    vss  vss nmos_slvt  l=20n nfin=2   $ sized as the carry stage
+Nsn1  sn1  a    vss  vss nmos_slvt  l=20n nfin=2   $ sum drives one adder input
 Nsn2  sn1  b    vss  vss nmos_slvt  l=20n nfin=2
 Nsn3  sn1  c    vss  vss nmos_slvt  l=20n nfin=2
 Nsn4  sb   cob  sn1  vss nmos_slvt  l=20n nfin=2
@@ -49,71 +49,30 @@ Cw_sp3 sp3 vss {0.15f*wire*cscale}
 
 .ends encoder_fa
 
-
-.subckt encoder_fa3 a b c cob sb vdd vss
-
-* carry
-Ncn1  cn1  a    vss  vss nmos_slvt  l=20n nfin=2
-Ncn2  cn1  b    vss  vss nmos_slvt  l=20n nfin=2
-Ncn3  cob  c    cn1  vss nmos_slvt  l=20n nfin=2
-Ncn4  cob  a    cn2  vss nmos_slvt  l=20n nfin=2
-Ncn5  cn2  b    vss  vss nmos_slvt  l=20n nfin=2
-Ncp1  cp1  a    vdd  vdd pmos_slvt  l=20n nfin=2
-Ncp2  cp1  b    vdd  vdd pmos_slvt  l=20n nfin=2
-Ncp3  cob  c    cp1  vdd pmos_slvt  l=20n nfin=2
-Ncp4  cob  a    cp2  vdd pmos_slvt  l=20n nfin=2
-Ncp5  cp2  b    vdd  vdd pmos_slvt  l=20n nfin=2
-
-* sum
-Nsn1  sn1  a    vss  vss nmos_slvt  l=20n nfin=2
-Nsn2  sn1  b    vss  vss nmos_slvt  l=20n nfin=2
-Nsn3  sn1  c    vss  vss nmos_slvt  l=20n nfin=2
-Nsn4  sb   cob  sn1  vss nmos_slvt  l=20n nfin=2
-Nsn5  sb   c    sn2  vss nmos_slvt  l=20n nfin=2
-Nsn6  sn2  b    sn3  vss nmos_slvt  l=20n nfin=2
-Nsn7  sn3  a    vss  vss nmos_slvt  l=20n nfin=2
-Nsp1  sp1  a    vdd  vdd pmos_slvt  l=20n nfin=2
-Nsp2  sp1  b    vdd  vdd pmos_slvt  l=20n nfin=2
-Nsp3  sp1  c    vdd  vdd pmos_slvt  l=20n nfin=2
-Nsp4  sb   cob  sp1  vdd pmos_slvt  l=20n nfin=2
-Nsp5  sb   c    sp2  vdd pmos_slvt  l=20n nfin=2
-Nsp6  sp2  b    sp3  vdd pmos_slvt  l=20n nfin=2
-Nsp7  sp3  a    vdd  vdd pmos_slvt  l=20n nfin=2
-
-* wire loads
-Cw_cn1 cn1 vss {0.15f*wire*cscale}
-Cw_cn2 cn2 vss {0.15f*wire*cscale}
-Cw_cp1 cp1 vss {0.15f*wire*cscale}
-Cw_cp2 cp2 vss {0.15f*wire*cscale}
-Cw_sn1 sn1 vss {0.15f*wire*cscale}
-Cw_sn2 sn2 vss {0.15f*wire*cscale}
-Cw_sn3 sn3 vss {0.15f*wire*cscale}
-Cw_sp1 sp1 vss {0.15f*wire*cscale}
-Cw_sp2 sp2 vss {0.15f*wire*cscale}
-Cw_sp3 sp3 vss {0.15f*wire*cscale}
-
-.ends encoder_fa3
-
 * ------------------------------------------------------------------------------
 * encoder
 * ------------------------------------------------------------------------------
 .subckt encoder t_1 t_2 t_3 t_4 t_5 t_6 t_7 code_0 code_1 code_2 vdd vss
+
+* The count is code_0 plus twice (c1 + c2 + c3). Parity and majority of c1 and c2
+* are ready early, so the late carry c3 only steers a pass-gate mux, which saves
+* two gate delays against a fourth adder.
 
 * first rank, inverted sums and carries
 Xfa1  t_1  t_2  t_3  c1b  s1b  vdd vss encoder_fa
 Xfa2  t_4  t_5  t_6  c2b  s2b  vdd vss encoder_fa
 
 * t_7 to inverted polarity
-Nt7p  t7b  t_7  vdd  vdd pmos_slvt l=20n nfin=1
+Nt7p  t7b  t_7  vdd  vdd pmos_slvt l=20n nfin=1   $ early input, off the long path
 Nt7n  t7b  t_7  vss  vss nmos_slvt l=20n nfin=1
 
-* inverted inputs give true carry c3 and code_0
-Xfa3  s1b  t7b  s2b  c3   code_0  vdd vss encoder_fa3
-Nc3p  c3b  c3   vdd  vdd pmos_slvt l=20n nfin=2
+* inverted inputs give true c3 and code_0
+Xfa3  s1b  t7b  s2b  c3   code_0  vdd vss encoder_fa
+Nc3p  c3b  c3   vdd  vdd pmos_slvt l=20n nfin=2   $ four mux gates
 Nc3n  c3b  c3   vss  vss nmos_slvt l=20n nfin=2
 
 * first-rank carries, true polarity
-Nc1p  c1   c1b  vdd  vdd pmos_slvt l=20n nfin=1
+Nc1p  c1   c1b  vdd  vdd pmos_slvt l=20n nfin=1   $ early, ready before c3
 Nc1n  c1   c1b  vss  vss nmos_slvt l=20n nfin=1
 Nc2p  c2   c2b  vdd  vdd pmos_slvt l=20n nfin=1
 Nc2n  c2   c2b  vss  vss nmos_slvt l=20n nfin=1
@@ -146,15 +105,15 @@ Nap2  ap1  c2b  vdd  vdd pmos_slvt l=20n nfin=1
 Nan1  a12  c1b  vss  vss nmos_slvt l=20n nfin=1
 Nan2  a12  c2b  vss  vss nmos_slvt l=20n nfin=1
 
-* c3 selects the second-rank result
-Nm1n  code_1 c3b x12  vss nmos_slvt l=20n nfin=2
-Nm1p  code_1 c3  x12  vdd pmos_slvt l=20n nfin=2
-Nm2n  code_1 c3  e12  vss nmos_slvt l=20n nfin=2
-Nm2p  code_1 c3b e12  vdd pmos_slvt l=20n nfin=2
-Nm3n  code_2 c3b a12  vss nmos_slvt l=20n nfin=2
-Nm3p  code_2 c3  a12  vdd pmos_slvt l=20n nfin=2
-Nm4n  code_2 c3  o12  vss nmos_slvt l=20n nfin=2
-Nm4p  code_2 c3b o12  vdd pmos_slvt l=20n nfin=2
+* c3 selects parity and majority
+Nm1n  code_1 c3b x12  vss nmos_slvt l=20n nfin=1   $ one retimer input and wire
+Nm1p  code_1 c3  x12  vdd pmos_slvt l=20n nfin=1
+Nm2n  code_1 c3  e12  vss nmos_slvt l=20n nfin=1
+Nm2p  code_1 c3b e12  vdd pmos_slvt l=20n nfin=1
+Nm3n  code_2 c3b a12  vss nmos_slvt l=20n nfin=1
+Nm3p  code_2 c3  a12  vdd pmos_slvt l=20n nfin=1
+Nm4n  code_2 c3  o12  vss nmos_slvt l=20n nfin=1
+Nm4p  code_2 c3b o12  vdd pmos_slvt l=20n nfin=1
 
 * wire loads
 Cw_c1b  c1b  vss {0.15f*wire*cscale}

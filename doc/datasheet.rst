@@ -89,4 +89,58 @@ are ideal and carry the spread as rscale and cscale.
 4. Results
 ----------
 
-RESULTS_TABLE
+The figures in the following table were measured on the committed circuits, each from the run named beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Source
+     - Run
+   * - Channel loss at 8 GHz, pads included
+     - 14.51 dB
+     - >= 14 dB
+     - channel model (ngspice AC)
+     - ``signoff sim signoff/lane.toml channel``, every corner
+   * - Symbol rate
+     - 16 GBd
+     - >= 16 GBd
+     - transistors
+     - lane bench at tt
+   * - Far-end driver swing, open circuit
+     - 450 mVppd
+     - <= 450 mVppd
+     - bench source
+     - lane bench at tt
+   * - PRBS7 errors, Python decoder
+     - 32 in 215 bits
+     - 0 in >= 127 bits
+     - transistors, pad to 1 GHz word
+     - lane bench at tt, 304 UI simulated
+   * - Analog energy, all blocks and clock buffers
+     - 0.190 pJ/bit
+     - <= 1 pJ/bit (stretch 0.6)
+     - transistors
+     - lane bench at tt
+   * - CTLE peaking at 8 GHz over DC
+     - 5.33 / 3.40 / 6.12 dB
+     - >= 5 dB
+     - transistors (schematic)
+     - ``signoff sim ... ctle`` at tt / ss_hot / ff_cold; ss_hot missed
+   * - Comparator, 10 mV to SR latch output
+     - 37.9 / 52.6 / 28.6 ps
+     - <= 80 ps
+     - transistors (schematic)
+     - ``signoff sim ... comparator`` at tt / ss_hot / ff_cold
+   * - CTLE output, hold and ladder common modes
+     - 0.351 / 0.299 / 0.347 V
+     - vdd/2 +- 25 mV
+     - transistors
+     - lane bench at tt (time averages)
+   * - Lane CPU time
+     - 1,877 CPU-s, 6.5 per lane symbol
+     - none
+     - ngspice, one thread
+     - lane bench at tt

@@ -92,3 +92,14 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    vdd/2, and the held pulse came out as 47 and 29 mV where the CTLE peak was 64 mV. The held
    values match the CTLE output 8 ps before that crossing. The bench now fits that delay from
    the held samples of the first run and places the clock with it.
+
+3.5 Lane attempt 1 at tt: 32 errors in 215 bits
+   The first whole-lane run at tt (288 PRBS7 symbols after 16 UI of idle, 215 bits compared)
+   made 32 errors with taps that the model trained, while the model decoded its own codes
+   without error. The hold capacitors sat at 0.30 V on average against ladder taps at 0.35 V,
+   so every threshold moves with the ratio of the two input pairs' gm, and the model, which
+   takes the ladder thresholds as they are, no longer matches the codes. The training also
+   placed the main cursor in h1, because the pre-cursor and h3 carry almost equal energy; that
+   shift alone costs no error, since the decoder sees the pre-cursor as its h0. The row stays
+   open until the thresholds are taken through the track switch (second review, case S2) or
+   the hold common mode is brought to the ladder's.

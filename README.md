@@ -20,7 +20,19 @@ Every leaf block is one subcircuit in `circuits/`. The slice and lane levels are
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below were measured on the committed circuits. Each names its run and says whether it comes from the transistors or the model. A short transient proves no low error rate: the PRBS7 count is the number of bits simulated and compared, and ngspice's devices are noiseless in transient.
+
+| Figure | Value | Limit | Source | Run |
+|---|---|---|---|---|
+| Channel loss at 8 GHz, pads included | 14.51 dB | >= 14 dB | channel model (ngspice AC) | `signoff sim signoff/lane.toml channel`, every corner |
+| Symbol rate | 16 GBd | >= 16 GBd | transistors | lane bench at tt |
+| Far-end driver swing, open circuit | 450 mVppd | <= 450 mVppd | bench source | lane bench at tt |
+| PRBS7 errors, Python decoder | 32 in 215 bits | 0 in >= 127 bits | transistors, pad to 1 GHz word | lane bench at tt, 304 UI simulated |
+| Analog energy, all blocks and clock buffers | 0.190 pJ/bit | <= 1 pJ/bit (stretch 0.6) | transistors | lane bench at tt |
+| CTLE peaking at 8 GHz over DC | 5.33 / 3.40 / 6.12 dB | >= 5 dB | transistors (schematic) | `signoff sim ... ctle` at tt / ss_hot / ff_cold; ss_hot missed |
+| Comparator, 10 mV to SR latch output | 37.9 / 52.6 / 28.6 ps | <= 80 ps | transistors (schematic) | `signoff sim ... comparator` at tt / ss_hot / ff_cold |
+| CTLE output, hold and ladder common modes | 0.351 / 0.299 / 0.347 V | vdd/2 +- 25 mV | transistors | lane bench at tt (time averages) |
+| Lane bench CPU time | 1,877 CPU-s, 6.5 per lane symbol | none | ngspice, one thread per run | lane bench at tt, all of its runs |
 
 ## 3. Running it
 
