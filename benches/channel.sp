@@ -6,17 +6,20 @@ channel insertion loss, 50 ohm source and load per side
 .include lib/channel.sp
 .param wire=1
 
+* link common mode, the termination divider's 9/14 of vdd
+Vcm     cm    0     {9*vdd/14}
+
 * differential source, 1 V across
-Vsrcp   srcp  0     dc 0.5   ac 0.5
-Vsrcn   srcn  0     dc -0.5  ac 0.5 180
+Vsrcp   srcp  cm    dc 0.5   ac 0.5
+Vsrcn   srcn  cm    dc -0.5  ac 0.5 180
 Rsrcp   srcp  inp   50
 Rsrcn   srcn  inn   50
 
 Xchannel inp inn outp outn 0 channel
 
 * far-end load
-Rloadp  outp  0     50
-Rloadn  outn  0     50
+Rloadp  outp  cm    50
+Rloadn  outn  cm    50
 
 .control
 op
