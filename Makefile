@@ -11,28 +11,43 @@ export NUMBA_CACHE_DIR := $(CURDIR)/build/numba
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: ci test signoff pending lane bench figures clean
+.PHONY: ci setup test signoff pending lane bench figures clean
+
+# ------------------------------------------------------------------------------
+# Python packages, pinned in one list
+# ------------------------------------------------------------------------------
+SETUP  := build/requirements.stamp
+STAGES := build/stage_times.txt
+timed   = /usr/bin/time -a -o $(STAGES) -f '$(1)|%e|%U|%S'
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
+	    -r requirements.txt
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Everything CI runs
 # ------------------------------------------------------------------------------
-ci:
-	@start=$$(date +%s); \
+ci: $(SETUP)
+	@rm -f $(STAGES); status=0; \
 	echo "==== unit tests"; \
-	$(MAKE) --no-print-directory test || exit 1; \
-	echo "unit tests wall time: $$(( $$(date +%s) - start )) s"; \
-	start=$$(date +%s); \
+	$(call timed,unit tests) $(MAKE) --no-print-directory test || exit 1; \
 	echo "==== signoff run $(CONFIG)"; \
-	$(MAKE) --no-print-directory signoff; status=$$?; \
-	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
+	$(call timed,signoff run) $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
+	echo "==== stage times"; \
+	awk -F'|' 'NF == 4 { printf "%-12s %7.0f s wall %8.1f CPU-min\n", $$1, $$2, ($$3 + $$4) / 60; \
+	             wall += $$2; cpu += $$3 + $$4 } \
+	           END { printf "%-12s %7.0f s wall %8.1f CPU-min\n", "all stages", wall, cpu / 60 }' $(STAGES); \
 	exit $$status
 
-test:
-	@mkdir -p build
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(SETUP)
 	signoff run $(CONFIG)
 
 pending:
@@ -42,13 +57,13 @@ pending:
 # ------------------------------------------------------------------------------
 # While designing
 # ------------------------------------------------------------------------------
-lane:
+lane: $(SETUP)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-bench:
+bench: $(SETUP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-figures:
+figures: $(SETUP)
 	$(PYTHON) doc/figures/plot_channel.py
 
 clean:

@@ -96,10 +96,16 @@ Each entry is a failure met while the lane was built, with its cause and the fix
 3.5 Lane attempt 1 at tt: 32 errors in 215 bits
    The first whole-lane run at tt (288 PRBS7 symbols after 16 UI of idle, 215 bits compared)
    made 32 errors with taps that the model trained, while the model decoded its own codes
-   without error. The hold capacitors sat at 0.30 V on average against ladder taps at 0.35 V,
-   so every threshold moves with the ratio of the two input pairs' gm, and the model, which
-   takes the ladder thresholds as they are, no longer matches the codes. The training also
-   placed the main cursor in h1, because the pre-cursor and h3 carry almost equal energy; that
-   shift alone costs no error, since the decoder sees the pre-cursor as its h0. The row stays
-   open until the thresholds are taken through the track switch (second review, case S2) or
-   the hold common mode is brought to the ladder's.
+   without error. A rerun gave 22 errors. The hold common mode was first suspected, because the
+   hold capacitors average 0.30 V against ladder taps at 0.35 V. That suspicion was wrong. The
+   average includes the kick of each decision, and before a decision the hold nodes sit at
+   0.355 V. Of the 72 wrong code bits of the rerun, 70 equal the previous conversion of the same
+   slice, and bits 1 and 2 carry 69 of them. A 4 ns front-end run that saved slice 0's nodes
+   shows the comparators switching 23 to 43 ps after the fire, while the encoder outputs rise
+   with a time constant near 100 ps into their 8 fF route, and code bit 2 reaches only 0.49 V in
+   250 ps. The first rank takes the slice about 190 ps after the fire, so it captured the
+   previous conversion. Codes formed from the same run's held values and the ladder thresholds
+   decode with 0 errors in 205 bits. The encoder was rebuilt with output stages for its route
+   (section 2.5), and the slice timing bench now holds the first-rank margins with the real
+   slice, route and retimer. The old digital check deck fed the retimer from ideal 50 ohm code
+   sources, which hid the weak driver, and was removed.

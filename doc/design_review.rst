@@ -119,3 +119,67 @@ pending rows.
      - At each phase also decode long random data at the stated noise and search the worst
        noise-free pattern; an error in either rejects the phase.
      - Model bench (pending).
+
+3. Review of the first lane
+---------------------------
+
+The first lane at tt was rerun as sign-off runs it, and its waveforms were read together with a
+4 ns front-end run that saved slice 0's thermometer and code nodes. A further reading worked the
+parts still to be built against the budgets. The table gives each finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 28 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The encoder drives its 8 fF route with a time constant near 100 ps, so the first rank
+       captures the previous conversion (70 of 72 wrong code bits).
+     - high
+     - Encoder output stages for the route, edge at most 20 ps at ss_hot. Retiming is measured
+       with the real slice, route and retimer, never with ideal code sources.
+     - ``slice_timing`` bench, rows ``slice_setup_margin`` and ``slice_hold_margin`` at every
+       corner; ``lane`` at tt.
+   * - T2
+     - The lane transient costs 7.9 CPU-seconds a bit (12,061 points at 190 ms), 38 minutes an
+       attempt.
+     - high
+     - Fewer devices where nothing switches, shorter characterisation, no load removed.
+     - ``lane`` prints ``lane_cpu_s_per_bit`` and ``cpu_s``; the README gives them.
+   * - T3
+     - Two tracking slices put the CTLE output pole near 6 GHz at ss_hot, so peaking falls to
+       3.4 dB.
+     - medium
+     - Output pole above 10 GHz at ss_hot with the real load.
+     - ``ctle`` bench prints the output pole and ``peaking_db`` at every corner.
+   * - T4
+     - Each decision kicks both hold nodes down by about 115 mV in common mode.
+     - medium
+     - Thresholds measured through the track switch in the mission pattern; the held values'
+       linear-fit residual printed at every corner.
+     - Model bench, ``held_residual_mv`` (pending).
+   * - T5
+     - The CPU budgets sat below the measured rates, about 250 CPU-minutes of benches in all.
+     - high
+     - Budgets set from measured rates, every long bench prints its CPU time.
+     - CI prints wall time and CPU-minutes per stage.
+   * - T6
+     - A 50,000-cell logic makes the flow the longest step of CI.
+     - high
+     - 35,000-cell budget from one engine's synthesis, an engine hardened above 25,000.
+     - Logic synthesis and flow (pending).
+   * - T7
+     - With B = 128 a 300 UI lane decodes no bits at 54 of 128 divider start phases.
+     - medium
+     - The RTL decodes every decision with full context, wherever the block grid falls.
+     - ``lane`` RTL decoding (pending).
+   * - T8
+     - Alignment by window energy is a near tie and put the main cursor in h1.
+     - medium
+     - h0 at the lag of the largest single correlation; window energy only for the clear-peak
+       test.
+     - ``channel_estimator`` and its Python twin (pending with the logic).
