@@ -20,7 +20,7 @@ Ncp4  cob  a    cp2  vdd pmos_slvt  l=20n nfin=3
 Ncp5  cp2  b    vdd  vdd pmos_slvt  l=20n nfin=3
 
 * sum
-Nsn1  sn1  a    vss  vss nmos_slvt  l=20n nfin=2   $ sum drives one adder input
+Nsn1  sn1  a    vss  vss nmos_slvt  l=20n nfin=2   $ sum drives one adder input or inverter
 Nsn2  sn1  b    vss  vss nmos_slvt  l=20n nfin=2
 Nsn3  sn1  c    vss  vss nmos_slvt  l=20n nfin=2
 Nsn4  sb   cob  sn1  vss nmos_slvt  l=20n nfin=2
@@ -54,9 +54,10 @@ Cw_sp3 sp3 vss {0.15f*wire*cscale}
 * ------------------------------------------------------------------------------
 .subckt encoder t_1 t_2 t_3 t_4 t_5 t_6 t_7 code_0 code_1 code_2 vdd vss
 
-* The count is code_0 plus twice (c1 + c2 + c3). Parity and majority of c1 and c2
-* are ready early, so the late carry c3 only steers a pass-gate mux, which saves
-* two gate delays against a fourth adder.
+* The count is the parity s3 plus twice (c1 + c2 + c3). Parity and majority of c1
+* and c2 are ready early, so the late carry c3 only steers a pass-gate mux, which
+* saves two gate delays against a fourth adder. t_4 enters the first rank, so the
+* 3 to 4 step that the slice timing bench times is the longest path.
 
 * first rank, inverted sums and carries
 Xfa1  t_1  t_2  t_3  c1b  s1b  vdd vss encoder_fa
@@ -67,7 +68,7 @@ Nt7p  t7b  t_7  vdd  vdd pmos_slvt l=20n nfin=1   $ early input, off the long pa
 Nt7n  t7b  t_7  vss  vss nmos_slvt l=20n nfin=1
 
 * inverted inputs give true c3 and code_0
-Xfa3  s1b  t7b  s2b  c3   code_0  vdd vss encoder_fa
+Xfa3  s1b  t7b  s2b  c3   s3     vdd vss encoder_fa
 Nc3p  c3b  c3   vdd  vdd pmos_slvt l=20n nfin=2   $ four mux gates
 Nc3n  c3b  c3   vss  vss nmos_slvt l=20n nfin=2
 
@@ -106,14 +107,32 @@ Nan1  a12  c1b  vss  vss nmos_slvt l=20n nfin=1
 Nan2  a12  c2b  vss  vss nmos_slvt l=20n nfin=1
 
 * c3 selects parity and majority
-Nm1n  code_1 c3b x12  vss nmos_slvt l=20n nfin=1   $ one retimer input and wire
-Nm1p  code_1 c3  x12  vdd pmos_slvt l=20n nfin=1
-Nm2n  code_1 c3  e12  vss nmos_slvt l=20n nfin=1
-Nm2p  code_1 c3b e12  vdd pmos_slvt l=20n nfin=1
-Nm3n  code_2 c3b a12  vss nmos_slvt l=20n nfin=1
-Nm3p  code_2 c3  a12  vdd pmos_slvt l=20n nfin=1
-Nm4n  code_2 c3  o12  vss nmos_slvt l=20n nfin=1
-Nm4p  code_2 c3b o12  vdd pmos_slvt l=20n nfin=1
+Nm1n  m1     c3b  x12  vss nmos_slvt l=20n nfin=1   $ one output stage
+Nm1p  m1     c3   x12  vdd pmos_slvt l=20n nfin=1
+Nm2n  m1     c3   e12  vss nmos_slvt l=20n nfin=1
+Nm2p  m1     c3b  e12  vdd pmos_slvt l=20n nfin=1
+Nm3n  m2     c3b  a12  vss nmos_slvt l=20n nfin=1
+Nm3p  m2     c3   a12  vdd pmos_slvt l=20n nfin=1
+Nm4n  m2     c3   o12  vss nmos_slvt l=20n nfin=1
+Nm4p  m2     c3b  o12  vdd pmos_slvt l=20n nfin=1
+
+* output stages
+* The route is 8 fF and the first-rank pin about 0.3 fF, so each code leaves through
+* a 5-fin inverter at fanout 4 and a 22/18-fin inverter that holds the 10-90% edge
+* at the retimer near 17 ps at ss_hot. The p side is wider because at ss_hot it is
+* the weaker one.
+Nb0ap b0     s3   vdd  vdd pmos_slvt l=20n nfin=5
+Nb0an b0     s3   vss  vss nmos_slvt l=20n nfin=5
+Nb0bp code_0 b0   vdd  vdd pmos_slvt l=20n nfin=22
+Nb0bn code_0 b0   vss  vss nmos_slvt l=20n nfin=18
+Nb1ap b1     m1   vdd  vdd pmos_slvt l=20n nfin=5
+Nb1an b1     m1   vss  vss nmos_slvt l=20n nfin=5
+Nb1bp code_1 b1   vdd  vdd pmos_slvt l=20n nfin=22
+Nb1bn code_1 b1   vss  vss nmos_slvt l=20n nfin=18
+Nb2ap b2     m2   vdd  vdd pmos_slvt l=20n nfin=5
+Nb2an b2     m2   vss  vss nmos_slvt l=20n nfin=5
+Nb2bp code_2 b2   vdd  vdd pmos_slvt l=20n nfin=22
+Nb2bn code_2 b2   vss  vss nmos_slvt l=20n nfin=18
 
 * wire loads
 Cw_c1b  c1b  vss {0.15f*wire*cscale}
@@ -137,5 +156,11 @@ Cw_on1  on1  vss {0.15f*wire*cscale}
 Cw_o12  o12  vss {0.15f*wire*cscale}
 Cw_ap1  ap1  vss {0.15f*wire*cscale}
 Cw_a12  a12  vss {0.15f*wire*cscale}
+Cw_s3   s3   vss {0.15f*wire*cscale}
+Cw_m1   m1   vss {0.15f*wire*cscale}
+Cw_m2   m2   vss {0.15f*wire*cscale}
+Cw_b0   b0   vss {0.15f*wire*cscale}
+Cw_b1   b1   vss {0.15f*wire*cscale}
+Cw_b2   b2   vss {0.15f*wire*cscale}
 
 .ends encoder
