@@ -63,6 +63,28 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    switches take the track switch's charge. Comparator 7 now switches between 86 and 94 mV,
    at a cost of 8 ps at ss_hot.
 
+2.5 Encoder could not drive the code route
+   The encoder's last gates, a one-fin pass-gate mux and a two-fin adder sum stage, drove the
+   8 fF route to the retimer directly, so a code bit rose with a time constant near 100 ps and
+   the first rank captured the previous conversion (section 3.5). Each code bit now leaves
+   through a 5-fin inverter and a 22/18-fin inverter. The slice timing bench gives an 18.2 ps
+   edge at the retimer pin at ss_hot, a setup margin of 38.9 ps at ss_hot and a hold margin of
+   72.1 ps at ff_cold, its worst corners.
+
+2.6 Clock to code above its budget at ss_hot
+   From the comparator fire to the code at the first rank takes 145 ps at ss_hot for a 2 mV
+   input, against the plan's 100 ps. The comparator takes about 60 ps and the encoder's six
+   gate stages about 85 ps. A fourth adder in place of the output mux was slower (84 to 101 ps
+   in an encoder-only run). The first rank still has 38.9 ps of setup margin at ss_hot, so the
+   budget miss costs no error and stays listed in ``signoff/pending``.
+
+2.7 Start-up in the slice timing bench
+   Started with ``uic``, the bench's tap filters (2.2 kohm and 224 fF) began at 0 V and the
+   first conversion read code 7 in place of 4. Initial values on the taps and inputs fixed it.
+   The clock buffer outputs also rise once at power-up, which read as a fire and understated
+   hold by about 40 ps. Edges before slice 0's first conversion are now ignored, and a unit
+   test covers it.
+
 3. Lane bench
 -------------
 

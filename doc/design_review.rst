@@ -142,7 +142,7 @@ parts still to be built against the budgets. The table gives each finding with i
      - high
      - Encoder output stages for the route, edge at most 20 ps at ss_hot. Retiming is measured
        with the real slice, route and retimer, never with ideal code sources.
-     - ``slice_timing`` bench, rows ``slice_setup_margin`` and ``slice_hold_margin`` at every
+     - ``slice_timing`` bench, rows ``first_rank_setup`` and ``first_rank_hold`` at every
        corner; ``lane`` at tt.
    * - T2
      - The lane transient costs 7.9 CPU-seconds a bit (12,061 points at 190 ms), 38 minutes an
