@@ -16,9 +16,9 @@ Ntail     amp_tail    pflip       vdd      vdd  pmos_slvt l=20n nfin=4         $
 * The loop holds the replica drain at vdd/2 by moving the tail gate, so the
 * CTLE load current tracks vdd/(2*R) over rscale, supply and process.
 
-Rrep      vdd         rep_out     {3.9k*rscale}                                $ 15 x 260 ohm
-Nrep_in   rep_out     rep_gate    rep_src  vss  nmos_slvt l=20n nfin=15        $ 225 / 15
-Nrep_tail rep_src     nbias_ctle  vss      vss  nmos_slvt l=20n nfin=18        $ 270 / 15
+Rrep      vdd         rep_out     {1305*rscale}                                $ 15 x 87 ohm
+Nrep_in   rep_out     rep_gate    rep_src  vss  nmos_slvt l=20n nfin=45        $ 675 / 15
+Nrep_tail rep_src     nbias_ctle  vss      vss  nmos_slvt l=20n nfin=54        $ 810 / 15
 Nrep_trim rep_out     nbias_ctle  vss      vss  nmos_slvt l=20n nfin=1         $ 15 standing trim fins / 15
 
 * replica input at 9/14 of vdd, as in term

@@ -10,20 +10,20 @@
 * ------------------------------------------------------------------------------
 
 * load resistors
-RLp        vdd        outp        {260*rscale}                                       $ 1.35 mA drops vdd/2, pole 12 GHz on 50 fF
-RLn        vdd        outn        {260*rscale}
+RLp        vdd        outp        {87*rscale}                                        $ 4.0 mA drops vdd/2, pole 11 GHz at ss_hot on the slices
+RLn        vdd        outn        {87*rscale}
 
 * input pair
-Nin_p      outn       inp         source_p   vss  nmos_slvt l=20n nfin=225 delvtrand={dvt} $ 5.6 uA/fin, gm/ID 12.5, Vgs 0.30 V
-Nin_n      outp       inn         source_n   vss  nmos_slvt l=20n nfin=225
+Nin_p      outn       inp         source_p   vss  nmos_slvt l=20n nfin=675 delvtrand={dvt} $ 5.8 uA/fin, gm/ID 12.5, Vgs 0.30 V
+Nin_n      outp       inn         source_n   vss  nmos_slvt l=20n nfin=675
 
 * split tail
-Ntail_p    source_p   nbias_ctle  vss        vss  nmos_slvt l=20n nfin=270           $ 4.7 uA/fin, gm/ID 13.6 at Vds 0.15 V
-Ntail_n    source_n   nbias_ctle  vss        vss  nmos_slvt l=20n nfin=270
+Ntail_p    source_p   nbias_ctle  vss        vss  nmos_slvt l=20n nfin=810           $ 4.9 uA/fin, gm/ID 13.6 at Vds 0.15 V
+Ntail_n    source_n   nbias_ctle  vss        vss  nmos_slvt l=20n nfin=810
 
 * degeneration
-Rdeg       source_p   source_n    {470*rscale}                                       $ DC gain -0.3 dB
-Cdeg       source_p   source_n    {300f*cscale}                                      $ zero at 1.1 GHz
+Rdeg       source_p   source_n    {157*rscale}                                       $ DC gain -0.1 dB
+Cdeg       source_p   source_n    {900f*cscale}                                      $ zero at 1.1 GHz
 
 * ------------------------------------------------------------------------------
 * Offset trim
@@ -50,7 +50,7 @@ Npnand_b0  nand_b0    trim_0      vdd        vdd  pmos_slvt l=20n nfin=1
 Npsign_b0  nand_b0    sign_b      vdd        vdd  pmos_slvt l=20n nfin=1
 Nand_b0    and_b0     nand_b0     vss        vss  nmos_slvt l=20n nfin=1
 Npand_b0   and_b0     nand_b0     vdd        vdd  pmos_slvt l=20n nfin=1
-Nsink_a0   sink_a0    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=1             $ 5.1 uA/fin, two fins per 2.5 mV LSB
+Nsink_a0   sink_a0    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=1             $ 5.1 uA/fin, two fins per 0.9 mV LSB
 Nsink_b0   sink_b0    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=1
 Nhome_a0   outp       nand_a0     sink_a0    vss  nmos_slvt l=20n nfin=1             $ 45 mV drop keeps the sink above 0.25 V
 Ncross_a0  outn       and_a0      sink_a0    vss  nmos_slvt l=20n nfin=1

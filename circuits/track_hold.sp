@@ -21,7 +21,7 @@ Ncgp1   pc      cal_enb vdd  vdd pmos_slvt l=20n nfin=12
 Ncgp2   gc      clk     pc   vdd pmos_slvt l=20n nfin=12
 
 * track switches
-Nswp    inp     gt      outp vss nmos_slvt l=20n nfin=28   $ tau 13 ps at ss_hot with seven comparators
+Nswp    inp     gt      outp vss nmos_slvt l=20n nfin=28   $ tau 11 ps at ss_hot with seven comparators
 Nswn    inn     gt      outn vss nmos_slvt l=20n nfin=28
 
 * calibration switches
@@ -35,8 +35,8 @@ Ndmp    outp    clk     outp vss nmos_slvt l=20n nfin=14   $ half of a switch
 Ndmn    outn    clk     outn vss nmos_slvt l=20n nfin=14
 
 * hold capacitors
-Chp     outp    vss     {20f*cscale}                       $ 0.64 mV rms kT/C differential at tt
-Chn     outn    vss     {20f*cscale}
+Chp     outp    vss     {12f*cscale}                       $ 0.83 mV rms kT/C differential at tt
+Chn     outn    vss     {12f*cscale}
 
 * wire loads
 Cw_cal_enb  cal_enb vss {0.15f*wire*cscale}
