@@ -42,7 +42,7 @@ Nmir_in   amp_mirror  amp_mirror  vss      vss  nmos_slvt l=20n nfin=2         $
 Nmir_out  nbias_ctle  amp_mirror  vss      vss  nmos_slvt l=20n nfin=2
 
 * loop compensation
-Ccomp     nbias_ctle  vss         {1p*cscale}                                  $ dominant pole, phase margin 93 deg
+Ccomp     nbias_ctle  vss         {1p*cscale}                                  $ dominant pole, with the tail gates on the same node
 
 * ladder bias filter
 * A unit sink (nmos_slvt, nfin=1) on nbias_ladder carries 4.9 uA at Vds 0.2 V

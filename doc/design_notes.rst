@@ -38,6 +38,19 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    5.3 dB at tt, 6.1 dB at ff_cold and 3.4 dB at ss_hot, below the 5 dB row. The row stays open
    until the hold capacitor, the switch or the CTLE output pole is rebalanced.
 
+1.6 CTLE output pole under the real load
+   Loaded by real comparators in place of 10 fF stand-ins, the CTLE output carried about
+   120 fF per side at ss_hot, of which 32 fF is its own drain and trim capacitance, and the
+   pole sat at 3.9 GHz. The output common mode fixes I*R and headroom fixes the pair's current
+   density, so the pole rises only by scaling the whole stage. The load is now 87 ohm with
+   4.0 mA per side at tt, the pair and tail three times wider, the degeneration 157 ohm and
+   900 fF (zero still at 1.1 GHz), and the hold capacitors 12 fF in place of 20 fF. The pole
+   is 11.3 GHz at ss_hot and peaking 6.5 dB. The CTLE and bias now draw 8.4 mA at tt, and the
+   trim step falls from 2.5 to 0.9 mV, a range of 13 mV, about eight times the pair's expected
+   offset. The ctle bench's holding slices had hold nodes on capacitors alone, so their
+   operating point came from ngspice's transient fallback. Each is now tied through 100 Mohm
+   to a bench source near vdd/2, which is a bench fixture and not part of the IP.
+
 2. Slice
 --------
 
