@@ -26,15 +26,15 @@ SPAN          = 2           # ladder span register default, the same at every co
 CLOCK_START   = 0.5e-9      # first rising edge of ph_0 before the phase is chosen
 DATA_START    = 1.0e-9      # the far end idles until then
 FRONT_SYMBOLS = 112         # PRBS7 symbols of each front-end characterisation run
-STEP          = 2e-12
+STEP          = 2e-12       # print step
+MAX_STEP      = 4e-12       # held values within 1.5 mV and decisions equal against 2 ps
 LANE_SYMBOLS  = 288
 SETTLE        = 3.0e-9      # words before this carry start-up, not data
 WORD_DELAY    = 0.5e-9      # sample the 1 GHz word half a period after its clock
 HOLD_READ     = 12e-12      # held value read this long after ckb rises
 DROP_HEAD     = 16          # decisions without a full start-up run
 
-TRIM_PORTS = [f"s{slice_}_trim_{k}_{bit}" for slice_ in range(4)
-              for k in range(1, 8) for bit in range(6)]
+TRIM_PORT_COUNT = 4 * 7 * 6  # slices, comparators, trim bits
 
 
 def corner():
@@ -73,9 +73,20 @@ def instance(name, ports, subckt):
     return "\n".join(rows)
 
 
+def span_levels(span=SPAN):
+    """Nets that drive span_0 and span_1 for a register value."""
+    if span not in range(4):
+        raise ValueError(f"span register holds 0 to 3, not {span}")
+    return ["supply" if (span >> bit) & 1 else "0" for bit in range(2)]
+
+
 def control_ports():
-    span = ["supply" if (SPAN >> bit) & 1 else "0" for bit in range(2)]
-    return ["0"] * 4 + span + ["0"] * 5 + ["0"] * len(TRIM_PORTS)
+    return ["0"] * 4 + span_levels() + ["0"] * 5 + ["0"] * TRIM_PORT_COUNT
+
+
+def cpu_seconds(who=resource.RUSAGE_CHILDREN):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
 
 
 def supplies():
@@ -117,9 +128,10 @@ def transient(stop, vectors, raw_name, start_state, prefix):
     held = " ".join(f"v({name if top_level(name) else prefix + name})={value:.6g}"
                     for name, value in start_state.items())
     return (f".ic {held}\n"
+            f".save {saves}\n"
             ".options klu\n"
             ".control\n"
-            f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e} uic\n"
+            f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic\n"
             f"linearize {saves}\n"
             f"write {raw_name} {saves}\n"
             ".endc")
@@ -139,7 +151,7 @@ def top_level(name):
 def bias_point(setting, common_mode=None):
     """Operating point of the bias, equaliser and ladder, with the far end idle when given."""
     ladder = " ".join([f"refp_{k}" for k in range(1, 8)] + [f"refn_{k}" for k in range(1, 8)])
-    span = " ".join("supply" if (SPAN >> bit) & 1 else "0" for bit in range(2))
+    span = " ".join(span_levels())
     far_end = []
     if common_mode is not None:
         far_end = [f"Vdrvp drvp 0 {common_mode:.6g}", f"Vdrvn drvn 0 {common_mode:.6g}",
@@ -299,12 +311,13 @@ def main():
     model_errors, model_compared, _ = measure_errors.measure_errors(model_bits[DROP_HEAD:])
 
     # transistor lane
+    characterisation_cpu = cpu_seconds()
+    lane_start = cpu_seconds()
     bits = prbs.prbs7(LANE_SYMBOLS)
     waves, stop = lane_run(setting, common_mode, start_state, first_edge, bits)
-    words, marginal = lane_measure.sample_words(
+    lane_cpu = cpu_seconds() - lane_start
+    words, marginal, edges = lane_measure.sample_words(
         waves["time"], waves["v(clk1)"], [waves[f"v(w16_{bit})"] for bit in range(48)], vdd, WORD_DELAY)
-    edges = lane_measure.rising_edges(waves["time"], waves["v(clk1)"], vdd / 2)
-    edges = edges[edges + WORD_DELAY <= waves["time"][-1]]
     codes = lane_measure.words_to_codes(words[edges >= SETTLE])
     decided = decoder.decode(codes, taps_fixed)
     # a lane that does not align still reports its error count at the best lag
@@ -318,8 +331,7 @@ def main():
     ctle_cm = ((waves[f"v({inside}ctlep)"] + waves[f"v({inside}ctlen)"]) / 2)[steady].mean()
     hold_cm = ((waves[f"v({inside}xslice0.holdp)"] + waves[f"v({inside}xslice0.holdn)"]) / 2)[steady].mean()
     tap_cm = ((waves[f"v({inside}refp_4)"] + waves[f"v({inside}refn_4)"]) / 2)[steady].mean()
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds = cpu.ru_utime + cpu.ru_stime
+    bench_cpu = cpu_seconds() + cpu_seconds(resource.RUSAGE_SELF)
 
     figures = {
         "symbol_rate_gbd": 1e-9 / UI,
@@ -345,8 +357,11 @@ def main():
         "vcm_hold_v": hold_cm,
         "vcm_ladder_v": tap_cm,
         "vcm_ladder_op_v": (start_state["refp_4"] + start_state["refn_4"]) / 2,
-        "cpu_s": cpu_seconds,
-        "cpu_s_per_bit": cpu_seconds / bits.size,
+        "cpu_s": bench_cpu,
+        "lane_cpu_s": lane_cpu,
+        "lane_cpu_s_per_bit": lane_cpu / bits.size,
+        "characterisation_cpu_s": characterisation_cpu,
+        "characterisation_cpu_share": characterisation_cpu / bench_cpu,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -3,49 +3,6 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* static master-slave flip-flop, rising edge of ck
-* ------------------------------------------------------------------------------
-.subckt deserializer_dff d ck ckb q vdd vss
-
-* master
-Nt1n    m      ckb    d      vss nmos_lvt  l=20n nfin=1   $ one fin, least clock load
-Nt1p    m      ck     d      vdd pmos_lvt  l=20n nfin=1
-Ni1p    mb     m      vdd    vdd pmos_lvt  l=20n nfin=1
-Ni1n    mb     m      vss    vss nmos_lvt  l=20n nfin=1
-Nf1p    mf     mb     vdd    vdd pmos_lvt  l=20n nfin=1
-Nf1n    mf     mb     vss    vss nmos_lvt  l=20n nfin=1
-Ng1n    m      ck     mf     vss nmos_lvt  l=20n nfin=1
-Ng1p    m      ckb    mf     vdd pmos_lvt  l=20n nfin=1
-
-* slave
-Nt2n    s      ck     mb     vss nmos_lvt  l=20n nfin=1
-Nt2p    s      ckb    mb     vdd pmos_lvt  l=20n nfin=1
-Ni2p    q      s      vdd    vdd pmos_lvt  l=20n nfin=1   $ one flop or latch and wire
-Ni2n    q      s      vss    vss nmos_lvt  l=20n nfin=1
-Nf2p    sf     q      vdd    vdd pmos_lvt  l=20n nfin=1
-Nf2n    sf     q      vss    vss nmos_lvt  l=20n nfin=1
-Ng2n    s      ckb    sf     vss nmos_lvt  l=20n nfin=1
-Ng2p    s      ck     sf     vdd pmos_lvt  l=20n nfin=1
-
-* wire loads
-Cw_m  m  vss {0.15f*wire*cscale}
-Cw_mb mb vss {0.15f*wire*cscale}
-Cw_mf mf vss {0.15f*wire*cscale}
-Cw_s  s  vss {0.15f*wire*cscale}
-Cw_sf sf vss {0.15f*wire*cscale}
-
-.ends deserializer_dff
-
-* ------------------------------------------------------------------------------
-* three-bit register
-* ------------------------------------------------------------------------------
-.subckt deserializer_reg3 d_0 d_1 d_2 ck ckb q_0 q_1 q_2 vdd vss
-X0 d_0 ck ckb q_0 vdd vss deserializer_dff
-X1 d_1 ck ckb q_1 vdd vss deserializer_dff
-X2 d_2 ck ckb q_2 vdd vss deserializer_dff
-.ends deserializer_reg3
-
-* ------------------------------------------------------------------------------
 * latch, open while p is high
 * ------------------------------------------------------------------------------
 .subckt deserializer_latch d p pb q vdd vss
@@ -86,11 +43,8 @@ X2 d_2 p pb q_2 vdd vss deserializer_latch
 + word16_34 word16_35 word16_36 word16_37 word16_38 word16_39 word16_40 word16_41 word16_42
 + word16_43 word16_44 word16_45 word16_46 word16_47 vdd vss
 
-* clk2 buffer, ahead of the pulse of the retimer word latches
-Nchap   ckhb   clk2   vdd    vdd pmos_lvt  l=20n nfin=6   $ 24 flops, fanout 6
-Nchan   ckhb   clk2   vss    vss nmos_lvt  l=20n nfin=6
-Nchbp   ckh    ckhb   vdd    vdd pmos_lvt  l=20n nfin=8
-Nchbn   ckh    ckhb   vss    vss nmos_lvt  l=20n nfin=8
+* Both halves are timed from clk1 alone, so clk2 has no load here. clk1 rises
+* as clk2 falls, in the middle of each word8 period.
 
 * pulse generator on clk1
 Nwg1p   wg1    clk1   vdd    vdd pmos_lvt  l=20n nfin=2
@@ -120,20 +74,32 @@ Nwpn    wp     wx     vss    vss nmos_lvt  l=20n nfin=12
 Nwnp    wpb    wp     vdd    vdd pmos_lvt  l=20n nfin=12
 Nwnn    wpb    wp     vss    vss nmos_lvt  l=20n nfin=12
 
-* previous word on clk2
-Xh0   word8_0 word8_1 word8_2 ckh  ckhb  h_0 h_1 h_2 vdd vss deserializer_reg3
-Xh1   word8_3 word8_4 word8_5 ckh  ckhb  h_3 h_4 h_5 vdd vss deserializer_reg3
-Xh2   word8_6 word8_7 word8_8 ckh  ckhb  h_6 h_7 h_8 vdd vss deserializer_reg3
-Xh3   word8_9 word8_10 word8_11 ckh  ckhb  h_9 h_10 h_11 vdd vss deserializer_reg3
-Xh4   word8_12 word8_13 word8_14 ckh  ckhb  h_12 h_13 h_14 vdd vss deserializer_reg3
-Xh5   word8_15 word8_16 word8_17 ckh  ckhb  h_15 h_16 h_17 vdd vss deserializer_reg3
-Xh6   word8_18 word8_19 word8_20 ckh  ckhb  h_18 h_19 h_20 vdd vss deserializer_reg3
-Xh7   word8_21 word8_22 word8_23 ckh  ckhb  h_21 h_22 h_23 vdd vss deserializer_reg3
+* The previous-word latches need no flip-flops. They open while clk1 is high,
+* four stages after wd6 has closed the pulse, and hold through the low half,
+* so at the next pulse they carry the word8 that arrived 250 ps before clk1
+* fell, beside the word8 that followed it.
+Nhe1p   he1    wd6    vdd    vdd pmos_lvt  l=20n nfin=1
+Nhe1n   he1    wd6    vss    vss nmos_lvt  l=20n nfin=1
+Nhe2p   he2    he1    vdd    vdd pmos_lvt  l=20n nfin=1
+Nhe2n   he2    he1    vss    vss nmos_lvt  l=20n nfin=1
+Nhe3p   he3    he2    vdd    vdd pmos_lvt  l=20n nfin=2
+Nhe3n   he3    he2    vss    vss nmos_lvt  l=20n nfin=2
+Nhpbp   hpb    he3    vdd    vdd pmos_lvt  l=20n nfin=8   $ 24 latches and the last stage
+Nhpbn   hpb    he3    vss    vss nmos_lvt  l=20n nfin=8
+Nhpp    hp     hpb    vdd    vdd pmos_lvt  l=20n nfin=8   $ 24 latches
+Nhpn    hp     hpb    vss    vss nmos_lvt  l=20n nfin=8
 
-* Pulsed latches, as in the retimer. The pulse sits in the middle of the
-* word8 period because clk1 moves as clk2 falls.
+* previous word
+Xh0   word8_0 word8_1 word8_2 hp   hpb   h_0 h_1 h_2 vdd vss deserializer_latch3
+Xh1   word8_3 word8_4 word8_5 hp   hpb   h_3 h_4 h_5 vdd vss deserializer_latch3
+Xh2   word8_6 word8_7 word8_8 hp   hpb   h_6 h_7 h_8 vdd vss deserializer_latch3
+Xh3   word8_9 word8_10 word8_11 hp   hpb   h_9 h_10 h_11 vdd vss deserializer_latch3
+Xh4   word8_12 word8_13 word8_14 hp   hpb   h_12 h_13 h_14 vdd vss deserializer_latch3
+Xh5   word8_15 word8_16 word8_17 hp   hpb   h_15 h_16 h_17 vdd vss deserializer_latch3
+Xh6   word8_18 word8_19 word8_20 hp   hpb   h_18 h_19 h_20 vdd vss deserializer_latch3
+Xh7   word8_21 word8_22 word8_23 hp   hpb   h_21 h_22 h_23 vdd vss deserializer_latch3
 
-* word latches, previous word in the low half
+* word latches on the pulse, previous word in the low half
 Xw0   h_0 h_1 h_2 wp   wpb   word16_0 word16_1 word16_2 vdd vss deserializer_latch3
 Xw1   h_3 h_4 h_5 wp   wpb   word16_3 word16_4 word16_5 vdd vss deserializer_latch3
 Xw2   h_6 h_7 h_8 wp   wpb   word16_6 word16_7 word16_8 vdd vss deserializer_latch3
@@ -152,8 +118,6 @@ Xw14  word8_18 word8_19 word8_20 wp   wpb   word16_42 word16_43 word16_44 vdd vs
 Xw15  word8_21 word8_22 word8_23 wp   wpb   word16_45 word16_46 word16_47 vdd vss deserializer_latch3
 
 * wire loads
-Cw_ckh  ckh  vss {0.15f*wire*cscale}
-Cw_ckhb ckhb vss {0.15f*wire*cscale}
 Cw_wg1  wg1  vss {0.15f*wire*cscale}
 Cw_wg2  wg2  vss {0.15f*wire*cscale}
 Cw_wd0  wd0  vss {0.15f*wire*cscale}
@@ -167,6 +131,11 @@ Cw_wx   wx   vss {0.15f*wire*cscale}
 Cw_ws   ws   vss {0.15f*wire*cscale}
 Cw_wp   wp   vss {0.15f*wire*cscale}
 Cw_wpb  wpb  vss {0.15f*wire*cscale}
+Cw_he1  he1  vss {0.15f*wire*cscale}
+Cw_he2  he2  vss {0.15f*wire*cscale}
+Cw_he3  he3  vss {0.15f*wire*cscale}
+Cw_hp   hp   vss {0.15f*wire*cscale}
+Cw_hpb  hpb  vss {0.15f*wire*cscale}
 Cw_h_0  h_0  vss {0.15f*wire*cscale}
 Cw_h_1  h_1  vss {0.15f*wire*cscale}
 Cw_h_2  h_2  vss {0.15f*wire*cscale}

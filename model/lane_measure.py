@@ -71,8 +71,8 @@ def rising_edges(time, clock, threshold):
 def sample_words(time, clock, bit_waves, vdd, delay):
     """Sample every bit `delay` after each rising clock edge.
 
-    Returns (bits[word, bit], marginal) where marginal counts samples within
-    10% of vdd of the switching threshold.
+    Returns (bits[word, bit], marginal, edges) where marginal counts samples within
+    10% of vdd of the switching threshold and edges holds the rising edge of each word.
     """
     time = np.asarray(time)
     if not bit_waves:
@@ -88,7 +88,7 @@ def sample_words(time, clock, bit_waves, vdd, delay):
             raise SpiceError(f"word bit {column} has {wave.size} points, time has {time.size}")
         samples[:, column] = np.interp(edges + delay, time, wave)
     marginal = int(np.count_nonzero(np.abs(samples - vdd / 2) < 0.1 * vdd))
-    return (samples > vdd / 2).astype(np.uint8), marginal
+    return (samples > vdd / 2).astype(np.uint8), marginal, edges
 
 
 def words_to_codes(bits):

@@ -62,21 +62,21 @@ def clock_and_bits():
 
 def test_sample_words_after_rising_edges():
     time, clock, bit0, bit1 = clock_and_bits()
-    bits, marginal = lm.sample_words(time, clock, [bit0, bit1], 0.7, 0.5e-9)
+    bits, marginal, edges = lm.sample_words(time, clock, [bit0, bit1], 0.7, 0.5e-9)
     # rising edges at 0.5, 1.5, 2.5 ns; the sample at 3.5 + 0.5 ns is past the end
     assert bits[:, 0].tolist() == [1, 0, 1]
     assert bits[:, 1].tolist() == [0, 1, 0]
     assert marginal == 0
+    assert edges == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9], abs=1e-12)
 
 
 def test_sample_words_falling_edge_would_differ():
     time, clock, bit0, bit1 = clock_and_bits()
     inverted = 0.7 - clock
-    bits, _ = lm.sample_words(time, inverted, [bit0, bit1], 0.7, 0.3e-9)
+    bits, _, edges = lm.sample_words(time, inverted, [bit0, bit1], 0.7, 0.3e-9)
     # rising edges of the inverted clock sit on the falling edges, at 1, 2, 3 ns
     assert bits[:, 0].tolist() == [1, 0, 1]
-    edges = lm.rising_edges(time, inverted, 0.35)
-    assert edges[0] == pytest.approx(1e-9, abs=1e-12)
+    assert edges == pytest.approx([1e-9, 2e-9, 3e-9], abs=1e-12)
 
 
 def test_sample_words_garbled():
@@ -92,7 +92,7 @@ def test_sample_words_garbled():
 def test_marginal_samples_are_counted():
     time, clock, bit0, _ = clock_and_bits()
     middle = np.full_like(time, 0.36)
-    _, marginal = lm.sample_words(time, clock, [bit0, middle], 0.7, 0.5e-9)
+    _, marginal, _ = lm.sample_words(time, clock, [bit0, middle], 0.7, 0.5e-9)
     assert marginal == 3
 
 

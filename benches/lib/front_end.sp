@@ -34,6 +34,7 @@ Xbias ibias nbias_ctle nbias_ladder supply vss bias
 Cw_padp padp vss {0.2f*40*wire*cscale}
 Cw_padn padn vss {0.2f*40*wire*cscale}
 Cw_vcm vcm vss {0.2f*20*wire*cscale}
+Cw_ibias ibias vss {0.2f*40*wire*cscale}
 Cw_nbias_ctle nbias_ctle vss {0.2f*40*wire*cscale}
 Cw_nbias_ladder nbias_ladder vss {0.2f*40*wire*cscale}
 
