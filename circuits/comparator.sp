@@ -23,10 +23,10 @@ Nrefp   dr    rpi   tailr vss nmos_slvt l=20n nfin=16
 * reference kick replica
 * The reference gates sit on their own small capacitor behind a resistor, so the
 * reference pair is kicked like the signal pair on its shared hold capacitor.
-Rrp     refp  rpi   {13k*rscale}                       $ 40 ps with Crp, settles within reset
+Rrp     refp  rpi   {13k*rscale}                       $ 29 ps with Crp, settles within reset
 Rrn     refn  rni   {13k*rscale}
-Crp     rpi   vss   {3f*cscale}                        $ share of one 20 fF hold cap among seven
-Crn     rni   vss   {3f*cscale}
+Crp     rpi   vss   {2.2f*cscale}                      $ hold node share less own gate: (12f + 4f wire + 7 gates)/7
+Crn     rni   vss   {2.2f*cscale}
 
 * kick neutralisation
 Cnsp    inp   dr    {0.4f*cscale}                      $ cancels the gate-drain kick of a decision

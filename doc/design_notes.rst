@@ -144,3 +144,13 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    (section 2.5), and the slice timing bench now holds the first-rank margins with the real
    slice, route and retimer. The old digital check deck fed the retimer from ideal 50 ohm code
    sources, which hid the weak driver, and was removed.
+
+3.6 Lane attempt 2 at tt: 0 errors in 215 bits
+   With the encoder's output stages (section 2.5) and the wider CTLE (section 1.6), the lane at
+   tt made 0 errors in 215 compared bits of 288 simulated, with the Python decoder and taps
+   trained on the model (``signoff sim signoff/lane.toml lane --corner tt``, 2 ps maximum step,
+   1,862 CPU-s). The analog energy rose from 0.19 to 0.44 pJ/bit with the CTLE's current. The
+   training again placed the main cursor in h1 (taps 0.12, 5.71, 0.83 and -0.20), because
+   window energy nearly ties between the pre-cursor window and the main-cursor window. Noise-free,
+   that shift costs no error, since the decoder takes the pre-cursor as its h0.
+
