@@ -3,6 +3,7 @@
 # lane.py    transistor lane bench with model-trained decoder
 # ==============================================================================
 
+import dataclasses
 import os
 import resource
 import sys
@@ -23,9 +24,15 @@ EDGE          = 15e-12
 SWING_PPD     = 0.450       # open-circuit differential, V peak to peak
 BIAS_CURRENT  = 50e-6
 SPAN          = 2           # ladder span register default, the same at every corner
-CLOCK_START   = 0.5e-9      # first rising edge of ph_0 before the phase is chosen
+CLOCK_START   = 0.5e-9      # the lane's ph_0 rises first within a UI of this
 DATA_START    = 1.0e-9      # the far end idles until then
-FRONT_SYMBOLS = 112         # PRBS7 symbols of each front-end characterisation run
+SCAN_CLOCK    = 0.25e-9     # first rising edge of ph_0 in the phase scan
+SCAN_START    = 0.5e-9      # data start of the phase scan
+SCAN_IDLE     = 4           # UI of idle before SCAN_START in the phase fit
+SCAN_SYMBOLS  = 40
+FIT_CLOCK     = 0.25e-9     # ph_0 of the pulse fit rises first within a UI of this
+FIT_START     = 0.25e-9     # fitted samples follow a full span of symbols, so no idle is needed
+FIT_SYMBOLS   = 72
 STEP          = 2e-12       # print step
 MAX_STEP      = 4e-12       # held values within 1.5 mV and decisions equal against 2 ps
 LANE_SYMBOLS  = 288
@@ -56,7 +63,8 @@ def corner():
 
 def deck(setting, title, body):
     includes = [setting["header"], setting["netlist"]] + [
-        ROOT / "benches/lib" / name for name in ("channel.sp", "slice.sp", "front_end.sp", "lane.sp")]
+        ROOT / "benches/lib" / name for name in ("channel.sp", "slice.sp", "front_end.sp", "lane.sp",
+                                                   "sampler.sp")]
     lines = [f"* {title}", ".param wire=1"]
     lines += [f".include {path}" for path in includes]
     return "\n".join(lines) + "\n" + body + "\n.end\n"
@@ -106,12 +114,12 @@ def clocks(first_edge, vdd):
     return "\n".join(lines)
 
 
-def driver(bits, common_mode):
+def driver(bits, common_mode, start=DATA_START):
     half = SWING_PPD / 4
     positive = lane_measure.driver_pwl(bits, UI, EDGE, common_mode + half, common_mode - half,
-                                       DATA_START, idle=common_mode)
+                                       start, idle=common_mode)
     negative = lane_measure.driver_pwl(bits, UI, EDGE, common_mode - half, common_mode + half,
-                                       DATA_START, idle=common_mode)
+                                       start, idle=common_mode)
     return (f"Vdrvp drvp 0 PWL({lane_measure.pwl_text(positive)})\n"
             f"Vdrvn drvn 0 PWL({lane_measure.pwl_text(negative)})\n"
             "Rdrvp drvp txp 50\nRdrvn drvn txn 50\n"
@@ -181,15 +189,29 @@ def bias_point(setting, common_mode=None):
     return state, thresholds
 
 
+def idle_bias_point(setting):
+    """Start state and ladder thresholds with the far end idle at the pads' own common mode."""
+    state, _ = bias_point(setting)
+    common_mode = state["vcm"]
+    state, thresholds = bias_point(setting, common_mode)
+    if np.any(np.diff(thresholds) <= 0):
+        raise SystemExit(f"lane: ladder thresholds do not rise: {thresholds}")
+    return state, thresholds, common_mode
+
+
 # ------------------------------------------------------------------------------
-# Pulse response at the CTLE output and at the hold capacitors
+# Front-end runs
 # ------------------------------------------------------------------------------
 
-def front_end_instance():
-    ports = (["padp", "padn", "ph_0", "ph_1", "ph_2", "ph_3", "ibias"] + control_ports()
-             + [f"code{slice_}_{bit}" for slice_ in range(4) for bit in range(3)]
+def front_end_instance(level="front_end"):
+    codes = [f"code{slice_}_{bit}" for slice_ in range(4) for bit in range(3)]
+    if level == "front_sampler":
+        codes = []
+    elif level != "front_end":
+        raise ValueError(f"no front-end level {level}")
+    ports = (["padp", "padn", "ph_0", "ph_1", "ph_2", "ph_3", "ibias"] + control_ports() + codes
              + [f"ckb_{slice_}" for slice_ in range(4)] + ["supply", "0"])
-    return instance("Xfront", ports, "front_end")
+    return instance("Xfront", ports, level)
 
 
 def lane_instance():
@@ -203,59 +225,94 @@ def node_names(prefix):
     return [f"v({prefix}ctlep)", f"v({prefix}ctlen)"], hold
 
 
-def front_end_run(setting, common_mode, start_state, first_edge, bits, name):
-    stop = DATA_START + bits.size * UI
+def front_end_run(setting, common_mode, start_state, first_edge, bits, start, name,
+                  level="front_end"):
+    """Front end driven with bits from start; returns its waves, named inside it, and the
+    run's CPU seconds."""
+    stop = start + bits.size * UI
     ctle, hold = node_names("xfront.")
     ckb = [f"v(ckb_{index})" for index in range(4)]
-    body = "\n".join([supplies(), clocks(first_edge, setting["vdd"]), driver(bits, common_mode),
-                      front_end_instance(),
+    body = "\n".join([supplies(), clocks(first_edge, setting["vdd"]), driver(bits, common_mode, start),
+                      front_end_instance(level),
                       transient(stop, ctle + hold + ckb, f"{name}.raw", start_state, "xfront.")])
+    before = cpu_seconds()
     spice.run(deck(setting, f"lane front end {name}", body), setting["folder"], name)
+    spent = cpu_seconds() - before
     waves = spice.read_raw(setting["folder"] / f"{name}.raw")
     spice.check_finished(waves, stop, name)
-    return {key.replace("xfront.", ""): value for key, value in waves.items()}
+    return {key.replace("xfront.", ""): value for key, value in waves.items()}, spent
 
 
-def held_samples(waves, vdd, prefix=""):
-    """Aperture times and held differential values of every slice, in time order."""
-    time = waves["time"]
-    records = []
-    for index in range(4):
-        edges = lane_measure.rising_edges(time, waves[f"v({prefix}ckb_{index})"], vdd / 2)
-        # the buffer output rises once at power-up, before the bench clocks start
-        edges = edges[(edges > CLOCK_START) & (edges + HOLD_READ <= time[-1])]
-        held = (np.interp(edges + HOLD_READ, time, waves[f"v({prefix}xslice{index}.holdp)"])
-                - np.interp(edges + HOLD_READ, time, waves[f"v({prefix}xslice{index}.holdn)"]))
-        records += list(zip(edges, held))
-    records.sort()
-    edges = np.array([record[0] for record in records])
-    if np.any(np.abs(np.diff(edges) - UI) > 0.2 * UI):
-        raise spice.SpiceError("slice sampling instants are not one UI apart")
-    return edges, np.array([record[1] for record in records])
+def clock_for_phase(phase, delay, start=DATA_START, earliest=CLOCK_START):
+    """First ph_0 edge, within a UI after earliest, that puts a slice aperture at
+    start + (n + phase) UI."""
+    target = start + phase * UI - 2 * UI - delay
+    return earliest + (target - earliest) % UI
 
 
 # ------------------------------------------------------------------------------
-# Sampling phase
+# Characterisation and training
 # ------------------------------------------------------------------------------
 
-def aperture_delay(waves, first_edge, vdd):
-    """ph_0 falling edge to the instant of the CTLE output that the slices hold."""
-    time = waves["time"]
-    edges = lane_measure.rising_edges(time, waves["v(ckb_0)"], vdd / 2)
-    edges = edges[edges > CLOCK_START]
-    falls = first_edge + 2 * UI + np.arange(edges.size + 8) * 4 * UI
-    buffer_delay = float(np.median([edge - falls[np.argmin(np.abs(falls - edge))] for edge in edges]))
-    instants, held = held_samples(waves, vdd)
-    settled = instants > DATA_START + 16 * UI
-    offset = link.sampling_offset(time, waves["v(ctlep)"] - waves["v(ctlen)"],
-                                  instants[settled], held[settled])
-    return buffer_delay + offset
+@dataclasses.dataclass
+class Characterisation:
+    phase: float            # sampling phase, UI after a symbol boundary at the CTLE output
+    delay: float            # ph_0 falling edge to the CTLE instant held
+    first_edge: float       # the lane's first ph_0 rising edge
+    pulse: np.ndarray       # held-value pulse response, one value a UI
+    offset: float           # held-value constant of the fit
+    window: np.ndarray      # pre-cursor, main cursor and 12 post-cursors
+    scan_cpu: float
+    fit_cpu: float
 
 
-def clock_for_phase(phase, delay):
-    """First ph_0 edge that puts a slice aperture at DATA_START + (n + phase) UI."""
-    target = DATA_START + phase * UI - 2 * UI - delay
-    return CLOCK_START + (target - CLOCK_START) % UI
+def choose_phase(setting, common_mode, start_state):
+    """Sampling phase from the loaded CTLE output, and the slices' aperture delay."""
+    bits = prbs.prbs7(SCAN_SYMBOLS)
+    # the encoders load only the comparator outputs, so the scan leaves them out
+    waves, spent = front_end_run(setting, common_mode, start_state, SCAN_CLOCK, bits, SCAN_START,
+                                 "front_scan", level="front_sampler")
+    ctle = waves["v(ctlep)"] - waves["v(ctlen)"]
+    phase, _, _, _ = link.best_phase(waves["time"], ctle, prbs.symbols(bits), SCAN_START,
+                                     idle=SCAN_IDLE)
+    delay = lane_measure.aperture_delay(waves, SCAN_CLOCK, setting["vdd"], SCAN_CLOCK, SCAN_START,
+                                        HOLD_READ, UI)
+    return phase, delay, spent
+
+
+def fit_held_pulse(setting, common_mode, start_state, phase, delay):
+    """Pulse response of the held values with the slices sampling at phase."""
+    bits = prbs.prbs7(FIT_SYMBOLS)
+    first_edge = clock_for_phase(phase, delay, FIT_START, FIT_CLOCK)
+    waves, spent = front_end_run(setting, common_mode, start_state, first_edge, bits, FIT_START,
+                                 "front")
+    apertures, held = lane_measure.held_samples(waves, setting["vdd"], FIT_CLOCK, HOLD_READ, UI)
+    pulse, offset = link.fit_pulse(apertures, held, prbs.symbols(bits), FIT_START)
+    return pulse, offset, spent
+
+
+def characterise(setting, common_mode, start_state):
+    """Phase and clock placement from a short scan, then the held-value pulse response of the
+    whole front end at that phase, with the lane's first ph_0 edge."""
+    phase, delay, scan_cpu = choose_phase(setting, common_mode, start_state)
+    pulse, offset, fit_cpu = fit_held_pulse(setting, common_mode, start_state, phase, delay)
+    _, window = link.cursors(pulse, pre=1, post=12)
+    return Characterisation(phase=phase, delay=delay, first_edge=clock_for_phase(phase, delay),
+                            pulse=pulse, offset=offset, window=window, scan_cpu=scan_cpu,
+                            fit_cpu=fit_cpu)
+
+
+def train_decoder(window, offset, thresholds, count=LANE_SYMBOLS):
+    """Decoder taps trained on the model's codes, and the model's own error count."""
+    symbols_sent = prbs.symbols(prbs.prbs7(count))
+    model_codes = link.flash_codes(link.levels(window, symbols_sent, offset), thresholds)
+    alignment = training.align(model_codes)
+    if alignment.status != training.STATUS_OK:
+        raise SystemExit(f"lane: no clear correlation peak on the model's codes ({alignment.ratio:.2f})")
+    taps, taps_fixed = training.lms(model_codes, alignment.lag)
+    model_bits = decoder.decode(model_codes, taps_fixed)
+    errors, compared, _ = measure_errors.measure_errors(model_bits[DROP_HEAD:])
+    return taps, taps_fixed, errors, compared
 
 
 # ------------------------------------------------------------------------------
@@ -281,40 +338,17 @@ def main():
     vdd = setting["vdd"]
     setting["folder"].mkdir(parents=True, exist_ok=True)
 
-    # bias point, far end idle
-    start_state, thresholds = bias_point(setting)
-    common_mode = start_state["vcm"]
-    start_state, thresholds = bias_point(setting, common_mode)
-    if np.any(np.diff(thresholds) <= 0):
-        raise SystemExit(f"lane: ladder thresholds do not rise: {thresholds}")
-
-    # sampling phase from the CTLE output
-    front_bits = prbs.prbs7(FRONT_SYMBOLS)
-    front_symbols = prbs.symbols(front_bits)
-    first = front_end_run(setting, common_mode, start_state, CLOCK_START, front_bits, "front_scan")
-    ctle_wave = first["v(ctlep)"] - first["v(ctlen)"]
-    phase, _, _, _ = link.best_phase(first["time"], ctle_wave, front_symbols, DATA_START)
-    first_edge = clock_for_phase(phase, aperture_delay(first, CLOCK_START, vdd))
-
-    # model from the held samples at that phase
-    second = front_end_run(setting, common_mode, start_state, first_edge, front_bits, "front")
-    apertures, held = held_samples(second, vdd)
-    pulse, offset = link.fit_pulse(apertures, held, front_symbols, DATA_START)
-    _, window = link.cursors(pulse, pre=1, post=12)
-    symbols_sent = prbs.symbols(prbs.prbs7(LANE_SYMBOLS))
-    model_codes = link.flash_codes(link.levels(window, symbols_sent, offset), thresholds)
-    alignment = training.align(model_codes)
-    if alignment.status != training.STATUS_OK:
-        raise SystemExit(f"lane: no clear correlation peak on the model's codes ({alignment.ratio:.2f})")
-    taps, taps_fixed = training.lms(model_codes, alignment.lag)
-    model_bits = decoder.decode(model_codes, taps_fixed)
-    model_errors, model_compared, _ = measure_errors.measure_errors(model_bits[DROP_HEAD:])
+    # bias point, model and decoder taps
+    start_state, thresholds, common_mode = idle_bias_point(setting)
+    model = characterise(setting, common_mode, start_state)
+    window = model.window
+    taps, taps_fixed, model_errors, model_compared = train_decoder(window, model.offset, thresholds)
 
     # transistor lane
     characterisation_cpu = cpu_seconds()
     lane_start = cpu_seconds()
     bits = prbs.prbs7(LANE_SYMBOLS)
-    waves, stop = lane_run(setting, common_mode, start_state, first_edge, bits)
+    waves, stop = lane_run(setting, common_mode, start_state, model.first_edge, bits)
     lane_cpu = cpu_seconds() - lane_start
     words, marginal, edges = lane_measure.sample_words(
         waves["time"], waves["v(clk1)"], [waves[f"v(w16_{bit})"] for bit in range(48)], vdd, WORD_DELAY)
@@ -344,7 +378,8 @@ def main():
         "energy_pj_per_bit": 1e12 * energy,
         "model_errors": model_errors,
         "model_bits": model_compared,
-        "sampling_phase_ui": phase,
+        "sampling_phase_ui": model.phase,
+        "aperture_delay_ps": 1e12 * model.delay,
         "main_cursor_mv": 1e3 * window[1],
         "pre_cursor_mv": 1e3 * window[0],
         "post_cursor_1_mv": 1e3 * window[2],
@@ -362,6 +397,8 @@ def main():
         "lane_cpu_s_per_bit": lane_cpu / bits.size,
         "characterisation_cpu_s": characterisation_cpu,
         "characterisation_cpu_share": characterisation_cpu / bench_cpu,
+        "phase_scan_cpu_s": model.scan_cpu,
+        "pulse_fit_cpu_s": model.fit_cpu,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -4,6 +4,7 @@
 
 import numpy as np
 
+from model import link
 from model.spice import SpiceError
 
 CODES_PER_WORD = 16
@@ -99,6 +100,66 @@ def words_to_codes(bits):
     grouped = bits.reshape(bits.shape[0], CODES_PER_WORD, BITS_PER_CODE).astype(np.int64)
     codes = grouped[:, :, 0] + 2 * grouped[:, :, 1] + 4 * grouped[:, :, 2]
     return codes.reshape(-1)
+
+
+# ------------------------------------------------------------------------------
+# Held values and aperture
+# ------------------------------------------------------------------------------
+
+def _vector(waves, name):
+    wave = waves.get(name)
+    time = waves.get("time")
+    if wave is None or time is None:
+        raise SpiceError(f"waveform {name} missing")
+    wave = np.asarray(wave, dtype=float)
+    if wave.shape != np.shape(time) or not np.all(np.isfinite(wave)):
+        raise SpiceError(f"waveform {name} garbled")
+    return wave
+
+
+def held_samples(waves, vdd, clock_start, hold_read, ui, slices=4):
+    """Aperture times and held differential values of every slice, in time order.
+
+    The aperture of a conversion is taken at the rising edge of the slice's buffered clock
+    (ckb_i), and its held value hold_read later.
+    """
+    time = _vector(waves, "time")
+    records = []
+    for index in range(slices):
+        edges = rising_edges(time, _vector(waves, f"v(ckb_{index})"), vdd / 2)
+        # the buffer output rises once at power-up, before the bench clocks start
+        edges = edges[(edges > clock_start) & (edges + hold_read <= time[-1])]
+        held = (np.interp(edges + hold_read, time, _vector(waves, f"v(xslice{index}.holdp)"))
+                - np.interp(edges + hold_read, time, _vector(waves, f"v(xslice{index}.holdn)")))
+        records += list(zip(edges, held))
+    if len(records) < 2 * slices:
+        raise SpiceError(f"{len(records)} conversions are too few to read held values")
+    records.sort()
+    edges = np.array([record[0] for record in records])
+    if np.any(np.abs(np.diff(edges) - ui) > 0.2 * ui):
+        raise SpiceError("slice sampling instants are not one UI apart")
+    return edges, np.array([record[1] for record in records])
+
+
+def aperture_delay(waves, first_edge, vdd, clock_start, settled, hold_read, ui):
+    """ph_0 falling edge to the instant of the CTLE output that the slices hold.
+
+    The clock buffer delay is taken from ph_0's falling edges (a quarter-rate phase with its
+    first rising edge at first_edge) to the rising edges of ckb_0. The slices' own delay is
+    the sampling offset of held values after settled against the CTLE output.
+    """
+    time = _vector(waves, "time")
+    edges = rising_edges(time, _vector(waves, "v(ckb_0)"), vdd / 2)
+    edges = edges[edges > clock_start]
+    if edges.size == 0:
+        raise SpiceError("ckb_0 never rises after the clocks start")
+    falls = first_edge + 2 * ui + np.arange(edges.size + 8) * 4 * ui
+    buffer_delay = float(np.median([edge - falls[np.argmin(np.abs(falls - edge))] for edge in edges]))
+    instants, held = held_samples(waves, vdd, clock_start, hold_read, ui)
+    later = instants > settled
+    ctle = _vector(waves, "v(ctlep)") - _vector(waves, "v(ctlen)")
+    offset = link.sampling_offset(time, ctle, instants[later], held[later])
+    return buffer_delay + offset
 
 
 # ------------------------------------------------------------------------------

@@ -4,8 +4,9 @@
 
 import numpy as np
 
-UI = 62.5e-12
-SLICES = 4
+UI             = 62.5e-12
+SLICES         = 4
+MIN_SPARE_ROWS = 12     # fitted samples beyond the taps, constant and drift take 10 of them
 
 
 class LinkError(ValueError):
@@ -25,26 +26,35 @@ def cursors(pulse, pre=1, post=8):
     return main, pulse[main - pre:main + post + 1]
 
 
-def fit_pulse(sample_times, values, symbols, data_start, span=24, ui=UI):
+def fit_pulse(sample_times, values, symbols, data_start, span=24, ui=UI, idle=None):
     """Least-squares pulse response from samples of a run driven with known symbols.
 
     Sample k sees symbol n(k) = floor((t_k - data_start) / ui) and the span-1 symbols before
     it; a constant and a linear drift are fitted beside them. Returns (pulse, constant),
     pulse[j] being the response to symbol n(k) - j.
+
+    Without idle, only samples that follow a full span of symbols are fitted. With idle,
+    the far end held electrical idle before data_start, so earlier symbols count as zero,
+    and every sample from idle UI before data_start on is fitted.
     """
     sample_times = np.asarray(sample_times, dtype=float)
     values = np.asarray(values, dtype=float)
     symbols = np.asarray(symbols, dtype=float)
     if sample_times.shape != values.shape or sample_times.ndim != 1:
         raise LinkError("sample times and values must match")
-    if not np.all(np.isfinite(values)):
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(sample_times)):
         raise LinkError("samples hold values that are not finite")
+    if idle is not None and idle < 0:
+        raise LinkError(f"idle of {idle} UI before the data is negative")
     index = np.floor((sample_times - data_start) / ui).astype(int)
-    usable = (index >= span - 1) & (index < symbols.size)
-    if np.count_nonzero(usable) < 2 * span + 4:
+    first = span - 1 if idle is None else -int(idle)
+    usable = (index >= first) & (index < symbols.size)
+    if np.count_nonzero(usable) < span + MIN_SPARE_ROWS:
         raise LinkError(f"{np.count_nonzero(usable)} usable samples are too few for {span} taps")
     index = index[usable]
-    rows = np.stack([symbols[index - j] for j in range(span)], axis=1)
+    lead = span + max(0, -first)
+    padded = np.concatenate([np.zeros(lead), symbols])
+    rows = np.stack([padded[index - j + lead] for j in range(span)], axis=1)
     times = sample_times[usable]
     drift = (times - times.mean()) / (times.max() - times.min() + 1e-30)
     rows = np.column_stack([rows, np.ones(index.size), drift])
@@ -52,20 +62,25 @@ def fit_pulse(sample_times, values, symbols, data_start, span=24, ui=UI):
     return solution[:span], solution[span]
 
 
-def best_phase(wave_time, wave, symbols, data_start, ui=UI, steps=32, pre=1, post=3, span=24):
+def best_phase(wave_time, wave, symbols, data_start, ui=UI, steps=32, pre=1, post=3, span=24,
+               idle=None):
     """Sampling phase (fraction of a UI) that maximises main cursor less pre-cursor and tail.
 
-    wave is a node's waveform in a run driven with the given symbols from data_start.
-    Returns (phase, main cursor index, merit, pulse at that phase).
+    wave is a node's waveform in a run driven with the given symbols from data_start, and
+    idle is passed to fit_pulse. Returns (phase, main cursor index, merit, pulse at that phase).
     """
-    wave_time = np.asarray(wave_time)
-    wave = np.asarray(wave)
+    wave_time = np.asarray(wave_time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if wave_time.shape != wave.shape or wave_time.size < 2:
+        raise LinkError("waveform and its time axis must match")
+    lead = 0 if idle is None else int(idle)
     best = None
     for step in range(steps):
         phase = step / steps
-        times = data_start + (np.arange(symbols.size) + phase) * ui
-        times = times[times <= wave_time[-1]]
-        pulse, _ = fit_pulse(times, np.interp(times, wave_time, wave), symbols, data_start, span, ui)
+        times = data_start + (np.arange(-lead, symbols.size) + phase) * ui
+        times = times[(times >= wave_time[0]) & (times <= wave_time[-1])]
+        pulse, _ = fit_pulse(times, np.interp(times, wave_time, wave), symbols, data_start, span, ui,
+                             idle)
         main = int(np.argmax(pulse))
         if main < pre:
             continue

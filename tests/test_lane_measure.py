@@ -128,3 +128,82 @@ def test_energy_window_and_garbled():
         lm.energy_per_bit(time, current, 0.7, 2e-9, 20e-9, 16e9)
     with pytest.raises(SpiceError):
         lm.energy_per_bit(time[:10], current, 0.7, 0, 1e-9, 16e9)
+
+
+# held values and aperture
+
+def slice_waves(first_edge=0.3e-9, buffer_delay=9e-12, offset=5e-12, gain=0.8, stop=3e-9):
+    """Four slices whose buffered clocks rise buffer_delay after each ph falling edge and hold
+    gain times the CTLE output offset after that rising edge."""
+    time = np.arange(0, stop, 0.25e-12)
+    rng = np.random.default_rng(9)
+    frequencies = rng.uniform(1e9, 8e9, 12)
+    phases = rng.uniform(0, 2 * np.pi, 12)
+    ctle = 0.01 * np.sin(2 * np.pi * frequencies[:, None] * time[None, :] + phases[:, None]).sum(axis=0)
+    waves = {"time": time, "v(ctlep)": 0.35 + ctle / 2, "v(ctlen)": 0.35 - ctle / 2}
+    for index in range(4):
+        rises = first_edge + 2 * UI + buffer_delay + index * UI + np.arange(12) * 4 * UI
+        rises = rises[rises < stop - 2 * UI]
+        clock = np.zeros(time.size)
+        clock[(time > 0.02e-9) & (time < 0.1e-9)] = 0.7       # power-up pulse
+        held = np.zeros(time.size)
+        for rise in rises:
+            clock[(time >= rise) & (time < rise + 2 * UI)] = 0.7
+            held[time >= rise] = gain * np.interp(rise + offset, time, ctle)
+        waves[f"v(ckb_{index})"] = clock
+        waves[f"v(xslice{index}.holdp)"] = 0.3 + held / 2
+        waves[f"v(xslice{index}.holdn)"] = 0.3 - held / 2
+    return waves, ctle
+
+
+def test_held_samples_known_answer():
+    waves, ctle = slice_waves()
+    edges, held = lm.held_samples(waves, 0.7, 0.25e-9, 12e-12, UI)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, UI), abs=0.3e-12)
+    assert edges[0] == pytest.approx(0.3e-9 + 2 * UI + 9e-12, abs=0.3e-12)
+    expected = 0.8 * np.interp(edges + 5e-12, waves["time"], ctle)
+    assert held == pytest.approx(expected, abs=5e-4)
+    assert np.std(held) > 0.01
+    assert edges.size == 4 * 10
+
+
+def test_held_samples_garbled():
+    waves, _ = slice_waves()
+    missing = dict(waves)
+    del missing["v(xslice2.holdn)"]
+    with pytest.raises(SpiceError):
+        lm.held_samples(missing, 0.7, 0.25e-9, 12e-12, UI)
+    broken = dict(waves)
+    broken["v(ckb_1)"] = waves["v(ckb_1)"] * np.nan
+    with pytest.raises(SpiceError):
+        lm.held_samples(broken, 0.7, 0.25e-9, 12e-12, UI)
+    # a slice that never converts leaves two-UI gaps
+    stopped = dict(waves)
+    stopped["v(ckb_3)"] = np.zeros(waves["time"].size)
+    with pytest.raises(SpiceError):
+        lm.held_samples(stopped, 0.7, 0.25e-9, 12e-12, UI)
+
+
+def test_aperture_delay_known_answer():
+    waves, _ = slice_waves(buffer_delay=9e-12, offset=5e-12)
+    delay = lm.aperture_delay(waves, 0.3e-9, 0.7, 0.25e-9, 0.6e-9, 12e-12, UI)
+    assert delay == pytest.approx(14e-12, abs=0.6e-12)
+    # a slice that holds before its buffered edge has a shorter aperture delay
+    early, _ = slice_waves(buffer_delay=9e-12, offset=-4e-12)
+    assert lm.aperture_delay(early, 0.3e-9, 0.7, 0.25e-9, 0.6e-9, 12e-12, UI) == pytest.approx(
+        5e-12, abs=0.6e-12)
+    slow, _ = slice_waves(buffer_delay=20e-12, offset=5e-12)
+    assert lm.aperture_delay(slow, 0.3e-9, 0.7, 0.25e-9, 0.6e-9, 12e-12, UI) == pytest.approx(
+        25e-12, abs=0.6e-12)
+
+
+def test_aperture_delay_garbled():
+    waves, _ = slice_waves()
+    missing = dict(waves)
+    del missing["v(ctlen)"]
+    with pytest.raises(SpiceError):
+        lm.aperture_delay(missing, 0.3e-9, 0.7, 0.25e-9, 0.6e-9, 12e-12, UI)
+    flat = dict(waves)
+    flat["v(ckb_0)"] = np.zeros(waves["time"].size)
+    with pytest.raises(SpiceError):
+        lm.aperture_delay(flat, 0.3e-9, 0.7, 0.25e-9, 0.6e-9, 12e-12, UI)
