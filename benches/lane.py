@@ -63,8 +63,7 @@ def corner():
 
 def deck(setting, title, body):
     includes = [setting["header"], setting["netlist"]] + [
-        ROOT / "benches/lib" / name for name in ("channel.sp", "slice.sp", "front_end.sp", "lane.sp",
-                                                   "sampler.sp")]
+        ROOT / "benches/lib" / name for name in ("channel.sp", "slice.sp", "front_end.sp", "lane.sp")]
     lines = [f"* {title}", ".param wire=1"]
     lines += [f".include {path}" for path in includes]
     return "\n".join(lines) + "\n" + body + "\n.end\n"
@@ -203,15 +202,11 @@ def idle_bias_point(setting):
 # Front-end runs
 # ------------------------------------------------------------------------------
 
-def front_end_instance(level="front_end"):
+def front_end_instance():
     codes = [f"code{slice_}_{bit}" for slice_ in range(4) for bit in range(3)]
-    if level == "front_sampler":
-        codes = []
-    elif level != "front_end":
-        raise ValueError(f"no front-end level {level}")
     ports = (["padp", "padn", "ph_0", "ph_1", "ph_2", "ph_3", "ibias"] + control_ports() + codes
              + [f"ckb_{slice_}" for slice_ in range(4)] + ["supply", "0"])
-    return instance("Xfront", ports, level)
+    return instance("Xfront", ports, "front_end")
 
 
 def lane_instance():
@@ -225,15 +220,14 @@ def node_names(prefix):
     return [f"v({prefix}ctlep)", f"v({prefix}ctlen)"], hold
 
 
-def front_end_run(setting, common_mode, start_state, first_edge, bits, start, name,
-                  level="front_end"):
+def front_end_run(setting, common_mode, start_state, first_edge, bits, start, name):
     """Front end driven with bits from start; returns its waves, named inside it, and the
     run's CPU seconds."""
     stop = start + bits.size * UI
     ctle, hold = node_names("xfront.")
     ckb = [f"v(ckb_{index})" for index in range(4)]
     body = "\n".join([supplies(), clocks(first_edge, setting["vdd"]), driver(bits, common_mode, start),
-                      front_end_instance(level),
+                      front_end_instance(),
                       transient(stop, ctle + hold + ckb, f"{name}.raw", start_state, "xfront.")])
     before = cpu_seconds()
     spice.run(deck(setting, f"lane front end {name}", body), setting["folder"], name)
@@ -269,9 +263,8 @@ class Characterisation:
 def choose_phase(setting, common_mode, start_state):
     """Sampling phase from the loaded CTLE output, and the slices' aperture delay."""
     bits = prbs.prbs7(SCAN_SYMBOLS)
-    # the encoders load only the comparator outputs, so the scan leaves them out
     waves, spent = front_end_run(setting, common_mode, start_state, SCAN_CLOCK, bits, SCAN_START,
-                                 "front_scan", level="front_sampler")
+                                 "front_scan")
     ctle = waves["v(ctlep)"] - waves["v(ctlen)"]
     phase, _, _, _ = link.best_phase(waves["time"], ctle, prbs.symbols(bits), SCAN_START,
                                      idle=SCAN_IDLE)

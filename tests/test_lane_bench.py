@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import importlib.util
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -48,68 +47,13 @@ def test_child_cpu_counts_finished_children():
     assert 0.05 < spent < 30
 
 
-# phase-scan level
+# front-end instance
 
-LIBRARY = BENCH.parent / "lib"
-
-
-def logical_lines(path, subckt):
-    """Lines of one subcircuit with continuations joined, comments and blanks dropped."""
-    lines, inside = [], False
-    for raw in path.read_text().splitlines():
-        text = raw.strip()
-        if text.lower().startswith(f".subckt {subckt} "):
-            inside = True
-        if not inside or not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            lines[-1] += " " + text[1:].strip()
-        else:
-            lines.append(text)
-        if text.lower() == f".ends {subckt}":
-            break
-    if not lines or lines[-1].lower() != f".ends {subckt}":
-        raise AssertionError(f"{subckt} not found whole in {path.name}")
-    return lines
-
-
-def without_encoders(lines, names):
-    """The sampler's view of a level: no encoder, no code nets or their wires."""
-    kept = []
-    for line in lines:
-        if line.startswith(("Xencode", "Cw_code")):
-            continue
-        tokens = [token for token in line.split() if not re.fullmatch(r"code\d*_\d", token)]
-        tokens = [names.get(token, token) for token in tokens]
-        kept.append(" ".join(tokens))
-    return kept
-
-
-def test_sampler_matches_slice_and_front_end():
-    names = {"slice": "slice_sampler", "front_end": "front_sampler"}
-    for level, sampler in names.items():
-        source = LIBRARY / ("slice.sp" if level == "slice" else "front_end.sp")
-        expected = without_encoders(logical_lines(source, level), names)
-        assert logical_lines(LIBRARY / "sampler.sp", sampler) == expected
-
-
-def test_sampler_check_sees_a_changed_load(tmp_path):
-    changed = tmp_path / "front_end.sp"
-    changed.write_text((LIBRARY / "front_end.sp").read_text().replace(
-        "Cw_ctlep ctlep vss {0.2f*80*wire*cscale}", "Cw_ctlep ctlep vss {0.2f*40*wire*cscale}"))
-    names = {"slice": "slice_sampler", "front_end": "front_sampler"}
-    expected = without_encoders(logical_lines(changed, "front_end"), names)
-    assert logical_lines(LIBRARY / "sampler.sp", "front_sampler") != expected
-
-
-def test_front_end_instance_levels():
-    full = lane.front_end_instance().split()
-    small = lane.front_end_instance("front_sampler").split()
-    assert full[-1] == "front_end" and small[-1] == "front_sampler"
-    assert len([token for token in full if token.startswith("code")]) == 12
-    assert not any(token.startswith("code") for token in small)
-    with pytest.raises(ValueError):
-        lane.front_end_instance("slice")
+def test_front_end_instance_ports():
+    tokens = lane.front_end_instance().split()
+    assert tokens[0] == "Xfront" and tokens[-1] == "front_end"
+    assert len([token for token in tokens if token.startswith("code")]) == 12
+    assert tokens[-3:-1] == ["supply", "0"]
 
 
 # clock placement
