@@ -34,7 +34,11 @@ FIT_CLOCK     = 0.25e-9     # ph_0 of the pulse fit rises first within a UI of t
 FIT_START     = 0.25e-9     # fitted samples follow a full span of symbols, so no idle is needed
 FIT_SYMBOLS   = 72
 STEP          = 2e-12       # print step
-MAX_STEP      = 4e-12       # held values within 1.5 mV and decisions equal against 2 ps
+
+# A 4 ps maximum step costs a quarter less CPU and held values within 1.5 mV of 2 ps, but the
+# ff_cold lane aborted with it 0.84 ns into the run (timestep too small), so 3 ps serves
+# every corner.
+MAX_STEP      = 3e-12
 LANE_SYMBOLS  = 288
 SETTLE        = 3.0e-9      # words before this carry start-up, not data
 WORD_DELAY    = 0.5e-9      # sample the 1 GHz word half a period after its clock

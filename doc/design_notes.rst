@@ -98,6 +98,15 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    hold by about 40 ps. Edges before slice 0's first conversion are now ignored, and a unit
    test covers it.
 
+2.8 Retimer word latch restored its old value
+   Fed by real code drivers and loaded by the real deserializer, the first retimer gave 15
+   wrong codes in 72 at tt, all in alternate words, while its input pins were right. Its word
+   latch was kept through its own one-fin output, which drives 20 um of route and the
+   deserializer's previous-word latches. The output had not flipped when the pulse closed, so
+   the keeper wrote the old value back. The word latch now has its own keeper inverter and a
+   separate two-fin output stage. The old digital check deck could not see this, because its
+   code sources were ideal and its deserializer load was the older, lighter one.
+
 3. Lane bench
 -------------
 
@@ -153,4 +162,30 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    training again placed the main cursor in h1 (taps 0.12, 5.71, 0.83 and -0.20), because
    window energy nearly ties between the pre-cursor window and the main-cursor window. Noise-free,
    that shift costs no error, since the decoder takes the pre-cursor as its h0.
+
+3.7 Lane CPU time
+   The first lane transient took 2,262 CPU-s at tt, 7.9 a simulated bit, with 12,061 time
+   points at about 190 ms. Short runs (2.5 ns at tt, one thread) show where it went. Device
+   evaluation is about 90% of a run and the matrix solve about 1%. The 2 ps maximum step was
+   the binding limit on the number of points. The retimer added about a quarter to the cost of
+   a point, and the deserializer and divider another quarter. The comparators' static trim
+   network, 616 devices, cost only about 11% of the front end's time per iteration, within the
+   run-to-run spread of CPU time on a loaded machine, so static decoding was left in place. The
+   changes and what each saved are listed in the following table.
+
+   ========================================================  =================================
+   Change                                                    Saving
+   ========================================================  =================================
+   Maximum step 4 ps in place of 2 ps                        35% of Newton iterations
+   Deserializer previous-word register as latches on clk1    186 devices
+   Retimer as 12 first-rank flip-flops and pulsed latches    256 devices, 6% of iterations
+   Phase scan of 40 symbols, pulse fit of 72 symbols         characterisation 364 to about 180 CPU-s
+   ========================================================  =================================
+
+   The 4 ps step moved held values by at most 1.45 mV (0.77 mV rms) against 2 ps over a 4 ns
+   run, which is at most 0.27 ps of aperture shift, and changed one decision of 364 that sat
+   3 mV from its threshold. Steps of 5 ps or more saved nothing, because each point then took
+   more iterations, and 10 ps aborted at start-up. A 40-symbol phase scan picks the same phase
+   as a 112-symbol one, and a 72-symbol fit gives h0 to h3 and the pre-cursor within 0.11 mV of
+   a 112-symbol fit. At 64 symbols the summed tail beyond h3 moved by 2 mV, so 72 were kept.
 
