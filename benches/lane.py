@@ -43,6 +43,7 @@ LANE_SYMBOLS  = 288
 SETTLE        = 3.0e-9      # words before this carry start-up, not data
 WORD_DELAY    = 0.5e-9      # sample the 1 GHz word half a period after its clock
 HOLD_READ     = 12e-12      # held value read this long after ckb rises
+FIRE_LEAD     = -5e-12      # hold common mode read before the comparators fire and kick
 DROP_HEAD     = 16          # decisions without a full start-up run
 
 TRIM_PORT_COUNT = 4 * 7 * 6  # slices, comparators, trim bits
@@ -259,6 +260,7 @@ class Characterisation:
     first_edge: float       # the lane's first ph_0 rising edge
     pulse: np.ndarray       # held-value pulse response, one value a UI
     offset: float           # held-value constant of the fit
+    hold_common: float      # hold-node common mode just before the comparators fire
     window: np.ndarray      # pre-cursor, main cursor and 12 post-cursors
     scan_cpu: float
     fit_cpu: float
@@ -285,17 +287,21 @@ def fit_held_pulse(setting, common_mode, start_state, phase, delay):
                                  "front")
     apertures, held = lane_measure.held_samples(waves, setting["vdd"], FIT_CLOCK, HOLD_READ, UI)
     pulse, offset = link.fit_pulse(apertures, held, prbs.symbols(bits), FIT_START)
-    return pulse, offset, spent
+    _, common = lane_measure.held_samples(waves, setting["vdd"], FIT_CLOCK, FIRE_LEAD, UI,
+                                          common=True)
+    return pulse, offset, float(np.mean(common)), spent
 
 
 def characterise(setting, common_mode, start_state):
     """Phase and clock placement from a short scan, then the held-value pulse response of the
     whole front end at that phase, with the lane's first ph_0 edge."""
     phase, delay, scan_cpu = choose_phase(setting, common_mode, start_state)
-    pulse, offset, fit_cpu = fit_held_pulse(setting, common_mode, start_state, phase, delay)
+    pulse, offset, hold_common, fit_cpu = fit_held_pulse(setting, common_mode, start_state, phase,
+                                                         delay)
     _, window = link.cursors(pulse, pre=1, post=12)
     return Characterisation(phase=phase, delay=delay, first_edge=clock_for_phase(phase, delay),
-                            pulse=pulse, offset=offset, window=window, scan_cpu=scan_cpu,
+                            pulse=pulse, offset=offset, hold_common=hold_common, window=window,
+                            scan_cpu=scan_cpu,
                             fit_cpu=fit_cpu)
 
 
@@ -360,6 +366,7 @@ def main():
     steady = time >= 2e-9
     inside = "xlane.xfront."
     ctle_cm = ((waves[f"v({inside}ctlep)"] + waves[f"v({inside}ctlen)"]) / 2)[steady].mean()
+    # time average, each decision's kick included
     hold_cm = ((waves[f"v({inside}xslice0.holdp)"] + waves[f"v({inside}xslice0.holdn)"]) / 2)[steady].mean()
     tap_cm = ((waves[f"v({inside}refp_4)"] + waves[f"v({inside}refn_4)"]) / 2)[steady].mean()
     bench_cpu = cpu_seconds() + cpu_seconds(resource.RUSAGE_SELF)
@@ -387,6 +394,7 @@ def main():
         "vcm_pad_v": common_mode,
         "vcm_ctle_out_v": ctle_cm,
         "vcm_hold_v": hold_cm,
+        "vcm_hold_fire_v": model.hold_common,
         "vcm_ladder_v": tap_cm,
         "vcm_ladder_op_v": (start_state["refp_4"] + start_state["refn_4"]) / 2,
         "cpu_s": bench_cpu,

@@ -117,11 +117,12 @@ def _vector(waves, name):
     return wave
 
 
-def held_samples(waves, vdd, clock_start, hold_read, ui, slices=4):
+def held_samples(waves, vdd, clock_start, hold_read, ui, slices=4, common=False):
     """Aperture times and held differential values of every slice, in time order.
 
     The aperture of a conversion is taken at the rising edge of the slice's buffered clock
-    (ckb_i), and its held value hold_read later.
+    (ckb_i), and its held value hold_read later. With common set, the hold nodes' common mode
+    is returned in place of the differential value.
     """
     time = _vector(waves, "time")
     records = []
@@ -129,8 +130,9 @@ def held_samples(waves, vdd, clock_start, hold_read, ui, slices=4):
         edges = rising_edges(time, _vector(waves, f"v(ckb_{index})"), vdd / 2)
         # the buffer output rises once at power-up, before the bench clocks start
         edges = edges[(edges > clock_start) & (edges + hold_read <= time[-1])]
-        held = (np.interp(edges + hold_read, time, _vector(waves, f"v(xslice{index}.holdp)"))
-                - np.interp(edges + hold_read, time, _vector(waves, f"v(xslice{index}.holdn)")))
+        positive = np.interp(edges + hold_read, time, _vector(waves, f"v(xslice{index}.holdp)"))
+        negative = np.interp(edges + hold_read, time, _vector(waves, f"v(xslice{index}.holdn)"))
+        held = (positive + negative) / 2 if common else positive - negative
         records += list(zip(edges, held))
     if len(records) < 2 * slices:
         raise SpiceError(f"{len(records)} conversions are too few to read held values")

@@ -167,6 +167,20 @@ def test_held_samples_known_answer():
     assert edges.size == 4 * 10
 
 
+def test_held_common_mode_known_answer():
+    waves, _ = slice_waves()
+    waves["v(xslice1.holdp)"] = waves["v(xslice1.holdp)"] + 0.05
+    waves["v(xslice1.holdn)"] = waves["v(xslice1.holdn)"] + 0.05
+    edges, common = lm.held_samples(waves, 0.7, 0.25e-9, -5e-12, UI, common=True)
+    assert edges.size == 4 * 10
+    slice_one = np.isclose((edges - edges[0]) % (4 * UI), UI, atol=1e-12)
+    assert slice_one.sum() == 10
+    assert common[slice_one] == pytest.approx(0.35, abs=1e-9)
+    assert common[~slice_one] == pytest.approx(0.3, abs=1e-9)
+    differential = lm.held_samples(waves, 0.7, 0.25e-9, -5e-12, UI)[1]
+    assert np.std(differential) > 0.01
+
+
 def test_held_samples_garbled():
     waves, _ = slice_waves()
     missing = dict(waves)
