@@ -89,7 +89,10 @@ are ideal and carry the spread as rscale and cscale.
 4. Results
 ----------
 
-The figures in the following table were measured on the committed circuits, each from the run named beside it.
+The figures in the following table were measured on the committed circuits, on the schematic
+(transistors with estimated wire loads). Values are given at tt / ss_hot / ff_cold where three
+appear, and each bench runs as ``signoff sim signoff/lane.toml BENCH --corner CORNER``. The
+lane runs with every trim and every ``delvtrand`` at zero.
 
 .. list-table::
    :header-rows: 1
@@ -98,49 +101,73 @@ The figures in the following table were measured on the committed circuits, each
      - Value
      - Limit
      - Source
-     - Run
+     - Bench
    * - Channel loss at 8 GHz, pads included
      - 14.51 dB
      - >= 14 dB
      - channel model (ngspice AC)
-     - ``signoff sim signoff/lane.toml channel``, every corner
+     - ``channel``, every corner
    * - Symbol rate
      - 16 GBd
      - >= 16 GBd
      - transistors
-     - lane bench at tt
+     - ``lane``, every corner
    * - Far-end driver swing, open circuit
      - 450 mVppd
      - <= 450 mVppd
      - bench source
-     - lane bench at tt
+     - ``lane``, every corner
    * - PRBS7 errors, Python decoder
-     - 32 in 215 bits
+     - 0 in 215 / 0 in 215 / 0 in 199 bits
      - 0 in >= 127 bits
      - transistors, pad to 1 GHz word
-     - lane bench at tt, 304 UI simulated
+     - ``lane``, 288 symbols
    * - Analog energy, all blocks and clock buffers
-     - 0.190 pJ/bit
+     - 0.434 pJ/bit at tt
      - <= 1 pJ/bit (stretch 0.6)
      - transistors
-     - lane bench at tt
+     - ``lane`` at tt
    * - CTLE peaking at 8 GHz over DC
-     - 5.33 / 3.40 / 6.12 dB
+     - 8.11 / 6.49 / 8.20 dB
      - >= 5 dB
-     - transistors (schematic)
-     - ``signoff sim ... ctle`` at tt / ss_hot / ff_cold; ss_hot missed
+     - transistors
+     - ``ctle``
+   * - CTLE output pole, four loaded slices
+     - 13.6 / 11.3 / 16.6 GHz
+     - plan: > 10 GHz at ss_hot
+     - transistors
+     - ``ctle``
    * - Comparator, 10 mV to SR latch output
-     - 37.9 / 52.6 / 28.6 ps
+     - 38.4 / 53.0 / 29.0 ps
      - <= 80 ps
-     - transistors (schematic)
-     - ``signoff sim ... comparator`` at tt / ss_hot / ff_cold
-   * - CTLE output, hold and ladder common modes
-     - 0.351 / 0.299 / 0.347 V
+     - transistors
+     - ``comparator``
+   * - First-rank setup margin
+     - 80.7 / 41.1 / 104.2 ps
+     - >= 20 ps
+     - transistors
+     - ``slice_timing``
+   * - First-rank hold margin
+     - 87.4 / 95.0 / 81.9 ps
+     - >= 20 ps
+     - transistors
+     - ``slice_timing``
+   * - Comparator fire to code at the first rank, 2 mV
+     - 106 / 145 / 83 ps
+     - plan: <= 100 ps at ss_hot
+     - transistors
+     - ``slice_timing``
+   * - Hold-node common mode before the fire
+     - 0.352 / 0.336 / 0.368 V
      - vdd/2 +- 25 mV
      - transistors
-     - lane bench at tt (time averages)
-   * - Lane CPU time
-     - 1,877 CPU-s, 6.5 per lane symbol
-     - none
+     - ``lane``
+   * - Lane transient CPU per simulated bit
+     - 3.18 / 3.05 / 3.27 CPU-s
+     - plan: 2 CPU-s
      - ngspice, one thread
-     - lane bench at tt
+     - ``lane``
+
+The PRBS7 count is the number of bits compared in a noiseless transient, so it proves no low
+error rate. The figures that miss a plan budget are listed in ``signoff/pending`` with their
+reasons.

@@ -189,3 +189,20 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    as a 112-symbol one, and a 72-symbol fit gives h0 to h3 and the pre-cursor within 0.11 mV of
    a 112-symbol fit. At 64 symbols the summed tail beyond h3 moved by 2 mV, so 72 were kept.
 
+   Three attempts on the lane's CPU time are recorded at tt, each a whole lane bench run. The
+   first (4 ps step, deserializer latches) gave 3.15 CPU-s a simulated bit and 1,231 CPU-s for
+   the bench. The second (leaner retimer, shorter characterisation) gave 2.93 and 1,065 CPU-s.
+   The third ran every corner at 3 ps, because the ff_cold lane aborted at 4 ps 0.84 ns into
+   the run with the timestep too small at the bias current input, and gave 3.18 and 1,110 CPU-s
+   at tt (3.05 at ss_hot, 3.27 at ff_cold, three corners side by side). The plan's 2 CPU-s a
+   bit and 15 CPU-minutes a corner stay open in ``signoff/pending``. The remaining cost is
+   spread over the comparators, encoders, retimer and deserializer, with no single block
+   holding most of it.
+
+3.8 Lane attempt 3 at every corner
+   With the 3 ps step, the leaner retimer and deserializer and the shorter characterisation,
+   the lane made 0 errors at tt (215 bits compared of 288 simulated), at ss_hot (215) and at
+   ff_cold (199), with the Python decoder and taps trained on the model at each corner. The
+   hold nodes sit at 0.352, 0.336 and 0.368 V just before the comparators fire, within 25 mV
+   of vdd/2 at each corner, and fall by 108 to 155 mV within 30 ps of the fire.
+

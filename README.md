@@ -20,19 +20,32 @@ Every leaf block is one subcircuit in `circuits/`. The slice and lane levels are
 
 ## 2. Results
 
-The figures below were measured on the committed circuits. Each names its run and says whether it comes from the transistors or the model. A short transient proves no low error rate: the PRBS7 count is the number of bits simulated and compared, and ngspice's devices are noiseless in transient.
+The figures below were measured on the committed circuits, all of them on the schematic
+(transistors with estimated wire loads, no layout). Each names its run. A short transient proves
+no low error rate: the PRBS7 count is the number of bits compared, and ngspice's devices are
+noiseless in transient. The lane runs with every trim and every `delvtrand` at zero.
 
-| Figure | Value | Limit | Source | Run |
+| Figure | Value (tt / ss_hot / ff_cold) | Limit | Source | Run |
 |---|---|---|---|---|
-| Channel loss at 8 GHz, pads included | 14.51 dB | >= 14 dB | channel model (ngspice AC) | `signoff sim signoff/lane.toml channel`, every corner |
-| Symbol rate | 16 GBd | >= 16 GBd | transistors | lane bench at tt |
-| Far-end driver swing, open circuit | 450 mVppd | <= 450 mVppd | bench source | lane bench at tt |
-| PRBS7 errors, Python decoder | 32 in 215 bits | 0 in >= 127 bits | transistors, pad to 1 GHz word | lane bench at tt, 304 UI simulated |
-| Analog energy, all blocks and clock buffers | 0.190 pJ/bit | <= 1 pJ/bit (stretch 0.6) | transistors | lane bench at tt |
-| CTLE peaking at 8 GHz over DC | 5.33 / 3.40 / 6.12 dB | >= 5 dB | transistors (schematic) | `signoff sim ... ctle` at tt / ss_hot / ff_cold; ss_hot missed |
-| Comparator, 10 mV to SR latch output | 37.9 / 52.6 / 28.6 ps | <= 80 ps | transistors (schematic) | `signoff sim ... comparator` at tt / ss_hot / ff_cold |
-| CTLE output, hold and ladder common modes | 0.351 / 0.299 / 0.347 V | vdd/2 +- 25 mV | transistors | lane bench at tt (time averages) |
-| Lane bench CPU time | 1,877 CPU-s, 6.5 per lane symbol | none | ngspice, one thread per run | lane bench at tt, all of its runs |
+| Channel loss at 8 GHz, pads included | 14.51 dB | >= 14 dB | channel model (ngspice AC) | `channel` bench, every corner |
+| Symbol rate | 16 GBd | >= 16 GBd | transistors | `lane` bench, every corner |
+| Far-end driver swing, open circuit | 450 mVppd | <= 450 mVppd | bench source | `lane` bench, every corner |
+| PRBS7 errors, Python decoder | 0 in 215 / 0 in 215 / 0 in 199 bits | 0 in >= 127 bits | transistors, pad to 1 GHz word | `lane` bench, 288 symbols after 16 UI of idle |
+| Analog energy, all blocks and clock buffers | 0.434 pJ/bit at tt | <= 1 pJ/bit (stretch 0.6) | transistors | `lane` bench at tt |
+| CTLE peaking at 8 GHz over DC | 8.11 / 6.49 / 8.20 dB | >= 5 dB | transistors | `ctle` bench |
+| CTLE output pole, four loaded slices | 13.6 / 11.3 / 16.6 GHz | plan: > 10 GHz at ss_hot | transistors | `ctle` bench |
+| Comparator, 10 mV to SR latch output | 38.4 / 53.0 / 29.0 ps | <= 80 ps | transistors | `comparator` bench |
+| First-rank setup margin | 80.7 / 41.1 / 104.2 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
+| First-rank hold margin | 87.4 / 95.0 / 81.9 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
+| Common modes at tt: CTLE output, hold nodes before the fire, ladder | 0.351 / 0.352 / 0.348 V | vdd/2 +- 25 mV | transistors | `lane` bench at tt |
+| Lane bench CPU time, whole bench | 1,110 / 1,071 / 1,211 CPU-s | plan: 900 CPU-s | ngspice, one thread per run | `lane` bench, three corners side by side |
+| Lane transient CPU time per simulated bit | 3.18 / 3.05 / 3.27 CPU-s | plan: 2 CPU-s | ngspice, one thread | `lane` bench |
+
+A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
+whole `signoff run`. The PRBS7 errors are decoded by the Python decoder, the bit-exact reference
+for the RTL decoder that the logic will carry, so `prbs_rtl_bits` stays open until then. The
+lane's CPU time misses the plan's budget after three recorded attempts (design notes, section
+3.7).
 
 ## 3. Running it
 
@@ -42,16 +55,17 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every 
 listed in `signoff/pending` with its reason.
 
 On a fresh machine, these two commands run the lane at the typical corner and every test as CI
-does:
+does. Each installs the pinned Python packages of `requirements.txt` first (`make setup`), so
+neither needs any other set-up.
 
 ```
 make lane          # signoff sim signoff/lane.toml lane --corner tt
-.ci/run            # installs the Python packages, then make ci: unit tests and signoff run
+.ci/run            # installs make and time, then make ci: unit tests and signoff run
 ```
 
 `make ci` is the test command. It runs the unit tests (`python3 -m pytest -q tests`), then
-`signoff run signoff/lane.toml` whole, then prints `signoff/pending`, with the wall time of each
-stage.
+`signoff run signoff/lane.toml` whole, then prints `signoff/pending` and the wall time and
+CPU-minutes of each stage.
 
 ## 4. Open items
 
