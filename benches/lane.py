@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import dataclasses
-import os
 import resource
 import sys
 from pathlib import Path
@@ -47,19 +46,6 @@ FIRE_LEAD     = -5e-12      # hold common mode read before the comparators fire 
 DROP_HEAD     = 16          # decisions without a full start-up run
 
 TRIM_PORT_COUNT = 4 * 7 * 6  # slices, comparators, trim bits
-
-
-def corner():
-    try:
-        return {
-            "name": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"lane: {missing} is not set; run through signoff") from None
 
 
 # ------------------------------------------------------------------------------
@@ -337,7 +323,7 @@ def lane_run(setting, common_mode, start_state, first_edge, bits):
 
 
 def main():
-    setting = corner()
+    setting = spice.signoff_corner("lane")
     vdd = setting["vdd"]
     setting["folder"].mkdir(parents=True, exist_ok=True)
 

@@ -3,7 +3,6 @@
 # slice_timing.py    slice, code route and retimer first-rank timing bench
 # ==============================================================================
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -50,19 +49,6 @@ CONVERSIONS = [
 ]
 SETUP_CASES = (1, 2)
 RATED_CASE = 3
-
-
-def corner():
-    try:
-        return {
-            "name": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"slice_timing: {missing} is not set; run through signoff") from None
 
 
 # ------------------------------------------------------------------------------
@@ -190,7 +176,7 @@ def deck(setting, stop):
 
 
 def main():
-    setting = corner()
+    setting = spice.signoff_corner("slice_timing")
     vdd = setting["vdd"]
     setting["folder"].mkdir(parents=True, exist_ok=True)
     stop = FIRST_RISE + len(CONVERSIONS) * PERIOD + 50e-12

@@ -33,6 +33,20 @@ FATAL_PATTERNS = (
 )
 
 
+def signoff_corner(bench):
+    """Corner, header, netlist and run folder that signoff hands a command bench."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"{bench}: {missing} is not set; run through signoff") from None
+
+
 def write_spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"

@@ -63,3 +63,20 @@ def test_garbled_raw_fails(tmp_path):
     (tmp_path / "text.raw").write_bytes(b"Title: x\nNo. Points: 3\n")
     with pytest.raises(spice.SpiceError):
         spice.read_raw(tmp_path / "text.raw")
+
+
+def test_signoff_corner_reads_the_bench_environment(monkeypatch, tmp_path):
+    settings = {"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "0.665", "SIGNOFF_HEADER": "h.spice",
+                "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": str(tmp_path)}
+    for key, value in settings.items():
+        monkeypatch.setenv(key, value)
+    corner = spice.signoff_corner("lane")
+    assert corner["name"] == "ss_hot" and corner["vdd"] == 0.665
+    assert corner["folder"] == tmp_path and corner["netlist"] == "n.spice"
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(SystemExit, match="SIGNOFF_HEADER"):
+        spice.signoff_corner("lane")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    with pytest.raises(ValueError):
+        spice.signoff_corner("lane")
