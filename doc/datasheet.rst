@@ -89,8 +89,8 @@ are ideal and carry the spread as rscale and cscale.
 4. Results
 ----------
 
-The figures in the following table were measured on the committed circuits, on the schematic
-(transistors with estimated wire loads). Values are given at tt / ss_hot / ff_cold where three
+The figures in the following table come from one ``make ci`` run on a clean clone of commit
+c952273, on the schematic (transistors with estimated wire loads). Values are given at tt / ss_hot / ff_cold where three
 appear, and each bench runs as ``signoff sim signoff/lane.toml BENCH --corner CORNER``. The
 lane runs with every trim and every ``delvtrand`` at zero.
 
@@ -143,27 +143,27 @@ lane runs with every trim and every ``delvtrand`` at zero.
      - transistors
      - ``comparator``
    * - First-rank setup margin
-     - 80.7 / 41.1 / 104.2 ps
+     - 79.7 / 40.3 / 103.2 ps
      - >= 20 ps
      - transistors
      - ``slice_timing``
    * - First-rank hold margin
-     - 87.4 / 95.0 / 81.9 ps
+     - 87.4 / 95.9 / 81.9 ps
      - >= 20 ps
      - transistors
      - ``slice_timing``
    * - Comparator fire to code at the first rank, 2 mV
-     - 106 / 145 / 83 ps
+     - 109 / 147 / 85 ps
      - plan: <= 100 ps at ss_hot
      - transistors
      - ``slice_timing``
    * - Hold-node common mode before the fire
-     - 0.352 / 0.336 / 0.368 V
+     - 0.351 / 0.336 / 0.367 V
      - vdd/2 +- 25 mV
      - transistors
      - ``lane``
    * - Lane transient CPU per simulated bit
-     - 3.18 / 3.05 / 3.27 CPU-s
+     - 3.15 / 3.02 / 3.21 CPU-s
      - plan: 2 CPU-s
      - ngspice, one thread
      - ``lane``

@@ -20,8 +20,8 @@ Every leaf block is one subcircuit in `circuits/`. The slice and lane levels are
 
 ## 2. Results
 
-The figures below were measured on the committed circuits, all of them on the schematic
-(transistors with estimated wire loads, no layout). Each names its run. A short transient proves
+The figures below come from one `make ci` run on a clean clone of commit c952273, all of them on
+the schematic (transistors with estimated wire loads, no layout). Each names its bench. A short transient proves
 no low error rate: the PRBS7 count is the number of bits compared, and ngspice's devices are
 noiseless in transient. The lane runs with every trim and every `delvtrand` at zero.
 
@@ -35,11 +35,12 @@ noiseless in transient. The lane runs with every trim and every `delvtrand` at z
 | CTLE peaking at 8 GHz over DC | 8.11 / 6.49 / 8.20 dB | >= 5 dB | transistors | `ctle` bench |
 | CTLE output pole, four loaded slices | 13.6 / 11.3 / 16.6 GHz | plan: > 10 GHz at ss_hot | transistors | `ctle` bench |
 | Comparator, 10 mV to SR latch output | 38.4 / 53.0 / 29.0 ps | <= 80 ps | transistors | `comparator` bench |
-| First-rank setup margin | 80.7 / 41.1 / 104.2 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
-| First-rank hold margin | 87.4 / 95.0 / 81.9 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
-| Common modes at tt: CTLE output, hold nodes before the fire, ladder | 0.351 / 0.352 / 0.348 V | vdd/2 +- 25 mV | transistors | `lane` bench at tt |
-| Lane bench CPU time, whole bench | 1,110 / 1,071 / 1,211 CPU-s | plan: 900 CPU-s | ngspice, one thread per run | `lane` bench, three corners side by side |
-| Lane transient CPU time per simulated bit | 3.18 / 3.05 / 3.27 CPU-s | plan: 2 CPU-s | ngspice, one thread | `lane` bench |
+| First-rank setup margin | 79.7 / 40.3 / 103.2 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
+| First-rank hold margin | 87.4 / 95.9 / 81.9 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
+| Common modes at tt: CTLE output, hold nodes before the fire, ladder | 0.351 / 0.351 / 0.348 V | vdd/2 +- 25 mV | transistors | `lane` bench at tt |
+| Lane bench CPU time, whole bench | 1,143 / 1,097 / 1,179 CPU-s | plan: 900 CPU-s | ngspice, one thread per run | `lane` bench, three corners side by side |
+| Lane transient CPU time per simulated bit | 3.15 / 3.02 / 3.21 CPU-s | plan: 2 CPU-s | ngspice, one thread | `lane` bench |
+| CI, unit tests and `signoff run` | 1,210 s wall, 61.7 CPU-min | plan: 45 min, 200 CPU-min | 8 cores | `make ci` stage times |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
 whole `signoff run`. The PRBS7 errors are decoded by the Python decoder, the bit-exact reference
