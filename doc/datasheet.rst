@@ -90,9 +90,10 @@ are ideal and carry the spread as rscale and cscale.
 ----------
 
 The figures in the following table come from one ``make ci`` run on a clean clone of commit
-c952273, on the schematic (transistors with estimated wire loads). Values are given at tt / ss_hot / ff_cold where three
-appear, and each bench runs as ``signoff sim signoff/lane.toml BENCH --corner CORNER``. The
-lane runs with every trim and every ``delvtrand`` at zero.
+c952273, on the schematic (transistors with estimated wire loads). Values are given at tt /
+ss_hot / ff_cold where three appear, and each bench runs as
+``signoff sim signoff/lane.toml BENCH --corner CORNER``. The lane runs with every trim and
+every ``delvtrand`` at zero.
 
 .. list-table::
    :header-rows: 1
