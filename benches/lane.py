@@ -287,8 +287,7 @@ def characterise(setting, common_mode, start_state):
     _, window = link.cursors(pulse, pre=1, post=12)
     return Characterisation(phase=phase, delay=delay, first_edge=clock_for_phase(phase, delay),
                             pulse=pulse, offset=offset, hold_common=hold_common, window=window,
-                            scan_cpu=scan_cpu,
-                            fit_cpu=fit_cpu)
+                            scan_cpu=scan_cpu, fit_cpu=fit_cpu)
 
 
 def train_decoder(window, offset, thresholds, count=LANE_SYMBOLS):
@@ -333,12 +332,11 @@ def main():
     window = model.window
     taps, taps_fixed, model_errors, model_compared = train_decoder(window, model.offset, thresholds)
 
-    # transistor lane
+    # transistor lane, after every characterisation run
     characterisation_cpu = cpu_seconds()
-    lane_start = cpu_seconds()
     bits = prbs.prbs7(LANE_SYMBOLS)
     waves, stop = lane_run(setting, common_mode, start_state, model.first_edge, bits)
-    lane_cpu = cpu_seconds() - lane_start
+    lane_cpu = cpu_seconds() - characterisation_cpu
     words, marginal, edges = lane_measure.sample_words(
         waves["time"], waves["v(clk1)"], [waves[f"v(w16_{bit})"] for bit in range(48)], vdd, WORD_DELAY)
     codes = lane_measure.words_to_codes(words[edges >= SETTLE])
