@@ -44,8 +44,8 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    pole sat at 3.9 GHz. The output common mode fixes I*R and headroom fixes the pair's current
    density, so the pole rises only by scaling the whole stage. The load is now 87 ohm with
    4.0 mA per side at tt, the pair and tail three times wider, the degeneration 157 ohm and
-   900 fF (zero still at 1.1 GHz), and the hold capacitors 12 fF in place of 20 fF. The pole
-   is 11.3 GHz at ss_hot and peaking 6.5 dB. The CTLE and bias now draw 8.4 mA at tt, and the
+   900 fF (zero still at 1.1 GHz), and the hold capacitors 12 fF in place of 20 fF. The ctle
+   bench (transistors) gives a pole of 11.3 GHz at ss_hot and 6.5 dB of peaking. The CTLE and bias now draw 8.4 mA at tt, and the
    trim step falls from 2.5 to 0.9 mV, a range of 13 mV, about eight times the pair's expected
    offset. The ctle bench's holding slices had hold nodes on capacitors alone, so their
    operating point came from ngspice's transient fallback. Each is now tied through 100 Mohm
@@ -80,9 +80,9 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    The encoder's last gates, a one-fin pass-gate mux and a two-fin adder sum stage, drove the
    8 fF route to the retimer directly, so a code bit rose with a time constant near 100 ps and
    the first rank captured the previous conversion (section 3.5). Each code bit now leaves
-   through a 5-fin inverter and a 22/18-fin inverter. The slice timing bench gives an 18.2 ps
-   edge at the retimer pin at ss_hot, a setup margin of 38.9 ps at ss_hot and a hold margin of
-   72.1 ps at ff_cold, its worst corners.
+   through a 5-fin inverter and a 22/18-fin inverter. With the first retimer, the slice timing
+   bench (transistors) gave an 18.2 ps edge at the retimer pin at ss_hot, a setup margin of
+   38.9 ps at ss_hot and a hold margin of 72.1 ps at ff_cold, its worst corners.
 
 2.6 Clock to code above its budget at ss_hot
    From the comparator fire to the code at the first rank takes 145 ps at ss_hot for a 2 mV

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.lane_measure import rising_edges
 from model.spice import SpiceError
 
 # Capture clock of each first rank inside the retimer (true, complement) and
@@ -33,12 +34,9 @@ def crossings(time, wave, level, rising):
     wave = np.asarray(wave, dtype=float)
     if time.shape != wave.shape or time.size < 2 or not np.all(np.isfinite(wave)):
         raise SpiceError("waveform missing, short or not finite")
-    if rising:
-        index = np.nonzero((wave[:-1] < level) & (wave[1:] >= level))[0]
-    else:
-        index = np.nonzero((wave[:-1] > level) & (wave[1:] <= level))[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    # a falling crossing is a rising one of the negated wave
+    sign = 1.0 if rising else -1.0
+    return rising_edges(time, sign * wave, sign * level)
 
 
 def first_crossing(time, wave, level, rising, after, before=np.inf):
