@@ -64,6 +64,10 @@ make lane          # signoff sim signoff/lane.toml lane --corner tt
 .ci/run            # installs make and time, then make ci: unit tests and signoff run
 ```
 
+`make lane` prints every lane figure, and then exits non-zero while the lane rows that the
+logic and the model bench must supply (`prbs_rtl_bits` and the two eye rows) are not yet
+printed, as `signoff/pending` lists.
+
 `make ci` is the test command. It runs the unit tests (`python3 -m pytest -q tests`), then
 `signoff run signoff/lane.toml` whole, then prints `signoff/pending` and the wall time and
 CPU-minutes of each stage.
