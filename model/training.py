@@ -79,15 +79,18 @@ def correlate(codes, pattern=None):
 
 
 def align(codes, pattern=None, ratio=PEAK_RATIO):
-    """Lag of the four-lag window with the most correlation energy, lowest on a tie.
+    """Lag of the largest single correlation, the main cursor, lowest on a tie.
 
-    The peak is clear when its energy is more than `ratio` times that of the
+    Window energy only judges the peak. The four-lag window that starts at the
+    main cursor is clear when its energy is more than `ratio` times that of the
     best window sharing no lag with it. Otherwise the status is STATUS_NO_PEAK.
     """
     correlation = correlate(codes, pattern)
     window = decoder.TAP_COUNT
     energy = sum(np.roll(correlation, -j) ** 2 for j in range(window))
-    lag = int(np.argmax(energy))
+    # Adjacent windows differ only by the pre-cursor against the third post-cursor,
+    # so the energy nearly ties and must not place h0.
+    lag = int(np.argmax(correlation))
 
     distance = (np.arange(prbs.PERIOD) - lag) % prbs.PERIOD
     apart = (distance >= window) & (distance <= prbs.PERIOD - window)

@@ -78,16 +78,32 @@ def test_stronger_window_wins_in_both_orders(strong_first):
 @pytest.mark.parametrize("strong, weak, expected", [(5, 2, 400836 / 62148),
                                                    (3, 2, 143716 / 63076)])
 def test_peak_ratio_known_answer(strong, weak, expected):
-    # single echoes at lags 30 and 90 over 10 periods; the windows starting
-    # 3 lags ahead of the stronger echo tie, and the lowest lag wins
+    # single echoes at lags 30 and 90 over 10 periods; the main cursor is the
+    # stronger echo, although the windows starting up to 3 lags ahead tie with its own
     local = prbs.symbols(prbs.pattern())
     index = np.arange(1270)
     r = strong * local[(index - 30) % 127] + weak * local[(index - 90) % 127]
     alignment = training.align((r + decoder.CODE_MAX) // 2)
     assert alignment.ratio == pytest.approx(expected, rel=1e-12)
     assert alignment.clear == (expected > training.PEAK_RATIO)
-    assert alignment.lag == 27
+    assert alignment.lag == 30
     assert training.PEAK_RATIO == 4.0
+
+
+@pytest.mark.parametrize("main", [20, 101])
+def test_main_cursor_beats_precursor_window(main):
+    # pulse (1, 3, 2, 1) with its pre-cursor first: the window that starts at the
+    # pre-cursor holds 15 against 14, but h0 must land on the main cursor
+    local = prbs.symbols(prbs.pattern())
+    index = np.arange(1270)
+    pulse = {-1: 1, 0: 3, 1: 2, 2: 1}
+    r = sum(weight * local[(index - main - shift) % 127] for shift, weight in pulse.items())
+    codes = (r + decoder.CODE_MAX) // 2
+    correlation = training.correlate(codes)
+    energy = sum(np.roll(correlation, -j) ** 2 for j in range(4))
+    assert np.argmax(energy) == (main - 1) % 127
+    alignment = training.align(codes)
+    assert alignment.clear and alignment.lag == main
 
 
 def test_closed_eye_still_aligns():
