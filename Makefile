@@ -11,7 +11,7 @@ export NUMBA_CACHE_DIR := $(CURDIR)/build/numba
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: ci setup test signoff pending lane bench figures clean
+.PHONY: ci setup test signoff pending lane bench figures crossings clean
 
 # ------------------------------------------------------------------------------
 # Python packages, pinned in one list
@@ -65,6 +65,32 @@ bench: $(SETUP)
 
 figures: $(SETUP)
 	$(PYTHON) doc/figures/plot_channel.py
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ------------------------------------------------------------------------------
+# A locked corner with some of its conditions moved to the other end of the
+# specification's ranges. signoff sim refuses rscale for a deck whose resistors
+# sit in the cells, so the comparator crosses its capacitors alone here.
+CROSSINGS := \
+    ss_cold:ss_hot:temp=0 \
+    ff_hot_low:ff_cold:temp=105,vdd=0.665
+CROSSED_BENCHES := ctle comparator slice_timing
+
+crossings: $(SETUP)
+	@for entry in $(CROSSINGS); do \
+	    name=$${entry%%:*}; rest=$${entry#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | sed 's/^/--at /; s/,/ --at /g'); \
+	    for bench in $(CROSSED_BENCHES); do \
+	        echo "==== $$name: $$bench at $$corner $$at"; \
+	        signoff sim $(CONFIG) $$bench --corner $$corner $$at || exit 1; \
+	    done; \
+	done; \
+	for entry in ss_hot:0.85 ff_cold:1.15; do \
+	    corner=$${entry%%:*}; scale=$${entry#*:}; \
+	    echo "==== passives at $$scale: slice_timing and comparator at $$corner"; \
+	    signoff sim $(CONFIG) slice_timing --corner $$corner --at rscale=$$scale --at cscale=$$scale || exit 1; \
+	    signoff sim $(CONFIG) comparator --corner $$corner --at cscale=$$scale || exit 1; \
+	done
 
 clean:
 	rm -rf build
