@@ -11,7 +11,7 @@ export NUMBA_CACHE_DIR := $(CURDIR)/build/numba
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: ci setup test signoff pending lane bench figures clean
+.PHONY: ci setup test signoff pending lane bench figures cells clean
 
 # ------------------------------------------------------------------------------
 # Python packages, pinned in one list
@@ -65,6 +65,11 @@ bench: $(SETUP)
 
 figures: $(SETUP)
 	$(PYTHON) doc/figures/plot_channel.py
+
+# Yosys with the asap7 flow's mapping, one engine and the whole decoder at both
+# block lengths
+cells:
+	syn/cells.sh
 
 clean:
 	rm -rf build

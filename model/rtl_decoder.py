@@ -17,7 +17,7 @@ from model import decoder
 ROOT         = Path(__file__).resolve().parent.parent
 SOURCES      = ("rtl/viterbi_step.sv", "rtl/viterbi_engine.sv", "rtl/viterbi_decoder.sv")
 WORD_CODES   = 32
-DRAIN_CYCLES = 128
+DRAIN_CYCLES = 320
 RESET_CYCLES = 3
 TIMEOUT_S    = 1800
 

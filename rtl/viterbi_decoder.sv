@@ -4,8 +4,8 @@
 
 module viterbi_decoder #(
     parameter int BLOCK = 64,
-    parameter int STEPS = 5,
-    parameter int TRACE = 16
+    parameter int STEPS = 1,
+    parameter int TRACE = 8
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -30,11 +30,14 @@ module viterbi_decoder #(
     // Tap products
     // --------------------------------------------------------------------------
 
-    logic signed [7:0]  h [4];
-    logic signed [16:0] s1, s2, s3;
-    logic [3:0][7:0]    taps_held;
-    logic [7:0][17:0]   isi;
-    logic [18:0]        twice_s3;
+    // Taps are static while enabled, so every product is formed once here and
+    // the engines only select them.
+    logic signed [7:0]      h [4];
+    logic signed [16:0]     s1, s2, s3;
+    logic [3:0][7:0]        taps_held;
+    logic [3:0][7:0][11:0]  products;
+    logic [7:0][17:0]       isi, isi_negated;
+    logic [20:0]            bias_rising, bias_falling;
 
     always_comb begin
         for (int j = 0; j < 4; j++) h[j] = $signed(taps_held[j]);
@@ -44,15 +47,30 @@ module viterbi_decoder #(
     end
 
     always_ff @(posedge clk) begin
-        taps_held <= taps;
-        twice_s3  <= 19'(s3) <<< 1;
+        taps_held    <= taps;
+        bias_rising  <= -(21'(s3) <<< 1);
+        bias_falling <= 21'(s3) <<< 1;
+    end
+
+    // r = 2c - 7 is the code with its top bit inverted and a one appended
+    for (genvar j = 0; j < 4; j++) begin : tap
+        for (genvar c = 0; c < 8; c++) begin : code
+            always_ff @(posedge clk)
+                products[j][c] <= 12'(h[j] * $signed(4'(2 * c - 7)));
+        end
     end
 
     // isi(p) = s1 b(k-1) + s2 b(k-2) + s3 b(k-3) with b = 2 u - 1 from p = 4 u1 + 2 u2 + u3
     for (genvar p = 0; p < 8; p++) begin : past
-        always_ff @(posedge clk)
-            isi[p] <= ((p & 4) != 0 ? 18'(s1) : -18'(s1)) + ((p & 2) != 0 ? 18'(s2) : -18'(s2))
-                    + ((p & 1) != 0 ? 18'(s3) : -18'(s3));
+        logic [17:0] sum;
+
+        assign sum = ((p & 4) != 0 ? 18'(s1) : -18'(s1)) + ((p & 2) != 0 ? 18'(s2) : -18'(s2))
+                   + ((p & 1) != 0 ? 18'(s3) : -18'(s3));
+
+        always_ff @(posedge clk) begin
+            isi[p]         <= sum;
+            isi_negated[p] <= -sum;
+        end
     end
 
     // --------------------------------------------------------------------------
@@ -115,17 +133,19 @@ module viterbi_decoder #(
         for (int e = 0; e < ENGINES; e++) loads[e] = start && (turn == e);
 
     viterbi_engine #(.BLOCK(BLOCK), .STEPS(STEPS), .TRACE(TRACE), .CODES(CODES)) engine [ENGINES-1:0] (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .clear      (!enable),
-        .load       (loads),
-        .first      (!started),
-        .codes      (block_codes),
-        .taps       (taps_held),
-        .isi        (isi),
-        .twice_s3   (twice_s3),
-        .word_valid (engine_valid),
-        .word       (engine_word)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .clear        (!enable),
+        .load         (loads),
+        .first        (!started),
+        .codes        (block_codes),
+        .products     (products),
+        .isi          (isi),
+        .isi_negated  (isi_negated),
+        .bias_rising  (bias_rising),
+        .bias_falling (bias_falling),
+        .word_valid   (engine_valid),
+        .word         (engine_word)
     );
 
     // --------------------------------------------------------------------------

@@ -4,8 +4,8 @@
 
 module viterbi_engine #(
     parameter int BLOCK = 64,
-    parameter int STEPS = 5,
-    parameter int TRACE = 16,
+    parameter int STEPS = 1,
+    parameter int TRACE = 8,
     parameter int CODES = ((BLOCK + 41 + STEPS - 1) / STEPS) * STEPS + 3
 ) (
     input  logic                  clk,
@@ -14,9 +14,11 @@ module viterbi_engine #(
     input  logic                  load,
     input  logic                  first,
     input  logic [CODES-1:0][2:0] codes,
-    input  logic [3:0][7:0]       taps,
+    input  logic [3:0][7:0][11:0] products,
     input  logic [7:0][17:0]      isi,
-    input  logic [18:0]           twice_s3,
+    input  logic [7:0][17:0]      isi_negated,
+    input  logic [20:0]           bias_rising,
+    input  logic [20:0]           bias_falling,
     output logic                  word_valid,
     output logic [31:0]           word
 );
@@ -103,13 +105,15 @@ module viterbi_engine #(
         end
 
         viterbi_step trellis (
-            .metrics_in  (entering),
-            .codes       (window[i+3:i]),
-            .taps        (taps),
-            .isi         (isi),
-            .twice_s3    (twice_s3),
-            .metrics_out (chain[i+1]),
-            .survivors   (rows[STEPS-1-i])
+            .metrics_in   (entering),
+            .codes        (window[i+3:i]),
+            .products     (products),
+            .isi          (isi),
+            .isi_negated  (isi_negated),
+            .bias_rising  (bias_rising),
+            .bias_falling (bias_falling),
+            .metrics_out  (chain[i+1]),
+            .survivors    (rows[STEPS-1-i])
         );
     end
 
@@ -133,21 +137,25 @@ module viterbi_engine #(
     // Best final state
     // --------------------------------------------------------------------------
 
-    // Scanned in state order as in the reference, so ties go to the lowest state.
-    logic [2:0]  leader [8];
-    logic [20:0] lead   [8];
+    // A tree in which the higher state wins only when strictly ahead picks the
+    // same state as the reference's scan in state order, because final
+    // metrics differ by less than 2^20 and so compare exactly.
+    logic [2:0]  leader [15];
+    logic [20:0] lead   [15];
 
-    assign leader[0] = 3'd0;
-    assign lead[0]   = metrics[0];
+    for (genvar s = 0; s < 8; s++) begin : entry
+        assign leader[s] = 3'(s);
+        assign lead[s]   = metrics[s];
+    end
 
-    for (genvar s = 1; s < 8; s++) begin : scan
+    for (genvar n = 0; n < 7; n++) begin : match
         logic [20:0] gap;
         logic        ahead;
 
-        assign gap       = metrics[s] - lead[s-1];
-        assign ahead     = ~gap[20] & (|gap);
-        assign leader[s] = ahead ? 3'(s) : leader[s-1];
-        assign lead[s]   = ahead ? metrics[s] : lead[s-1];
+        assign gap          = lead[2*n+1] + ~lead[2*n];
+        assign ahead        = ~gap[20];
+        assign leader[8+n]  = ahead ? leader[2*n+1] : leader[2*n];
+        assign lead[8+n]    = ahead ? lead[2*n+1] : lead[2*n];
     end
 
     // --------------------------------------------------------------------------
@@ -159,7 +167,7 @@ module viterbi_engine #(
 
     logic [2:0] handoff [STAGES+1];
 
-    assign handoff[0] = finishing ? leader[7] : trace_state;
+    assign handoff[0] = finishing ? leader[14] : trace_state;
 
     for (genvar k = 0; k < STAGES; k++) begin : stage
         localparam int TOP    = TOTAL - 1 - k * TRACE;

@@ -1,0 +1,73 @@
+# ==============================================================================
+# cells.tcl    Yosys synthesis of the decoder for a cell count
+# ==============================================================================
+
+yosys -import
+
+set top     $::env(SYN_TOP)
+set block   $::env(SYN_BLOCK)
+set libs    $::env(SYN_LIBS)
+set seq_lib $::env(SYN_SEQ_LIB)
+set flow    $::env(FLOW_HOME)
+set report  $::env(SYN_REPORT)
+
+# ------------------------------------------------------------------------------
+# Options of the stock asap7 flow
+# ------------------------------------------------------------------------------
+set dont_use  {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*}
+set adder_map $flow/platforms/asap7/yoSys/cells_adders_R.v
+if {[info exists ::env(SYN_ADDER_MAP)]} { set adder_map $::env(SYN_ADDER_MAP) }
+set lcu_map   $flow/platforms/common/lcu_kogge_stone.v
+set abc_flow  $flow/scripts/abc_speed.script
+set period_ps 2000
+if {[info exists ::env(SYN_PERIOD_PS)]} { set period_ps $::env(SYN_PERIOD_PS) }
+
+set lib_args {}
+foreach lib $libs { lappend lib_args -liberty $lib }
+set dont_use_args {}
+foreach cell $dont_use { lappend dont_use_args -dont_use $cell }
+
+# ------------------------------------------------------------------------------
+# Read and map
+# ------------------------------------------------------------------------------
+set sources {rtl/viterbi_step.sv rtl/viterbi_engine.sv rtl/viterbi_decoder.sv}
+if {[info exists ::env(SYN_SOURCES)]} { set sources $::env(SYN_SOURCES) }
+set parameters {}
+if {$top ne "viterbi_step"} { set parameters [list -G BLOCK=$block] }
+read_slang -D SYNTHESIS --top $top {*}$parameters {*}$sources
+hierarchy -check -top $top
+
+# Engines stay whole modules, so each is mapped once and counted per instance.
+setattr -mod -set keep_hierarchy 1 viterbi_engine*
+
+synth -flatten -run :fine -extra-map $lcu_map
+synth -top $top -run fine: -extra-map $lcu_map
+opt -purge
+
+if {$adder_map ne ""} {
+    extract_fa
+    techmap -map $adder_map
+    techmap
+    opt -fast -purge
+}
+
+dfflibmap -liberty $seq_lib {*}$dont_use_args
+opt
+setundef -zero
+
+set constraints [file join [file dirname $report] $top.$block.constr]
+set handle [open $constraints w]
+puts $handle "set_driving_cell BUFx2_ASAP7_75t_R"
+puts $handle "set_load 3.898"
+close $handle
+abc -script $abc_flow {*}$lib_args {*}$dont_use_args -constr $constraints -D $period_ps
+
+splitnets
+opt_clean -purge
+hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L
+
+# ------------------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------------------
+tee -o $report stat {*}$lib_args -top $top
+write_verilog -noattr [file rootname $report].v

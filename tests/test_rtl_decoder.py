@@ -1,0 +1,150 @@
+# ==============================================================================
+# test_rtl_decoder.py    RTL decoder wrapper and decoder bench figures
+# ==============================================================================
+
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import decoder, rtl_decoder
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "decoder.py"
+SPEC = importlib.util.spec_from_file_location("decoder_bench", BENCH)
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
+                                  reason="Icarus Verilog is not installed")
+
+# ------------------------------------------------------------------------------
+# Stream formats
+# ------------------------------------------------------------------------------
+
+
+def test_decided_count_whole_blocks_only():
+    # a block counts with its 25 look-ahead symbols and 3 filter samples
+    assert rtl_decoder.decided_count(64 + 28, 64) == 64
+    assert rtl_decoder.decided_count(64 + 27, 64) == 0
+    assert rtl_decoder.decided_count(256 + 28, 128) == 256
+    assert rtl_decoder.decided_count(256 + 27, 128) == 128
+
+
+def test_pack_words_oldest_code_in_low_bits():
+    codes = np.zeros(40, np.int64)
+    codes[0], codes[1], codes[31], codes[32] = 1, 7, 4, 3
+    lines = rtl_decoder.pack_words(codes)
+    assert len(lines) == 2
+    assert int(lines[0], 16) == 1 | (7 << 3) | (4 << 93)
+    assert int(lines[1], 16) == 3
+
+
+def test_taps_word_order_and_sign():
+    assert rtl_decoder.taps_word(np.array([-1, 2, -128, 127])) == "7f8002ff"
+    assert rtl_decoder.taps_word(np.array([127, -128, 2, -1])) == "ff02807f"
+
+
+def test_parse_output_bits_in_stream_order():
+    bits, latency = rtl_decoder.parse_output("00000001\n80000000\nlatency 7\nend\n", 2)
+    assert latency == 7
+    assert bits.size == 64
+    assert bits[0] == 1 and bits[63] == 1 and bits[1:63].sum() == 0
+
+
+@pytest.mark.parametrize("text", [
+    "0000000g\nlatency 3\nend\n",                 # garbled word
+    "00000001\nlatency 3\n",                      # no end line
+    "00000001\nend\n",                            # no latency
+    "00000001\nlatency 3\nend\n",                 # one word of two
+    "unknown output at cycle 4\n00000001\n00000002\nlatency 3\nend\n",
+])
+def test_parse_output_faults(text):
+    with pytest.raises(rtl_decoder.RtlError):
+        rtl_decoder.parse_output(text, 2)
+
+
+def test_garbled_codes_fail():
+    with pytest.raises(ValueError):
+        rtl_decoder.decode(np.full(200, 8), np.array([64, 16, 0, 0]))
+    with pytest.raises(ValueError):
+        rtl_decoder.decode(np.zeros(200, np.int64), np.array([64, 16, 0, 200]))
+    with pytest.raises(ValueError):
+        rtl_decoder.decode(np.zeros(80, np.int64), np.array([64, 16, 0, 0]))
+
+
+def test_missing_simulator_fails(tmp_path):
+    codes = np.random.default_rng(0).integers(0, 8, 200)
+    with pytest.raises(rtl_decoder.RtlError):
+        rtl_decoder.decode(codes, np.array([64, 16, 0, 0]), folder=tmp_path,
+                           iverilog=str(tmp_path / "no_iverilog"))
+    with pytest.raises(rtl_decoder.RtlError):
+        rtl_decoder.decode(codes, np.array([64, 16, 0, 0]), folder=tmp_path,
+                           vvp=str(tmp_path / "no_vvp"))
+
+# ------------------------------------------------------------------------------
+# Known answers from the Python decoder
+# ------------------------------------------------------------------------------
+
+
+@needs_icarus
+@pytest.mark.parametrize("block", decoder.BLOCKS_ALLOWED)
+def test_rtl_matches_python_decoder(block, tmp_path):
+    rng = np.random.default_rng(5)
+    symbols = 2 * rng.integers(0, 2, 700) - 1
+    levels = np.convolve(symbols, [3.0, 2.0, 1.0, 1.0])[:symbols.size] + rng.normal(0, 0.8, 700)
+    codes = decoder.flash_codes(levels)
+    taps = np.array([48, 32, 16, 16])
+    run = rtl_decoder.decode(codes, taps, block=block, folder=tmp_path)
+    expected = decoder.decode(codes, taps, block=block)
+    assert run.bits.size == rtl_decoder.decided_count(codes.size, block)
+    assert np.array_equal(run.bits, expected[:run.bits.size])
+    assert run.latency > block // 32
+    assert run.cpu_s > 0
+
+
+@needs_icarus
+def test_rtl_matches_at_extreme_taps(tmp_path):
+    # the largest metrics wrap within a block and every compare crosses zero
+    codes = np.random.default_rng(9).integers(0, 8, 400)
+    for taps in ([-128, -128, -128, -128], [127, -128, 127, -128], [0, 0, 0, 0]):
+        run = rtl_decoder.decode(codes, np.array(taps), folder=tmp_path)
+        expected = decoder.decode(codes, np.array(taps))
+        assert np.array_equal(run.bits, expected[:run.bits.size])
+
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+
+def test_hold_noise_adds_both_capacitors():
+    # 1.5 mV with 2 kT/C of 12 fF at 300.15 K (0.8311 mV) gives 1.7148 mV
+    assert bench.hold_noise_v(1.5, 12, 27) == pytest.approx(1.7148e-3, rel=2e-4)
+    # without input noise only kT/C remains, and it falls as the capacitor grows
+    assert bench.hold_noise_v(0.0, 12, 27) == pytest.approx(0.83107e-3, rel=2e-4)
+    assert bench.hold_noise_v(0.0, 48, 27) == pytest.approx(0.41554e-3, rel=2e-4)
+
+
+def test_model_codes_follow_the_window():
+    case = bench.load_case()
+    quiet = bench.model_codes(case, 2000, 0.0, 1)
+    assert quiet.min() >= 0 and quiet.max() <= 7
+    # past the first four symbols every level lies beyond +-60 mV, so only the
+    # outer codes appear, and a symbol and its neighbours all high give 94 mV
+    assert set(np.unique(quiet[4:])) == {0, 1, 6, 7}
+    levels = bench.link.levels(case["window"], np.ones(8))
+    assert bench.link.flash_codes(levels, case["thresholds"])[4:].tolist() == [7, 7, 7, 7]
+    assert np.array_equal(bench.model_codes(case, 500, 5e-3, 3), bench.model_codes(case, 500, 5e-3, 3))
+
+
+def test_case_with_missing_figure_fails(tmp_path):
+    case = json.loads(bench.CASE.read_text())
+    del case["noisy_noise_mv"]
+    path = tmp_path / "case.json"
+    path.write_text(json.dumps(case))
+    with pytest.raises(SystemExit):
+        bench.load_case(path)
+    with pytest.raises(SystemExit):
+        bench.load_case(tmp_path / "absent.json")
