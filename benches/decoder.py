@@ -18,7 +18,7 @@ from model import decoder, link, measure_errors, prbs, rtl_decoder, training  # 
 CASE      = ROOT / "tests/cases/decoder_channel_tt.json"
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
-BLOCK     = decoder.BLOCK
+BLOCK     = rtl_decoder.BLOCK
 
 
 # ------------------------------------------------------------------------------

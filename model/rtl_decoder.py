@@ -15,7 +15,8 @@ import numpy as np
 from model import decoder
 
 ROOT         = Path(__file__).resolve().parent.parent
-SOURCES      = ("rtl/viterbi_step.sv", "rtl/viterbi_engine.sv", "rtl/viterbi_decoder.sv")
+BLOCK        = 128    # the RTL's default, chosen from the cell count
+SOURCES      = ("rtl/viterbi_step.sv", "rtl/viterbi_decoder.sv")
 WORD_CODES   = 32
 DRAIN_CYCLES = 320
 RESET_CYCLES = 3
@@ -48,7 +49,7 @@ class RtlRun:
 TESTBENCH = """\
 `timescale 1ns/1ps
 module decoder_tb;
-    parameter int BLOCK = 64;
+    parameter int BLOCK = 128;
 
     logic        clk = 1'b0, rst_n = 1'b1, enable = 1'b0, word_valid = 1'b0;
     logic [95:0] word = '0;
@@ -100,7 +101,7 @@ endmodule
 # ------------------------------------------------------------------------------
 
 
-def decided_count(count, block=decoder.BLOCK):
+def decided_count(count, block=BLOCK):
     """Symbols from 0 on whose block has its look-ahead and filter samples in the stream."""
     blocks = (count - decoder.LOOK_AHEAD - (decoder.TAP_COUNT - 1)) // block
     return max(blocks, 0) * block
@@ -175,7 +176,7 @@ def _run(command, folder, timeout_s):
     return result.stdout
 
 
-def decode(codes, taps_q, block=decoder.BLOCK, folder=None, iverilog=None, vvp=None,
+def decode(codes, taps_q, block=BLOCK, folder=None, iverilog=None, vvp=None,
            timeout_s=TIMEOUT_S):
     """Decode a code stream with the RTL decoder in Icarus.
 

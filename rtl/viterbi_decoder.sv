@@ -3,8 +3,7 @@
 // ==============================================================================
 
 module viterbi_decoder #(
-    parameter int BLOCK = 64,
-    parameter int STEPS = 1,
+    parameter int BLOCK = 128,
     parameter int TRACE = 8
 ) (
     input  logic        clk,
@@ -17,21 +16,30 @@ module viterbi_decoder #(
     output logic [31:0] bits
 );
 
-    localparam int PRE_RUN = 16;
-    localparam int TOTAL   = PRE_RUN + BLOCK + 25;
-    localparam int CYCLES  = (TOTAL + STEPS - 1) / STEPS;
-    localparam int CODES   = CYCLES * STEPS + 3;
-    localparam int SLOTS   = BLOCK / 32;
-    localparam int SPAN    = (BLOCK + 27) / 32 + 2;
-    localparam int LEAD    = SPAN - 2;
-    localparam int ENGINES = (CYCLES + SLOTS) / SLOTS;
+    localparam int PRE_RUN    = 16;
+    localparam int LOOK_AHEAD = 25;
+    localparam int TOTAL      = PRE_RUN + BLOCK + LOOK_AHEAD;
+    localparam int SLOTS      = BLOCK / 32;
+    localparam int STAGES     = (TOTAL + SLOTS - 1) / SLOTS;
+    localparam int LEAD       = 2;
+    localparam int HELD       = (80 + 31 * (TOTAL - 1) + 31) / 32;
+    localparam int TRACES     = (BLOCK + LOOK_AHEAD + TRACE - 1) / TRACE;
+    localparam int EMIT       = TOTAL + 1 + TRACES;
+    localparam int EMIT_SLOT  = EMIT % SLOTS;
+    localparam int EQUAL      = PRE_RUN / SLOTS;
+    localparam int SLOT_BITS  = (SLOTS > 1) ? $clog2(SLOTS) : 1;
+
+    // Delay from its step to the traceback stage that reads a survivor row
+    function automatic int wait_of(int step);
+        return TOTAL + (TOTAL - 1 - step) / TRACE - step;
+    endfunction
 
     // --------------------------------------------------------------------------
     // Tap products
     // --------------------------------------------------------------------------
 
     // Taps are static while enabled, so every product is formed once here and
-    // the engines only select them.
+    // the stages only select them.
     logic signed [7:0]      h [4];
     logic signed [16:0]     s1, s2, s3;
     logic [3:0][7:0]        taps_held;
@@ -74,99 +82,202 @@ module viterbi_decoder #(
     end
 
     // --------------------------------------------------------------------------
-    // Stream and block starts
+    // Stream and block entry
     // --------------------------------------------------------------------------
 
-    // A block starts once the word with its last look-ahead code arrives.
-    logic                          running;
-    logic [SPAN-2:0][95:0]         held;
-    logic [SPAN-1:0][31:0][2:0]    recent;
-    logic [CODES-1:0][2:0]         block_codes;
-    logic [$clog2(LEAD+1)-1:0]     warm;
-    logic [$clog2(SLOTS)-1:0]      slot;
-    logic [$clog2(ENGINES)-1:0]    turn;
-    logic                          started, start;
+    // Block n enters stage 0 with word 2 + SLOTS n and takes one trellis step a
+    // cycle, so every stage reads its codes at fixed places in the history.
+    // The history shifts every cycle, which is why the stream may have no gaps.
+    logic [HELD-1:0][95:0]      history;
+    logic [32*HELD-1:0][2:0]    recent;
+    logic [1:0]                 warm;
+    logic [SLOT_BITS-1:0]       slot;
+    logic                       started, start;
 
-    assign running = enable && word_valid;
-    assign start   = running && (warm == LEAD) && (slot == '0);
-    assign recent  = {word, held};
+    assign start  = enable && word_valid && (warm == 2'(LEAD)) && (slot == '0);
+    assign recent = history;
 
-    for (genvar i = 0; i < CODES; i++) begin : pick
-        if (PRE_RUN + i < 32 * SPAN) begin : present
-            assign block_codes[i] = recent[(PRE_RUN + i) / 32][(PRE_RUN + i) % 32];
-        end else begin : absent
-            assign block_codes[i] = 3'd0;
-        end
-    end
+    always_ff @(posedge clk)
+        history <= {word, history[HELD-1:1]};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            held    <= '0;
             warm    <= '0;
             slot    <= '0;
-            turn    <= '0;
             started <= 1'b0;
         end else if (!enable) begin
-            held    <= '0;
             warm    <= '0;
             slot    <= '0;
-            turn    <= '0;
             started <= 1'b0;
         end else if (word_valid) begin
-            held <= {word, held[SPAN-2:1]};
-            if (warm != LEAD) warm <= warm + 1'b1;
-            else              slot <= (slot == SLOTS - 1) ? '0 : slot + 1'b1;
-            if (start) begin
-                started <= 1'b1;
-                turn    <= (turn == ENGINES - 1) ? '0 : turn + 1'b1;
+            if (warm != 2'(LEAD)) warm <= warm + 1'b1;
+            else                  slot <= (slot == SLOT_BITS'(SLOTS - 1)) ? '0 : slot + 1'b1;
+            if (start) started <= 1'b1;
+        end
+
+    // Block 0 has no pre-run, so its metrics are made equal again at symbol 0.
+    logic [PRE_RUN-1:0] first_line;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)       first_line <= '0;
+        else if (!enable) first_line <= '0;
+        else              first_line <= {first_line[PRE_RUN-2:0], start && !started};
+
+    // --------------------------------------------------------------------------
+    // Forward stages
+    // --------------------------------------------------------------------------
+
+    logic [STAGES-1:0][7:0][20:0] metrics;
+
+    for (genvar j = 0; j < STAGES; j++) begin : stage
+        logic [7:0][20:0]       entering;
+        logic [7:0][20:0]       stepped;
+        logic [7:0]             row;
+        logic [SLOTS-1:0][11:0] windows;
+        logic [11:0]            window;
+
+        // metrics from the previous stage at slot 0, own metrics otherwise
+        if (j == 0) begin : head
+            assign entering = (slot == '0) ? '0 : metrics[0];
+        end else if (j == EQUAL) begin : equal
+            assign entering = (slot != '0) ? metrics[j] : first_line[PRE_RUN-1] ? '0 : metrics[j-1];
+        end else begin : body
+            assign entering = (slot == '0) ? metrics[j-1] : metrics[j];
+        end
+
+        for (genvar s = 0; s < SLOTS; s++) begin : place
+            localparam int AT = 32 * HELD - 80 - 31 * (SLOTS * j + s);
+            if (AT >= 0) begin : held
+                assign windows[s] = recent[AT+3:AT];
+            end else begin : beyond
+                assign windows[s] = '0;
             end
         end
 
+        assign window = windows[slot];
+
+        viterbi_step trellis (
+            .metrics_in   (entering),
+            .codes        (window),
+            .products     (products),
+            .isi          (isi),
+            .isi_negated  (isi_negated),
+            .bias_rising  (bias_rising),
+            .bias_falling (bias_falling),
+            .metrics_out  (stepped),
+            .survivors    (row)
+        );
+
+        always_ff @(posedge clk)
+            metrics[j] <= stepped;
+
+        // Survivor rows of block steps wait here for their traceback stage.
+        if (SLOTS * j + SLOTS - 1 >= PRE_RUN) begin : trail
+            localparam int FIRST  = (SLOTS * j > PRE_RUN) ? SLOTS * j : PRE_RUN;
+            localparam int LENGTH = wait_of(FIRST) + 1;
+
+            logic [LENGTH-1:0][7:0] rows;
+
+            always_ff @(posedge clk)
+                rows <= (8 * LENGTH)'({rows, row});
+        end
+    end
+
     // --------------------------------------------------------------------------
-    // Engines
+    // Best final state
     // --------------------------------------------------------------------------
 
-    logic [ENGINES-1:0]       loads, engine_valid;
-    logic [ENGINES-1:0][31:0] engine_word;
+    // A tree in which the higher state wins only when strictly ahead picks the
+    // same state as the reference's scan in state order, because final
+    // metrics differ by less than 2^20 and so compare exactly.
+    logic [2:0]  leader [15];
+    logic [20:0] lead   [15];
+    logic [2:0]  best;
 
-    always_comb
-        for (int e = 0; e < ENGINES; e++) loads[e] = start && (turn == e);
+    for (genvar s = 0; s < 8; s++) begin : entry
+        assign leader[s] = 3'(s);
+        assign lead[s]   = metrics[STAGES-1][s];
+    end
 
-    viterbi_engine #(.BLOCK(BLOCK), .STEPS(STEPS), .TRACE(TRACE), .CODES(CODES)) engine [ENGINES-1:0] (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .clear        (!enable),
-        .load         (loads),
-        .first        (!started),
-        .codes        (block_codes),
-        .products     (products),
-        .isi          (isi),
-        .isi_negated  (isi_negated),
-        .bias_rising  (bias_rising),
-        .bias_falling (bias_falling),
-        .word_valid   (engine_valid),
-        .word         (engine_word)
-    );
+    for (genvar n = 0; n < 7; n++) begin : match
+        logic [20:0] gap;
+        logic        ahead;
+
+        assign gap         = lead[2*n+1] + ~lead[2*n];
+        assign ahead       = ~gap[20];
+        assign leader[8+n] = ahead ? leader[2*n+1] : leader[2*n];
+        assign lead[8+n]   = ahead ? lead[2*n+1] : lead[2*n];
+    end
+
+    always_ff @(posedge clk)
+        best <= leader[14];
+
+    // --------------------------------------------------------------------------
+    // Traceback
+    // --------------------------------------------------------------------------
+
+    // Stage k runs in cycle TOTAL + 1 + k of a block and every bit it decides
+    // is delayed to the cycle in which its word is sent.
+    logic [2:0]       trace_state [TRACES+1];
+    logic [BLOCK-1:0] decided;
+
+    assign trace_state[0] = best;
+
+    for (genvar k = 0; k < TRACES; k++) begin : back
+        localparam int TOP    = TOTAL - 1 - k * TRACE;
+        localparam int BOTTOM = (TOTAL - (k + 1) * TRACE > PRE_RUN) ? TOTAL - (k + 1) * TRACE : PRE_RUN;
+
+        logic [2:0] state [BOTTOM:TOP+1];
+        logic [2:0] kept;
+
+        assign state[TOP+1] = trace_state[k];
+
+        for (genvar g = TOP; g >= BOTTOM; g--) begin : step
+            localparam int AT = TOTAL + k - g;
+
+            assign state[g] = {state[g+1][1:0], stage[g/SLOTS].trail.rows[AT][state[g+1]]};
+
+            if (g < PRE_RUN + BLOCK) begin : bit_delay
+                localparam int DELAY = TRACES - k + (g - PRE_RUN) / 32;
+
+                logic [DELAY-1:0] line;
+
+                always_ff @(posedge clk)
+                    line <= DELAY'({line, state[g+1][2]});
+
+                assign decided[g-PRE_RUN] = line[DELAY-1];
+            end
+        end
+
+        always_ff @(posedge clk)
+            kept <= state[BOTTOM];
+
+        assign trace_state[k+1] = kept;
+    end
 
     // --------------------------------------------------------------------------
     // Output
     // --------------------------------------------------------------------------
 
-    logic [31:0] merged;
+    logic [EMIT+SLOTS-2:0]     live;
+    logic [SLOTS-1:0][31:0]    words;
+    logic [SLOT_BITS-1:0]      part;
 
-    always_comb begin
-        merged = '0;
-        for (int e = 0; e < ENGINES; e++)
-            merged = merged | (engine_word[e] & {32{engine_valid[e]}});
-    end
+    assign words = decided;
+    assign part  = SLOT_BITS'((slot + SLOTS - EMIT_SLOT) % SLOTS);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)       live <= '0;
+        else if (!enable) live <= '0;
+        else              live <= {live[EMIT+SLOTS-3:0], start};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             bits_valid <= 1'b0;
             bits       <= '0;
         end else begin
-            bits_valid <= |engine_valid;
-            bits       <= merged;
+            bits_valid <= |live[EMIT+SLOTS-2:EMIT-1];
+            bits       <= (|live[EMIT+SLOTS-2:EMIT-1]) ? words[part] : '0;
         end
 
 endmodule

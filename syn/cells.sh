@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# cells.sh    cell counts of one engine and the decoder at both blocks
+# cells.sh    cell counts of the trellis step and the decoder at both blocks
 # ==============================================================================
 set -euo pipefail
 
@@ -22,31 +22,37 @@ seq_lib=$lib_dir/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib
 libs+=("$seq_lib")
 
 # ------------------------------------------------------------------------------
-# One run per top and block, two at a time
+# One run per block and adder mapping, two at a time
 # ------------------------------------------------------------------------------
+# "stock" maps full adders onto FAx1 cells as the asap7 flow does by default,
+# "plain" leaves adders to ABC (ADDER_MAP_FILE empty in the flow).
 run() {
-    local top=$1 block=$2
-    SYN_TOP=$top SYN_BLOCK=$block SYN_LIBS="${libs[*]}" SYN_SEQ_LIB=$seq_lib \
-        SYN_REPORT=$out/$top.$block.stat TMPDIR=/tmp \
-        /usr/bin/time -f "%U %S" -o "$out/$top.$block.time" \
-        yosys -q -l "$out/$top.$block.log" -c syn/cells.tcl > /dev/null
+    local block=$1 mapping=$2 adders=
+    [ "$mapping" = stock ] && adders=$FLOW_HOME/platforms/asap7/yoSys/cells_adders_R.v
+    SYN_TOP=viterbi_decoder SYN_BLOCK=$block SYN_LIBS="${libs[*]}" SYN_SEQ_LIB=$seq_lib \
+        SYN_ADDER_MAP=$adders SYN_REPORT=$out/decoder.$block.$mapping.stat TMPDIR=/tmp \
+        /usr/bin/time -f "%U %S" -o "$out/decoder.$block.$mapping.time" \
+        yosys -q -l "$out/decoder.$block.$mapping.log" -c syn/cells.tcl > /dev/null
 }
 
-for block in 64 128; do
-    run viterbi_engine "$block" &
-    run viterbi_decoder "$block" &
-    wait -n && wait -n || { echo "cells: a synthesis run failed, see $out/*.log" >&2; exit 1; }
+for mapping in plain stock; do
+    run 64 "$mapping" & first=$!
+    run 128 "$mapping" & second=$!
+    wait "$first" && wait "$second" || { echo "cells: a synthesis run failed, see $out/*.log" >&2; exit 1; }
 done
 
 # ------------------------------------------------------------------------------
 # Counts
 # ------------------------------------------------------------------------------
-for block in 64 128; do
-    for top in viterbi_engine viterbi_decoder; do
-        count=$(awk '/ cells$/ { value = $1 } END { print value }' "$out/$top.$block.stat")
-        flops=$(awk '/DFF/ { total += $1 } END { print total + 0 }' "$out/$top.$block.stat")
-        cpu=$(awk '{ print $1 + $2 }' "$out/$top.$block.time")
-        [ -n "$count" ] || { echo "cells: no count in $out/$top.$block.stat" >&2; exit 1; }
-        printf '%-16s B = %-3s %8s cells %7s flip-flops %8.0f CPU-s\n' "$top" "$block" "$count" "$flops" "$cpu"
+printf '%-8s %-6s %10s %10s %12s %9s\n' block adders step decoder flip-flops CPU-s
+for mapping in plain stock; do
+    for block in 64 128; do
+        stat=$out/decoder.$block.$mapping.stat
+        step=$(awk '/^=== viterbi_step/ { inside = 1 } inside && / cells$/ { print $1; exit }' "$stat")
+        total=$(awk '/design hierarchy/ { inside = 1 } inside && / cells$/ { print $1; exit }' "$stat")
+        flops=$(awk '/design hierarchy/ { inside = 1 } inside && /DFF/ { sum += $1 } END { print sum + 0 }' "$stat")
+        cpu=$(awk '{ print $1 + $2 }' "$out/decoder.$block.$mapping.time")
+        [ -n "$step" ] && [ -n "$total" ] || { echo "cells: no count in $stat" >&2; exit 1; }
+        printf '%-8s %-6s %10s %10s %12s %9.0f\n' "$block" "$mapping" "$step" "$total" "$flops" "$cpu"
     done
 done

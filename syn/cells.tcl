@@ -30,15 +30,15 @@ foreach cell $dont_use { lappend dont_use_args -dont_use $cell }
 # ------------------------------------------------------------------------------
 # Read and map
 # ------------------------------------------------------------------------------
-set sources {rtl/viterbi_step.sv rtl/viterbi_engine.sv rtl/viterbi_decoder.sv}
+set sources {rtl/viterbi_step.sv rtl/viterbi_decoder.sv}
 if {[info exists ::env(SYN_SOURCES)]} { set sources $::env(SYN_SOURCES) }
 set parameters {}
 if {$top ne "viterbi_step"} { set parameters [list -G BLOCK=$block] }
-read_slang -D SYNTHESIS --top $top {*}$parameters {*}$sources
+read_slang -D SYNTHESIS --keep-hierarchy --top $top {*}$parameters {*}$sources
 hierarchy -check -top $top
 
-# Engines stay whole modules, so each is mapped once and counted per instance.
-setattr -mod -set keep_hierarchy 1 viterbi_engine*
+# Trellis steps stay whole modules, so the step is mapped once and counted per stage.
+setattr -mod -set keep_hierarchy 1 viterbi_step*
 
 synth -flatten -run :fine -extra-map $lcu_map
 synth -top $top -run fine: -extra-map $lcu_map

@@ -111,7 +111,7 @@ def test_rtl_matches_at_extreme_taps(tmp_path):
     codes = np.random.default_rng(9).integers(0, 8, 400)
     for taps in ([-128, -128, -128, -128], [127, -128, 127, -128], [0, 0, 0, 0]):
         run = rtl_decoder.decode(codes, np.array(taps), folder=tmp_path)
-        expected = decoder.decode(codes, np.array(taps))
+        expected = decoder.decode(codes, np.array(taps), block=rtl_decoder.BLOCK)
         assert np.array_equal(run.bits, expected[:run.bits.size])
 
 # ------------------------------------------------------------------------------
