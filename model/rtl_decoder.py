@@ -16,7 +16,7 @@ from model import decoder
 
 ROOT         = Path(__file__).resolve().parent.parent
 BLOCK        = 128    # the RTL's default, chosen from the cell count
-SOURCES      = ("rtl/viterbi_step.sv", "rtl/viterbi_decoder.sv")
+SOURCES      = ("rtl/viterbi_step.sv", "rtl/viterbi_stage.sv", "rtl/viterbi_decoder.sv")
 WORD_CODES   = 32
 DRAIN_CYCLES = 320
 RESET_CYCLES = 3

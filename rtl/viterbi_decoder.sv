@@ -39,23 +39,26 @@ module viterbi_decoder #(
     // --------------------------------------------------------------------------
 
     // Taps are static while enabled, so every product is formed once here and
-    // the stages only select them.
-    logic signed [7:0]      h [4];
+    // the stages only select them. The autocorrelation is taken from the taps
+    // port and the code products from its registered copy, because ABC's
+    // equivalence sweep stalled on the two sets of multipliers sharing inputs.
+    logic signed [7:0]      given [4], h [4];
     logic signed [16:0]     s1, s2, s3;
     logic [3:0][7:0]        taps_held;
     logic [3:0][7:0][11:0]  products;
     logic [7:0][17:0]       isi, isi_negated;
     logic [20:0]            bias_rising, bias_falling;
 
-    always_comb begin
-        for (int j = 0; j < 4; j++) h[j] = $signed(taps_held[j]);
-        s1 = 17'(h[0] * h[1]) + 17'(h[1] * h[2]) + 17'(h[2] * h[3]);
-        s2 = 17'(h[0] * h[2]) + 17'(h[1] * h[3]);
-        s3 = 17'(h[0] * h[3]);
+    for (genvar j = 0; j < 4; j++) begin : unpack
+        assign given[j] = $signed(taps[8*j +: 8]);
+        assign h[j]     = $signed(taps_held[j]);
     end
 
     always_ff @(posedge clk) begin
         taps_held    <= taps;
+        s1           <= 17'(given[0] * given[1]) + 17'(given[1] * given[2]) + 17'(given[2] * given[3]);
+        s2           <= 17'(given[0] * given[2]) + 17'(given[1] * given[3]);
+        s3           <= 17'(given[0] * given[3]);
         bias_rising  <= -(21'(s3) <<< 1);
         bias_falling <= 21'(s3) <<< 1;
     end
@@ -130,19 +133,16 @@ module viterbi_decoder #(
     logic [STAGES-1:0][7:0][20:0] metrics;
 
     for (genvar j = 0; j < STAGES; j++) begin : stage
-        logic [7:0][20:0]       entering;
-        logic [7:0][20:0]       stepped;
+        logic [7:0][20:0]       previous;
         logic [7:0]             row;
         logic [SLOTS-1:0][11:0] windows;
-        logic [11:0]            window;
 
-        // metrics from the previous stage at slot 0, own metrics otherwise
         if (j == 0) begin : head
-            assign entering = (slot == '0) ? '0 : metrics[0];
+            assign previous = '0;
         end else if (j == EQUAL) begin : equal
-            assign entering = (slot != '0) ? metrics[j] : first_line[PRE_RUN-1] ? '0 : metrics[j-1];
+            assign previous = first_line[PRE_RUN-1] ? '0 : metrics[j-1];
         end else begin : body
-            assign entering = (slot == '0) ? metrics[j-1] : metrics[j];
+            assign previous = metrics[j-1];
         end
 
         for (genvar s = 0; s < SLOTS; s++) begin : place
@@ -154,22 +154,19 @@ module viterbi_decoder #(
             end
         end
 
-        assign window = windows[slot];
-
-        viterbi_step trellis (
-            .metrics_in   (entering),
-            .codes        (window),
+        viterbi_stage forward (
+            .clk          (clk),
+            .shift        (slot == '0),
+            .previous     (previous),
+            .codes        (windows[slot]),
             .products     (products),
             .isi          (isi),
             .isi_negated  (isi_negated),
             .bias_rising  (bias_rising),
             .bias_falling (bias_falling),
-            .metrics_out  (stepped),
+            .metrics      (metrics[j]),
             .survivors    (row)
         );
-
-        always_ff @(posedge clk)
-            metrics[j] <= stepped;
 
         // Survivor rows of block steps wait here for their traceback stage.
         if (SLOTS * j + SLOTS - 1 >= PRE_RUN) begin : trail
@@ -264,7 +261,7 @@ module viterbi_decoder #(
     logic [SLOT_BITS-1:0]      part;
 
     assign words = decided;
-    assign part  = SLOT_BITS'((slot + SLOTS - EMIT_SLOT) % SLOTS);
+    assign part  = SLOT_BITS'((int'(slot) + SLOTS - EMIT_SLOT) % SLOTS);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)       live <= '0;

@@ -22,37 +22,50 @@ seq_lib=$lib_dir/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib
 libs+=("$seq_lib")
 
 # ------------------------------------------------------------------------------
-# One run per block and adder mapping, two at a time
+# One stage, and the decoder around black-box stages, for each adder mapping
 # ------------------------------------------------------------------------------
 # "stock" maps full adders onto FAx1 cells as the asap7 flow does by default,
 # "plain" leaves adders to ABC (ADDER_MAP_FILE empty in the flow).
 run() {
-    local block=$1 mapping=$2 adders=
+    local top=$1 block=$2 mapping=$3 adders= name=$1.$2.$3
     [ "$mapping" = stock ] && adders=$FLOW_HOME/platforms/asap7/yoSys/cells_adders_R.v
-    SYN_TOP=viterbi_decoder SYN_BLOCK=$block SYN_LIBS="${libs[*]}" SYN_SEQ_LIB=$seq_lib \
-        SYN_ADDER_MAP=$adders SYN_REPORT=$out/decoder.$block.$mapping.stat TMPDIR=/tmp \
-        /usr/bin/time -f "%U %S" -o "$out/decoder.$block.$mapping.time" \
-        yosys -q -l "$out/decoder.$block.$mapping.log" -c syn/cells.tcl > /dev/null
+    SYN_TOP=$top SYN_BLOCK=$block SYN_LIBS="${libs[*]}" SYN_SEQ_LIB=$seq_lib \
+        SYN_ADDER_MAP=$adders SYN_REPORT=$out/$name.stat TMPDIR=/tmp \
+        /usr/bin/time -f "%U %S" -o "$out/$name.time" \
+        yosys -q -l "$out/$name.log" -c syn/cells.tcl > /dev/null
 }
 
-for mapping in plain stock; do
-    run 64 "$mapping" & first=$!
-    run 128 "$mapping" & second=$!
-    wait "$first" && wait "$second" || { echo "cells: a synthesis run failed, see $out/*.log" >&2; exit 1; }
-done
+# --counts prints the table of the last runs without running them again
+if [ "${1:-}" != --counts ]; then
+    for mapping in plain stock; do
+        run viterbi_stage 0 "$mapping" & stage=$!
+        run viterbi_decoder 64 "$mapping" && run viterbi_decoder 128 "$mapping" \
+            && wait "$stage" || { echo "cells: a synthesis run failed, see $out/*.log" >&2; exit 1; }
+    done
+fi
 
 # ------------------------------------------------------------------------------
 # Counts
 # ------------------------------------------------------------------------------
-printf '%-8s %-6s %10s %10s %12s %9s\n' block adders step decoder flip-flops CPU-s
+count() { awk '/ cells$/ { value = $1 } END { print value }' "$1"; }
+kind() { awk -v name="$2" '$NF == name { print $1 }' "$1"; }
+cpu() { awk '{ print $1 + $2 }' "$1"; }
+
+printf '%-6s %-6s %7s %8s %9s %9s %11s %7s\n' block adders stages stage around decoder flip-flops CPU-s
 for mapping in plain stock; do
+    stage=$(count "$out/viterbi_stage.0.$mapping.stat")
+    stage_flops=$(awk '/DFF/ { sum += $1 } END { print sum + 0 }' "$out/viterbi_stage.0.$mapping.stat")
     for block in 64 128; do
-        stat=$out/decoder.$block.$mapping.stat
-        step=$(awk '/^=== viterbi_step/ { inside = 1 } inside && / cells$/ { print $1; exit }' "$stat")
-        total=$(awk '/design hierarchy/ { inside = 1 } inside && / cells$/ { print $1; exit }' "$stat")
-        flops=$(awk '/design hierarchy/ { inside = 1 } inside && /DFF/ { sum += $1 } END { print sum + 0 }' "$stat")
-        cpu=$(awk '{ print $1 + $2 }' "$out/decoder.$block.$mapping.time")
-        [ -n "$step" ] && [ -n "$total" ] || { echo "cells: no count in $stat" >&2; exit 1; }
-        printf '%-8s %-6s %10s %10s %12s %9.0f\n' "$block" "$mapping" "$step" "$total" "$flops" "$cpu"
+        stat=$out/viterbi_decoder.$block.$mapping.stat
+        total=$(count "$stat")
+        stages=$(kind "$stat" viterbi_stage)
+        flops=$(awk '/DFF/ { sum += $1 } END { print sum + 0 }' "$stat")
+        [ -n "$stage" ] && [ -n "$total" ] && [ -n "$stages" ] \
+            || { echo "cells: no count in $stat" >&2; exit 1; }
+        around=$((total - stages))
+        seconds=$(awk -v a="$(cpu "$out/viterbi_stage.0.$mapping.time")" \
+                      -v b="$(cpu "$out/viterbi_decoder.$block.$mapping.time")" 'BEGIN { print a + b }')
+        printf '%-6s %-6s %7s %8s %9s %9s %11s %7.0f\n' "$block" "$mapping" "$stages" "$stage" "$around" \
+            $((around + stages * stage)) $((flops + stages * stage_flops)) "$seconds"
     done
 done

@@ -30,15 +30,14 @@ foreach cell $dont_use { lappend dont_use_args -dont_use $cell }
 # ------------------------------------------------------------------------------
 # Read and map
 # ------------------------------------------------------------------------------
-set sources {rtl/viterbi_step.sv rtl/viterbi_decoder.sv}
+set sources {rtl/viterbi_step.sv rtl/viterbi_stage.sv rtl/viterbi_decoder.sv}
 if {[info exists ::env(SYN_SOURCES)]} { set sources $::env(SYN_SOURCES) }
-set parameters {}
-if {$top ne "viterbi_step"} { set parameters [list -G BLOCK=$block] }
-read_slang -D SYNTHESIS --keep-hierarchy --top $top {*}$parameters {*}$sources
+# The decoder is read with its stages as black boxes, since every stage is
+# the same netlist and one stage is mapped on its own.
+set options {}
+if {$top eq "viterbi_decoder"} { set options [list -G BLOCK=$block --blackboxed-module viterbi_stage] }
+read_slang -D SYNTHESIS --top $top {*}$options {*}$sources
 hierarchy -check -top $top
-
-# Trellis steps stay whole modules, so the step is mapped once and counted per stage.
-setattr -mod -set keep_hierarchy 1 viterbi_step*
 
 synth -flatten -run :fine -extra-map $lcu_map
 synth -top $top -run fine: -extra-map $lcu_map
@@ -69,5 +68,5 @@ hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L
 # ------------------------------------------------------------------------------
 # Reports
 # ------------------------------------------------------------------------------
-tee -o $report stat {*}$lib_args -top $top
+tee -o $report stat {*}$lib_args
 write_verilog -noattr [file rootname $report].v
