@@ -66,8 +66,8 @@ bench: $(SETUP)
 figures: $(SETUP)
 	$(PYTHON) doc/figures/plot_channel.py
 
-# Yosys with the asap7 flow's mapping, one engine and the whole decoder at both
-# block lengths
+# Yosys with the asap7 flow's mapping, one decoder stage and the whole decoder
+# at both block lengths
 cells:
 	syn/cells.sh
 

@@ -15,12 +15,10 @@ set report  $::env(SYN_REPORT)
 # Options of the stock asap7 flow
 # ------------------------------------------------------------------------------
 set dont_use  {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*}
-set adder_map $flow/platforms/asap7/yoSys/cells_adders_R.v
-if {[info exists ::env(SYN_ADDER_MAP)]} { set adder_map $::env(SYN_ADDER_MAP) }
+set adder_map $::env(SYN_ADDER_MAP)
 set lcu_map   $flow/platforms/common/lcu_kogge_stone.v
 set abc_flow  $flow/scripts/abc_speed.script
 set period_ps 2000
-if {[info exists ::env(SYN_PERIOD_PS)]} { set period_ps $::env(SYN_PERIOD_PS) }
 
 set lib_args {}
 foreach lib $libs { lappend lib_args -liberty $lib }
@@ -31,7 +29,6 @@ foreach cell $dont_use { lappend dont_use_args -dont_use $cell }
 # Read and map
 # ------------------------------------------------------------------------------
 set sources {rtl/viterbi_step.sv rtl/viterbi_stage.sv rtl/viterbi_decoder.sv}
-if {[info exists ::env(SYN_SOURCES)]} { set sources $::env(SYN_SOURCES) }
 # The decoder is read with its stages as black boxes, since every stage is
 # the same netlist and one stage is mapped on its own.
 set options {}
