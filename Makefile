@@ -11,7 +11,7 @@ export NUMBA_CACHE_DIR := $(CURDIR)/build/numba
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: ci setup test signoff pending lane bench figures crossings clean
+.PHONY: ci setup test signoff pending lane bench figures cells crossings clean
 
 # ------------------------------------------------------------------------------
 # Python packages, pinned in one list
@@ -91,6 +91,14 @@ crossings: $(SETUP)
 	    signoff sim $(CONFIG) slice_timing --corner $$corner --at rscale=$$scale --at cscale=$$scale || exit 1; \
 	    signoff sim $(CONFIG) comparator --corner $$corner --at cscale=$$scale || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Logic size
+# ------------------------------------------------------------------------------
+# Yosys with the asap7 flow's mapping, one decoder stage and the whole decoder
+# at both block lengths
+cells:
+	syn/cells.sh
 
 clean:
 	rm -rf build
