@@ -37,8 +37,9 @@ def load_case(path=CASE):
         seeds = {name: int(case["seeds"][name]) for name in ("training", "quiet", "noisy")}
     except (OSError, ValueError, KeyError, TypeError) as fault:
         raise SystemExit(f"decoder: channel case {path} unreadable: {fault}") from None
-    if window.shape != (5,) or not np.isfinite(window).all():
-        raise SystemExit("decoder: the window needs a pre-cursor, a main cursor and three post-cursors")
+    if window.ndim != 1 or window.size < 5 or not np.isfinite(window).all():
+        raise SystemExit("decoder: the window needs a pre-cursor, a main cursor and at least three "
+                         "post-cursors")
     return {"window": window, "thresholds": thresholds, "seeds": seeds, **figures, **counts}
 
 

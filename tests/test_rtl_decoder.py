@@ -131,11 +131,12 @@ def test_model_codes_follow_the_window():
     case = bench.load_case()
     quiet = bench.model_codes(case, 2000, 0.0, 1)
     assert quiet.min() >= 0 and quiet.max() <= 7
-    # past the first four symbols every level lies beyond +-60 mV, so only the
-    # outer codes appear, and a symbol and its neighbours all high give 94 mV
-    assert set(np.unique(quiet[4:])) == {0, 1, 6, 7}
-    levels = bench.link.levels(case["window"], np.ones(8))
-    assert bench.link.flash_codes(levels, case["thresholds"])[4:].tolist() == [7, 7, 7, 7]
+    # once the whole pulse is filled every level lies beyond +-30 mV (PRBS7 reaches
+    # 58 mV at the least), and a long run of ones gives the pulse's sum, 101 mV
+    assert set(np.unique(quiet[13:])) == {0, 1, 2, 5, 6, 7}
+    levels = bench.link.levels(case["window"], np.ones(16))
+    assert levels[-1] == pytest.approx(0.100980, abs=1e-6)
+    assert bench.link.flash_codes(levels, case["thresholds"])[13:].tolist() == [7, 7, 7]
     assert np.array_equal(bench.model_codes(case, 500, 5e-3, 3), bench.model_codes(case, 500, 5e-3, 3))
 
 
