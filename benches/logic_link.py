@@ -1,0 +1,370 @@
+# ==============================================================================
+# logic_link.py    front-end and far-end model for the logic bench
+# ==============================================================================
+
+import collections
+import dataclasses
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import link, prbs, training  # noqa: E402
+
+SLICES          = 4
+COMPARATORS     = 7
+WORD_CODES      = 16
+TRIM_BITS       = 6
+CTLE_TRIM_BITS  = 5
+PULSE_TAPS      = 5     # pre-cursor, main cursor and three post-cursors
+
+FAILURE_CODES = {
+    "none":                0,
+    "comparator_range":    1,
+    "comparator_timeout":  2,
+    "ctle_range":          3,
+    "ctle_timeout":        4,
+    "align_no_peak":       5,
+    "align_timeout":       6,
+    "estimate_timeout":    7,
+    "decode_timeout":      8,
+}
+
+
+class CaseError(ValueError):
+    pass
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    name: str
+    seed: int
+    far_end: str
+    pulse_mv: tuple
+    lsb_mv: float
+    pair_sigma_mv: float
+    ctle_sigma_mv: float
+    comparator_trim_step_mv: float
+    ctle_trim_step_mv: float
+    noise_mv: float
+    control_latency_words: int
+    planted_offsets: tuple
+    outcome: str
+    failure: str
+    checked_bits: int
+    tap_tolerance: int
+    closed_eye: bool
+    max_cycles: int
+
+
+def _number(table, key, low=None, high=None):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise CaseError(f"{key} must be a number, got {value!r}")
+    if (low is not None and value < low) or (high is not None and value > high):
+        raise CaseError(f"{key} = {value} lies outside {low} .. {high}")
+    return value
+
+
+def load_case(path):
+    """Case from its JSON file, or CaseError for a missing or garbled figure."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as problem:
+        raise CaseError(f"{path}: {problem}") from problem
+    if not isinstance(table, dict):
+        raise CaseError(f"{path}: a case is a JSON object")
+    sources = table.get("sources", {})
+    expect = table.get("expect")
+    if not isinstance(expect, dict):
+        raise CaseError(f"{path}: expect must be an object")
+
+    pulse = table.get("pulse_mv")
+    if (not isinstance(pulse, list) or len(pulse) != PULSE_TAPS
+            or not all(isinstance(v, (int, float)) and np.isfinite(v) for v in pulse)):
+        raise CaseError(f"pulse_mv must hold {PULSE_TAPS} numbers, pre-cursor first")
+    if int(np.argmax(pulse)) != 1:
+        raise CaseError("the main cursor must be the largest sample of pulse_mv")
+
+    planted = []
+    for entry in table.get("planted_offsets", []):
+        try:
+            slice_index, comparator, offset = entry["slice"], entry["comparator"], entry["offset_mv"]
+        except (TypeError, KeyError) as problem:
+            raise CaseError(f"planted offset {entry!r} lacks slice, comparator or offset_mv") from problem
+        if slice_index not in range(SLICES) or comparator not in range(1, COMPARATORS + 1):
+            raise CaseError(f"planted offset {entry!r} names no comparator")
+        planted.append((int(slice_index), int(comparator), float(offset)))
+
+    far_end = table.get("far_end")
+    if far_end not in ("prbs7", "idle"):
+        raise CaseError(f"far_end must be prbs7 or idle, got {far_end!r}")
+    outcome = expect.get("outcome")
+    if outcome not in ("done", "failed"):
+        raise CaseError(f"expected outcome must be done or failed, got {outcome!r}")
+    failure = expect.get("failure", "none")
+    if failure not in FAILURE_CODES or (outcome == "failed") == (failure == "none"):
+        raise CaseError(f"failure {failure!r} does not fit outcome {outcome}")
+
+    figures = ("lsb_mv", "pair_sigma_mv", "ctle_sigma_mv", "comparator_trim_step_mv",
+               "ctle_trim_step_mv", "noise_mv", "pulse_mv", "seed")
+    unsourced = [key for key in figures if not str(sources.get(key, "")).strip()]
+    if unsourced:
+        raise CaseError(f"figures without a source: {', '.join(unsourced)}")
+
+    return Case(
+        name=str(table.get("name", Path(path).stem)),
+        seed=int(_number(table, "seed", 0)),
+        far_end=far_end,
+        pulse_mv=tuple(float(v) for v in pulse),
+        lsb_mv=_number(table, "lsb_mv", 1, 100),
+        pair_sigma_mv=_number(table, "pair_sigma_mv", 0, 50),
+        ctle_sigma_mv=_number(table, "ctle_sigma_mv", 0, 50),
+        comparator_trim_step_mv=_number(table, "comparator_trim_step_mv", 0.1, 10),
+        ctle_trim_step_mv=_number(table, "ctle_trim_step_mv", 0.1, 10),
+        noise_mv=_number(table, "noise_mv", 0, 20),
+        control_latency_words=int(_number(table, "control_latency_words", 0, 8)),
+        planted_offsets=tuple(planted),
+        outcome=outcome,
+        failure=failure,
+        checked_bits=int(_number(expect, "checked_bits", 0)),
+        tap_tolerance=int(_number(expect, "tap_tolerance", 0, 16)),
+        closed_eye=bool(expect.get("closed_eye", False)),
+        max_cycles=int(_number(table, "max_cycles", 1000, 1_000_000)),
+    )
+
+# ------------------------------------------------------------------------------
+# Trim codes
+# ------------------------------------------------------------------------------
+
+
+def sign_magnitude(code, bits):
+    """Signed step count of a sign-magnitude trim code, sign in the top bit."""
+    code = int(code)
+    if not 0 <= code < (1 << bits):
+        raise ValueError(f"trim code {code} does not fit {bits} bits")
+    magnitude = code & ((1 << (bits - 1)) - 1)
+    return magnitude if code >> (bits - 1) else -magnitude
+
+
+def comparator_trim_mv(code, step_mv):
+    """Threshold shift of a comparator trim, trim_5 = 1 raising it."""
+    return sign_magnitude(code, TRIM_BITS) * step_mv
+
+
+def ctle_trim_mv(code, step_mv):
+    """Held-value shift of a CTLE trim, trim_4 = 1 raising it."""
+    return sign_magnitude(code, CTLE_TRIM_BITS) * step_mv
+
+
+def unpack_trims(value):
+    """Trim codes [slice][comparator - 1] from the 168-bit trim bus."""
+    value = int(value)
+    if not 0 <= value < (1 << (SLICES * COMPARATORS * TRIM_BITS)):
+        raise ValueError("trim bus value does not fit 168 bits")
+    mask = (1 << TRIM_BITS) - 1
+    return np.array([[(value >> ((s * COMPARATORS + k) * TRIM_BITS)) & mask
+                      for k in range(COMPARATORS)] for s in range(SLICES)], dtype=np.int64)
+
+
+def pack_codes(codes):
+    """Word of 3-bit codes, the oldest in bits [2:0]."""
+    word = 0
+    for index, code in enumerate(codes):
+        code = int(code)
+        if not 0 <= code <= 7:
+            raise ValueError(f"code {code} is not 0 .. 7")
+        word |= code << (3 * index)
+    return word
+
+
+def unpack_codes(word, count):
+    return np.array([(int(word) >> (3 * index)) & 7 for index in range(count)], dtype=np.int64)
+
+# ------------------------------------------------------------------------------
+# Front end and far end
+# ------------------------------------------------------------------------------
+
+
+@dataclasses.dataclass
+class Controls:
+    cal_en: int = 0
+    cal_sel: int = 0
+    comparator_trim: int = 0
+    ctle_trim: int = 0
+    idle_request: int = 1
+
+
+class Link:
+    """Comparator thresholds with offset and trim, CTLE offset and trim, and the far end.
+
+    Each comparator's offset is the sum of two input-pair offsets. The noise is
+    drawn per held value, so it is common to the seven comparators of a slice.
+    Controls reach the codes control_latency_words words after they are read.
+    """
+
+    def __init__(self, case):
+        self.case = case
+        draw = np.random.default_rng(case.seed)
+        pairs = draw.normal(0.0, case.pair_sigma_mv, size=(SLICES, COMPARATORS, 2))
+        self.offsets_mv = pairs.sum(axis=2)
+        for slice_index, comparator, offset in case.planted_offsets:
+            self.offsets_mv[slice_index, comparator - 1] = offset
+        self.ctle_offset_mv = float(draw.normal(0.0, case.ctle_sigma_mv))
+        self.noise = np.random.default_rng(case.seed + 1)
+        self.pulse = np.array(case.pulse_mv)
+        self.pending = collections.deque([Controls()] * case.control_latency_words)
+        self.history = np.zeros(0)
+        self.sent = 0           # symbols sent since the far end last left idle
+        self.data_words = 0
+        self.cached_trim = None
+        self.cached_thresholds = None
+
+    def nominal_thresholds_mv(self):
+        return (np.arange(1, COMPARATORS + 1) - 4) * self.case.lsb_mv
+
+    def thresholds_mv(self, comparator_trim):
+        trims = unpack_trims(comparator_trim)
+        magnitude = trims & 0x1F
+        steps = np.where(trims >> 5, magnitude, -magnitude)
+        return (self.nominal_thresholds_mv()[None, :] + self.offsets_mv
+                + steps * self.case.comparator_trim_step_mv)
+
+    def residual_offsets_mv(self, comparator_trim):
+        return self.thresholds_mv(comparator_trim) - self.nominal_thresholds_mv()[None, :]
+
+    def residual_ctle_mv(self, ctle_trim):
+        return self.ctle_offset_mv + ctle_trim_mv(ctle_trim, self.case.ctle_trim_step_mv)
+
+    def line_mv(self, idle):
+        """Held values of one word from the far end, and the symbols they carry."""
+        if idle or self.case.far_end == "idle":
+            self.history = np.zeros(0)
+            self.sent = 0
+            return np.zeros(WORD_CODES), None
+        bits = np.resize(np.roll(prbs.pattern(), -(self.sent % prbs.PERIOD)), WORD_CODES)
+        symbols = prbs.symbols(bits)
+        window = np.concatenate([self.history, symbols])
+        values = link.levels(self.pulse, window)[self.history.size:]
+        self.history = window[-(PULSE_TAPS - 1):]
+        self.sent += WORD_CODES
+        return values, bits
+
+    def word(self, controls):
+        """Codes of the next 16-code word, oldest first, and the bits sent in it."""
+        self.pending.append(controls)
+        applied = self.pending.popleft()
+        values, bits = self.line_mv(applied.idle_request)
+        if applied.cal_en:
+            tap = applied.cal_sel if applied.cal_sel in range(1, COMPARATORS + 1) else 4
+            held = np.full(WORD_CODES, (tap - 4) * self.case.lsb_mv)
+        else:
+            held = values + self.ctle_offset_mv + ctle_trim_mv(applied.ctle_trim, self.case.ctle_trim_step_mv)
+        held = held + self.noise.normal(0.0, self.case.noise_mv, WORD_CODES)
+        if applied.comparator_trim != self.cached_trim:
+            self.cached_trim = applied.comparator_trim
+            self.cached_thresholds = self.thresholds_mv(applied.comparator_trim)
+        thresholds = self.cached_thresholds
+        codes = np.empty(WORD_CODES, dtype=np.int64)
+        for slice_index in range(SLICES):
+            positions = np.arange(slice_index, WORD_CODES, SLICES)
+            codes[positions] = slice_codes(held[positions], thresholds[slice_index])
+        if bits is not None:
+            self.data_words += 1
+        return codes, bits
+
+
+def slice_codes(values, thresholds):
+    """Count of a slice's comparators reading high.
+
+    Trimmed thresholds rise, and link.flash_codes serves. An untrimmed slice
+    may hold crossed thresholds, which the encoder still counts one by one.
+    """
+    thresholds = np.asarray(thresholds, dtype=float)
+    if np.all(np.diff(thresholds) > 0):
+        return link.flash_codes(values, thresholds)
+    return (np.asarray(values, dtype=float)[:, None] > thresholds[None, :]).sum(axis=1)
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+
+def _check_bits(bits, least):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < least:
+        raise ValueError(f"at least {least} bits are needed, got {bits.size}")
+    if not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be 0 or 1")
+    return bits.astype(np.uint8)
+
+
+def prbs_errors(bits):
+    """Errors of a decoded stream against PRBS7 at its best phase, and the bits checked.
+
+    The phase is taken from the first period, so a stream that is not PRBS7
+    shows about half its bits in error.
+    """
+    bits = _check_bits(bits, prbs.PERIOD)
+    pattern = prbs.pattern()
+    first = bits[:prbs.PERIOD]
+    phase = int(np.argmax([np.count_nonzero(first == np.roll(pattern, -shift))
+                           for shift in range(prbs.PERIOD)]))
+    expected = np.resize(np.roll(pattern, -phase), bits.size)
+    return int(np.count_nonzero(bits != expected)), int(bits.size)
+
+
+def raw_sign_error_rate(codes, bits):
+    """Share of codes whose sign decision (code >= 4) differs from the bit on their main cursor.
+
+    codes[k] carries the main cursor of bits[k - 1], as link.levels places it.
+    """
+    codes = np.asarray(codes)
+    bits = _check_bits(bits, 2)
+    if codes.shape != bits.shape:
+        raise ValueError("codes and bits must match")
+    decisions = (codes[1:] >= 4).astype(np.uint8)
+    return float(np.mean(decisions != bits[:-1]))
+
+
+def least_squares_taps(codes, bits):
+    """Fixed-point least-squares taps of codes against the bits sent, main cursor one code late."""
+    codes = np.asarray(codes)
+    bits = _check_bits(bits, prbs.PERIOD + 1)
+    if codes.shape != bits.shape:
+        raise ValueError("codes and bits must match")
+    pattern = prbs.pattern()
+    first = bits[:prbs.PERIOD]
+    matches = [int(np.array_equal(first, np.roll(pattern, -shift))) for shift in range(prbs.PERIOD)]
+    if sum(matches) != 1:
+        raise ValueError("the bits sent are not a PRBS7 stream")
+    phase = matches.index(1)
+    # code k carries pattern index phase + k - 1 on its main cursor
+    lag = (1 - phase) % prbs.PERIOD
+    return training.least_squares(codes, lag)[1]
+
+
+def tap_word(taps_q):
+    """Taps as the 32-bit TAPS register holds them, h_q0 in [7:0]."""
+    word = 0
+    for index, tap in enumerate(taps_q):
+        tap = int(tap)
+        if not -128 <= tap <= 127:
+            raise ValueError(f"tap {tap} does not fit 8 bits")
+        word |= (tap & 0xFF) << (8 * index)
+    return word
+
+
+def taps_from_word(word):
+    word = int(word)
+    return np.array([((word >> (8 * index)) & 0xFF) - (((word >> (8 * index)) & 0x80) << 1)
+                     for index in range(4)], dtype=np.int64)

@@ -1,0 +1,241 @@
+# ==============================================================================
+# logic_tb.py    cocotb test of lane_logic around the link model
+# ==============================================================================
+
+import json
+import os
+import resource
+import time
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge
+
+import logic_link
+
+WORD_PERIOD_PS = 1000
+RESET_WORDS    = 8
+STATE_DONE     = 6
+SPARE_WORDS    = 64     # decoded words collected beyond the stated count
+
+A_STATUS          = 0x04
+A_CTLE_TRIM       = 0x24
+A_TAPS            = 0x28
+A_PRBS_ERRORS     = 0x2C
+A_PRBS_BITS       = 0x30
+A_COMPARATOR_TRIM = 0x40
+
+
+def resolved(value, name):
+    text = str(value)
+    if not text or text.strip("01"):
+        raise ValueError(f"{name} reads {text}")
+    return int(text, 2)
+
+
+class Bench:
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.link = logic_link.Link(case)
+        self.checks = {}
+        self.recording = False
+        self.codes = []
+        self.sent = []
+
+    def check(self, name, passed, detail):
+        self.checks[name] = {"pass": bool(passed), "detail": str(detail)}
+        self.dut._log.info("%s %s: %s", "pass" if passed else "FAIL", name, detail)
+
+    def read(self, name):
+        return resolved(getattr(self.dut, name).value, name)
+
+    # ------------------------------------------------------------------------------
+    # Far end and front end
+    # ------------------------------------------------------------------------------
+
+    async def feed(self):
+        while True:
+            await FallingEdge(self.dut.clk1)
+            try:
+                controls = logic_link.Controls(
+                    cal_en=self.read("cal_en"),
+                    cal_sel=self.read("cal_sel"),
+                    comparator_trim=self.read("comparator_trim"),
+                    ctle_trim=self.read("ctle_trim"),
+                    idle_request=self.read("idle_request"))
+            except ValueError:
+                controls = logic_link.Controls()
+            codes, bits = self.link.word(controls)
+            self.dut.word16.value = logic_link.pack_codes(codes)
+            if self.recording and bits is not None:
+                self.codes.append(codes)
+                self.sent.append(bits)
+
+    # ------------------------------------------------------------------------------
+    # APB
+    # ------------------------------------------------------------------------------
+
+    async def apb_read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_logic)
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.paddr.value = address
+        await FallingEdge(dut.clk_logic)
+        dut.penable.value = 1
+        await FallingEdge(dut.clk_logic)
+        data = resolved(dut.prdata.value, "prdata")
+        error = resolved(dut.pslverr.value, "pslverr")
+        dut.psel.value = 0
+        dut.penable.value = 0
+        if error:
+            raise ValueError(f"APB read of 0x{address:02x} gave an error")
+        return data
+
+
+async def reset(dut):
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
+        getattr(dut, name).value = 0
+    dut.word16.value = 0
+    dut.rst_n.value = 0
+    for _ in range(RESET_WORDS):
+        await FallingEdge(dut.clk1)
+    dut.rst_n.value = 1
+
+
+async def wait_for_end(bench, limit):
+    dut = bench.dut
+    for cycle in range(limit):
+        await FallingEdge(dut.clk_logic)
+        if bench.read("train_done") or bench.read("train_failed"):
+            return cycle + 1
+    return None
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+
+async def check_done(bench, cycles):
+    dut, case = bench.dut, bench.case
+    bench.check("outcome", bench.read("train_done") and not bench.read("train_failed"),
+                f"state {bench.read('train_state')}, failure code {bench.read('failure_code')} "
+                f"after {cycles} cycles")
+
+    trims = bench.read("comparator_trim")
+    residual = bench.link.residual_offsets_mv(trims)
+    worst = float(np.max(np.abs(residual)))
+    bench.check("comparator_trims", worst <= 2 * case.comparator_trim_step_mv,
+                f"worst residual offset {worst:.2f} mV, raw worst "
+                f"{float(np.max(np.abs(bench.link.offsets_mv))):.2f} mV")
+    ctle = bench.link.residual_ctle_mv(bench.read("ctle_trim"))
+    bench.check("ctle_trim", abs(ctle) <= 2 * case.ctle_trim_step_mv,
+                f"residual {ctle:.2f} mV of {bench.link.ctle_offset_mv:.2f} mV")
+
+    # decoded bits
+    bench.recording = True
+    decoded = []
+    words = case.checked_bits // 32 + SPARE_WORDS
+    for _ in range(case.max_cycles):
+        await FallingEdge(dut.clk_logic)
+        if bench.read("bits_valid"):
+            word = bench.read("bits")
+            decoded.extend((word >> index) & 1 for index in range(32))
+            if len(decoded) >= 32 * words:
+                break
+    bench.recording = False
+    try:
+        errors, checked = logic_link.prbs_errors(np.array(decoded[32 * SPARE_WORDS // 2:]))
+    except ValueError as problem:
+        errors, checked = None, 0
+        bench.check("decoded_bits", False, problem)
+    else:
+        bench.check("decoded_bits", errors == 0 and checked >= case.checked_bits,
+                    f"{errors} errors in {checked} bits")
+    bench.checked_bits = checked
+
+    # model taps
+    codes = np.concatenate(bench.codes)
+    sent = np.concatenate(bench.sent)
+    expected = logic_link.least_squares_taps(codes, sent)
+    taps = logic_link.taps_from_word(await bench.apb_read(A_TAPS))
+    bench.check("taps", np.max(np.abs(taps - expected)) <= case.tap_tolerance,
+                f"RTL {taps.tolist()}, least squares {expected.tolist()}")
+    if case.closed_eye:
+        rate = logic_link.raw_sign_error_rate(codes, sent)
+        bench.check("closed_eye", rate >= 0.05, f"raw sign decisions wrong on {rate:.3f} of codes")
+
+    # registers
+    status = await bench.apb_read(A_STATUS)
+    bench.check("status_register", status & 1 and (status >> 4) & 7 == STATE_DONE and status & 8,
+                f"STATUS 0x{status:08x}")
+    errors_rtl = await bench.apb_read(A_PRBS_ERRORS)
+    bits_rtl = await bench.apb_read(A_PRBS_BITS)
+    bench.check("checker", errors_rtl == 0 and bits_rtl >= case.checked_bits,
+                f"{errors_rtl} errors in {bits_rtl} bits")
+    read_back = 0
+    for index in range(logic_link.COMPARATORS):
+        word = await bench.apb_read(A_COMPARATOR_TRIM + 4 * index)
+        for slice_index in range(logic_link.SLICES):
+            code = (word >> (6 * slice_index)) & 0x3F
+            read_back |= code << ((slice_index * logic_link.COMPARATORS + index) * 6)
+    ctle_read = await bench.apb_read(A_CTLE_TRIM)
+    bench.check("trim_registers", read_back == trims and ctle_read == bench.read("ctle_trim"),
+                "registers match the trim outputs" if read_back == trims else "registers differ")
+
+
+async def check_failed(bench, cycles):
+    case = bench.case
+    code = logic_link.FAILURE_CODES[case.failure]
+    bench.check("outcome", bench.read("train_failed") and bench.read("failure_code") == code,
+                f"state {bench.read('train_state')}, failure code {bench.read('failure_code')} "
+                f"(expected {code}) after {cycles} cycles")
+    bench.check("far_end_idle", bench.read("idle_request") == 1, "idle requested after the failure")
+    status = await bench.apb_read(A_STATUS)
+    bench.check("status_register", (status >> 1) & 1 and (status >> 8) & 15 == code,
+                f"STATUS 0x{status:08x}")
+    if case.failure == "comparator_range":
+        planted = {(s, k) for s, k, _ in case.planted_offsets}
+        flagged = ((status >> 16) & 3, (status >> 12) & 7)
+        bench.check("failed_comparator", flagged in planted,
+                    f"slice {flagged[0]} comparator {flagged[1]} flagged, planted {sorted(planted)}")
+    bench.checked_bits = 0
+
+# ------------------------------------------------------------------------------
+# Test
+# ------------------------------------------------------------------------------
+
+
+@cocotb.test()
+async def logic_case(dut):
+    started = time.process_time()
+    case = logic_link.load_case(os.environ["LOGIC_CASE"])
+    bench = Bench(dut, case)
+    Clock(dut.clk1, WORD_PERIOD_PS, unit="ps").start()
+    await reset(dut)
+    cocotb.start_soon(bench.feed())
+
+    cycles = await wait_for_end(bench, case.max_cycles)
+    if cycles is None:
+        bench.check("outcome", False, f"training did not end within {case.max_cycles} cycles")
+        bench.checked_bits = 0
+    elif case.outcome == "done":
+        await check_done(bench, cycles)
+    else:
+        await check_failed(bench, cycles)
+
+    result = {
+        "case": case.name,
+        "failure": case.failure,
+        "cycles": cycles,
+        "checks": bench.checks,
+        "checked_bits": bench.checked_bits,
+        "cpu_s": time.process_time() - started,
+        "peak_rss_mb": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
+    }
+    with open(os.environ["LOGIC_RESULT"], "w") as handle:
+        json.dump(result, handle, indent=2)
+    failed = [name for name, check in bench.checks.items() if not check["pass"]]
+    assert not failed, f"failed checks: {', '.join(failed)}"
