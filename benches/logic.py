@@ -93,10 +93,10 @@ def main():
         for check, entry in result["checks"].items():
             print(f"    {check:18s} {'pass' if entry.get('pass') else 'FAIL'}  {entry.get('detail')}")
 
-    print(f"logic.failures = {failures}")
-    print(f"logic.cal_failure_flagged = {flagged}")
-    print(f"logic.checked_bits = {checked_bits}")
-    print(f"logic.cpu_s = {cpu_seconds():.1f}")
+    print(f"failures = {failures}")
+    print(f"cal_failure_flagged = {flagged}")
+    print(f"checked_bits = {checked_bits}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -43,6 +43,7 @@ class Bench:
         self.recording = False
         self.codes = []
         self.sent = []
+        self.unknown_controls = 0
 
     def check(self, name, passed, detail):
         self.checks[name] = {"pass": bool(passed), "detail": str(detail)}
@@ -66,6 +67,7 @@ class Bench:
                     ctle_trim=self.read("ctle_trim"),
                     idle_request=self.read("idle_request"))
             except ValueError:
+                self.unknown_controls += 1
                 controls = logic_link.Controls()
             codes, bits = self.link.word(controls)
             self.dut.word16.value = logic_link.pack_codes(codes)
@@ -146,6 +148,7 @@ async def check_done(bench, cycles):
             if len(decoded) >= 32 * words:
                 break
     bench.recording = False
+    # the first words come from blocks that start without a pre-run
     try:
         errors, checked = logic_link.prbs_errors(np.array(decoded[32 * SPARE_WORDS // 2:]))
     except ValueError as problem:
@@ -225,6 +228,9 @@ async def logic_case(dut):
         await check_done(bench, cycles)
     else:
         await check_failed(bench, cycles)
+
+    bench.check("controls_known", bench.unknown_controls == 0,
+                f"{bench.unknown_controls} words read an unknown analog control")
 
     result = {
         "case": case.name,
