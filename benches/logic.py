@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = sorted((ROOT / "tests/cases").glob("logic_*.json"))
+CASES = sorted((ROOT / "tests/cases").glob(os.environ.get("LOGIC_CASES", "logic_*.json")))
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in (
     "prbs7_generator", "prbs7_checker", "word_assembler", "offset_calibration",
     "channel_estimator", "training_sequencer", "register_block", "lane_logic")]

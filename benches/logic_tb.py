@@ -19,7 +19,10 @@ RESET_WORDS    = 8
 STATE_DONE     = 6
 SPARE_WORDS    = 64     # decoded words collected beyond the stated count
 
+A_CONTROL         = 0x00
 A_STATUS          = 0x04
+A_SPAN            = 0x08
+A_UNMAPPED        = 0x3C
 A_CTLE_TRIM       = 0x24
 A_TAPS            = 0x28
 A_PRBS_ERRORS     = 0x2C
@@ -79,19 +82,26 @@ class Bench:
     # APB
     # ------------------------------------------------------------------------------
 
-    async def apb_read(self, address):
+    async def apb(self, address, data=None):
+        """One APB transfer, a write when data is given. Returns read data and the error flag."""
         dut = self.dut
         await FallingEdge(dut.clk_logic)
         dut.psel.value = 1
-        dut.pwrite.value = 0
+        dut.pwrite.value = int(data is not None)
         dut.paddr.value = address
+        dut.pwdata.value = data or 0
         await FallingEdge(dut.clk_logic)
         dut.penable.value = 1
         await FallingEdge(dut.clk_logic)
-        data = resolved(dut.prdata.value, "prdata")
+        read = resolved(dut.prdata.value, "prdata")
         error = resolved(dut.pslverr.value, "pslverr")
         dut.psel.value = 0
         dut.penable.value = 0
+        dut.pwrite.value = 0
+        return read, error
+
+    async def apb_read(self, address):
+        data, error = await self.apb(address)
         if error:
             raise ValueError(f"APB read of 0x{address:02x} gave an error")
         return data
@@ -125,6 +135,8 @@ async def check_done(bench, cycles):
     bench.check("outcome", bench.read("train_done") and not bench.read("train_failed"),
                 f"state {bench.read('train_state')}, failure code {bench.read('failure_code')} "
                 f"after {cycles} cycles")
+    if not bench.checks["outcome"]["pass"]:
+        return
 
     trims = bench.read("comparator_trim")
     residual = bench.link.residual_offsets_mv(trims)
@@ -187,6 +199,33 @@ async def check_done(bench, cycles):
     ctle_read = await bench.apb_read(A_CTLE_TRIM)
     bench.check("trim_registers", read_back == trims and ctle_read == bench.read("ctle_trim"),
                 "registers match the trim outputs" if read_back == trims else "registers differ")
+    await check_writes(bench, trims)
+
+
+async def check_writes(bench, calibrated):
+    """Trim override, span and an unmapped address, after the decoded bits are checked."""
+    problems = []
+    await bench.apb(A_COMPARATOR_TRIM + 8, 0x15 << 6)
+    await bench.apb(A_CTLE_TRIM, 0x13)
+    await bench.apb(A_CONTROL, 0b011)
+    await FallingEdge(bench.dut.clk_logic)
+    if bench.read("comparator_trim") != 0x15 << ((1 * 7 + 2) * 6) or bench.read("ctle_trim") != 0x13:
+        problems.append("override values do not reach the trim outputs")
+    await bench.apb(A_CONTROL, 0b001)
+    await FallingEdge(bench.dut.clk_logic)
+    if bench.read("comparator_trim") != calibrated:
+        problems.append("calibrated trims do not return after the override")
+    if bench.read("train_state") != STATE_DONE:
+        problems.append("the override write disturbed training")
+
+    await bench.apb(A_SPAN, 3)
+    if bench.read("span") != 3 or await bench.apb_read(A_SPAN) != 3:
+        problems.append("span does not take a write")
+    await bench.apb(A_SPAN, 2)
+    _, error = await bench.apb(A_UNMAPPED)
+    if not error:
+        problems.append("an unmapped address gives no slave error")
+    bench.check("register_writes", not problems, "; ".join(problems) or "override, span and slave error")
 
 
 async def check_failed(bench, cycles):
@@ -204,7 +243,6 @@ async def check_failed(bench, cycles):
         flagged = ((status >> 16) & 3, (status >> 12) & 7)
         bench.check("failed_comparator", flagged in planted,
                     f"slice {flagged[0]} comparator {flagged[1]} flagged, planted {sorted(planted)}")
-    bench.checked_bits = 0
 
 # ------------------------------------------------------------------------------
 # Test
@@ -220,14 +258,17 @@ async def logic_case(dut):
     await reset(dut)
     cocotb.start_soon(bench.feed())
 
+    bench.checked_bits = 0
     cycles = await wait_for_end(bench, case.max_cycles)
-    if cycles is None:
-        bench.check("outcome", False, f"training did not end within {case.max_cycles} cycles")
-        bench.checked_bits = 0
-    elif case.outcome == "done":
-        await check_done(bench, cycles)
-    else:
-        await check_failed(bench, cycles)
+    try:
+        if cycles is None:
+            bench.check("outcome", False, f"training did not end within {case.max_cycles} cycles")
+        elif case.outcome == "done":
+            await check_done(bench, cycles)
+        else:
+            await check_failed(bench, cycles)
+    except ValueError as problem:
+        bench.check("bench", False, f"a check could not run: {problem}")
 
     bench.check("controls_known", bench.unknown_controls == 0,
                 f"{bench.unknown_controls} words read an unknown analog control")

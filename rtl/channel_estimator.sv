@@ -38,17 +38,11 @@ module channel_estimator #(
     logic        slip;
 
     // ------------------------------------------------------------------------------
-    // Input stage and local sequence
+    // Local sequence
     // ------------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            codes       <= '0;
-            codes_valid <= 1'b0;
-        end else begin
-            codes       <= word;
-            codes_valid <= word_valid && run;
-        end
+    assign codes       = word;
+    assign codes_valid = word_valid && run;
 
     prbs7_generator local_sequence (
         .clk        (clk),
