@@ -22,11 +22,11 @@ SPARE_WORDS    = 64     # decoded words collected beyond the stated count
 A_CONTROL         = 0x00
 A_STATUS          = 0x04
 A_SPAN            = 0x08
-A_UNMAPPED        = 0x3C
 A_CTLE_TRIM       = 0x24
 A_TAPS            = 0x28
 A_PRBS_ERRORS     = 0x2C
 A_PRBS_BITS       = 0x30
+A_UNMAPPED        = 0x3C
 A_COMPARATOR_TRIM = 0x40
 
 
