@@ -106,8 +106,8 @@ def load_case(path):
         planted.append((int(slice_index), int(comparator), float(offset)))
 
     far_end = table.get("far_end")
-    if far_end not in ("prbs7", "idle"):
-        raise CaseError(f"far_end must be prbs7 or idle, got {far_end!r}")
+    if far_end not in ("prbs7", "random", "idle"):
+        raise CaseError(f"far_end must be prbs7, random or idle, got {far_end!r}")
     outcome = expect.get("outcome")
     if outcome not in ("done", "failed"):
         raise CaseError(f"expected outcome must be done or failed, got {outcome!r}")
@@ -221,6 +221,7 @@ class Link:
             self.offsets_mv[slice_index, comparator - 1] = offset
         self.ctle_offset_mv = float(draw.normal(0.0, case.ctle_sigma_mv))
         self.noise = np.random.default_rng(case.seed + 1)
+        self.data = np.random.default_rng(case.seed + 2)
         self.pulse = np.array(case.pulse_mv)
         self.pending = collections.deque([Controls()] * case.control_latency_words)
         self.history = np.zeros(0)
@@ -251,7 +252,10 @@ class Link:
             self.history = np.zeros(0)
             self.sent = 0
             return np.zeros(WORD_CODES), None
-        bits = np.resize(np.roll(prbs.pattern(), -(self.sent % prbs.PERIOD)), WORD_CODES)
+        if self.case.far_end == "random":
+            bits = self.data.integers(0, 2, WORD_CODES).astype(np.uint8)
+        else:
+            bits = np.resize(np.roll(prbs.pattern(), -(self.sent % prbs.PERIOD)), WORD_CODES)
         symbols = prbs.symbols(bits)
         window = np.concatenate([self.history, symbols])
         values = link.levels(self.pulse, window)[self.history.size:]

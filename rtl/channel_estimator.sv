@@ -23,9 +23,9 @@ module channel_estimator #(
 
     localparam int PERIOD       = 127;
     localparam int RESULTS      = 2 * PERIOD + 3;    // one scan, then 127 windows of four lags
-    localparam int FRACTION     = 14;
-    localparam int TAP_BITS     = FRACTION + 5;
-    localparam int ERROR_BITS   = FRACTION + 9;
+    localparam int FRACTION     = 12;
+    localparam int TAP_BITS     = FRACTION + 4;    // |h| < 8
+    localparam int ERROR_BITS   = FRACTION + 7;    // |r - estimate| < 39
     localparam int COARSE_SHIFT = 5;
     localparam int FINE_SHIFT   = 9;
 
@@ -133,14 +133,48 @@ module channel_estimator #(
         end
 
     // ------------------------------------------------------------------------------
+    // Squarer
+    // ------------------------------------------------------------------------------
+    // Four multiplier bits a cycle, so each square is ready one cycle before
+    // the next correlation arrives.
+
+    logic [9:0]  magnitude;
+    logic [11:0] multiplier;
+    logic [19:0] square;
+    logic [1:0]  digits;
+    logic        square_valid;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            magnitude    <= '0;
+            multiplier   <= '0;
+            square       <= '0;
+            digits       <= '0;
+            square_valid <= 1'b0;
+        end else begin
+            square_valid <= 1'b0;
+            if (correlation_valid) begin
+                magnitude  <= 10'(correlation < 0 ? -correlation : correlation);
+                multiplier <= 12'(correlation < 0 ? -correlation : correlation);
+                square     <= '0;
+                digits     <= 2'd3;
+            end else if (digits != 0) begin
+                square       <= {square[15:0], 4'b0000} + 20'(magnitude * multiplier[11:8]);
+                multiplier   <= {multiplier[7:0], 4'b0000};
+                digits       <= digits - 2'd1;
+                square_valid <= digits == 2'd1;
+            end
+        end
+
+    // ------------------------------------------------------------------------------
     // Peak and clear-peak test
     // ------------------------------------------------------------------------------
     // The first 127 results place h0 at the largest single correlation. The
     // next 130 give the energy of every four-lag window, and the window at h0
     // must hold more than four times the best window sharing no lag with it.
 
-    logic [6:0]  result_lag;
-    logic [19:0] square;
+    logic [8:0]  squared;
+    logic [6:0]  square_lag;
     logic [19:0] squares [3];
     logic [21:0] energy;
     logic [21:0] peak_energy;
@@ -148,15 +182,15 @@ module channel_estimator #(
     logic [6:0]  window_start;
     logic [6:0]  distance;
 
-    assign result_lag   = (processed >= 9'(PERIOD)) ? 7'(processed - 9'(PERIOD)) : 7'(processed);
-    assign square       = 20'(correlation * correlation);
+    assign square_lag   = 7'(squared - 9'(PERIOD));
     assign energy       = 22'(square) + 22'(squares[0]) + 22'(squares[1]) + 22'(squares[2]);
-    assign window_start = (result_lag >= 7'd3) ? result_lag - 7'd3 : result_lag + 7'(PERIOD - 3);
+    assign window_start = (square_lag >= 7'd3) ? square_lag - 7'd3 : square_lag + 7'(PERIOD - 3);
     assign distance     = (window_start >= lag) ? window_start - lag : window_start + 7'(PERIOD) - lag;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             processed        <= '0;
+            squared          <= '0;
             lag              <= '0;
             peak_correlation <= '0;
             peak_energy      <= '0;
@@ -165,22 +199,28 @@ module channel_estimator #(
                 squares[j] <= '0;
         end else if (phase == WAIT_DATA) begin
             processed        <= '0;
+            squared          <= '0;
             lag              <= '0;
             peak_correlation <= '0;
             peak_energy      <= '0;
             rival_energy     <= '0;
-        end else if (correlation_valid) begin
-            processed <= processed + 9'd1;
-            if (processed < 9'(PERIOD)) begin
-                if (processed == 0 || correlation > peak_correlation) begin
+        end else begin
+            if (correlation_valid) begin
+                processed <= processed + 9'd1;
+                if (processed < 9'(PERIOD) && (processed == 0 || correlation > peak_correlation)) begin
                     peak_correlation <= correlation;
                     lag              <= 7'(processed);
                 end
-            end else begin
-                squares[2] <= squares[1];
-                squares[1] <= squares[0];
-                squares[0] <= square;
-                if (processed >= 9'(PERIOD + 3)) begin
+            end
+
+            if (square_valid) begin
+                squared <= squared + 9'd1;
+                if (squared >= 9'(PERIOD)) begin
+                    squares[2] <= squares[1];
+                    squares[1] <= squares[0];
+                    squares[0] <= square;
+                end
+                if (squared >= 9'(PERIOD + 3)) begin
                     if (distance == 0)
                         peak_energy <= energy;
                     else if (distance >= 7'd4 && distance <= 7'(PERIOD - 4) && energy > rival_energy)
@@ -192,7 +232,7 @@ module channel_estimator #(
     // ------------------------------------------------------------------------------
     // LMS
     // ------------------------------------------------------------------------------
-    // One update a word, on its newest code. Taps carry 14 fraction bits in
+    // One update a word, on its newest code. Taps carry 12 fraction bits in
     // units of r, and the step is 2^-5 for the first updates, then 2^-9.
 
     logic signed [TAP_BITS-1:0]   tap [4];
@@ -224,8 +264,8 @@ module channel_estimator #(
 
     // 16 h rounded half up and saturated to 8 bits, as the decoder takes it
     function automatic logic [7:0] quantize(input logic signed [TAP_BITS-1:0] value);
-        logic signed [TAP_BITS-1:0] rounded;
-        rounded = (value + TAP_BITS'(1 <<< (FRACTION - 5))) >>> (FRACTION - 4);
+        logic signed [TAP_BITS:0] rounded;
+        rounded = ((TAP_BITS + 1)'(value) + (TAP_BITS + 1)'(1 <<< (FRACTION - 5))) >>> (FRACTION - 4);
         if (rounded > 127)
             return 8'sd127;
         if (rounded < -128)
@@ -286,7 +326,7 @@ module channel_estimator #(
                             phase <= CORRELATE;
                     end
                 CORRELATE:
-                    if (processed == 9'(RESULTS)) begin
+                    if (squared == 9'(RESULTS)) begin
                         if (peak_energy > {rival_energy, 2'b00})
                             phase <= SEEK;
                         else

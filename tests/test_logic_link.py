@@ -118,6 +118,13 @@ def test_far_end_main_cursor_one_code_late(tmp_path):
     assert more.tolist() == prbs.pattern()[16:32].tolist()
 
 
+def test_random_far_end_is_not_prbs(tmp_path):
+    link = logic_link.Link(load(tmp_path, quiet_case(far_end="random")))
+    bits = np.concatenate([link.word(logic_link.Controls(idle_request=0))[1] for _ in range(40)])
+    errors, checked = logic_link.prbs_errors(bits)
+    assert checked == 640 and errors > 200
+
+
 def test_planted_offset_and_seed(tmp_path):
     table = quiet_case(pair_sigma_mv=10.0,
                        planted_offsets=[{"slice": 1, "comparator": 2, "offset_mv": 90.0}])
@@ -179,7 +186,7 @@ def test_least_squares_taps_known_channel():
 
 def test_committed_cases_load():
     names = [logic_link.load_case(path).name for path in CASES]
-    assert names == ["beyond_range", "closed_eye", "idle_line", "mission"]
+    assert names == ["beyond_range", "closed_eye", "idle_line", "mission", "random_data"]
 
 
 def test_case_rejects_unsourced_or_garbled(tmp_path):
