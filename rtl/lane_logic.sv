@@ -222,7 +222,7 @@ module lane_logic (
     // Decoding and checking
     // ------------------------------------------------------------------------------
 
-    viterbi_decoder #(.BLOCK(64)) decoder (
+    viterbi_decoder decoder (
         .clk        (clk_logic),
         .rst_n      (rst_logic_n),
         .enable     (decoder_enable),
