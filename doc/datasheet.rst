@@ -86,7 +86,217 @@ are ideal and carry the spread as rscale and cscale.
      - 0
      - 0.85
 
-4. Results
+4. Logic
+--------
+
+The logic top is ``lane_logic`` in ``rtl/``. It takes the 16-code word at 1 GHz, assembles
+32-code words at 500 MHz (``clk_logic``, clk1 divided by 2), trains the front end and the
+decoder, and decodes. The decoder reads r = 2c - 7 from each code, forms the matched filter
+z(k) = sum h(j) r(k+j) over four taps and maximises b*z - b*sum s(j) b(k-j) with the
+autocorrelation taps s(j), in 21-bit modulo metrics. Each block of B = 128 decisions starts 16
+symbols early with equal metrics and runs 25 symbols past its end before its traceback. The RTL
+decoder matches ``model/decoder.py`` bit for bit. Its ports are given in the following table.
+Every output except ``clk_logic`` is clocked by ``clk_logic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 8 62
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk1
+     - in
+     - 1
+     - 1 GHz word clock from the deserializer
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, released through two flip-flops in each clock domain
+   * - word16
+     - in
+     - 48
+     - 16 codes, oldest in [2:0]; the slice is the code position modulo 4
+   * - clk_logic
+     - out
+     - 1
+     - clk1 divided by 2, held low in reset
+   * - cal_en, cal_sel
+     - out
+     - 1, 3
+     - cal bus; cal_sel = k during the search of comparator k, otherwise 0
+   * - span
+     - out
+     - 2
+     - ladder span, 2 after reset
+   * - comparator_trim
+     - out
+     - 168
+     - slice s, comparator k at bits [(7s+k-1)*6 +: 6]; bit 5 is the sign and raises the threshold
+   * - ctle_trim
+     - out
+     - 5
+     - bit 4 is the sign and raises the held value
+   * - idle_request
+     - out
+     - 1
+     - the far end holds electrical idle while it is high (IDLE, COMPARATORS, CTLE and FAILED)
+   * - bits_valid, bits
+     - out
+     - 1, 32
+     - decoded bits, oldest in bit 0
+   * - train_done, train_failed, failure_code, train_state
+     - out
+     - 1, 1, 4, 3
+     - training status
+   * - psel, penable, pwrite, paddr, pwdata
+     - in
+     - 1, 1, 1, 8, 32
+     - APB slave on clk_logic
+   * - prdata, pready, pslverr
+     - out
+     - 32, 1, 1
+     - pready is always 1, and pslverr marks an unmapped address
+
+Training runs through the states in the following table. Each state has a time-out register in
+500 MHz cycles, and a time-out or a failed search ends training in FAILED with a failure code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 76
+
+   * - State
+     - Name
+     - Action
+   * - 0
+     - IDLE
+     - waits for train_enable
+   * - 1
+     - COMPARATORS
+     - for k = 1 to 7, cal_sel = k and all four slices search at once: eight steps of 64
+       conversions per slice. A comparator's decision is the step in its slice's summed codes
+       between its two extreme trims, read against their midpoint.
+   * - 2
+     - CTLE
+     - line idle, cal_en low; sign, then four magnitude bits, until the four zero-threshold
+       comparators read high half the time
+   * - 3
+     - ALIGN
+     - waits for data, correlates r with the local PRBS7 at all 127 lags and places h0 at the
+       largest single correlation; the four-lag window at h0 must hold more than 4 times the
+       energy of the best window sharing no lag with it
+   * - 4
+     - ESTIMATE
+     - LMS of h0 to h3 against the aligned local sequence, one update a word: 1,024 at 2^-5,
+       then 2,048 at 2^-9
+   * - 5
+     - DECODE
+     - decoder enabled, waits for its first valid word
+   * - 6
+     - DONE
+     - the PRBS7 checker counts errors and bits
+   * - 7
+     - FAILED
+     - the far end is asked for idle again
+
+The failure codes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Code
+     - Meaning
+   * - 0
+     - none
+   * - 1
+     - a comparator reached full-scale trim without a toggle (slice and comparator in STATUS)
+   * - 2
+     - comparator search time-out
+   * - 3
+     - the CTLE reached full-scale trim without a toggle
+   * - 4
+     - CTLE search time-out
+   * - 5
+     - alignment found no clear peak
+   * - 6
+     - alignment time-out
+   * - 7
+     - estimation time-out
+   * - 8
+     - decoder time-out
+
+The APB registers are listed in the following table, with reset values in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 8 56
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - CONTROL
+     - rw
+     - [0] train_enable (1), [1] trim_override (0, skips both trim searches), [2] write 1 to
+       clear the PRBS counters
+   * - 0x04
+     - STATUS
+     - ro
+     - [0] done, [1] failed, [2] idle_request, [3] checker locked, [6:4] state, [11:8] failure
+       code, [14:12] failed comparator, [17:16] failed slice
+   * - 0x08
+     - SPAN
+     - rw
+     - [1:0] (2)
+   * - 0x0C
+     - ALIGNMENT
+     - ro
+     - [6:0] lag, [26:16] peak correlation
+   * - 0x10 to 0x20
+     - TIMEOUT_COMPARATORS, _CTLE, _ALIGN, _ESTIMATE, _DECODE
+     - rw
+     - [19:0] in 500 MHz cycles (2048, 256, 4096, 8192, 1024)
+   * - 0x24
+     - CTLE_TRIM
+     - rw
+     - [4:0]; a write sets the override value, a read returns the trim in use
+   * - 0x28
+     - TAPS
+     - ro
+     - h_q0 [7:0] to h_q3 [31:24], 16 times the tap in units of r
+   * - 0x2C, 0x30
+     - PRBS_ERRORS, PRBS_BITS
+     - ro
+     - 32 bits each, saturating
+   * - 0x40 + 4(k-1)
+     - COMPARATOR_TRIM_k
+     - rw
+     - slice s at [6s+5:6s]; written and read as CTLE_TRIM
+
+The size of the logic from Yosys (``make cells``, worst-case asap7 Liberty, the flow's adder
+mapping) is given in the following table. B = 128 gives fewer cells than B = 64 (299,567 against
+334,955 with plain adders, 271,830 against 300,120 with the flow's), so it is the default. The
+decoder is counted as one stage times the number of stages plus the logic around the stages,
+because a flat synthesis of the whole decoder did not finish its first ABC pass in 15 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cells
+   * - One decoder stage (one trellis step, eight ACS units)
+     - 4,956
+   * - Decoder at B = 128 (43 stages and the logic around them)
+     - 271,830
+   * - lane_logic without the decoder
+     - 11,839
+   * - lane_logic
+     - about 280,000 (plan: 35,000)
+
+5. Results
 ----------
 
 The figures in the following table come from one ``make ci`` run on a clean clone of commit
