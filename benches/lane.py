@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import decoder, lane_measure, link, measure_errors, prbs, spice, training  # noqa: E402
+from model import decoder, lane_measure, link, measure_errors, prbs, rtl_decoder, spice, training  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -340,9 +340,12 @@ def main():
     words, marginal, edges = lane_measure.sample_words(
         waves["time"], waves["v(clk1)"], [waves[f"v(w16_{bit})"] for bit in range(48)], vdd, WORD_DELAY)
     codes = lane_measure.words_to_codes(words[edges >= SETTLE])
-    decided = decoder.decode(codes, taps_fixed)
+    try:
+        decided, _, rtl_run = rtl_decoder.decode_in_context(codes, taps_fixed, folder=setting["folder"])
+    except (rtl_decoder.RtlError, ValueError) as fault:
+        raise SystemExit(f"lane: RTL decoding failed: {fault}") from None
     # a lane that does not align still reports its error count at the best lag
-    errors, compared, lag = measure_errors.measure_errors(decided[DROP_HEAD:], max_error_rate=1.0)
+    errors, compared, lag = measure_errors.measure_errors(decided, window=0, max_error_rate=1.0)
 
     swing = lane_measure.open_circuit_swing(waves["time"], waves["v(drvp)"], waves["v(drvn)"])
     energy = lane_measure.energy_per_bit(waves["time"], -waves["i(vdd)"], vdd, 2e-9, stop, 1 / UI)
@@ -360,6 +363,8 @@ def main():
         "driver_swing_mvppd": 1e3 * swing,
         "prbs_errors": errors,
         "prbs_bits": compared,
+        "rtl_bits": compared,
+        "rtl_block": rtl_decoder.BLOCK,
         "bits_simulated": bits.size,
         "prbs_lag": lag,
         "marginal_word_bits": marginal,
@@ -382,6 +387,7 @@ def main():
         "vcm_ladder_v": tap_cm,
         "vcm_ladder_op_v": (start_state["refp_4"] + start_state["refn_4"]) / 2,
         "cpu_s": bench_cpu,
+        "rtl_cpu_s": rtl_run.cpu_s,
         "lane_cpu_s": lane_cpu,
         "lane_cpu_s_per_bit": lane_cpu / bits.size,
         "characterisation_cpu_s": characterisation_cpu,

@@ -16,6 +16,9 @@ from model import decoder
 
 ROOT         = Path(__file__).resolve().parent.parent
 BLOCK        = 128    # the RTL's default, chosen from the cell count
+CONTEXT_BEFORE = decoder.PRE_RUN
+CONTEXT_AFTER  = decoder.LOOK_AHEAD + decoder.TAP_COUNT - 1
+PAD_CODE       = 3      # r = -1, the smallest level a code can stand for
 SOURCES      = ("rtl/viterbi_step.sv", "rtl/viterbi_stage.sv", "rtl/viterbi_decoder.sv")
 WORD_CODES   = 32
 DRAIN_CYCLES = 320
@@ -210,3 +213,25 @@ def decode(codes, taps_q, block=BLOCK, folder=None, iverilog=None, vvp=None,
     bits, latency = parse_output(text, needed // WORD_CODES)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return RtlRun(bits=bits, latency=latency, cpu_s=cpu)
+
+
+def decode_in_context(codes, taps_q, block=BLOCK, folder=None, **tools):
+    """RTL decisions of every code with CONTEXT_BEFORE codes before it and CONTEXT_AFTER after it.
+
+    The stream is padded past its end until every block that holds such a decision is
+    complete, wherever the block grid falls, and the RTL must agree with the Python
+    decoder on the padded stream. Returns (decisions, first index, RtlRun).
+    """
+    codes = decoder.check_codes(codes)
+    last = codes.size - CONTEXT_AFTER
+    if last <= CONTEXT_BEFORE:
+        raise ValueError(f"{codes.size} codes leave no decision with its context")
+    padded = np.concatenate([codes, np.full(block + CONTEXT_AFTER, PAD_CODE, np.int64)])
+    run = decode(padded, taps_q, block=block, folder=folder, **tools)
+    if run.bits.size < last:
+        raise RtlError(f"RTL decided {run.bits.size} symbols, {last} needed")
+    reference = decoder.decode(padded, taps_q, block=block)[:last]
+    differ = int(np.count_nonzero(run.bits[:last] != reference))
+    if differ:
+        raise RtlError(f"RTL and Python decoders differ on {differ} of {last} decisions")
+    return run.bits[CONTEXT_BEFORE:last], CONTEXT_BEFORE, run

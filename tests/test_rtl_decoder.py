@@ -4,7 +4,6 @@
 
 import importlib.util
 import json
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -17,8 +16,6 @@ SPEC = importlib.util.spec_from_file_location("decoder_bench", BENCH)
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                  reason="Icarus Verilog is not installed")
 
 # ------------------------------------------------------------------------------
 # Stream formats
@@ -89,7 +86,6 @@ def test_missing_simulator_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 
-@needs_icarus
 @pytest.mark.parametrize("block", decoder.BLOCKS_ALLOWED)
 def test_rtl_matches_python_decoder(block, tmp_path):
     rng = np.random.default_rng(5)
@@ -105,7 +101,6 @@ def test_rtl_matches_python_decoder(block, tmp_path):
     assert run.cpu_s > 0
 
 
-@needs_icarus
 def test_rtl_matches_at_extreme_taps(tmp_path):
     # the largest metrics wrap within a block and every compare crosses zero
     codes = np.random.default_rng(9).integers(0, 8, 400)
@@ -149,3 +144,44 @@ def test_case_with_missing_figure_fails(tmp_path):
         bench.load_case(path)
     with pytest.raises(SystemExit):
         bench.load_case(tmp_path / "absent.json")
+
+
+# ------------------------------------------------------------------------------
+# Decisions in context
+# ------------------------------------------------------------------------------
+
+
+def test_decisions_in_context_count_and_errors():
+    # 256 lane-like codes decide 256 - 16 - 28 = 212 symbols, none wrong
+    case = bench.load_case()
+    codes = bench.model_codes(case, 256, 0.0, 1)
+    taps_q = decoder.quantize_taps([5.75, 0.9, -0.13, 0.02])
+    decided, first, run = rtl_decoder.decode_in_context(codes, taps_q)
+    assert first == 16
+    assert decided.size == 212
+    assert run.bits.size >= 228
+    # the eye is open, so each code's sign is the symbol on its main cursor
+    assert np.array_equal(decided, decoder.slicer(codes)[first:first + decided.size])
+
+
+def test_decisions_in_context_reject_short_and_garbled_streams():
+    taps_q = np.array([92, 13, -4, 1])
+    with pytest.raises(ValueError):
+        rtl_decoder.decode_in_context(np.full(44, 4), taps_q)
+    with pytest.raises(ValueError):
+        rtl_decoder.decode_in_context(np.full(200, 9), taps_q)
+
+
+def test_decisions_in_context_fail_when_the_decoders_differ(monkeypatch):
+    case = bench.load_case()
+    codes = bench.model_codes(case, 200, 0.0, 1)
+    reference = decoder.decode
+
+    def flipped(*args, **kwargs):
+        bits = reference(*args, **kwargs).copy()
+        bits[100] ^= 1
+        return bits
+
+    monkeypatch.setattr(decoder, "decode", flipped)
+    with pytest.raises(rtl_decoder.RtlError):
+        rtl_decoder.decode_in_context(codes, np.array([92, 13, -4, 1]))
