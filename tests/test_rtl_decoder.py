@@ -151,12 +151,13 @@ def test_case_with_missing_figure_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 
-def test_decisions_in_context_count_and_errors():
-    # 256 lane-like codes decide 256 - 16 - 28 = 212 symbols, none wrong
+@pytest.mark.parametrize("block", [64, 128])
+def test_decisions_in_context_count_and_errors(block):
+    # 256 lane-like codes decide 256 - 16 - 28 = 212 symbols, none wrong, at either block length
     case = bench.load_case()
     codes = bench.model_codes(case, 256, 0.0, 1)
     taps_q = decoder.quantize_taps([5.75, 0.9, -0.13, 0.02])
-    decided, first, run = rtl_decoder.decode_in_context(codes, taps_q)
+    decided, first, run = rtl_decoder.decode_in_context(codes, taps_q, block=block)
     assert first == 16
     assert decided.size == 212
     assert run.bits.size >= 228
