@@ -206,3 +206,64 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    hold nodes sit at 0.352, 0.336 and 0.368 V just before the comparators fire, within 25 mV
    of vdd/2 at each corner, and fall by 108 to 155 mV within 30 ps of the fire.
 
+
+3.9 Main cursor in h0
+   The training now places h0 at the lag of the largest single correlation, and window
+   energy only judges whether the peak is clear. The lane at tt then trained taps of 5.72,
+   0.83, -0.23 and 0.08 (units of r) with the main cursor in h0, and made 0 errors in 215
+   bits (lane bench at tt, commit f6d910c, schematic). A unit test builds a pulse of
+   (1, 3, 2, 1) whose pre-cursor window holds more energy than the main-cursor window (15
+   against 14) and checks that h0 lands on the main cursor.
+
+3.10 RTL decoding of the lane
+   The lane bench decodes its codes with the RTL decoder in Icarus. With B = 128 and about 250
+   valid codes, only one block would have its look-ahead inside the stream, so the stream is
+   padded past its end with code 3 until every block that holds a decision with 16 codes before
+   and 28 after it is complete. Decisions without that context are discarded, and the RTL must
+   agree with the Python decoder on the padded stream or the bench fails. The saved waves of
+   the tt run above decode with 0 errors in 212 bits this way, against 215 bits for the
+   unpadded Python decoding, which counted three decisions whose matched filter reached past
+   the last code.
+
+4. Logic
+--------
+
+4.1 Comparator search took a neighbour's step
+   The first comparator search read comparator k as high when its slice's code was k or more.
+   At the named seed, comparator 6 of slice 1 sits 46 mV low, more than one LSB, so it read high
+   on tap 5 and looked like comparator 5 toggling, and comparator 5's search then ran to full
+   scale and raised a false failure. The search now takes each comparator's decision from the
+   step in its slice's summed codes between its two extreme trims, read against their
+   midpoint, and a comparator that shows no step between the extremes fails at once.
+
+4.2 Decoder size
+   The plan budgets lane_logic at 35,000 cells, and the decoder alone takes about eight times
+   that. At 32 decisions a 2 ns cycle the block-parallel trellis runs 42.25 steps a cycle at
+   B = 128 (52.5 at B = 64), each of eight add-compare-select units on 21-bit modulo metrics.
+   Three designs were synthesised with Yosys against the worst-case asap7 Liberty. Engines of
+   five unrolled steps a cycle came to 30,395 cells an engine and about 334,000 for the decoder,
+   with one step taking 3.0 ns. Engines of one step a cycle, with a three-operand compare
+   against 2*b*s3 and the tap products formed once, came to 511,000 to 516,000. A pipeline of one
+   trellis step a stage, 43 stages at B = 128, with codes and survivors read at fixed places and
+   one shared best-state tree and traceback, came to 271,830 cells (4,956 a stage and 58,722
+   around them, 51,326 flip-flops), and is the design kept. The trellis arithmetic is 81% of
+   the count, so an exact 21-bit decoder at this throughput stays far above the budget, which is
+   listed as open. A stage closes 2 ns at the slow corner with a 5% derate only without the
+   flow's full-adder mapping (+468 ps against -785 ps, because the mapping turns the prefix
+   adders into ripple segments), so the flow script must leave adders to ABC.
+
+4.3 Synthesis and simulator traps
+   ABC stalled on the tap tables while the autocorrelation multipliers and the code-product
+   multipliers shared register inputs, so the autocorrelation is taken from the taps port. A
+   flat synthesis of the whole decoder did not finish its first ABC pass in 15 minutes, so the
+   count is one stage times the stages plus the decoder around black-box stages. In Icarus 13,
+   $isunknown flagged a fully known concatenation, so the testbenches test an XOR reduction
+   against 1'bx.
+
+4.4 One model error at the stated noise
+   The decoder bench's quiet stream, the lane's whole held-value pulse at tt with 1.7 mV rms at
+   the hold node, gave one decoder error in about 1e5 symbols. The 3-bit flash leaves up to
+   half an LSB (15 mV) of quantisation on every sample, and the tail beyond h3 (6.9 mV, 0.086
+   of h0) and the pre-cursor (1.5 mV) are not in the trellis. The model bench's phase sweep
+   judges exactly this, so the figure is kept as an early sign that the 1e-12 estimate will be
+   tight at tt.
