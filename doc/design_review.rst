@@ -41,13 +41,15 @@ not built yet and is listed in ``signoff/pending``.
        comparator, and the model knew no CTLE offset.
      - high
      - Far end idles during calibration, the CTLE has its own trim, the model characterises it.
-     - CTLE trim port built; calibration steps in the logic bench (pending).
+     - ``logic`` bench: the comparator and CTLE searches with the far end idle, at the named
+       seed; model characterisation of the CTLE offset (pending).
    * - R4
      - Self-synchronised PRBS7 on a closed raw eye converges to wrong taps and 46 errors in 712
        bits.
      - high
      - Correlation at all 127 lags, LMS against the aligned free-running sequence.
-     - ``tests/test_training.py`` (closed-eye alignment case).
+     - ``tests/test_training.py`` (closed-eye alignment case); ``logic`` bench closed-eye case
+       (12.6% of raw sign decisions wrong, taps 48, 32, 16, 16, no decoded error).
    * - R5
      - About 200 simulated UI leave fewer than 127 compared bits after flight, pipeline and window.
      - medium
@@ -70,7 +72,8 @@ not built yet and is listed in ``signoff/pending``.
      - A decoder at B = 64, P = 16, F = 25 runs 52.5 steps per cycle, 45,000 to 70,000 cells.
      - high
      - Modulo metrics with widths from the Python decoder, B from one engine's synthesis.
-     - ``tests/test_decoder.py`` (modulo against unbounded metrics); flow bench (pending).
+     - ``tests/test_decoder.py`` (modulo against unbounded metrics); ``decoder`` bench (RTL
+       against Python on 200,192 symbols); ``make cells`` (B = 128, 271,830 cells, over budget).
    * - R9
      - A layout fault that reruns the flow puts two flows in series past the CI time.
      - high
@@ -171,15 +174,18 @@ parts still to be built against the budgets. The table gives each finding with i
      - A 50,000-cell logic makes the flow the longest step of CI.
      - high
      - 35,000-cell budget from one engine's synthesis, an engine hardened above 25,000.
-     - Logic synthesis and flow (pending).
+     - ``make cells`` prints one stage, the decoder and lane_logic (about 280,000 cells, open);
+       the flow is pending.
    * - T7
      - With B = 128 a 300 UI lane decodes no bits at 54 of 128 divider start phases.
      - medium
      - The RTL decodes every decision with full context, wherever the block grid falls.
-     - ``lane`` RTL decoding (pending).
+     - ``lane`` decodes with the RTL and prints ``rtl_bits``; unit test of the padded decoding
+       at B = 64 and 128 (212 decisions from 256 codes).
    * - T8
      - Alignment by window energy is a near tie and put the main cursor in h1.
      - medium
      - h0 at the lag of the largest single correlation; window energy only for the clear-peak
        test.
-     - ``channel_estimator`` and its Python twin (pending with the logic).
+     - Unit test with a pre-cursor window that out-weighs the main-cursor window; ``logic``
+       bench mission case (taps 94, 15, -2, 0); ``lane`` at tt (h0 = 5.72).
