@@ -18,8 +18,8 @@ Ntail     amp_tail    pflip       vdd      vdd  pmos_slvt l=20n nfin=4         $
 
 Rrep      vdd         rep_out     {1305*rscale}                                $ 15 x 87 ohm
 Nrep_in   rep_out     rep_gate    rep_src  vss  nmos_slvt l=20n nfin=45        $ 675 / 15
-Nrep_tail rep_src     nbias_ctle  vss      vss  nmos_slvt l=20n nfin=54        $ 810 / 15
-Nrep_trim rep_out     nbias_ctle  vss      vss  nmos_slvt l=20n nfin=1         $ 15 standing trim fins / 15
+Nrep_tail rep_src     nbias_ctle  vss      vss  nmos_slvt l=20n nfin=216       $ 3240 / 15
+Nrep_trim rep_out     nbias_ctle  vss      vss  nmos_slvt l=20n nfin=4         $ 60 standing trim fins / 15
 
 * replica input at 9/14 of vdd, as in term
 Rgate_top vdd         rep_gate    {50k*rscale}
@@ -38,14 +38,14 @@ Rcm_bot   cm_ref      vss         {50k*rscale}
 
 Namp_rep  amp_mirror  rep_out     amp_tail vdd  pmos_slvt l=20n nfin=6         $ 9.6 uA at gm/ID 19
 Namp_ref  nbias_ctle  cm_ref      amp_tail vdd  pmos_slvt l=20n nfin=6
-Nmir_in   amp_mirror  amp_mirror  vss      vss  nmos_slvt l=20n nfin=2         $ 4.8 uA/fin, as the CTLE tail
-Nmir_out  nbias_ctle  amp_mirror  vss      vss  nmos_slvt l=20n nfin=2
+Nmir_in   amp_mirror  amp_mirror  vss      vss  nmos_slvt l=20n nfin=8         $ 1.2 uA/fin, as the CTLE tail
+Nmir_out  nbias_ctle  amp_mirror  vss      vss  nmos_slvt l=20n nfin=8
 
 * loop compensation
 Ccomp     nbias_ctle  vss         {1p*cscale}                                  $ dominant pole, with the tail gates on the same node
 
 * ladder bias filter
-* A unit sink (nmos_slvt, nfin=1) on nbias_ladder carries 4.9 uA at Vds 0.2 V
+* A unit sink (nmos_slvt, nfin=1) on nbias_ladder carries 1.2 uA at Vds 0.2 V
 * (tt), scaled as vdd/(2*rscale) with the CTLE tail.
 Rladder   nbias_ctle  nbias_ladder  {20k*rscale}                               $ 10 ns against kickback
 Cladder   nbias_ladder  vss         {0.5p*cscale}

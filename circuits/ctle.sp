@@ -18,12 +18,15 @@ Nin_p      outn       inp         source_p   vss  nmos_slvt l=20n nfin=675 delvt
 Nin_n      outp       inn         source_n   vss  nmos_slvt l=20n nfin=675
 
 * split tail
-Ntail_p    source_p   nbias_ctle  vss        vss  nmos_slvt l=20n nfin=810           $ 4.9 uA/fin, gm/ID 13.6 at Vds 0.15 V
-Ntail_n    source_n   nbias_ctle  vss        vss  nmos_slvt l=20n nfin=810
+* The tails run in weak inversion, because at ss_hot the sources sit only 0.11 V
+* above vss. A denser tail there showed 55 ohm to ground beside Rdeg/2, and the
+* peaking fell with rscale.
+Ntail_p    source_p   nbias_ctle  vss        vss  nmos_slvt l=20n nfin=3240          $ 1.2 uA/fin, gm/ID 25 at Vds 0.16 V
+Ntail_n    source_n   nbias_ctle  vss        vss  nmos_slvt l=20n nfin=3240
 
 * degeneration
-Rdeg       source_p   source_n    {157*rscale}                                       $ DC gain -0.1 dB
-Cdeg       source_p   source_n    {900f*cscale}                                      $ zero at 1.1 GHz
+Rdeg       source_p   source_n    {157*rscale}                                       $ DC gain -0.55 dB
+Cdeg       source_p   source_n    {1.4p*cscale}                                      $ zero at 0.9 GHz against Rdeg/2 and the tails
 
 * ------------------------------------------------------------------------------
 * Offset trim
@@ -50,8 +53,8 @@ Npnand_b0  nand_b0    trim_0      vdd        vdd  pmos_slvt l=20n nfin=1
 Npsign_b0  nand_b0    sign_b      vdd        vdd  pmos_slvt l=20n nfin=1
 Nand_b0    and_b0     nand_b0     vss        vss  nmos_slvt l=20n nfin=1
 Npand_b0   and_b0     nand_b0     vdd        vdd  pmos_slvt l=20n nfin=1
-Nsink_a0   sink_a0    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=1             $ 5.1 uA/fin, two fins per 0.9 mV LSB
-Nsink_b0   sink_b0    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=1
+Nsink_a0   sink_a0    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=4             $ 1.25 uA/fin as the tail, 0.9 mV LSB
+Nsink_b0   sink_b0    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=4
 Nhome_a0   outp       nand_a0     sink_a0    vss  nmos_slvt l=20n nfin=1             $ 45 mV drop keeps the sink above 0.25 V
 Ncross_a0  outn       and_a0      sink_a0    vss  nmos_slvt l=20n nfin=1
 Nhome_b0   outn       nand_b0     sink_b0    vss  nmos_slvt l=20n nfin=1
@@ -70,8 +73,8 @@ Npnand_b1  nand_b1    trim_1      vdd        vdd  pmos_slvt l=20n nfin=1
 Npsign_b1  nand_b1    sign_b      vdd        vdd  pmos_slvt l=20n nfin=1
 Nand_b1    and_b1     nand_b1     vss        vss  nmos_slvt l=20n nfin=1
 Npand_b1   and_b1     nand_b1     vdd        vdd  pmos_slvt l=20n nfin=1
-Nsink_a1   sink_a1    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=2
-Nsink_b1   sink_b1    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=2
+Nsink_a1   sink_a1    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=8
+Nsink_b1   sink_b1    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=8
 Nhome_a1   outp       nand_a1     sink_a1    vss  nmos_slvt l=20n nfin=2
 Ncross_a1  outn       and_a1      sink_a1    vss  nmos_slvt l=20n nfin=2
 Nhome_b1   outn       nand_b1     sink_b1    vss  nmos_slvt l=20n nfin=2
@@ -90,8 +93,8 @@ Npnand_b2  nand_b2    trim_2      vdd        vdd  pmos_slvt l=20n nfin=1
 Npsign_b2  nand_b2    sign_b      vdd        vdd  pmos_slvt l=20n nfin=1
 Nand_b2    and_b2     nand_b2     vss        vss  nmos_slvt l=20n nfin=1
 Npand_b2   and_b2     nand_b2     vdd        vdd  pmos_slvt l=20n nfin=1
-Nsink_a2   sink_a2    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=4
-Nsink_b2   sink_b2    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=4
+Nsink_a2   sink_a2    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=16
+Nsink_b2   sink_b2    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=16
 Nhome_a2   outp       nand_a2     sink_a2    vss  nmos_slvt l=20n nfin=4
 Ncross_a2  outn       and_a2      sink_a2    vss  nmos_slvt l=20n nfin=4
 Nhome_b2   outn       nand_b2     sink_b2    vss  nmos_slvt l=20n nfin=4
@@ -110,8 +113,8 @@ Npnand_b3  nand_b3    trim_3      vdd        vdd  pmos_slvt l=20n nfin=1
 Npsign_b3  nand_b3    sign_b      vdd        vdd  pmos_slvt l=20n nfin=1
 Nand_b3    and_b3     nand_b3     vss        vss  nmos_slvt l=20n nfin=1
 Npand_b3   and_b3     nand_b3     vdd        vdd  pmos_slvt l=20n nfin=1
-Nsink_a3   sink_a3    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=8
-Nsink_b3   sink_b3    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=8
+Nsink_a3   sink_a3    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=32
+Nsink_b3   sink_b3    nbias_ctle  vss        vss  nmos_slvt l=20n nfin=32
 Nhome_a3   outp       nand_a3     sink_a3    vss  nmos_slvt l=20n nfin=8
 Ncross_a3  outn       and_a3      sink_a3    vss  nmos_slvt l=20n nfin=8
 Nhome_b3   outn       nand_b3     sink_b3    vss  nmos_slvt l=20n nfin=8
