@@ -51,6 +51,24 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    operating point came from ngspice's transient fallback. Each is now tied through 100 Mohm
    to a bench source near vdd/2, which is a bench fixture and not part of the IP.
 
+1.7 Peaking lost with low resistors at the slow corner
+   The ctle deck run with ss_hot transistors, supply and temperature but rscale and cscale at
+   0.85 peaked only 3.69 dB (4.11 dB with the resistors alone low). The input common mode is
+   fixed by the termination at 0.4275 V, and the pair needs 0.30 V of it, so the tails sat with
+   0.11 to 0.14 V across them and looked like 55 ohm to ground beside Rdeg/2 of 67 ohm. That
+   nearly halved the degeneration and moved the zero up, and low resistors raise the current,
+   which pulls the source nodes lower still. The tails are now four times wider (3240 fins) at
+   the same current, so they run in weak inversion and show 100 ohm at the worst case, and the
+   degeneration capacitor is 1.4 pF, which puts the zero back near 0.9 GHz. The trim sinks and
+   the bias replica were scaled with the tails, so the trim step and the common mode hold. More
+   degeneration with the zero kept (235 ohm, 600 fF) made the worst case worse (4.34 dB),
+   because the tails, not Rdeg, limited it. In one trial the replica's error-amplifier mirror
+   was left at 2:1 while the tail density changed, and the output common mode fell to 0.286 V,
+   so the mirror now runs at the tail's density. The ctle bench gives 9.36, 7.79 and 9.59 dB at
+   tt, ss_hot and ff_cold, with the output pole at 12.8, 10.4 and 15.4 GHz, and the new
+   ctle_crossed bench holds the worse of the two passive extremes at every corner (6.00 dB at
+   ss_hot). The lane made 0 errors in 215 bits at tt, ss_hot and ff_cold with the new stage.
+
 2. Slice
 --------
 
@@ -267,3 +285,30 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    of h0) and the pre-cursor (1.5 mV) are not in the trellis. The model bench's phase sweep
    judges exactly this, so the figure is kept as an early sign that the 1e-12 estimate will be
    tight at tt.
+
+5. Crossed corners
+------------------
+
+The short benches were run once, outside CI, at the crossings that the specification's ranges
+allow beyond the locked corners: slow transistors cold (ss_hot with 0 C), fast transistors hot
+at low supply (ff_cold with 105 C and 0.665 V), and passives against transistors (rscale and
+cscale at 0.85 with ss_hot, at 1.15 with ff_cold). ``make crossings`` repeats the runs that
+signoff sim takes. It refuses rscale for a deck whose resistors sit in the cells, so the
+comparator's passive runs were made from its generated deck with the header's rscale and
+cscale edited, and the CTLE's passive crossing is now the ctle_crossed bench in CI. The results
+before the CTLE change of section 1.7 are given in the following table.
+
+======================  =================  ===================  ====================
+Crossing                CTLE peaking (dB)  Comparator (ps)      Setup / hold (ps)
+======================  =================  ===================  ====================
+ss, 0 C, 0.665 V        7.48               51.6                 45.7 / 96.0
+ff, 105 C, 0.665 V      6.57               34.3                 88.8 / 84.0
+ss_hot, R and C 0.85    3.69               48.7                 54.7 / 91.4
+ff_cold, R and C 1.15   10.16              31.2                 96.3 / 83.9
+======================  =================  ===================  ====================
+
+Only the CTLE missed a row, with slow transistors and low resistors, and section 1.7 mends it.
+The smallest drain-source voltage in the CTLE stays below 0.1 V at two crossings (0.084 V at
+ss_hot with R at 0.85, 0.082 V at ff_cold with R at 1.15) while every locked corner meets it,
+because the termination fixes the input common mode at 9/14 of vdd and the pair needs 0.30 V
+of it. Both still peak above 6 dB.
