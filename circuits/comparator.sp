@@ -73,7 +73,7 @@ Nsgn    signb trim_5 vss  vss nmos_lvt  l=20n nfin=1
 Nsgp    signb trim_5 vdd  vdd pmos_lvt  l=20n nfin=1
 
 * bit 0
-Ctl0    dl    xl0   {246a*cscale}                      $ about 2 mV step at tt
+Ctl0    dl    xl0   {246a*cscale}                      $ about 3 mV step at tt in a loaded slice, 2.5 to 4.9 by comparator
 Ntl0    xl0   trim_0 yl0  vss nmos_slvt l=20n nfin=1
 Nsl0    yl0   trim_5 vss  vss nmos_slvt l=20n nfin=1
 Ctr0    dr    xr0   {246a*cscale}
