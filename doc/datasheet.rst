@@ -299,9 +299,10 @@ because a flat synthesis of the whole decoder did not finish its first ABC pass 
 5. Results
 ----------
 
-The figures in the following table come from one ``make ci`` run on a clean clone of commit
-c952273, on the schematic (transistors with estimated wire loads). Values are given at tt /
-ss_hot / ff_cold where three appear, and each bench runs as
+The figures in the following table come from one ``.ci/run`` on a clean clone of commit
+b605da9 with an empty HOME. Analog figures are from the schematic (transistors with estimated
+wire loads), and logic figures from the RTL in Icarus. Values are given at tt / ss_hot /
+ff_cold where three appear, and each bench runs as
 ``signoff sim signoff/lane.toml BENCH --corner CORNER``. The lane runs with every trim and
 every ``delvtrand`` at zero.
 
@@ -328,23 +329,28 @@ every ``delvtrand`` at zero.
      - <= 450 mVppd
      - bench source
      - ``lane``, every corner
-   * - PRBS7 errors, Python decoder
-     - 0 in 215 / 0 in 215 / 0 in 199 bits
+   * - PRBS7 errors, RTL decoder
+     - 0 in 212 / 0 in 212 / 0 in 212 bits
      - 0 in >= 127 bits
-     - transistors, pad to 1 GHz word
+     - transistors, pad to 1 GHz word; RTL decoder
      - ``lane``, 288 symbols
    * - Analog energy, all blocks and clock buffers
-     - 0.434 pJ/bit at tt
+     - 0.436 pJ/bit at tt
      - <= 1 pJ/bit (stretch 0.6)
      - transistors
      - ``lane`` at tt
    * - CTLE peaking at 8 GHz over DC
-     - 8.11 / 6.49 / 8.20 dB
+     - 9.36 / 7.79 / 9.59 dB
      - >= 5 dB
      - transistors
      - ``ctle``
+   * - CTLE peaking, rscale = cscale at 0.85 and 1.15, the lower
+     - 8.53 / 6.00 / 9.59 dB
+     - >= 5 dB
+     - transistors
+     - ``ctle_crossed``
    * - CTLE output pole, four loaded slices
-     - 13.6 / 11.3 / 16.6 GHz
+     - 12.8 / 10.4 / 15.4 GHz
      - plan: > 10 GHz at ss_hot
      - transistors
      - ``ctle``
@@ -369,16 +375,34 @@ every ``delvtrand`` at zero.
      - transistors
      - ``slice_timing``
    * - Hold-node common mode before the fire
-     - 0.351 / 0.336 / 0.367 V
-     - vdd/2 +- 25 mV
+     - 0.343 / 0.324 / 0.360 V
+     - plan: 0.35 V +- 25 mV
      - transistors
      - ``lane``
+   * - RTL against Python decoder
+     - 0 mismatches in 200,192 symbols
+     - 0 in >= 1e5
+     - RTL, model symbols at 1.7 and 24 mV rms
+     - ``decoder``
+   * - Logic bench failures, calibration failure flagged
+     - 0, 1
+     - 0, >= 1
+     - RTL under cocotb around the link model
+     - ``logic``
+   * - Unknown output bits after reset
+     - 0 of 1,640,360
+     - 0
+     - RTL
+     - ``reset``
    * - Lane transient CPU per simulated bit
-     - 3.15 / 3.02 / 3.21 CPU-s
+     - 2.69 / 2.54 / 2.75 CPU-s
      - plan: 2 CPU-s
      - ngspice, one thread
      - ``lane``
 
 The PRBS7 count is the number of bits compared in a noiseless transient, so it proves no low
-error rate. The figures that miss a plan budget are listed in ``signoff/pending`` with their
-reasons.
+error rate. The logic bench's cases are the mission case at its mismatch seed 1 (0 errors in 33,792
+decoded bits), a closed raw eye (12.6% of raw sign decisions wrong, 0 decoded errors), a
+comparator offset beyond the trim range (failure code 1), a line that never leaves idle (code 6)
+and random far-end data (code 5). The figures that miss a plan budget are listed in
+``signoff/pending`` with their reasons.

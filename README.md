@@ -4,7 +4,9 @@ LAVA-TRELLIS is receiver IP for accelerator-to-accelerator links across a board:
 lane on ASAP7 at 0.7 V. An ADC-based front end (termination, CTLE, quarter-rate track-and-hold,
 3-bit flash) digitises every symbol, and an 8-state Viterbi decoder takes out the post-cursor ISI
 of a 14 dB board trace. The analog path is hand-written SPICE from pad to a 16-code word at
-1 GHz, and a Python link model trains the decoder from block simulations.
+1 GHz. The logic (`lane_logic` in SystemVerilog, `rtl/`) calibrates the comparators and the
+CTLE, aligns to PRBS7, estimates the channel and decodes, and a Python link model in `model/`
+stands in for the front end around it.
 
 ## 1. Block diagram
 
@@ -20,40 +22,45 @@ Every leaf block is one subcircuit in `circuits/`. The slice and lane levels are
 
 ## 2. Results
 
-The figures below come from one `make ci` run on a clean clone of commit c952273, all of them on
-the schematic (transistors with estimated wire loads, no layout). Each names its bench. A short transient proves
-no low error rate: the PRBS7 count is the number of bits compared, and ngspice's devices are
-noiseless in transient. The lane runs with every trim and every `delvtrand` at zero.
+The figures below come from one `.ci/run` on a clean clone of commit b605da9 with an empty
+HOME. The analog figures are from the schematic (transistors with estimated wire loads, no
+layout), and each names its bench. A short transient proves no low error rate: the PRBS7 count
+is the number of bits compared, and ngspice's devices are noiseless in transient. The lane runs
+with every trim and every `delvtrand` at zero.
 
 | Figure | Value (tt / ss_hot / ff_cold) | Limit | Source | Run |
 |---|---|---|---|---|
 | Channel loss at 8 GHz, pads included | 14.51 dB | >= 14 dB | channel model (ngspice AC) | `channel` bench, every corner |
 | Symbol rate | 16 GBd | >= 16 GBd | transistors | `lane` bench, every corner |
 | Far-end driver swing, open circuit | 450 mVppd | <= 450 mVppd | bench source | `lane` bench, every corner |
-| PRBS7 errors, Python decoder | 0 in 215 / 0 in 215 / 0 in 199 bits | 0 in >= 127 bits | transistors, pad to 1 GHz word | `lane` bench, 288 symbols after 16 UI of idle |
-| Analog energy, all blocks and clock buffers | 0.434 pJ/bit at tt | <= 1 pJ/bit (stretch 0.6) | transistors | `lane` bench at tt |
-| CTLE peaking at 8 GHz over DC | 8.11 / 6.49 / 8.20 dB | >= 5 dB | transistors | `ctle` bench |
-| CTLE output pole, four loaded slices | 13.6 / 11.3 / 16.6 GHz | plan: > 10 GHz at ss_hot | transistors | `ctle` bench |
+| PRBS7 errors, RTL decoder | 0 in 212 / 0 in 212 / 0 in 212 bits | 0 in >= 127 bits | transistors from pad to the 1 GHz word, RTL in Icarus | `lane` bench, 288 symbols after 16 UI of idle |
+| Analog energy, all blocks and clock buffers | 0.436 pJ/bit at tt | <= 1 pJ/bit (stretch 0.6) | transistors | `lane` bench at tt |
+| CTLE peaking at 8 GHz over DC | 9.36 / 7.79 / 9.59 dB | >= 5 dB | transistors | `ctle` bench |
+| CTLE peaking, passives at 0.85 and 1.15, the lower | 8.53 / 6.00 / 9.59 dB | >= 5 dB (own row) | transistors | `ctle_crossed` bench |
+| CTLE output pole, four loaded slices | 12.8 / 10.4 / 15.4 GHz | plan: > 10 GHz at ss_hot | transistors | `ctle` bench |
 | Comparator, 10 mV to SR latch output | 38.4 / 53.0 / 29.0 ps | <= 80 ps | transistors | `comparator` bench |
 | First-rank setup margin | 79.7 / 40.3 / 103.2 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
 | First-rank hold margin | 87.4 / 95.9 / 81.9 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
-| Common modes at tt: CTLE output, hold nodes before the fire, ladder | 0.351 / 0.351 / 0.348 V | vdd/2 +- 25 mV | transistors | `lane` bench at tt |
-| Lane bench CPU time, whole bench | 1,143 / 1,097 / 1,179 CPU-s | plan: 900 CPU-s | ngspice, one thread per run | `lane` bench, three corners side by side |
-| Lane transient CPU time per simulated bit | 3.15 / 3.02 / 3.21 CPU-s | plan: 2 CPU-s | ngspice, one thread | `lane` bench |
-| CI, unit tests and `signoff run` | 1,210 s wall, 61.7 CPU-min | plan: 45 min, 200 CPU-min | 8 cores | `make ci` stage times |
+| Hold-node common mode before the fire | 0.343 / 0.324 / 0.360 V | plan: 0.35 V +- 25 mV | transistors | `lane` bench |
+| RTL against Python decoder | 0 mismatches in 200,192 symbols | 0 in >= 1e5 | RTL in Icarus, model symbols | `decoder` bench |
+| Logic around the link model | 0 failed checks, calibration failure flagged | 0 failures, flag set | RTL in Icarus under cocotb | `logic` bench |
+| Unknown outputs after reset | 0 of 1,640,360 bits | 0 | RTL in Icarus | `reset` bench |
+| Lane transient CPU per simulated bit | 2.69 / 2.54 / 2.75 CPU-s | plan: 2 CPU-s | ngspice, one thread | `lane` bench |
+| Lane bench CPU time, whole bench | 1,015 / 970 / 1,050 CPU-s | plan: 900 CPU-s | ngspice, one thread per run | `lane` bench, three corners side by side |
+| Logic size | about 280,000 cells | plan: 35,000 | Yosys, worst-case asap7 Liberty | `make cells` |
+| CI, unit tests and `signoff run` | 1,139 s wall, 62.7 CPU-min | plan: 45 min, 200 CPU-min | 8 cores | `make ci` stage times |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
-whole `signoff run`. The PRBS7 errors are decoded by the Python decoder, the bit-exact reference
-for the RTL decoder that the logic will carry, so `prbs_rtl_bits` stays open until then. The
-lane's CPU time misses the plan's budget after three recorded attempts (design notes, section
-3.7).
+whole `signoff run`, which ended in SIGNOFF OPEN with 19 of 35 items met and both planted faults
+caught. The lane's CPU time and the logic's size miss the plan's budgets after three recorded
+attempts each (design notes, sections 3.7 and 4.2).
 
 ## 3. Running it
 
 The project needs the sign-off command `signoff`, installed on this machine, together with
-ngspice 45 and the ASAP7 models under `$PDK_ROOT`. The last line that `signoff run` prints is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
-listed in `signoff/pending` with its reason.
+ngspice 45, Icarus Verilog and the ASAP7 models under `$PDK_ROOT`. The last line that
+`signoff run` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item is listed in `signoff/pending` with its reason.
 
 On a fresh machine, these two commands run the lane at the typical corner and every test as CI
 does. Each installs the pinned Python packages of `requirements.txt` first (`make setup`), so
@@ -64,17 +71,20 @@ make lane          # signoff sim signoff/lane.toml lane --corner tt
 .ci/run            # installs make and time, then make ci: unit tests and signoff run
 ```
 
-`make lane` prints every lane figure, and then exits non-zero while the lane rows that the
-logic and the model bench must supply (`prbs_rtl_bits` and the two eye rows) are not yet
-printed, as `signoff/pending` lists.
+`make lane` prints every lane figure, and then exits non-zero while the two eye rows, which
+need the model eye, are not yet printed, as `signoff/pending` lists.
 
 `make ci` is the test command. It runs the unit tests (`python3 -m pytest -q tests`), then
 `signoff run signoff/lane.toml` whole, then prints `signoff/pending` and the wall time and
 CPU-minutes of each stage.
 
+Two targets run outside CI. `make cells` synthesises one decoder stage, the decoder at B = 64 and
+128, and lane_logic with Yosys and prints their cell counts. `make crossings` runs the short
+benches at crossed corners (slow transistors cold, fast transistors hot at low supply, passives
+against transistors).
+
 ## 4. Open items
 
 The lane runs with every trim at zero and every `delvtrand` at zero, so no mismatch is simulated
-in it yet. Calibration, the logic in SystemVerilog, the model bench, the offset bench and the
-flow are not built. Every row and part that is not met or not built stands in
-`signoff/pending`, which CI prints.
+in it yet. The model bench, the offset bench, the eye comparison and the flow are not built.
+Every row and part that is not met or not built stands in `signoff/pending`, which CI prints.
