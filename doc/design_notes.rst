@@ -215,7 +215,10 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    at tt (3.05 at ss_hot, 3.27 at ff_cold, three corners side by side). The plan's 2 CPU-s a
    bit and 15 CPU-minutes a corner stay open in ``signoff/pending``. The remaining cost is
    spread over the comparators, encoders, retimer and deserializer, with no single block
-   holding most of it.
+   holding most of it. The clean-clone CI run of commit b605da9, with the CTLE of section 1.7
+   and the RTL decoding, gave 2.69, 2.54 and 2.75 CPU-s a bit and 1,015, 970 and 1,050 CPU-s
+   for the bench at tt, ss_hot and ff_cold. The same deck had given 3.3 to 3.9 CPU-s a bit on a
+   machine shared with several other runs, so the figure moves with the machine's load.
 
 3.8 Lane attempt 3 at every corner
    With the 3 ps step, the leaner retimer and deserializer and the shorter characterisation,
