@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# cells.sh    cell counts of the trellis step and the decoder at both blocks
+# cells.sh    cell counts of the trellis step, decoder and lane logic
 # ==============================================================================
 set -euo pipefail
 
@@ -42,6 +42,7 @@ if [ "${1:-}" != --counts ]; then
         run viterbi_decoder 64 "$mapping" && run viterbi_decoder 128 "$mapping" \
             && wait "$stage" || { echo "cells: a synthesis run failed, see $out/*.log" >&2; exit 1; }
     done
+    run lane_logic 128 stock || { echo "cells: the lane_logic synthesis failed, see $out/*.log" >&2; exit 1; }
 fi
 
 # ------------------------------------------------------------------------------
@@ -69,3 +70,12 @@ for mapping in plain stock; do
             $((around + stages * stage)) $((flops + stages * stage_flops)) "$seconds"
     done
 done
+
+# lane_logic at the decoder's default block, stock adders, stages as above
+stat=$out/lane_logic.128.stock.stat
+total=$(count "$stat")
+stages=$(kind "$stat" viterbi_stage)
+stage=$(count "$out/viterbi_stage.0.stock.stat")
+[ -n "$total" ] && [ -n "$stages" ] && [ -n "$stage" ] || { echo "cells: no count in $stat" >&2; exit 1; }
+printf '\nlane_logic, B = 128, stock adders: %s stages of %s cells, %s around them, %s in all\n' \
+    "$stages" "$stage" $((total - stages)) $((total - stages + stages * stage))

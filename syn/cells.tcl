@@ -1,5 +1,5 @@
 # ==============================================================================
-# cells.tcl    Yosys synthesis of the decoder for a cell count
+# cells.tcl    Yosys synthesis of the decoder and logic for cell counts
 # ==============================================================================
 
 yosys -import
@@ -29,10 +29,14 @@ foreach cell $dont_use { lappend dont_use_args -dont_use $cell }
 # Read and map
 # ------------------------------------------------------------------------------
 set sources {rtl/viterbi_step.sv rtl/viterbi_stage.sv rtl/viterbi_decoder.sv}
-# The decoder is read with its stages as black boxes, since every stage is
-# the same netlist and one stage is mapped on its own.
+# The decoder and lane_logic are read with the stages as black boxes, since
+# every stage is the same netlist and one stage is mapped on its own.
 set options {}
 if {$top eq "viterbi_decoder"} { set options [list -G BLOCK=$block --blackboxed-module viterbi_stage] }
+if {$top eq "lane_logic"} {
+    set sources [lsort [glob rtl/*.sv]]
+    set options [list --blackboxed-module viterbi_stage]
+}
 read_slang -D SYNTHESIS --top $top {*}$options {*}$sources
 hierarchy -check -top $top
 

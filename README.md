@@ -47,7 +47,7 @@ with every trim and every `delvtrand` at zero.
 | Unknown outputs after reset | 0 of 1,640,360 bits | 0 | RTL in Icarus | `reset` bench |
 | Lane transient CPU per simulated bit | 2.69 / 2.54 / 2.75 CPU-s | plan: 2 CPU-s | ngspice, one thread | `lane` bench |
 | Lane bench CPU time, whole bench | 1,015 / 970 / 1,050 CPU-s | plan: 900 CPU-s | ngspice, one thread per run | `lane` bench, three corners side by side |
-| Logic size | about 280,000 cells | plan: 35,000 | Yosys, worst-case asap7 Liberty | `make cells` |
+| Logic size, lane_logic | 280,487 cells | plan: 35,000 | Yosys, worst-case asap7 Liberty | `make cells` |
 | CI, unit tests and `signoff run` | 1,139 s wall, 62.7 CPU-min | plan: 45 min, 200 CPU-min | 8 cores | `make ci` stage times |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
