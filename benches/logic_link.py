@@ -357,17 +357,6 @@ def least_squares_taps(codes, bits):
     return training.least_squares(codes, lag)[1]
 
 
-def tap_word(taps_q):
-    """Taps as the 32-bit TAPS register holds them, h_q0 in [7:0]."""
-    word = 0
-    for index, tap in enumerate(taps_q):
-        tap = int(tap)
-        if not -128 <= tap <= 127:
-            raise ValueError(f"tap {tap} does not fit 8 bits")
-        word |= (tap & 0xFF) << (8 * index)
-    return word
-
-
 def taps_from_word(word):
     word = int(word)
     return np.array([((word >> (8 * index)) & 0xFF) - (((word >> (8 * index)) & 0x80) << 1)

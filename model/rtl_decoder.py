@@ -14,16 +14,16 @@ import numpy as np
 
 from model import decoder
 
-ROOT         = Path(__file__).resolve().parent.parent
-BLOCK        = 128    # the RTL's default, chosen from the cell count
+ROOT           = Path(__file__).resolve().parent.parent
+BLOCK          = 128    # the RTL's default, chosen from the cell count
 CONTEXT_BEFORE = decoder.PRE_RUN
 CONTEXT_AFTER  = decoder.LOOK_AHEAD + decoder.TAP_COUNT - 1
 PAD_CODE       = 3      # r = -1, the smallest level a code can stand for
-SOURCES      = ("rtl/viterbi_step.sv", "rtl/viterbi_stage.sv", "rtl/viterbi_decoder.sv")
-WORD_CODES   = 32
-DRAIN_CYCLES = 320
-RESET_CYCLES = 3
-TIMEOUT_S    = 1800
+SOURCES        = ("rtl/viterbi_step.sv", "rtl/viterbi_stage.sv", "rtl/viterbi_decoder.sv")
+WORD_CODES     = 32
+DRAIN_CYCLES   = 320
+RESET_CYCLES   = 3
+TIMEOUT_S      = 1800
 
 
 class RtlError(RuntimeError):
@@ -106,7 +106,7 @@ endmodule
 
 def decided_count(count, block=BLOCK):
     """Symbols from 0 on whose block has its look-ahead and filter samples in the stream."""
-    blocks = (count - decoder.LOOK_AHEAD - (decoder.TAP_COUNT - 1)) // block
+    blocks = (count - CONTEXT_AFTER) // block
     return max(blocks, 0) * block
 
 

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
 import logic_link  # noqa: E402
 import reset  # noqa: E402
-from model import prbs  # noqa: E402
+from model import prbs, rtl_decoder  # noqa: E402
 
 CASES = sorted((ROOT / "tests/cases").glob("logic_*.json"))
 
@@ -67,10 +67,11 @@ def test_codes_oldest_first():
 
 
 def test_tap_word():
-    assert logic_link.tap_word([94, 15, -2, 0]) == 0x00FE0F5E
+    # the TAPS register holds the taps as the decoder's taps port takes them
+    assert int(rtl_decoder.taps_word([94, 15, -2, 0]), 16) == 0x00FE0F5E
     assert logic_link.taps_from_word(0x00FE0F5E).tolist() == [94, 15, -2, 0]
     with pytest.raises(ValueError):
-        logic_link.tap_word([128, 0, 0, 0])
+        rtl_decoder.taps_word([128, 0, 0, 0])
 
 # ------------------------------------------------------------------------------
 # Link model
