@@ -64,10 +64,11 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    degeneration with the zero kept (235 ohm, 600 fF) made the worst case worse (4.34 dB),
    because the tails, not Rdeg, limited it. In one trial the replica's error-amplifier mirror
    was left at 2:1 while the tail density changed, and the output common mode fell to 0.286 V,
-   so the mirror now runs at the tail's density. The ctle bench gives 9.36, 7.79 and 9.59 dB at
-   tt, ss_hot and ff_cold, with the output pole at 12.8, 10.4 and 15.4 GHz, and the new
-   ctle_crossed bench holds the worse of the two passive extremes at every corner (6.00 dB at
-   ss_hot). The lane made 0 errors in 215 bits at tt, ss_hot and ff_cold with the new stage.
+   so the mirror now runs at the tail's density. In the CI run of b605da9 (schematic) the ctle
+   bench gives 9.36, 7.79 and 9.59 dB at tt, ss_hot and ff_cold, with the output pole at 12.8,
+   10.4 and 15.4 GHz, the new ctle_crossed bench holds the worse of the two passive extremes at
+   every corner (6.00 dB at ss_hot), and the lane made 0 errors in 212 RTL-decoded bits at
+   every corner with the new stage.
 
 2. Slice
 --------
@@ -283,7 +284,8 @@ Each entry is a failure met while the lane was built, with its cause and the fix
 
 4.4 One model error at the stated noise
    The decoder bench's quiet stream, the lane's whole held-value pulse at tt with 1.7 mV rms at
-   the hold node, gave one decoder error in about 1e5 symbols. The 3-bit flash leaves up to
+   the hold node, gave one decoder error in about 1e5 symbols (model codes, decoder bench in
+   the CI run of b605da9). The 3-bit flash leaves up to
    half an LSB (15 mV) of quantisation on every sample, and the tail beyond h3 (6.9 mV, 0.086
    of h0) and the pre-cursor (1.5 mV) are not in the trellis. The model bench's phase sweep
    judges exactly this, so the figure is kept as an early sign that the 1e-12 estimate will be
@@ -298,8 +300,9 @@ at low supply (ff_cold with 105 C and 0.665 V), and passives against transistors
 cscale at 0.85 with ss_hot, at 1.15 with ff_cold). ``make crossings`` repeats the runs that
 signoff sim takes. It refuses rscale for a deck whose resistors sit in the cells, so the
 comparator's passive runs were made from its generated deck with the header's rscale and
-cscale edited, and the CTLE's passive crossing is now the ctle_crossed bench in CI. The results
-before the CTLE change of section 1.7 are given in the following table.
+cscale edited, and the CTLE's passive crossing is now the ctle_crossed bench in CI. The results,
+all on the schematic and before the CTLE change of section 1.7, are given in the following
+table.
 
 ======================  =================  ===================  ====================
 Crossing                CTLE peaking (dB)  Comparator (ps)      Setup / hold (ps)
