@@ -277,11 +277,11 @@ The APB registers are listed in the following table, with reset values in parent
      - slice s at [6s+5:6s]; written and read as CTLE_TRIM
 
 The size of the logic from Yosys (``make cells``, worst-case asap7 Liberty, the flow's adder
-mapping, 251 s on this machine) is given in the following table. B = 128 gives fewer cells
-than B = 64 (299,567 against 334,955 with plain adders, 271,830 against 300,120 with the
-flow's), so it is the default. The decoder is counted as one stage times the number of stages
-plus the logic around the stages, because a flat synthesis of the whole decoder did not finish
-its first ABC pass in 15 minutes.
+mapping, 251 s on this machine at commit df47486) is given in the following table. B = 128 gives
+fewer cells than B = 64 (299,567 against 334,955 with plain adders, 271,830 against 300,120 with
+the flow's), so it is the default. The decoder is counted as one stage times the number of
+stages plus the logic around the stages, because a flat synthesis of the whole decoder did not
+finish its first ABC pass in 15 minutes.
 
 .. list-table::
    :header-rows: 1
