@@ -30,6 +30,16 @@
 + word16_23 word16_24 word16_25 word16_26 word16_27 word16_28 word16_29 word16_30 word16_31
 + word16_32 word16_33 word16_34 word16_35 word16_36 word16_37 word16_38 word16_39 word16_40
 + word16_41 word16_42 word16_43 word16_44 word16_45 word16_46 word16_47 clk1 supply vss
++ s0_dvt_sig_1=0 s0_dvt_sig_2=0 s0_dvt_sig_3=0 s0_dvt_sig_4=0 s0_dvt_sig_5=0 s0_dvt_sig_6=0
++ s0_dvt_sig_7=0 s0_dvt_ref_1=0 s0_dvt_ref_2=0 s0_dvt_ref_3=0 s0_dvt_ref_4=0 s0_dvt_ref_5=0
++ s0_dvt_ref_6=0 s0_dvt_ref_7=0 s1_dvt_sig_1=0 s1_dvt_sig_2=0 s1_dvt_sig_3=0 s1_dvt_sig_4=0
++ s1_dvt_sig_5=0 s1_dvt_sig_6=0 s1_dvt_sig_7=0 s1_dvt_ref_1=0 s1_dvt_ref_2=0 s1_dvt_ref_3=0
++ s1_dvt_ref_4=0 s1_dvt_ref_5=0 s1_dvt_ref_6=0 s1_dvt_ref_7=0 s2_dvt_sig_1=0 s2_dvt_sig_2=0
++ s2_dvt_sig_3=0 s2_dvt_sig_4=0 s2_dvt_sig_5=0 s2_dvt_sig_6=0 s2_dvt_sig_7=0 s2_dvt_ref_1=0
++ s2_dvt_ref_2=0 s2_dvt_ref_3=0 s2_dvt_ref_4=0 s2_dvt_ref_5=0 s2_dvt_ref_6=0 s2_dvt_ref_7=0
++ s3_dvt_sig_1=0 s3_dvt_sig_2=0 s3_dvt_sig_3=0 s3_dvt_sig_4=0 s3_dvt_sig_5=0 s3_dvt_sig_6=0
++ s3_dvt_sig_7=0 s3_dvt_ref_1=0 s3_dvt_ref_2=0 s3_dvt_ref_3=0 s3_dvt_ref_4=0 s3_dvt_ref_5=0
++ s3_dvt_ref_6=0 s3_dvt_ref_7=0 ctle_dvt=0
 
 * analog path
 Xfront padp padn ph_0 ph_1 ph_2 ph_3 ibias cal_en cal_sel_0 cal_sel_1 cal_sel_2 span_0 span_1
@@ -57,6 +67,25 @@ Xfront padp padn ph_0 ph_1 ph_2 ph_3 ibias cal_en cal_sel_0 cal_sel_1 cal_sel_2 
 + s3_trim_7_1 s3_trim_7_2 s3_trim_7_3 s3_trim_7_4 s3_trim_7_5 code0_0 code0_1 code0_2 code1_0
 + code1_1 code1_2 code2_0 code2_1 code2_2 code3_0 code3_1 code3_2 ckb_0 ckb_1 ckb_2 ckb_3 supply vss
 + front_end
++ s0_dvt_sig_1={s0_dvt_sig_1} s0_dvt_sig_2={s0_dvt_sig_2} s0_dvt_sig_3={s0_dvt_sig_3}
++ s0_dvt_sig_4={s0_dvt_sig_4} s0_dvt_sig_5={s0_dvt_sig_5} s0_dvt_sig_6={s0_dvt_sig_6}
++ s0_dvt_sig_7={s0_dvt_sig_7} s0_dvt_ref_1={s0_dvt_ref_1} s0_dvt_ref_2={s0_dvt_ref_2}
++ s0_dvt_ref_3={s0_dvt_ref_3} s0_dvt_ref_4={s0_dvt_ref_4} s0_dvt_ref_5={s0_dvt_ref_5}
++ s0_dvt_ref_6={s0_dvt_ref_6} s0_dvt_ref_7={s0_dvt_ref_7} s1_dvt_sig_1={s1_dvt_sig_1}
++ s1_dvt_sig_2={s1_dvt_sig_2} s1_dvt_sig_3={s1_dvt_sig_3} s1_dvt_sig_4={s1_dvt_sig_4}
++ s1_dvt_sig_5={s1_dvt_sig_5} s1_dvt_sig_6={s1_dvt_sig_6} s1_dvt_sig_7={s1_dvt_sig_7}
++ s1_dvt_ref_1={s1_dvt_ref_1} s1_dvt_ref_2={s1_dvt_ref_2} s1_dvt_ref_3={s1_dvt_ref_3}
++ s1_dvt_ref_4={s1_dvt_ref_4} s1_dvt_ref_5={s1_dvt_ref_5} s1_dvt_ref_6={s1_dvt_ref_6}
++ s1_dvt_ref_7={s1_dvt_ref_7} s2_dvt_sig_1={s2_dvt_sig_1} s2_dvt_sig_2={s2_dvt_sig_2}
++ s2_dvt_sig_3={s2_dvt_sig_3} s2_dvt_sig_4={s2_dvt_sig_4} s2_dvt_sig_5={s2_dvt_sig_5}
++ s2_dvt_sig_6={s2_dvt_sig_6} s2_dvt_sig_7={s2_dvt_sig_7} s2_dvt_ref_1={s2_dvt_ref_1}
++ s2_dvt_ref_2={s2_dvt_ref_2} s2_dvt_ref_3={s2_dvt_ref_3} s2_dvt_ref_4={s2_dvt_ref_4}
++ s2_dvt_ref_5={s2_dvt_ref_5} s2_dvt_ref_6={s2_dvt_ref_6} s2_dvt_ref_7={s2_dvt_ref_7}
++ s3_dvt_sig_1={s3_dvt_sig_1} s3_dvt_sig_2={s3_dvt_sig_2} s3_dvt_sig_3={s3_dvt_sig_3}
++ s3_dvt_sig_4={s3_dvt_sig_4} s3_dvt_sig_5={s3_dvt_sig_5} s3_dvt_sig_6={s3_dvt_sig_6}
++ s3_dvt_sig_7={s3_dvt_sig_7} s3_dvt_ref_1={s3_dvt_ref_1} s3_dvt_ref_2={s3_dvt_ref_2}
++ s3_dvt_ref_3={s3_dvt_ref_3} s3_dvt_ref_4={s3_dvt_ref_4} s3_dvt_ref_5={s3_dvt_ref_5}
++ s3_dvt_ref_6={s3_dvt_ref_6} s3_dvt_ref_7={s3_dvt_ref_7} ctle_dvt={ctle_dvt}
 
 * retiming and deserialising
 * ckb_1 clocks the divider so that clk2 rises in the middle of the retimed data

@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# characterise_run.py    comparator thresholds, trim steps and CTLE offset
+# ==============================================================================
+
+import argparse
+import concurrent.futures
+import multiprocessing
+import os
+import resource
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import characterise, mismatch, spice  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+# Two ngspice sessions at once, each with its own trim codes. The first holds code 0,
+# so that its later codes start from measured thresholds.
+CODE_GROUPS = ((0, 8, 31), (-8, -31))
+WORKERS     = 2
+
+
+def cpu_seconds(who):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# Corner setting
+# ------------------------------------------------------------------------------
+
+def corner_setting(name):
+    """The header and netlist that signoff hands a command bench, built from the limits and
+    the circuits when the bench runs outside signoff."""
+    limits = tomllib.loads((ROOT / "signoff/lane.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
+    if name not in corners:
+        raise SystemExit(f"characterise: no corner {name} in the limits ({', '.join(corners)})")
+    corner = corners[name]
+    cells = tomllib.loads((ROOT / "signoff/lane.toml").read_text())["library"]["cells"]
+    folder = ROOT / "build/characterise" / name
+    folder.mkdir(parents=True, exist_ok=True)
+
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    models = pdk / f"asap7/models/ngspice/7nm_{corner['process'].upper()}.pm"
+    if not models.is_file():
+        raise SystemExit(f"characterise: device models missing: {models}")
+    header = [f"* {name}", f".include {models}", ".option seed=1", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}"]
+    header += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    netlist = [(ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells]
+    (folder / "cells.spice").write_text("\n".join(netlist))
+    return {"name": name, "vdd": float(corner["vdd"]), "header": str(folder / "header.spice"),
+            "netlist": str(folder / "cells.spice"), "folder": folder}
+
+
+def setting_for(corner):
+    if corner is None and "SIGNOFF_HEADER" in os.environ:
+        return spice.signoff_corner("characterise")
+    return corner_setting(corner or "tt")
+
+
+# ------------------------------------------------------------------------------
+# Threshold searches, one session a worker
+# ------------------------------------------------------------------------------
+
+def search_worker(setting, seed, common_mode, taps, codes, comparators, name):
+    before = cpu_seconds(resource.RUSAGE_SELF)
+    plan = characterise.Plan(codes=list(codes), taps=np.asarray(taps),
+                             comparators=tuple(comparators))
+    finished, conversions = characterise.run_plan(setting, mismatch.draw(seed), common_mode, plan, name)
+    rows = [(item.slice, item.comparator, item.code, item.search.threshold, len(item.search.levels))
+            for item in finished]
+    return rows, conversions, cpu_seconds(resource.RUSAGE_SELF) - before
+
+
+def run_searches(setting, seed, common_mode, taps, groups, comparators):
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS, mp_context=context) as pool:
+        futures = [pool.submit(search_worker, setting, seed, common_mode, taps, codes, comparators,
+                               f"thresholds_{index}") for index, codes in enumerate(groups)]
+        return [future.result() for future in futures]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def threshold_table(results, comparators):
+    table = {}
+    for rows, _, _ in results:
+        for index, comparator, code, threshold, _ in rows:
+            table[(index, comparator, code)] = threshold
+    codes = sorted({code for (_, _, code) in table})
+    for index in range(characterise.SLICES):
+        for comparator in comparators:
+            for code in codes:
+                if (index, comparator, code) not in table:
+                    raise SystemExit(f"characterise: no threshold for slice {index} comparator "
+                                     f"{comparator} at code {code}")
+    return table, codes
+
+
+def write_table(folder, table):
+    lines = ["slice,comparator,code,threshold_mv"]
+    lines += [f"{index},{comparator},{code},{1e3 * value:.4f}"
+              for (index, comparator, code), value in sorted(table.items())]
+    (folder / "thresholds.csv").write_text("\n".join(lines) + "\n")
+
+
+def figures(operating, table, codes, comparators, results):
+    taps = operating.taps
+    lsb = float(np.mean(np.diff(taps)))
+    values = {"lsb_mv": 1e3 * lsb,
+              "ctle_offset_mv": 1e3 * operating.offset,
+              "ctle_output_common_v": operating.output_common,
+              "pad_common_v": operating.pad_common,
+              "ladder_common_v": operating.tap_common}
+    for k in range(1, 8):
+        values[f"ladder_threshold_{k}_mv"] = 1e3 * taps[k - 1]
+
+    ctle = characterise.fit_trim(operating.codes, operating.outputs)
+    values.update({"ctle_trim_step_mv": 1e3 * ctle.step, "ctle_trim_range_mv": 1e3 * ctle.full_range,
+                   "ctle_trim_monotonic": int(ctle.monotonic),
+                   "ctle_trim_residual_mv": 1e3 * ctle.residual})
+
+    if 0 in codes:
+        raw = []
+        for index in range(characterise.SLICES):
+            for comparator in comparators:
+                offset = table[(index, comparator, 0)] - (comparator - 4) * lsb
+                values[f"raw_s{index}_c{comparator}_mv"] = 1e3 * offset
+                raw.append(offset)
+        _, worst = characterise.worst(raw)
+        values["raw_worst_mv"] = 1e3 * worst
+        values["raw_rms_mv"] = 1e3 * float(np.sqrt(np.mean(np.square(raw))))
+
+    if len(codes) >= 2:
+        steps, ranges, monotonic = [], [], 0
+        for index in range(characterise.SLICES):
+            for comparator in comparators:
+                fit = characterise.fit_trim(codes, [table[(index, comparator, code)] for code in codes])
+                values[f"trim_step_s{index}_c{comparator}_mv"] = 1e3 * fit.step
+                values[f"trim_range_s{index}_c{comparator}_mv"] = 1e3 * fit.full_range
+                steps.append(fit.step)
+                ranges.append(fit.full_range)
+                monotonic += int(fit.monotonic)
+        values.update({"trim_step_min_mv": 1e3 * min(steps), "trim_step_max_mv": 1e3 * max(steps),
+                       "trim_step_mean_mv": 1e3 * float(np.mean(steps)),
+                       "trim_range_min_mv": 1e3 * min(ranges), "trim_range_max_mv": 1e3 * max(ranges),
+                       "trim_monotonic_count": monotonic})
+
+    conversions = sum(result[1] for result in results)
+    searches = sum(len(result[0]) for result in results)
+    search_cpu = sum(result[2] for result in results)
+    values.update({"conversions": conversions, "searches": searches,
+                   "search_cpu_s": search_cpu,
+                   "cpu_s_per_conversion": search_cpu / conversions,
+                   "cpu_s_per_search": search_cpu / searches,
+                   "conversions_per_search": float(np.mean([row[4] for result in results
+                                                            for row in result[0]]))})
+    return values
+
+
+def parse_groups(text):
+    return tuple(tuple(int(code) for code in group.split(",")) for group in text.split("/"))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="comparator thresholds, trim steps and CTLE offset")
+    parser.add_argument("--corner", help="corner of the limits, when not run by signoff")
+    parser.add_argument("--codes", default="/".join(",".join(str(c) for c in g) for g in CODE_GROUPS),
+                        help="trim codes, one session per group: 0,8,31/-8,-31")
+    parser.add_argument("--comparators", default="1,2,3,4,5,6,7")
+    parser.add_argument("--seed", type=int, default=mismatch.NAMED_SEED)
+    arguments = parser.parse_args()
+    groups = parse_groups(arguments.codes)
+    comparators = tuple(int(k) for k in arguments.comparators.split(","))
+    if len(groups) > WORKERS:
+        raise SystemExit(f"characterise: at most {WORKERS} code groups")
+
+    setting = setting_for(arguments.corner)
+    setting["folder"].mkdir(parents=True, exist_ok=True)
+    lane = mismatch.draw(arguments.seed)
+
+    # operating point and CTLE trim table
+    operating = characterise.operating_point(setting, lane)
+    operating_cpu = cpu_seconds(resource.RUSAGE_CHILDREN)
+    print(f"operating_point_cpu_s = {operating_cpu:.6g}", flush=True)
+
+    # thresholds through the track switch
+    results = run_searches(setting, arguments.seed, operating.output_common, operating.taps, groups,
+                           comparators)
+    for index, (_, conversions, spent) in enumerate(results):
+        print(f"session_{index}_cpu_s = {spent:.6g}")
+        print(f"session_{index}_conversions = {conversions}")
+    table, codes = threshold_table(results, comparators)
+    write_table(setting["folder"], table)
+
+    values = figures(operating, table, codes, comparators, results)
+    values["seed"] = arguments.seed
+    values["cpu_s"] = (cpu_seconds(resource.RUSAGE_CHILDREN) + cpu_seconds(resource.RUSAGE_SELF))
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
