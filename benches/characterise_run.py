@@ -23,8 +23,9 @@ from model import characterise, mismatch, spice  # noqa: E402
 # Run settings
 # ------------------------------------------------------------------------------
 # Two ngspice sessions at once, each with its own trim codes. The first holds code 0,
-# so that its later codes start from measured thresholds.
-CODE_GROUPS = ((0, 8, 31), (-8, -31))
+# so that its later codes start from measured thresholds. Code 16 is the first with the
+# largest magnitude bit, between 8 and 31 where the step grows.
+CODE_GROUPS = ((0, 8, 16, 31), (-8, -16, -31))
 WORKERS     = 2
 
 
@@ -79,8 +80,9 @@ def search_worker(setting, seed, common_mode, taps, codes, comparators, name):
                              comparators=tuple(comparators))
     finished, conversions = characterise.run_plan(setting, mismatch.draw(seed), common_mode, plan, name)
     rows = [(item.slice, item.comparator, item.code, item.search.threshold, len(item.search.levels))
-            for item in finished]
-    return rows, conversions, cpu_seconds(resource.RUSAGE_SELF) - before
+            for item in finished if not item.error]
+    failures = [item.history() for item in finished if item.error]
+    return rows, conversions, cpu_seconds(resource.RUSAGE_SELF) - before, failures
 
 
 def run_searches(setting, seed, common_mode, taps, groups, comparators):
@@ -95,19 +97,12 @@ def run_searches(setting, seed, common_mode, taps, groups, comparators):
 # Figures
 # ------------------------------------------------------------------------------
 
-def threshold_table(results, comparators):
+def threshold_table(results):
     table = {}
-    for rows, _, _ in results:
+    for rows, *_ in results:
         for index, comparator, code, threshold, _ in rows:
             table[(index, comparator, code)] = threshold
-    codes = sorted({code for (_, _, code) in table})
-    for index in range(characterise.SLICES):
-        for comparator in comparators:
-            for code in codes:
-                if (index, comparator, code) not in table:
-                    raise SystemExit(f"characterise: no threshold for slice {index} comparator "
-                                     f"{comparator} at code {code}")
-    return table, codes
+    return table
 
 
 def write_table(folder, table):
@@ -118,6 +113,7 @@ def write_table(folder, table):
 
 
 def figures(operating, table, codes, comparators, results):
+    """Figures of the run; comparators whose search failed are left out of the summaries."""
     taps = operating.taps
     lsb = float(np.mean(np.diff(taps)))
     values = {"lsb_mv": 1e3 * lsb,
@@ -137,9 +133,10 @@ def figures(operating, table, codes, comparators, results):
         raw = []
         for index in range(characterise.SLICES):
             for comparator in comparators:
-                offset = table[(index, comparator, 0)] - (comparator - 4) * lsb
-                values[f"raw_s{index}_c{comparator}_mv"] = 1e3 * offset
-                raw.append(offset)
+                if (index, comparator, 0) in table:
+                    offset = table[(index, comparator, 0)] - (comparator - 4) * lsb
+                    values[f"raw_s{index}_c{comparator}_mv"] = 1e3 * offset
+                    raw.append(offset)
         _, worst = characterise.worst(raw)
         values["raw_worst_mv"] = 1e3 * worst
         values["raw_rms_mv"] = 1e3 * float(np.sqrt(np.mean(np.square(raw))))
@@ -148,19 +145,33 @@ def figures(operating, table, codes, comparators, results):
         steps, ranges, monotonic = [], [], 0
         for index in range(characterise.SLICES):
             for comparator in comparators:
+                if any((index, comparator, code) not in table for code in codes):
+                    continue
                 fit = characterise.fit_trim(codes, [table[(index, comparator, code)] for code in codes])
-                values[f"trim_step_s{index}_c{comparator}_mv"] = 1e3 * fit.step
+                inner = [code for code in codes if abs(code) <= min(abs(c) for c in codes if c)]
+                step = characterise.fit_trim(inner, [table[(index, comparator, code)] for code in inner]).step
+                values[f"trim_step_s{index}_c{comparator}_mv"] = 1e3 * step
                 values[f"trim_range_s{index}_c{comparator}_mv"] = 1e3 * fit.full_range
-                steps.append(fit.step)
+                steps.append(step)
                 ranges.append(fit.full_range)
                 monotonic += int(fit.monotonic)
-        values.update({"trim_step_min_mv": 1e3 * min(steps), "trim_step_max_mv": 1e3 * max(steps),
+        values.update({"trim_fits": len(steps),
+                       "trim_step_min_mv": 1e3 * min(steps), "trim_step_max_mv": 1e3 * max(steps),
                        "trim_step_mean_mv": 1e3 * float(np.mean(steps)),
                        "trim_range_min_mv": 1e3 * min(ranges), "trim_range_max_mv": 1e3 * max(ranges),
                        "trim_monotonic_count": monotonic})
 
+        # threshold change from code 0, the mean of every comparator
+        if 0 in codes:
+            for code in codes:
+                shifts = [table[(index, comparator, code)] - table[(index, comparator, 0)]
+                          for index in range(characterise.SLICES) for comparator in comparators
+                          if (index, comparator, code) in table and (index, comparator, 0) in table]
+                if shifts:
+                    values[f"trim_shift_{characterise.code_name(code)}_mv"] = 1e3 * float(np.mean(shifts))
+
     conversions = sum(result[1] for result in results)
-    searches = sum(len(result[0]) for result in results)
+    searches = sum(len(result[0]) + len(result[3]) for result in results)
     search_cpu = sum(result[2] for result in results)
     values.update({"conversions": conversions, "searches": searches,
                    "search_cpu_s": search_cpu,
@@ -200,17 +211,26 @@ def main():
     # thresholds through the track switch
     results = run_searches(setting, arguments.seed, operating.output_common, operating.taps, groups,
                            comparators)
-    for index, (_, conversions, spent) in enumerate(results):
+    failures = []
+    for index, (_, conversions, spent, failed) in enumerate(results):
         print(f"session_{index}_cpu_s = {spent:.6g}")
         print(f"session_{index}_conversions = {conversions}")
-    table, codes = threshold_table(results, comparators)
+        failures += failed
+    for failure in failures:
+        print(f"failed search, {failure}")
+    table = threshold_table(results)
     write_table(setting["folder"], table)
+    codes = sorted({code for group in groups for code in group})
+    expected = characterise.SLICES * len(comparators) * len(codes)
 
     values = figures(operating, table, codes, comparators, results)
     values["seed"] = arguments.seed
+    values["thresholds_missing"] = expected - len(table)
     values["cpu_s"] = (cpu_seconds(resource.RUSAGE_CHILDREN) + cpu_seconds(resource.RUSAGE_SELF))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    if len(table) != expected:
+        raise SystemExit(f"characterise: {expected - len(table)} of {expected} thresholds not found")
 
 
 if __name__ == "__main__":

@@ -440,6 +440,17 @@ class Search:
     comparator: int      # 1 to 7
     code: int            # trim code of every comparator during the search
     search: ThresholdSearch
+    error: str = ""      # why the search ended without a threshold
+
+    @property
+    def ended(self):
+        return bool(self.error) or self.search.done
+
+    def history(self):
+        steps = " ".join(f"{1e3 * level:.3f}:{decided}"
+                         for level, decided in zip(self.search.levels, self.search.decisions))
+        result = self.error or f"threshold {1e3 * self.search.threshold:.3f} mV"
+        return f"slice {self.slice} comparator {self.comparator} code {self.code}: {result} ({steps})"
 
 
 def predict(points, tap, code):
@@ -449,9 +460,12 @@ def predict(points, tap, code):
     if len(points) == 1:
         known_code, known = points[0]
         return known + (code - known_code) * NOMINAL_TRIM_STEP, 2e-3
-    codes, thresholds = np.array(points, dtype=float).T
-    step, intercept = np.polyfit(codes, thresholds, 1)
-    return step * code + intercept, 1e-3
+    # The trim step grows with the code, so the line runs through the two nearest codes.
+    nearest = sorted(points, key=lambda point: (abs(point[0] - code), point[0]))[:2]
+    (first_code, first), (second_code, second) = nearest
+    step = (second - first) / (second_code - first_code)
+    inside = min(first_code, second_code) <= code <= max(first_code, second_code)
+    return first + step * (code - first_code), 1e-3 if inside else 2e-3
 
 
 @dataclasses.dataclass
@@ -467,6 +481,8 @@ class Plan:
         return predict(points, self.taps[comparator - 1], code)
 
     def record(self, finished):
+        if finished.error:
+            return
         self.known.setdefault((finished.slice, finished.comparator), []).append(
             (finished.code, finished.search.threshold))
 
@@ -551,14 +567,16 @@ def run_plan(setting, lane, common_mode, plan, name):
     (setting["folder"] / f"{name}.sp").write_text(deck)
 
     session = SharedSpice(setting["folder"] / f"{name}.log")
+    progress = setting["folder"] / f"{name}_searches.txt"
+    progress.write_text("")
     try:
         session.load(deck)
-        return _drive(session, vdd, common_mode, plan, levels, stop)
+        return _drive(session, vdd, common_mode, plan, levels, stop, progress)
     finally:
         session.write_log()
 
 
-def _drive(session, vdd, common_mode, plan, levels, stop):
+def _drive(session, vdd, common_mode, plan, levels, stop, progress=None):
     applied = [(level, None) for level in levels]
     finished = []
     conversion = 0
@@ -586,19 +604,27 @@ def _drive(session, vdd, common_mode, plan, levels, stop):
                 level, owner = applied[index]
                 if owner is not None:
                     q, qb = (session.last(vector) for vector in output_vectors(index, owner.comparator))
-                    owner.search.update(level, decision(q, qb, vdd))
-                    if owner.search.done:
+                    decided = decision(q, qb, vdd)
+                    # A search that fails ends alone, and the slice goes on with its next one.
+                    try:
+                        owner.search.update(level, decided)
+                    except SpiceError as failure:
+                        owner.error = str(failure)
+                    if owner.ended:
                         finished.append(owner)
                         plan.record(owner)
+                        if progress:
+                            with open(progress, "a") as record:
+                                record.write(owner.history() + "\n")
 
                 # input of the next conversion
                 following = level, None
                 if conversion + 1 >= counted_from:
-                    if (active[index] is None or active[index].search.done) and pending[index]:
+                    if (active[index] is None or active[index].ended) and pending[index]:
                         comparator = pending[index].pop(0)
                         start, step = plan.start(index, comparator, code)
                         active[index] = Search(index, comparator, code, ThresholdSearch(start, step))
-                    if active[index] is not None and not active[index].search.done:
+                    if active[index] is not None and not active[index].ended:
                         following = active[index].search.next_level(), active[index]
                 if following[0] != level:
                     for side, sign in (("p", 1), ("n", -1)):

@@ -115,6 +115,14 @@ def test_predict_from_known_codes():
     assert start == pytest.approx(-0.025 - 8 * characterise.NOMINAL_TRIM_STEP)
     start, step = characterise.predict([(0, -0.025), (8, -0.009)], -0.03, 31)
     assert start == pytest.approx(-0.025 + 31 * 0.002)
+    assert step == pytest.approx(2e-3)
+    # a growing step is followed from the nearest codes, in either order
+    points = [(16, 0.030), (0, -0.025), (8, -0.009)]
+    for order in (points, points[::-1]):
+        start, step = characterise.predict(order, -0.03, 31)
+        assert start == pytest.approx(0.030 + 15 * 0.039 / 8)
+    start, step = characterise.predict(points, -0.03, 4)
+    assert start == pytest.approx(-0.017)
     assert step == pytest.approx(1e-3)
 
 
@@ -208,10 +216,7 @@ def test_plan_uses_what_it_found():
     start, _ = plan.start(1, 5, 0)
     assert start == pytest.approx(0.03)
 
-    class Found:
-        slice, comparator, code = 1, 5, 0
-        search = search(synthetic(0.0412), start=0.03)
-    plan.record(Found)
+    plan.record(characterise.Search(1, 5, 0, search(synthetic(0.0412), start=0.03)))
     start, _ = plan.start(1, 5, 8)
     assert start == pytest.approx(0.0412 + 8 * characterise.NOMINAL_TRIM_STEP, abs=0.25e-3)
 
@@ -301,8 +306,27 @@ def test_schedule_with_a_swapped_input_fails():
     plan = characterise.Plan(codes=[0], taps=taps, comparators=(5,))
     levels = [plan.start(index, 5, 0)[0] for index in range(4)]
     fake = SyntheticSlices(np.tile(taps, (4, 1)), 0.0, 0.35, levels, inverted=True)
+    finished, _ = characterise._drive(fake, VDD, 0.35, plan, levels, 1.0)
+    assert len(finished) == 4
+    assert all("no threshold" in item.error for item in finished)
+    assert not plan.known
     with pytest.raises(SpiceError):
-        characterise._drive(fake, VDD, 0.35, plan, levels, 1.0)
+        finished[0].search.threshold
+
+
+def test_failed_search_leaves_the_others(tmp_path):
+    taps = np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09])
+    thresholds = np.tile(taps, (4, 1))
+    thresholds[2, 0] = 0.5
+    plan = characterise.Plan(codes=[0], taps=taps)
+    levels = [plan.start(index, 1, 0)[0] for index in range(4)]
+    fake = SyntheticSlices(thresholds, 0.0, 0.35, levels)
+    progress = tmp_path / "searches.txt"
+    finished, _ = characterise._drive(fake, VDD, 0.35, plan, levels, 1.0, progress)
+    failed = [item for item in finished if item.error]
+    assert [(item.slice, item.comparator) for item in failed] == [(2, 1)]
+    assert len(finished) == 28
+    assert len(progress.read_text().splitlines()) == 28
 
 
 # ------------------------------------------------------------------------------
