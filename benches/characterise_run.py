@@ -74,10 +74,12 @@ def setting_for(corner):
 # Threshold searches, one session a worker
 # ------------------------------------------------------------------------------
 
-def search_worker(setting, seed, common_mode, taps, codes, comparators, name):
+def search_worker(setting, seed, common_mode, taps, codes, comparators, known, name):
     before = cpu_seconds(resource.RUSAGE_SELF)
     plan = characterise.Plan(codes=list(codes), taps=np.asarray(taps),
                              comparators=tuple(comparators))
+    for (index, comparator, code), value in known.items():
+        plan.known.setdefault((index, comparator), []).append((code, value))
     finished, conversions = characterise.run_plan(setting, mismatch.draw(seed), common_mode, plan, name)
     rows = [(item.slice, item.comparator, item.code, item.search.threshold, len(item.search.levels))
             for item in finished if not item.error]
@@ -85,11 +87,11 @@ def search_worker(setting, seed, common_mode, taps, codes, comparators, name):
     return rows, conversions, cpu_seconds(resource.RUSAGE_SELF) - before, failures
 
 
-def run_searches(setting, seed, common_mode, taps, groups, comparators):
+def run_searches(setting, seed, common_mode, taps, groups, comparators, known):
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS, mp_context=context) as pool:
         futures = [pool.submit(search_worker, setting, seed, common_mode, taps, codes, comparators,
-                               f"thresholds_{index}") for index, codes in enumerate(groups)]
+                               known, f"thresholds_{index}") for index, codes in enumerate(groups)]
         return [future.result() for future in futures]
 
 
@@ -97,19 +99,12 @@ def run_searches(setting, seed, common_mode, taps, groups, comparators):
 # Figures
 # ------------------------------------------------------------------------------
 
-def threshold_table(results):
-    table = {}
+def threshold_table(results, known):
+    table = dict(known)
     for rows, *_ in results:
         for index, comparator, code, threshold, _ in rows:
             table[(index, comparator, code)] = threshold
     return table
-
-
-def write_table(folder, table):
-    lines = ["slice,comparator,code,threshold_mv"]
-    lines += [f"{index},{comparator},{code},{1e3 * value:.4f}"
-              for (index, comparator, code), value in sorted(table.items())]
-    (folder / "thresholds.csv").write_text("\n".join(lines) + "\n")
 
 
 def figures(operating, table, codes, comparators, results):
@@ -193,6 +188,8 @@ def main():
                         help="trim codes, one session per group: 0,8,31/-8,-31")
     parser.add_argument("--comparators", default="1,2,3,4,5,6,7")
     parser.add_argument("--seed", type=int, default=mismatch.NAMED_SEED)
+    parser.add_argument("--known", help="threshold table of an earlier run at the same corner and seed, "
+                                        "merged into this one and used to start its searches")
     arguments = parser.parse_args()
     groups = parse_groups(arguments.codes)
     comparators = tuple(int(k) for k in arguments.comparators.split(","))
@@ -202,6 +199,7 @@ def main():
     setting = setting_for(arguments.corner)
     setting["folder"].mkdir(parents=True, exist_ok=True)
     lane = mismatch.draw(arguments.seed)
+    known = characterise.read_thresholds(arguments.known) if arguments.known else {}
 
     # operating point and CTLE trim table
     operating = characterise.operating_point(setting, lane)
@@ -210,7 +208,7 @@ def main():
 
     # thresholds through the track switch
     results = run_searches(setting, arguments.seed, operating.output_common, operating.taps, groups,
-                           comparators)
+                           comparators, known)
     failures = []
     for index, (_, conversions, spent, failed) in enumerate(results):
         print(f"session_{index}_cpu_s = {spent:.6g}")
@@ -218,9 +216,9 @@ def main():
         failures += failed
     for failure in failures:
         print(f"failed search, {failure}")
-    table = threshold_table(results)
-    write_table(setting["folder"], table)
-    codes = sorted({code for group in groups for code in group})
+    table = threshold_table(results, known)
+    characterise.write_thresholds(setting["folder"] / "thresholds.csv", table)
+    codes = sorted({code for group in groups for code in group} | {code for (_, _, code) in known})
     expected = characterise.SLICES * len(comparators) * len(codes)
 
     values = figures(operating, table, codes, comparators, results)

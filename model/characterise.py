@@ -209,6 +209,44 @@ def worst(values):
 
 
 # ------------------------------------------------------------------------------
+# Threshold tables
+# ------------------------------------------------------------------------------
+TABLE_HEADER = "slice,comparator,code,threshold_mv"
+
+
+def write_thresholds(path, table):
+    """Write {(slice, comparator, code): threshold in V} as CSV in mV."""
+    lines = [TABLE_HEADER] + [f"{index},{comparator},{code},{1e3 * value:.4f}"
+                              for (index, comparator, code), value in sorted(table.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_thresholds(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"threshold table missing: {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != TABLE_HEADER:
+        raise SpiceError(f"{path}: not a threshold table")
+    table = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            index, comparator, code = (int(field) for field in fields[:3])
+            value = float(fields[3]) * 1e-3
+        except (ValueError, IndexError) as exc:
+            raise SpiceError(f"{path}:{number}: unreadable row {line!r}") from exc
+        if (len(fields) != 4 or index not in range(SLICES) or comparator not in range(1, COMPARATORS + 1)
+                or not np.isfinite(value) or (index, comparator, code) in table):
+            raise SpiceError(f"{path}:{number}: bad or repeated row {line!r}")
+        trim_bits(code, COMPARATOR_TRIM_BITS)
+        table[(index, comparator, code)] = value
+    if not table:
+        raise SpiceError(f"{path}: no thresholds")
+    return table
+
+
+# ------------------------------------------------------------------------------
 # Shared ngspice
 # ------------------------------------------------------------------------------
 

@@ -353,3 +353,39 @@ def test_shared_session_pauses_and_takes_new_values(tmp_path):
         session.run_to(2e-9)
     session.write_log()
     assert "condition met" in (tmp_path / "rc.log").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Threshold tables
+# ------------------------------------------------------------------------------
+
+def test_threshold_table_round_trip(tmp_path):
+    table = {(0, 1, 0): -0.08575, (3, 7, -31): 0.0125, (2, 4, 16): -0.0001}
+    characterise.write_thresholds(tmp_path / "table.csv", table)
+    read = characterise.read_thresholds(tmp_path / "table.csv")
+    assert read.keys() == table.keys()
+    for key, value in table.items():
+        assert read[key] == pytest.approx(value, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "slice,comparator,code\n0,1,0\n",
+    "slice,comparator,code,threshold_mv\n",
+    "slice,comparator,code,threshold_mv\n0,1,0,abc\n",
+    "slice,comparator,code,threshold_mv\n4,1,0,1.0\n",
+    "slice,comparator,code,threshold_mv\n0,8,0,1.0\n",
+    "slice,comparator,code,threshold_mv\n0,1,32,1.0\n",
+    "slice,comparator,code,threshold_mv\n0,1,0,1.0\n0,1,0,2.0\n",
+    "slice,comparator,code,threshold_mv\n0,1,0,nan\n",
+])
+def test_garbled_threshold_table_fails(tmp_path, text):
+    path = tmp_path / "table.csv"
+    path.write_text(text)
+    with pytest.raises((SpiceError, ValueError)):
+        characterise.read_thresholds(path)
+
+
+def test_missing_threshold_table_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        characterise.read_thresholds(tmp_path / "none.csv")
