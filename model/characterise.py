@@ -498,6 +498,8 @@ def predict(points, tap, code):
     if len(points) == 1:
         known_code, known = points[0]
         return known + (code - known_code) * NOMINAL_TRIM_STEP, 2e-3
+    if len({point[0] for point in points}) != len(points):
+        raise ValueError("one threshold a code")
     # The trim step grows with the code, so the line runs through the two nearest codes.
     nearest = sorted(points, key=lambda point: (abs(point[0] - code), point[0]))[:2]
     (first_code, first), (second_code, second) = nearest
@@ -519,10 +521,12 @@ class Plan:
         return predict(points, self.taps[comparator - 1], code)
 
     def record(self, finished):
+        """Keep the latest threshold of each code."""
         if finished.error:
             return
-        self.known.setdefault((finished.slice, finished.comparator), []).append(
-            (finished.code, finished.search.threshold))
+        points = self.known.setdefault((finished.slice, finished.comparator), [])
+        points[:] = [point for point in points if point[0] != finished.code]
+        points.append((finished.code, finished.search.threshold))
 
     def conversions_bound(self):
         per_code = len(self.comparators) * SEARCH_CONVERSIONS + TRIM_SETTLE + 2

@@ -124,6 +124,8 @@ def test_predict_from_known_codes():
     start, step = characterise.predict(points, -0.03, 4)
     assert start == pytest.approx(-0.017)
     assert step == pytest.approx(1e-3)
+    with pytest.raises(ValueError):
+        characterise.predict([(16, 0.030), (16, 0.031)], -0.03, 15)
 
 
 # ------------------------------------------------------------------------------
@@ -219,6 +221,13 @@ def test_plan_uses_what_it_found():
     plan.record(characterise.Search(1, 5, 0, search(synthetic(0.0412), start=0.03)))
     start, _ = plan.start(1, 5, 8)
     assert start == pytest.approx(0.0412 + 8 * characterise.NOMINAL_TRIM_STEP, abs=0.25e-3)
+
+    # a code searched again replaces its earlier threshold
+    for threshold in (0.0601, 0.0655):
+        plan.record(characterise.Search(1, 5, 8, search(synthetic(threshold), start=0.06)))
+    assert len(plan.known[(1, 5)]) == 2
+    start, _ = plan.start(1, 5, 16)
+    assert start == pytest.approx(0.0655 + 8 * (0.0655 - 0.0412) / 8, abs=0.5e-3)
 
 
 def test_threshold_deck_passes_mismatch(tmp_path):
