@@ -74,24 +74,26 @@ def setting_for(corner):
 # Threshold searches, one session a worker
 # ------------------------------------------------------------------------------
 
-def search_worker(setting, seed, common_mode, taps, codes, comparators, known, name):
+def search_worker(setting, seed, common_mode, taps, ladder, codes, comparators, known, name):
     before = cpu_seconds(resource.RUSAGE_SELF)
     plan = characterise.Plan(codes=list(codes), taps=np.asarray(taps),
                              comparators=tuple(comparators))
     for (index, comparator, code), value in known.items():
         plan.known.setdefault((index, comparator), []).append((code, value))
-    finished, conversions = characterise.run_plan(setting, mismatch.draw(seed), common_mode, plan, name)
+    finished, conversions = characterise.run_plan(setting, mismatch.draw(seed), common_mode, plan, name,
+                                                  ladder)
     rows = [(item.slice, item.comparator, item.code, item.search.threshold, len(item.search.levels))
             for item in finished if not item.error]
     failures = [item.history() for item in finished if item.error]
     return rows, conversions, cpu_seconds(resource.RUSAGE_SELF) - before, failures
 
 
-def run_searches(setting, seed, common_mode, taps, groups, comparators, known):
+def run_searches(setting, seed, operating, groups, comparators, known):
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS, mp_context=context) as pool:
-        futures = [pool.submit(search_worker, setting, seed, common_mode, taps, codes, comparators,
-                               known, f"thresholds_{index}") for index, codes in enumerate(groups)]
+        futures = [pool.submit(search_worker, setting, seed, operating.output_common, operating.taps,
+                               operating.ladder, codes, comparators, known, f"thresholds_{index}")
+                   for index, codes in enumerate(groups)]
         return [future.result() for future in futures]
 
 
@@ -207,8 +209,7 @@ def main():
     print(f"operating_point_cpu_s = {operating_cpu:.6g}", flush=True)
 
     # thresholds through the track switch
-    results = run_searches(setting, arguments.seed, operating.output_common, operating.taps, groups,
-                           comparators, known)
+    results = run_searches(setting, arguments.seed, operating, groups, comparators, known)
     failures = []
     for index, (_, conversions, spent, failed) in enumerate(results):
         print(f"session_{index}_cpu_s = {spent:.6g}")

@@ -389,6 +389,7 @@ class OperatingPoint:
     common: np.ndarray          # CTLE output common mode at each code, V
     taps: np.ndarray            # ladder thresholds refp_k - refn_k at CTLE code 0, V
     tap_common: float           # ladder tap 4 common mode, V
+    ladder: dict = dataclasses.field(default_factory=dict)   # ladder and cal bus nodes, V
 
     @property
     def offset(self):
@@ -433,6 +434,7 @@ def operating_point(setting, lane, name="ctle_trim"):
         if code == 0:
             for k in range(1, 8):
                 body += [f"let tapp = v(refp_{k})", f"let tapn = v(refn_{k})", f"echo tap_{k} = $&tapp $&tapn"]
+            body += ["echo ladder_state_start", "print all", "echo ladder_state_end"]
     body.append(".endc")
     log = spice.run(_deck(setting, "CTLE trim and ladder operating point", "\n".join(body), ["channel.sp"]),
                     folder, name)
@@ -446,13 +448,42 @@ def operating_point(setting, lane, name="ctle_trim"):
         outputs.append(positive - negative)
         common.append((positive + negative) / 2)
     taps = []
+    state = ladder_state(log)
     for k in range(1, 8):
         positive, negative = _pair(log, f"tap_{k}")
         taps.append(positive - negative)
         if k == 4:
             tap_common = (positive + negative) / 2
     return OperatingPoint(pad_common=pad_common, codes=codes, outputs=np.array(outputs),
-                          common=np.array(common), taps=np.array(taps), tap_common=tap_common)
+                          common=np.array(common), taps=np.array(taps), tap_common=tap_common,
+                          ladder=state)
+
+
+def ladder_state(log):
+    """Every node of the ladder and the cal bus at the operating point."""
+    if log.count("ladder_state_start") != 1 or log.count("ladder_state_end") != 1:
+        raise SpiceError("ladder operating point missing from the log")
+    block = log.split("ladder_state_start", 1)[1].split("ladder_state_end", 1)[0]
+    state = {}
+    for line in block.splitlines():
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if not (name.startswith("xladder.") or name in LADDER_NETS):
+            continue
+        try:
+            state[name] = float(value)
+        except ValueError as exc:
+            raise SpiceError(f"ladder node {name} unreadable: {value!r}") from exc
+    missing = [name for name in LADDER_NETS if name not in state]
+    if missing or not any(name.startswith("xladder.") for name in state):
+        raise SpiceError(f"ladder operating point lacks {missing or 'its inner nodes'}")
+    return state
+
+
+LADDER_NETS = tuple([f"refp_{k}" for k in range(1, 8)] + [f"refn_{k}" for k in range(1, 8)]
+                    + ["calp", "caln"])
 
 
 def _pair(log, name):
@@ -539,7 +570,7 @@ def stop_time(slice_, conversion):
     return FIRST_RISE + slice_ * UI + (conversion + 1) * PERIOD - EDGE / 2 - READ_LEAD
 
 
-def threshold_deck(setting, lane, common_mode, taps, first_levels, first_code):
+def threshold_deck(setting, lane, common_mode, taps, first_levels, first_code, ladder=None):
     vdd = setting["vdd"]
     lines = ["Vsupply supply 0 {vdd}"]
     for phase in range(SLICES):
@@ -582,6 +613,10 @@ def threshold_deck(setting, lane, common_mode, taps, first_levels, first_code):
     for k in range(1, 8):
         state[f"refp_{k}"] = vdd / 2 + taps[k - 1] / 2
         state[f"refn_{k}"] = vdd / 2 - taps[k - 1] / 2
+    # The taps' 200 fF and the cal bus took about 20 ns to settle from a start at 0 V, and the
+    # outer thresholds moved by up to 16 mV meanwhile, so every ladder node starts at its
+    # operating point.
+    state.update(ladder or {})
 
     lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in state.items()))
     lines.append(".save " + " ".join(vector for index in range(SLICES) for k in range(1, 8)
@@ -595,7 +630,7 @@ def output_vectors(index, comparator):
     return f"v(xslice{index}.t_{comparator})", f"v(xslice{index}.tb_{comparator})"
 
 
-def run_plan(setting, lane, common_mode, plan, name):
+def run_plan(setting, lane, common_mode, plan, name, ladder=None):
     """Run every search of a plan in one transient; returns the finished searches and the
     number of conversions simulated."""
     vdd = setting["vdd"]
@@ -605,7 +640,7 @@ def run_plan(setting, lane, common_mode, plan, name):
     levels = [plan.start(index, plan.comparators[0], first)[0] for index in range(SLICES)]
     stop = FIRST_RISE + (plan.conversions_bound() + 2) * PERIOD
     setting["folder"].mkdir(parents=True, exist_ok=True)
-    deck = threshold_deck(setting, lane, common_mode, plan.taps, levels, first)
+    deck = threshold_deck(setting, lane, common_mode, plan.taps, levels, first, ladder)
     (setting["folder"] / f"{name}.sp").write_text(deck)
 
     session = SharedSpice(setting["folder"] / f"{name}.log")

@@ -398,3 +398,44 @@ def test_garbled_threshold_table_fails(tmp_path, text):
 def test_missing_threshold_table_fails(tmp_path):
     with pytest.raises(SpiceError):
         characterise.read_thresholds(tmp_path / "none.csv")
+
+
+# ------------------------------------------------------------------------------
+# Ladder start state
+# ------------------------------------------------------------------------------
+
+LADDER_LOG = "\n".join(
+    ["tap_1 = 0.305 0.395", "ladder_state_start"]
+    + [f"refp_{k} = {0.35 + (k - 4) * 0.015:.6f}" for k in range(1, 8)]
+    + [f"refn_{k} = {0.35 - (k - 4) * 0.015:.6f}" for k in range(1, 8)]
+    + ["calp = 0.35", "caln = 0.35", "xladder.sp21 = 0.6051", "ctlep = 0.351", "ladder_state_end"])
+
+
+def test_ladder_state_known_answer():
+    state = characterise.ladder_state(LADDER_LOG)
+    assert state["refp_1"] == pytest.approx(0.305)
+    assert state["refn_1"] == pytest.approx(0.395)
+    assert state["xladder.sp21"] == pytest.approx(0.6051)
+    assert "ctlep" not in state
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    LADDER_LOG.replace("ladder_state_end", ""),
+    LADDER_LOG.replace("calp = 0.35\n", ""),
+    LADDER_LOG.replace("xladder.sp21 = 0.6051\n", ""),
+    LADDER_LOG.replace("caln = 0.35", "caln = garbled"),
+])
+def test_garbled_ladder_state_fails(log):
+    with pytest.raises(SpiceError):
+        characterise.ladder_state(log)
+
+
+def test_threshold_deck_starts_the_ladder_at_its_operating_point(tmp_path):
+    from model import mismatch
+    setting = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    taps = np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09])
+    ladder = characterise.ladder_state(LADDER_LOG)
+    deck = characterise.threshold_deck(setting, mismatch.zero(), 0.35, taps, [0.0] * 4, 0, ladder)
+    start = next(line for line in deck.splitlines() if line.startswith(".ic"))
+    assert "v(calp)=0.35 " in start and "v(xladder.sp21)=0.6051" in start
