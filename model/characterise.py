@@ -33,7 +33,9 @@ INPUT_ROUTE_UM     = 80
 CODE_ROUTE_UM      = 40
 RETIMER_PIN        = 0.3e-15       # first-rank transmission gate on each code bit
 
-START_SETTLE       = 4             # conversions before the first search
+# The ladder's common mode sags about 15 mV at the start and recovers with a time constant
+# near 3 ns, which moved comparators 1 and 2 by up to 12 mV, so the searches wait 15 ns.
+START_SETTLE       = 60            # conversions before the first search
 TRIM_SETTLE        = 2             # conversions discarded after a trim change
 RESOLUTION         = 0.5e-3        # bracket width at which a search stops
 SEARCH_LIMIT       = 0.25          # furthest level from the start of a search
@@ -613,9 +615,8 @@ def threshold_deck(setting, lane, common_mode, taps, first_levels, first_code, l
     for k in range(1, 8):
         state[f"refp_{k}"] = vdd / 2 + taps[k - 1] / 2
         state[f"refn_{k}"] = vdd / 2 - taps[k - 1] / 2
-    # The taps' 200 fF and the cal bus took about 20 ns to settle from a start at 0 V, and the
-    # outer thresholds moved by up to 16 mV meanwhile, so every ladder node starts at its
-    # operating point.
+    # Every ladder and cal bus node starts at its operating point. From the taps alone the
+    # string started 30 mV low in common mode and comparator 1 read up to 16 mV off.
     state.update(ladder or {})
 
     lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in state.items()))
