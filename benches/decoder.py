@@ -16,8 +16,6 @@ sys.path.insert(0, str(ROOT))
 from model import decoder, link, measure_errors, prbs, rtl_decoder, training  # noqa: E402
 
 CASE      = ROOT / "tests/cases/decoder_channel_tt.json"
-BOLTZMANN = 1.380649e-23
-KELVIN    = 273.15
 BLOCK     = rtl_decoder.BLOCK
 
 
@@ -41,12 +39,6 @@ def load_case(path=CASE):
         raise SystemExit("decoder: the window needs a pre-cursor, a main cursor and at least three "
                          "post-cursors")
     return {"window": window, "thresholds": thresholds, "seeds": seeds, **figures, **counts}
-
-
-def hold_noise_v(input_noise_mv, capacitance_ff, temperature_c):
-    """Input-referred noise with the kT/C of both hold capacitors, differential rms."""
-    thermal = 2 * BOLTZMANN * (temperature_c + KELVIN) / (capacitance_ff * 1e-15)
-    return float(np.sqrt((input_noise_mv * 1e-3) ** 2 + thermal))
 
 
 def model_codes(case, count, sigma_v, seed):
@@ -88,7 +80,7 @@ def compare(case, sigma_v, seed):
 def main():
     case = load_case()
     (ROOT / "build").mkdir(exist_ok=True)
-    quiet_sigma = hold_noise_v(case["input_noise_mv"], case["hold_capacitance_ff"],
+    quiet_sigma = link.hold_noise_v(case["input_noise_mv"], case["hold_capacitance_ff"],
                                case["temperature_c"])
     noisy_sigma = case["noisy_noise_mv"] * 1e-3
     try:

@@ -7,6 +7,8 @@ import numpy as np
 UI             = 62.5e-12
 SLICES         = 4
 MIN_SPARE_ROWS = 12     # fitted samples beyond the taps, constant and drift take 10 of them
+BOLTZMANN      = 1.380649e-23
+KELVIN         = 273.15
 
 
 class LinkError(ValueError):
@@ -119,6 +121,14 @@ def sampling_offset(wave_time, wave, instants, held, search=40e-12, step=0.5e-12
 # ------------------------------------------------------------------------------
 # Flash codes
 # ------------------------------------------------------------------------------
+
+def hold_noise_v(input_noise_mv, capacitance_ff, temperature_c):
+    """Input-referred noise with the kT/C of both hold capacitors, differential rms."""
+    if capacitance_ff <= 0 or temperature_c + KELVIN <= 0 or input_noise_mv < 0:
+        raise LinkError("noise needs a positive capacitance and temperature and a non-negative input noise")
+    thermal = 2 * BOLTZMANN * (temperature_c + KELVIN) / (capacitance_ff * 1e-15)
+    return float(np.sqrt((input_noise_mv * 1e-3) ** 2 + thermal))
+
 
 def levels(pulse, symbols, offset=0.0):
     """Sample values y_k = offset + sum_j pulse_j * b_{k-j}, pulse[0] the first sample."""

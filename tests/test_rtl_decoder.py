@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import decoder, rtl_decoder
+from model import decoder, link, rtl_decoder
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "decoder.py"
 SPEC = importlib.util.spec_from_file_location("decoder_bench", BENCH)
@@ -116,10 +116,10 @@ def test_rtl_matches_at_extreme_taps(tmp_path):
 
 def test_hold_noise_adds_both_capacitors():
     # 1.5 mV with 2 kT/C of 12 fF at 300.15 K (0.8311 mV) gives 1.7148 mV
-    assert bench.hold_noise_v(1.5, 12, 27) == pytest.approx(1.7148e-3, rel=2e-4)
+    assert link.hold_noise_v(1.5, 12, 27) == pytest.approx(1.7148e-3, rel=2e-4)
     # without input noise only kT/C remains, and it falls as the capacitor grows
-    assert bench.hold_noise_v(0.0, 12, 27) == pytest.approx(0.83107e-3, rel=2e-4)
-    assert bench.hold_noise_v(0.0, 48, 27) == pytest.approx(0.41554e-3, rel=2e-4)
+    assert link.hold_noise_v(0.0, 12, 27) == pytest.approx(0.83107e-3, rel=2e-4)
+    assert link.hold_noise_v(0.0, 48, 27) == pytest.approx(0.41554e-3, rel=2e-4)
 
 
 def test_model_codes_follow_the_window():

@@ -1,18 +1,15 @@
 # ==============================================================================
-# test_lane_bench.py    control nets and CPU figures of the lane bench
+# test_front_end.py    control nets, instances and CPU figures of the lane decks
 # ==============================================================================
 
-import importlib.util
 import subprocess
 import sys
-from pathlib import Path
 
+import numpy as np
 import pytest
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "lane.py"
-SPEC = importlib.util.spec_from_file_location("lane_bench", BENCH)
-lane = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(lane)
+from model import front_end as lane
+from model import mismatch
 
 
 # span register
@@ -38,6 +35,30 @@ def test_control_ports_order_and_count():
     assert set(ports[:4] + ports[6:]) == {"0"}
 
 
+def test_control_ports_carry_signed_trims():
+    codes = np.zeros((4, 7), dtype=int)
+    codes[0, 0] = 5          # 0b00101, sign bit high
+    codes[3, 6] = -18        # 0b10010, sign bit low
+    ports = lane.control_ports(lane.Trims(comparators=tuple(map(tuple, codes)), ctle=-3))
+    assert ports[6:11] == ["supply", "supply", "0", "0", "0"]
+    first = ports[11:17]
+    assert first == ["supply", "0", "supply", "0", "0", "supply"]
+    last = ports[-6:]
+    assert last == ["0", "supply", "0", "0", "supply", "0"]
+    assert set(ports[17:-6]) == {"0"}
+
+
+def test_trims_refuse_a_wrong_shape_or_range():
+    with pytest.raises(ValueError):
+        lane.Trims(comparators=((0,) * 7,) * 3)
+    with pytest.raises(ValueError):
+        lane.control_ports(lane.Trims(ctle=16))
+    codes = [[0] * 7 for _ in range(4)]
+    codes[1][2] = 32
+    with pytest.raises(ValueError):
+        lane.control_ports(lane.Trims(comparators=tuple(map(tuple, codes))))
+
+
 # CPU accounting
 
 def test_child_cpu_counts_finished_children():
@@ -54,6 +75,15 @@ def test_front_end_instance_ports():
     assert tokens[0] == "Xfront" and tokens[-1] == "front_end"
     assert len([token for token in tokens if token.startswith("code")]) == 12
     assert tokens[-3:-1] == ["supply", "0"]
+
+
+def test_instances_carry_the_mismatch_draw():
+    draw = mismatch.draw(mismatch.NAMED_SEED)
+    text = lane.lane_instance(draw)
+    assert "s3_dvt_ref_7=" in text and "ctle_dvt=" in text
+    value = float(text.split("s0_dvt_sig_1=")[1].split()[0])
+    assert value == pytest.approx(draw.signal[0, 0], rel=1e-5)
+    assert "dvt" not in lane.front_end_instance()
 
 
 # clock placement
