@@ -239,6 +239,8 @@ def test_garbled_link_raises():
     crossed[1, [2, 3]] = crossed[1, [3, 2]]
     cases = [
         (nan, PHASES, thresholds),
+        (None, PHASES, thresholds),
+        (good, None, thresholds),
         (good[:31], PHASES[:31], thresholds),
         (good[:, :8], PHASES, thresholds),
         (good, PHASES * 2, thresholds),
@@ -285,3 +287,15 @@ def test_tt_pulse_passes_at_nominal_and_fails_half_a_ui_away():
     assert min(point.rate for point in nominal.used) > 0
     away = ber.estimate(link, 0, taps_q, lag, seed=21)
     assert not away.meets() or ber.reject(link, 0, taps_q, lag, seed=21).rejected
+
+
+def test_tt_sweep_with_frozen_taps():
+    link = tt_link()
+    lag, taps_q, _ = ber.train(link, 16, seed=21)
+    result = ber.sweep(link, 16, seed=21, taps_q=taps_q, lag=lag)
+    assert len(result.phases) == ber.STEPS_PER_UI
+    assert 0.5 <= result.range_ui <= 0.75
+    assert result.first_ui < 0 < result.last_ui
+    assert result.range_ui == pytest.approx(result.last_ui - result.first_ui + 1 / 32)
+    assert all(0 <= value < 1 for value in result.pre_cursor + result.tail)
+    assert result.cpu_s < 120
