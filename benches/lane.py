@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# lane.py    transistor lane bench with model-trained decoder
+# lane.py    model and transistor lane benches, trained by the logic
 # ==============================================================================
 
-import dataclasses
-import resource
 import sys
 from pathlib import Path
 
@@ -13,350 +11,144 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import decoder, lane_measure, link, measure_errors, prbs, rtl_decoder, spice, training  # noqa: E402
+from model import (front_end, lane_measure, lane_training, measure_errors, phase_pulse, prbs,  # noqa: E402
+                   rtl_decoder, spice)
 
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
-UI            = 62.5e-12
-EDGE          = 15e-12
-SWING_PPD     = 0.450       # open-circuit differential, V peak to peak
-BIAS_CURRENT  = 50e-6
-SPAN          = 2           # ladder span register default, the same at every corner
-CLOCK_START   = 0.5e-9      # the lane's ph_0 rises first within a UI of this
-DATA_START    = 1.0e-9      # the far end idles until then
-SCAN_CLOCK    = 0.25e-9     # first rising edge of ph_0 in the phase scan
-SCAN_START    = 0.5e-9      # data start of the phase scan
-SCAN_IDLE     = 4           # UI of idle before SCAN_START in the phase fit
-SCAN_SYMBOLS  = 40
-FIT_CLOCK     = 0.25e-9     # ph_0 of the pulse fit rises first within a UI of this
-FIT_START     = 0.25e-9     # fitted samples follow a full span of symbols, so no idle is needed
-FIT_SYMBOLS   = 72
-STEP          = 2e-12       # print step
-
-# A 4 ps maximum step costs a quarter less CPU and held values within 1.5 mV of 2 ps, but the
-# ff_cold lane aborted with it 0.84 ns into the run (timestep too small), so 3 ps serves
-# every corner.
-MAX_STEP      = 3e-12
 LANE_SYMBOLS  = 288
 SETTLE        = 3.0e-9      # words before this carry start-up, not data
 WORD_DELAY    = 0.5e-9      # sample the 1 GHz word half a period after its clock
-HOLD_READ     = 12e-12      # held value read this long after ckb rises
-FIRE_LEAD     = -5e-12      # hold common mode read before the comparators fire and kick
-DROP_HEAD     = 16          # decisions without a full start-up run
-
-TRIM_PORT_COUNT = 4 * 7 * 6  # slices, comparators, trim bits
-
-
-# ------------------------------------------------------------------------------
-# Deck text
-# ------------------------------------------------------------------------------
-
-def deck(setting, title, body):
-    includes = [setting["header"], setting["netlist"]] + [
-        ROOT / "benches/lib" / name for name in ("channel.sp", "slice.sp", "front_end.sp", "lane.sp")]
-    lines = [f"* {title}", ".param wire=1"]
-    lines += [f".include {path}" for path in includes]
-    return "\n".join(lines) + "\n" + body + "\n.end\n"
-
-
-def instance(name, ports, subckt):
-    rows, line = [], name
-    for port in ports + [subckt]:
-        if len(line) + len(port) > 96:
-            rows.append(line)
-            line = "+"
-        line += " " + port
-    rows.append(line)
-    return "\n".join(rows)
-
-
-def span_levels(span=SPAN):
-    """Nets that drive span_0 and span_1 for a register value."""
-    if span not in range(4):
-        raise ValueError(f"span register holds 0 to 3, not {span}")
-    return ["supply" if (span >> bit) & 1 else "0" for bit in range(2)]
-
-
-def control_ports():
-    return ["0"] * 4 + span_levels() + ["0"] * 5 + ["0"] * TRIM_PORT_COUNT
-
-
-def cpu_seconds(who=resource.RUSAGE_CHILDREN):
-    usage = resource.getrusage(who)
-    return usage.ru_utime + usage.ru_stime
-
-
-def supplies():
-    # No rail is called vdd on the long instance lines: ngspice's parameter pass renames a
-    # node that shares a parameter's name there, which leaves the lane unpowered.
-    return (f"Vdd supply 0 {{vdd}}\n"
-            f"Ibias supply ibias {BIAS_CURRENT}\n")
-
-
-def clocks(first_edge, vdd):
-    lines = []
-    for phase in range(4):
-        delay = first_edge + phase * UI - EDGE / 2
-        lines.append(f"Vph_{phase} phsrc_{phase} 0 PULSE(0 {vdd} {delay:.6e} {EDGE} {EDGE} "
-                     f"{2 * UI - EDGE:.6e} {4 * UI:.6e})")
-        lines.append(f"Rph_{phase} phsrc_{phase} ph_{phase} 50")
-    return "\n".join(lines)
-
-
-def driver(bits, common_mode, start=DATA_START):
-    half = SWING_PPD / 4
-    positive = lane_measure.driver_pwl(bits, UI, EDGE, common_mode + half, common_mode - half,
-                                       start, idle=common_mode)
-    negative = lane_measure.driver_pwl(bits, UI, EDGE, common_mode - half, common_mode + half,
-                                       start, idle=common_mode)
-    return (f"Vdrvp drvp 0 PWL({lane_measure.pwl_text(positive)})\n"
-            f"Vdrvn drvn 0 PWL({lane_measure.pwl_text(negative)})\n"
-            "Rdrvp drvp txp 50\nRdrvn drvn txn 50\n"
-            "Xchannel txp txn padp padn 0 channel")
-
-
-def transient(stop, vectors, raw_name, start_state, prefix):
-    """Transient from the bias operating point, without a DC solution of the whole lane.
-
-    The 28 comparators and the flip-flops leave ngspice's operating-point search without a
-    solution, so the run starts from the bias point (uic) and every other node from 0 V.
-    """
-    saves = " ".join(vectors)
-    held = " ".join(f"v({name if top_level(name) else prefix + name})={value:.6g}"
-                    for name, value in start_state.items())
-    return (f".ic {held}\n"
-            f".save {saves}\n"
-            ".options klu\n"
-            ".control\n"
-            f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic\n"
-            f"linearize {saves}\n"
-            f"write {raw_name} {saves}\n"
-            ".endc")
-
-
-# ------------------------------------------------------------------------------
-# Bias point: pad common mode, ladder thresholds and the start state
-# ------------------------------------------------------------------------------
-
-TOP_NODES = ("padp", "padn", "ibias", "txp", "txn")
-
-
-def top_level(name):
-    return name in TOP_NODES or name.startswith("xchannel.")
-
-
-def bias_point(setting, common_mode=None):
-    """Operating point of the bias, equaliser and ladder, with the far end idle when given."""
-    ladder = " ".join([f"refp_{k}" for k in range(1, 8)] + [f"refn_{k}" for k in range(1, 8)])
-    span = " ".join(span_levels())
-    far_end = []
-    if common_mode is not None:
-        far_end = [f"Vdrvp drvp 0 {common_mode:.6g}", f"Vdrvn drvn 0 {common_mode:.6g}",
-                   "Rdrvp drvp txp 50", "Rdrvn drvn txn 50", "Xchannel txp txn padp padn 0 channel"]
-    body = "\n".join([
-        supplies(), *far_end,
-        "Xterm padp padn vcm supply 0 term",
-        "Xbias ibias nbias_ctle nbias_ladder supply 0 bias",
-        "Xctle padp padn ctlep ctlen nbias_ctle 0 0 0 0 0 supply 0 ctle",
-        f"Xladder {ladder} calp caln 0 0 0 {span} nbias_ladder supply 0 ref_ladder",
-        ".control", "op", "print all", ".endc"])
-    name = "bias" if common_mode is None else "bias_idle"
-    log = spice.run(deck(setting, "lane bias point", body), setting["folder"], name)
-    state = {}
-    for line in log.splitlines():
-        parts = line.split(" = ")
-        if len(parts) != 2 or "#" in parts[0] or "(" in parts[0] or parts[0] == "supply":
-            continue
-        if parts[0] in ("drvp", "drvn"):
-            continue
-        state[parts[0].strip()] = float(parts[1])
-    needed = ["vcm", "ctlep", "ctlen", "nbias_ctle"] + [f"ref{side}_{k}" for k in range(1, 8) for side in "pn"]
-    missing = [name for name in needed if name not in state]
-    if missing:
-        raise spice.SpiceError(f"bias point lacks {missing}")
-    thresholds = np.array([state[f"refp_{k}"] - state[f"refn_{k}"] for k in range(1, 8)])
-    return state, thresholds
-
-
-def idle_bias_point(setting):
-    """Start state and ladder thresholds with the far end idle at the pads' own common mode."""
-    state, _ = bias_point(setting)
-    common_mode = state["vcm"]
-    state, thresholds = bias_point(setting, common_mode)
-    if np.any(np.diff(thresholds) <= 0):
-        raise SystemExit(f"lane: ladder thresholds do not rise: {thresholds}")
-    return state, thresholds, common_mode
-
-
-# ------------------------------------------------------------------------------
-# Front-end runs
-# ------------------------------------------------------------------------------
-
-def front_end_instance():
-    codes = [f"code{slice_}_{bit}" for slice_ in range(4) for bit in range(3)]
-    ports = (["padp", "padn", "ph_0", "ph_1", "ph_2", "ph_3", "ibias"] + control_ports() + codes
-             + [f"ckb_{slice_}" for slice_ in range(4)] + ["supply", "0"])
-    return instance("Xfront", ports, "front_end")
-
-
-def lane_instance():
-    ports = (["padp", "padn", "ph_0", "ph_1", "ph_2", "ph_3", "ibias"] + control_ports()
-             + [f"w16_{bit}" for bit in range(48)] + ["clk1", "supply", "0"])
-    return instance("Xlane", ports, "lane")
-
-
-def node_names(prefix):
-    hold = [f"v({prefix}xslice{index}.hold{side})" for index in range(4) for side in "pn"]
-    return [f"v({prefix}ctlep)", f"v({prefix}ctlen)"], hold
-
-
-def front_end_run(setting, common_mode, start_state, first_edge, bits, start, name):
-    """Front end driven with bits from start; returns its waves, named inside it, and the
-    run's CPU seconds."""
-    stop = start + bits.size * UI
-    ctle, hold = node_names("xfront.")
-    ckb = [f"v(ckb_{index})" for index in range(4)]
-    body = "\n".join([supplies(), clocks(first_edge, setting["vdd"]), driver(bits, common_mode, start),
-                      front_end_instance(),
-                      transient(stop, ctle + hold + ckb, f"{name}.raw", start_state, "xfront.")])
-    before = cpu_seconds()
-    spice.run(deck(setting, f"lane front end {name}", body), setting["folder"], name)
-    spent = cpu_seconds() - before
-    waves = spice.read_raw(setting["folder"] / f"{name}.raw")
-    spice.check_finished(waves, stop, name)
-    return {key.replace("xfront.", ""): value for key, value in waves.items()}, spent
-
-
-def clock_for_phase(phase, delay, start=DATA_START, earliest=CLOCK_START):
-    """First ph_0 edge, within a UI after earliest, that puts a slice aperture at
-    start + (n + phase) UI."""
-    target = start + phase * UI - 2 * UI - delay
-    return earliest + (target - earliest) % UI
-
-
-# ------------------------------------------------------------------------------
-# Characterisation and training
-# ------------------------------------------------------------------------------
-
-@dataclasses.dataclass
-class Characterisation:
-    phase: float            # sampling phase, UI after a symbol boundary at the CTLE output
-    delay: float            # ph_0 falling edge to the CTLE instant held
-    first_edge: float       # the lane's first ph_0 rising edge
-    pulse: np.ndarray       # held-value pulse response, one value a UI
-    offset: float           # held-value constant of the fit
-    hold_common: float      # hold-node common mode just before the comparators fire
-    window: np.ndarray      # pre-cursor, main cursor and 12 post-cursors
-    scan_cpu: float
-    fit_cpu: float
-
-
-def choose_phase(setting, common_mode, start_state):
-    """Sampling phase from the loaded CTLE output, and the slices' aperture delay."""
-    bits = prbs.prbs7(SCAN_SYMBOLS)
-    waves, spent = front_end_run(setting, common_mode, start_state, SCAN_CLOCK, bits, SCAN_START,
-                                 "front_scan")
-    ctle = waves["v(ctlep)"] - waves["v(ctlen)"]
-    phase, _, _, _ = link.best_phase(waves["time"], ctle, prbs.symbols(bits), SCAN_START,
-                                     idle=SCAN_IDLE)
-    delay = lane_measure.aperture_delay(waves, SCAN_CLOCK, setting["vdd"], SCAN_CLOCK, SCAN_START,
-                                        HOLD_READ, UI)
-    return phase, delay, spent
-
-
-def fit_held_pulse(setting, common_mode, start_state, phase, delay):
-    """Pulse response of the held values with the slices sampling at phase."""
-    bits = prbs.prbs7(FIT_SYMBOLS)
-    first_edge = clock_for_phase(phase, delay, FIT_START, FIT_CLOCK)
-    waves, spent = front_end_run(setting, common_mode, start_state, first_edge, bits, FIT_START,
-                                 "front")
-    apertures, held = lane_measure.held_samples(waves, setting["vdd"], FIT_CLOCK, HOLD_READ, UI)
-    pulse, offset = link.fit_pulse(apertures, held, prbs.symbols(bits), FIT_START)
-    _, common = lane_measure.held_samples(waves, setting["vdd"], FIT_CLOCK, FIRE_LEAD, UI,
-                                          common=True)
-    return pulse, offset, float(np.mean(common)), spent
-
-
-def characterise(setting, common_mode, start_state):
-    """Phase and clock placement from a short scan, then the held-value pulse response of the
-    whole front end at that phase, with the lane's first ph_0 edge."""
-    phase, delay, scan_cpu = choose_phase(setting, common_mode, start_state)
-    pulse, offset, hold_common, fit_cpu = fit_held_pulse(setting, common_mode, start_state, phase,
-                                                         delay)
-    _, window = link.cursors(pulse, pre=1, post=12)
-    return Characterisation(phase=phase, delay=delay, first_edge=clock_for_phase(phase, delay),
-                            pulse=pulse, offset=offset, hold_common=hold_common, window=window,
-                            scan_cpu=scan_cpu, fit_cpu=fit_cpu)
-
-
-def train_decoder(window, offset, thresholds, count=LANE_SYMBOLS):
-    """Decoder taps trained on the model's codes, and the model's own error count."""
-    symbols_sent = prbs.symbols(prbs.prbs7(count))
-    model_codes = link.flash_codes(link.levels(window, symbols_sent, offset), thresholds)
-    alignment = training.align(model_codes)
-    if alignment.status != training.STATUS_OK:
-        raise SystemExit(f"lane: no clear correlation peak on the model's codes ({alignment.ratio:.2f})")
-    taps, taps_fixed = training.lms(model_codes, alignment.lag)
-    model_bits = decoder.decode(model_codes, taps_fixed)
-    errors, compared, _ = measure_errors.measure_errors(model_bits[DROP_HEAD:])
-    return taps, taps_fixed, errors, compared
+UI            = front_end.UI
 
 
 # ------------------------------------------------------------------------------
 # The lane
 # ------------------------------------------------------------------------------
 
-def lane_run(setting, common_mode, start_state, first_edge, bits):
-    stop = DATA_START + bits.size * UI
-    ctle, hold = node_names("xlane.xfront.")
+def lane_run(setting, trained, bits):
+    """Whole transistor lane with the trims the logic found, from pads to the 1 GHz word."""
+    stop = front_end.DATA_START + bits.size * UI
+    ctle, hold = front_end.node_names("xlane.xfront.")
+    clocks = [f"v(xlane.ckb_{index})" for index in range(front_end.SLICES)]
     vectors = ([f"v(w16_{bit})" for bit in range(48)] + ["v(clk1)", "v(drvp)", "v(drvn)", "i(vdd)",
-               "v(xlane.xfront.refp_4)", "v(xlane.xfront.refn_4)"] + ctle + hold)
-    body = "\n".join([supplies(), clocks(first_edge, setting["vdd"]), driver(bits, common_mode),
-                      lane_instance(),
-                      transient(stop, vectors, "lane.raw", start_state, "xlane.xfront.")])
-    spice.run(deck(setting, "lane PRBS7", body), setting["folder"], "lane")
+               "v(xlane.xfront.refp_4)", "v(xlane.xfront.refn_4)"] + ctle + hold + clocks)
+    body = "\n".join([front_end.supplies(), front_end.clocks(trained.front.first_edge, setting["vdd"]),
+                      front_end.driver(bits, trained.pad_common),
+                      front_end.lane_instance(trained.draw, trained.trims),
+                      front_end.transient(stop, vectors, "lane.raw", trained.start_state,
+                                          "xlane.xfront.")])
+    spice.run(front_end.deck(setting, "lane PRBS7", body), setting["folder"], "lane")
     waves = spice.read_raw(setting["folder"] / "lane.raw")
     spice.check_finished(waves, stop, "lane")
     return waves, stop
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
-def main():
-    setting = spice.signoff_corner("lane")
+def training_figures(trained):
+    front, found = trained.front, trained.found
+    figures = {
+        "sampling_phase_ui": front.phase,
+        "aperture_delay_ps": 1e12 * front.delay,
+        "held_residual_mv": trained.residual.rms_mv,
+        "held_residual_rows": trained.residual.rows,
+        "pedestal_gain": trained.phases.table.pedestal.gain,
+        "table_to_held_main_ratio": trained.phases.main_ratio,
+        "ctle_offset_mv": 1e3 * trained.operating.offset,
+        "ctle_residual_mv": 1e3 * trained.ctle_residual(),
+        "trimmed_offset_worst_mv": 1e3 * np.max(np.abs(trained.trimmed_thresholds()
+                                                       - trained.operating.taps[None, :])),
+        "logic_failure_code": found.failure_code,
+        "logic_cycles": found.cycles,
+        "main_cursor_delay": found.main_cursor_delay,
+        "threshold_conversions": trained.comparators.conversions,
+    }
+    if found.taps is not None:
+        figures.update({f"tap_h{index}": tap for index, tap in enumerate(found.taps)})
+    figures.update({f"{step}_cpu_s": spent for step, spent in trained.cpu.items()})
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def model_bench(setting):
+    """Characterisation, training and the estimated BER over the sampling phase."""
+    trained = lane_training.train(setting)
+    figures = training_figures(trained)
+    figures.update({"ber_target": lane_training.ber.TARGET, "rj_ui_rms": lane_training.RJ_UI,
+                    "noise_mv_rms": lane_training.INPUT_NOISE_MV,
+                    "hold_noise_mv_rms": 1e3 * trained.noise_v})
+    if not trained.found.ok or trained.found.taps is None:
+        # a lane that cannot train has no phase that works
+        print(f"model: the logic ended training with {trained.found.failure}", file=sys.stderr)
+        figures["phase_range_ui"] = 0.0
+    else:
+        frozen = lane_training.phase_sweep(trained)
+        retrained = lane_training.phase_sweep(trained, retrain=True)
+        figures["phase_range_ui"] = frozen.range_ui
+        figures["phase_range_retrained_ui"] = retrained.range_ui
+        for label, result in (("first", 0), ("last", 1)):
+            if frozen.first_ui is not None:
+                figures[f"phase_{label}_ui"] = (frozen.first_ui, frozen.last_ui)[result]
+                figures[f"pre_cursor_{label}"] = frozen.pre_cursor[result]
+                figures[f"tail_{label}"] = frozen.tail[result]
+        nominal = [phase for phase in frozen.phases if phase.offset == 0][0]
+        figures["nominal_log10_ber"] = nominal.estimate.log10_ber
+        figures["sweep_cpu_s"] = frozen.cpu_s + retrained.cpu_s
+        for phase in frozen.phases:
+            print(f"phase {phase.offset:+3d}/32: log10 BER {phase.estimate.log10_ber:8.2f}, "
+                  f"rejected {phase.rejection.rejected}")
+    figures["cpu_s"] = lane_training.cpu_seconds()
+    print_figures(figures)
+
+
+def lane_bench(setting):
+    """The whole transistor lane with the logic's trims and taps, decoded by the RTL."""
     vdd = setting["vdd"]
-    setting["folder"].mkdir(parents=True, exist_ok=True)
-
-    # bias point, model and decoder taps
-    start_state, thresholds, common_mode = idle_bias_point(setting)
-    model = characterise(setting, common_mode, start_state)
-    window = model.window
-    taps, taps_fixed, model_errors, model_compared = train_decoder(window, model.offset, thresholds)
+    trained = lane_training.train(setting)
+    if not trained.found.ok or trained.found.taps is None:
+        raise SystemExit(f"lane: the logic ended training with {trained.found.failure}")
+    taps_q = np.array(trained.found.taps)
 
     # transistor lane, after every characterisation run
-    characterisation_cpu = cpu_seconds()
+    characterisation_cpu = lane_training.cpu_seconds()
     bits = prbs.prbs7(LANE_SYMBOLS)
-    waves, stop = lane_run(setting, common_mode, start_state, model.first_edge, bits)
-    lane_cpu = cpu_seconds() - characterisation_cpu
+    waves, stop = lane_run(setting, trained, bits)
+    lane_cpu = lane_training.cpu_seconds() - characterisation_cpu
     words, marginal, edges = lane_measure.sample_words(
         waves["time"], waves["v(clk1)"], [waves[f"v(w16_{bit})"] for bit in range(48)], vdd, WORD_DELAY)
     codes = lane_measure.words_to_codes(words[edges >= SETTLE])
     try:
-        decided, _, rtl_run = rtl_decoder.decode_in_context(codes, taps_fixed, folder=setting["folder"])
+        decided, _, rtl_run = rtl_decoder.decode_in_context(codes, taps_q, folder=setting["folder"])
     except (rtl_decoder.RtlError, ValueError) as fault:
         raise SystemExit(f"lane: RTL decoding failed: {fault}") from None
     # a lane that does not align still reports its error count at the best lag
     errors, compared, lag = measure_errors.measure_errors(decided, window=0, max_error_rate=1.0)
+
+    # eyes at the track-and-hold output, transistors against the model's table
+    try:
+        eyes = phase_pulse.eye_agreement(
+            waves, prbs.symbols(bits), front_end.DATA_START, trained.phases.table, vdd,
+            clock_start=front_end.CLOCK_START, hold_prefix="xlane.xfront.", clock_prefix="xlane.")
+    except (phase_pulse.PhasePulseError, spice.SpiceError, ValueError) as fault:
+        raise SystemExit(f"lane: eye measurement failed: {fault}") from None
 
     swing = lane_measure.open_circuit_swing(waves["time"], waves["v(drvp)"], waves["v(drvn)"])
     energy = lane_measure.energy_per_bit(waves["time"], -waves["i(vdd)"], vdd, 2e-9, stop, 1 / UI)
     time = waves["time"]
     steady = time >= 2e-9
     inside = "xlane.xfront."
-    ctle_cm = ((waves[f"v({inside}ctlep)"] + waves[f"v({inside}ctlen)"]) / 2)[steady].mean()
-    # time average, each decision's kick included
-    hold_cm = ((waves[f"v({inside}xslice0.holdp)"] + waves[f"v({inside}xslice0.holdn)"]) / 2)[steady].mean()
-    tap_cm = ((waves[f"v({inside}refp_4)"] + waves[f"v({inside}refn_4)"]) / 2)[steady].mean()
-    bench_cpu = cpu_seconds() + cpu_seconds(resource.RUSAGE_SELF)
+
+    def common(name, suffix=""):
+        positive, negative = (waves[f"v({inside}{name}{side}{suffix})"] for side in "pn")
+        return ((positive + negative) / 2)[steady].mean()
+
+    bench_cpu = lane_training.cpu_seconds()
 
     figures = {
         "symbol_rate_gbd": 1e-9 / UI,
@@ -369,34 +161,39 @@ def main():
         "prbs_lag": lag,
         "marginal_word_bits": marginal,
         "energy_pj_per_bit": 1e12 * energy,
-        "model_errors": model_errors,
-        "model_bits": model_compared,
-        "sampling_phase_ui": model.phase,
-        "aperture_delay_ps": 1e12 * model.delay,
-        "main_cursor_mv": 1e3 * window[1],
-        "pre_cursor_mv": 1e3 * window[0],
-        "post_cursor_1_mv": 1e3 * window[2],
-        "post_cursor_2_mv": 1e3 * window[3],
-        "post_cursor_3_mv": 1e3 * window[4],
-        "lsb_mv": 1e3 * np.mean(np.diff(thresholds)),
-        "tap_h0": taps[0], "tap_h1": taps[1], "tap_h2": taps[2], "tap_h3": taps[3],
-        "vcm_pad_v": common_mode,
-        "vcm_ctle_out_v": ctle_cm,
-        "vcm_hold_v": hold_cm,
-        "vcm_hold_fire_v": model.hold_common,
-        "vcm_ladder_v": tap_cm,
-        "vcm_ladder_op_v": (start_state["refp_4"] + start_state["refn_4"]) / 2,
+        "eye_height_error_pct": eyes.height_error_pct,
+        "eye_width_error_pct": eyes.width_error_pct,
+        "eye_height_transistor_mv": 1e3 * eyes.transistor.height,
+        "eye_height_model_mv": 1e3 * eyes.model.height,
+        "eye_width_transistor_ui": eyes.transistor.width,
+        "eye_width_model_ui": eyes.model.width,
+        "eye_conversions": eyes.conversions,
+        "lsb_mv": 1e3 * np.mean(np.diff(trained.ladder)),
+        "vcm_pad_v": trained.pad_common,
+        "vcm_ctle_out_v": common("ctle"),
+        "vcm_hold_v": common("xslice0.hold"),     # time average, each decision's kick included
+        "vcm_hold_fire_v": trained.front.hold_common,
+        "vcm_ladder_v": common("ref", "_4"),
+        "vcm_ladder_op_v": (trained.start_state["refp_4"] + trained.start_state["refn_4"]) / 2,
         "cpu_s": bench_cpu,
         "rtl_cpu_s": rtl_run.cpu_s,
         "lane_cpu_s": lane_cpu,
         "lane_cpu_s_per_bit": lane_cpu / bits.size,
         "characterisation_cpu_s": characterisation_cpu,
         "characterisation_cpu_share": characterisation_cpu / bench_cpu,
-        "phase_scan_cpu_s": model.scan_cpu,
-        "pulse_fit_cpu_s": model.fit_cpu,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures.update(training_figures(trained))
+    print_figures(figures)
+
+
+def main():
+    benches = {"model": model_bench, "lane": lane_bench}
+    name = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    if name not in benches or len(sys.argv) > 2:
+        raise SystemExit(f"usage: lane.py [{' | '.join(benches)}]")
+    setting = spice.signoff_corner(name)
+    setting["folder"].mkdir(parents=True, exist_ok=True)
+    benches[name](setting)
 
 
 if __name__ == "__main__":
