@@ -1,0 +1,205 @@
+# ==============================================================================
+# phase_pulse.py    pulse response at every phase from tracked waveforms
+# ==============================================================================
+
+import dataclasses
+
+import numpy as np
+
+from model import eye, link
+
+UI                     = eye.UI
+BINS                   = eye.BINS
+PRE                    = 1
+POST                   = 14
+HELD_SPAN              = 24     # taps of the held-value fit that the lane bench makes
+MIN_ROWS_PER_PARAMETER = 2
+
+
+class PhasePulseError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Tracked to held values
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class PedestalMap:
+    gain: float
+    offset: float       # V
+    rms: float          # V, held values about the map
+    conversions: int
+
+    def apply(self, values):
+        return self.gain * np.asarray(values, dtype=float) + self.offset
+
+
+def fit_pedestal(tracked, held):
+    """Gain and offset that take the tracked value at the opening to the held value.
+
+    The gain is not only the switch's charge injection and feedthrough. The switch keeps
+    tracking for a few ps while ckb rises, so the held value carries some of the slope.
+    """
+    tracked = np.asarray(tracked, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if tracked.shape != held.shape or tracked.ndim != 1:
+        raise PhasePulseError("tracked and held values must match")
+    if tracked.size < 8:
+        raise PhasePulseError(f"{tracked.size} conversions are too few for a pedestal fit")
+    if not np.all(np.isfinite(tracked)) or not np.all(np.isfinite(held)):
+        raise PhasePulseError("tracked or held values are not finite")
+    rows = np.column_stack([tracked, np.ones(tracked.size)])
+    (gain, offset), *_ = np.linalg.lstsq(rows, held, rcond=None)
+    residual = held - rows @ np.array([gain, offset])
+    rms = float(np.sqrt(np.sum(residual ** 2) / (tracked.size - 2)))
+    return PedestalMap(float(gain), float(offset), rms, int(tracked.size))
+
+
+# ------------------------------------------------------------------------------
+# Pulse table
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class PulseTable:
+    """Pulse response on one cursor grid for every phase bin.
+
+    Row j is the phase phase_ui[j] UI from the switch opening. Column m is the response at
+    (m - pre) UI from the main cursor of the opening phase, so the row one UI earlier is the
+    same pulse moved by one column. Values are in held-value terms (V).
+    """
+    phase_ui: np.ndarray
+    cursors: np.ndarray
+    constant: np.ndarray
+    pre: int
+    main_delay: int         # UI from an opening's own symbol back to its main cursor
+    rows: int
+    pedestal: PedestalMap
+
+    @property
+    def sampling_bin(self):
+        return self.phase_ui.size - 1
+
+    @property
+    def main(self):
+        """Main cursor at the opening phase."""
+        return float(self.cursors[self.sampling_bin, self.pre])
+
+    def whole_pulse(self):
+        """The table as one pulse: times in UI from the opening's main cursor, and values."""
+        times = self.phase_ui[None, :] + (np.arange(self.cursors.shape[1]) - self.pre)[:, None]
+        return times.reshape(-1), self.cursors.T.reshape(-1)
+
+
+def fit_table(samples, seen, phase_ui):
+    """Least-squares pulse at every bin, with a constant, from samples (bins, conversions)."""
+    samples = np.asarray(samples, dtype=float)
+    seen = np.asarray(seen, dtype=float)
+    if samples.ndim != 2 or seen.ndim != 2 or samples.shape[1] != seen.shape[0]:
+        raise PhasePulseError(f"samples {samples.shape} and symbols {seen.shape} do not match")
+    if samples.shape[0] != np.size(phase_ui):
+        raise PhasePulseError(f"{samples.shape[0]} rows of samples for {np.size(phase_ui)} bins")
+    if not np.all(np.isfinite(samples)) or not np.all(np.abs(seen) == 1):
+        raise PhasePulseError("samples or symbols garbled")
+    parameters = seen.shape[1] + 1
+    if seen.shape[0] < MIN_ROWS_PER_PARAMETER * parameters:
+        raise PhasePulseError(f"{seen.shape[0]} conversions are too few for {parameters} parameters")
+    rows = np.column_stack([seen, np.ones(seen.shape[0])])
+    solution = np.linalg.lstsq(rows, samples.T, rcond=None)[0]
+    return solution[:-1].T, solution[-1]
+
+
+@dataclasses.dataclass
+class PhasePulse:
+    table: PulseTable
+    held_pulse: np.ndarray      # link.fit_pulse of the held values, as the lane bench fits it
+    held_offset: float
+    times: np.ndarray           # switch openings
+    slices: np.ndarray
+    tracked: np.ndarray         # (bins, conversions), before the pedestal map
+    held: np.ndarray
+
+    @property
+    def held_main(self):
+        return float(self.held_pulse[self.table.main_delay])
+
+    @property
+    def main_ratio(self):
+        """Table main cursor at the opening over the held-value fit's."""
+        return self.table.main / self.held_main
+
+
+def characterise(waves, symbols, data_start, vdd, clock_start, pre=PRE, post=POST, ui=UI,
+                 bins=BINS, hold_read=eye.HOLD_READ, hold_prefix="", clock_prefix=""):
+    """Pulse table of a front-end run driven with symbols from data_start.
+
+    The main cursor's delay comes from the held-value fit. Tracked samples are mapped to held
+    terms with the pedestal map before the fit.
+    """
+    symbols = np.asarray(symbols)
+    times, slices = eye.switch_openings(waves, vdd, clock_start, ui, clock_prefix)
+    tracked = eye.tracked_samples(waves, times, slices, ui, bins, hold_prefix)
+    held = eye.held_values(waves, times, slices, hold_read, hold_prefix)
+
+    # main cursor from the held values
+    try:
+        held_pulse, held_offset = link.fit_pulse(times, held, symbols, data_start, HELD_SPAN, ui)
+    except link.LinkError as fault:
+        raise PhasePulseError(f"held-value fit failed: {fault}") from None
+    main_delay = int(np.argmax(held_pulse))
+    if main_delay < pre:
+        raise PhasePulseError(f"main cursor {main_delay} UI back leaves no room for {pre} pre-cursors")
+
+    # map and fit every bin
+    newest = eye.main_symbols(times, data_start, main_delay, ui) + pre
+    seen, usable = eye.symbol_history(symbols, newest, pre + 1 + post)
+    pedestal = fit_pedestal(tracked[-1, usable], held[usable])
+    phase_ui = eye.phase_grid(bins)
+    cursors, constant = fit_table(pedestal.apply(tracked[:, usable]), seen, phase_ui)
+
+    table = PulseTable(phase_ui=phase_ui, cursors=cursors, constant=constant, pre=pre,
+                       main_delay=main_delay, rows=int(seen.shape[0]), pedestal=pedestal)
+    return PhasePulse(table=table, held_pulse=held_pulse, held_offset=float(held_offset),
+                      times=times, slices=slices, tracked=tracked, held=held)
+
+
+# ------------------------------------------------------------------------------
+# Held-value residual
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Residual:
+    rms_mv: float
+    rows: int
+    parameters: int
+    span: int
+
+
+def held_residual(times, held, symbols, data_start, span=HELD_SPAN, ui=UI):
+    """Rms residual (mV) of held values to a linear fit of span taps and a constant.
+
+    Only conversions with span symbols behind them are fitted, and the sum of squares is
+    divided by rows less parameters. A run with fewer than two rows a parameter is refused.
+    """
+    times = np.asarray(times, dtype=float)
+    held = np.asarray(held, dtype=float)
+    symbols = np.asarray(symbols, dtype=float)
+    if times.shape != held.shape or times.ndim != 1:
+        raise PhasePulseError("opening times and held values must match")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(held)):
+        raise PhasePulseError("held values are not finite")
+    if symbols.ndim != 1 or not np.all(np.abs(symbols) == 1):
+        raise PhasePulseError("symbols must be +1 or -1")
+    if span < 1:
+        raise PhasePulseError(f"span {span} is not positive")
+    index = np.floor((times - data_start) / ui).astype(int)
+    usable = (index >= span - 1) & (index < symbols.size)
+    rows, parameters = int(np.count_nonzero(usable)), span + 1
+    if rows < MIN_ROWS_PER_PARAMETER * parameters:
+        raise PhasePulseError(f"{rows} conversions are too few for a {span}-tap fit")
+    index = index[usable]
+    matrix = np.column_stack([symbols[index[:, None] - np.arange(span)[None, :]], np.ones(rows)])
+    solution = np.linalg.lstsq(matrix, held[usable], rcond=None)[0]
+    residual = held[usable] - matrix @ solution
+    rms = np.sqrt(np.sum(residual ** 2) / (rows - parameters))
+    return Residual(rms_mv=float(1e3 * rms), rows=rows, parameters=parameters, span=span)
