@@ -238,11 +238,10 @@ def _fit(rows, values):
     return np.linalg.lstsq(rows, values, rcond=None)[0]
 
 
-def _opening(values, seen, main, isi_taps):
+def _opening(values, seen, coefficients, main, isi_taps):
     # post-cursor ISI of the bits before the main one
-    window = seen[:, main:main + isi_taps + 1]
-    taps = _fit(window, values)
-    corrected = values - window[:, 1:] @ taps[1:isi_taps + 1]
+    window = slice(main + 1, main + isi_taps + 1)
+    corrected = values - seen[:, window] @ coefficients[window]
 
     bit = seen[:, main]
     if np.all(bit > 0) or np.all(bit < 0):
@@ -253,9 +252,14 @@ def _opening(values, seen, main, isi_taps):
 def eye(samples, seen, centre, isi_taps=ISI_TAPS):
     """Eye of samples (bins, conversions) against the symbols each conversion saw.
 
-    At every bin the main cursor is the symbol with the largest least-squares coefficient, the
-    ISI of the isi_taps symbols before it is removed with least-squares taps at that bin, and
-    the inner opening is the lowest value with the main symbol +1 less the highest with -1.
+    At every bin the samples are fitted to every symbol of the history and a constant. The main
+    cursor is the symbol with the largest coefficient among those with isi_taps symbols of
+    history behind them, the ISI of the isi_taps symbols before
+    it is removed with their coefficients, and the inner opening is the lowest value with the
+    main symbol +1 less the highest with -1.
+
+    The taps come from the whole fit and not from a fit of the main cursor and isi_taps alone,
+    because over a few hundred PRBS7 symbols the shorter fit picks up the rest of the pulse.
     """
     samples = np.asarray(samples, dtype=float)
     seen = np.asarray(seen, dtype=float)
@@ -278,10 +282,8 @@ def eye(samples, seen, centre, isi_taps=ISI_TAPS):
 
     # main cursor and opening per bin
     coefficients = np.array([_fit(seen, samples[index])[:depth] for index in range(bins)])
-    main = np.argmax(coefficients, axis=1)
-    if np.any(main + isi_taps >= depth):
-        raise EyeError(f"a main cursor is too old for {isi_taps} ISI taps")
-    opening = np.array([_opening(samples[index], seen, main[index], isi_taps)
+    main = np.argmax(coefficients[:, :depth - isi_taps], axis=1)
+    opening = np.array([_opening(samples[index], seen, coefficients[index], main[index], isi_taps)
                         for index in range(bins)])
 
     # edges where the main cursor changes
@@ -298,7 +300,7 @@ def eye(samples, seen, centre, isi_taps=ISI_TAPS):
         ahead = coefficients[inner, old] - coefficients[inner, new]
         behind = coefficients[outer, old] - coefficients[outer, new]
         fraction = ahead / (ahead - behind)
-        value = _opening(samples[outer], seen, old, isi_taps)
+        value = _opening(samples[outer], seen, coefficients[outer], old, isi_taps)
         if value <= 0:
             fraction = min(fraction, opening[inner] / (opening[inner] - value))
         fractions.append(fraction)
