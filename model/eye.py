@@ -9,11 +9,11 @@ import numpy as np
 from model.lane_measure import rising_edges
 from model.spice import SpiceError
 
-UI                    = 62.5e-12
-SLICES                = 4
-BINS                  = 32
-HOLD_READ             = 12e-12    # held value read this long after ckb rises
-ISI_TAPS              = 3
+UI                     = 62.5e-12
+SLICES                 = 4
+BINS                   = 32
+HOLD_READ              = 12e-12    # held value read this long after ckb rises
+ISI_TAPS               = 3
 MIN_ROWS_PER_PARAMETER = 2
 
 
@@ -254,9 +254,8 @@ def eye(samples, seen, centre, isi_taps=ISI_TAPS):
 
     At every bin the samples are fitted to every symbol of the history and a constant. The main
     cursor is the symbol with the largest coefficient among those with isi_taps symbols of
-    history behind them, the ISI of the isi_taps symbols before
-    it is removed with their coefficients, and the inner opening is the lowest value with the
-    main symbol +1 less the highest with -1.
+    history behind them. The ISI of those isi_taps symbols is removed with their coefficients,
+    and the inner opening is the lowest value with the main symbol +1 less the highest with -1.
 
     The taps come from the whole fit and not from a fit of the main cursor and isi_taps alone,
     because over a few hundred PRBS7 symbols the shorter fit picks up the rest of the pulse.
@@ -299,7 +298,7 @@ def eye(samples, seen, centre, isi_taps=ISI_TAPS):
         old, new = main[inner], main[outer]
         ahead = coefficients[inner, old] - coefficients[inner, new]
         behind = coefficients[outer, old] - coefficients[outer, new]
-        fraction = ahead / (ahead - behind)
+        fraction = ahead / (ahead - behind) if ahead > behind else 0.5
         value = _opening(samples[outer], seen, coefficients[outer], old, isi_taps)
         if value <= 0:
             fraction = min(fraction, opening[inner] / (opening[inner] - value))

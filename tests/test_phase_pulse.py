@@ -1,0 +1,220 @@
+# ==============================================================================
+# test_phase_pulse.py    known answers for the per-phase pulse table
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import eye, phase_pulse, prbs
+from model.spice import SpiceError
+
+UI        = 62.5e-12
+START     = 0.25e-9
+DELAY     = 2
+PHASE     = 0.75
+RATE      = 4.0
+TAPS      = {0: 0.3, 1: 1.0, 2: 0.4}   # a pre-cursor, the main cursor and one post-cursor
+AMPLITUDE = 0.04
+GAIN      = 0.9
+OFFSET    = 0.004
+VDD       = 0.7
+EDGE      = 10e-12
+STEP      = 0.5e-12
+SETTLE    = 3e-12
+COUNT     = 200
+MAIN      = DELAY + 1
+
+
+# ------------------------------------------------------------------------------
+# Synthetic front end
+# ------------------------------------------------------------------------------
+
+def filtered_symbol(x):
+    x = np.asarray(x, dtype=float)
+    rise = 1 - np.exp(-RATE * np.clip(x, 0, 1))
+    decay = (np.exp(RATE) - 1) * np.exp(-RATE * np.maximum(x, 1))
+    return np.where(x < 0, 0.0, np.where(x < 1, rise, decay))
+
+
+def response(lag, taps=TAPS, delay=DELAY):
+    return AMPLITUDE * sum(weight * filtered_symbol(lag - delay - shift)
+                           for shift, weight in taps.items())
+
+
+def front_end(stale=None, taps=TAPS, delay=DELAY, count=COUNT):
+    """Four slices on a filtered line; each holds GAIN * value + OFFSET after its opening."""
+    symbols = prbs.symbols(prbs.prbs7(count))
+    time = np.arange(0, START + (count + 1) * UI, STEP)
+    line = np.zeros_like(time)
+    for index, symbol in enumerate(symbols):
+        line += symbol * response((time - START) / UI - index, taps, delay)
+    waves = {"time": time}
+    for index in range(eye.SLICES):
+        first = START + (index + PHASE) * UI
+        phase = (time - first) % (4 * UI)
+        rise = np.clip(0.5 + phase / EDGE, 0, 1)
+        fall = np.clip(0.5 - (phase - 2 * UI) / EDGE, 0, 1)
+        again = np.clip(0.5 + (phase - 4 * UI) / EDGE, 0, 1)
+        waves[f"v(ckb_{index})"] = VDD * np.where(phase < UI, rise, np.where(phase < 3 * UI, fall, again))
+        openings = first + 4 * UI * np.arange(-4, count // 4 + 2)
+        latest = np.searchsorted(openings, time, side="right") - 1
+        since = time - openings[latest]
+        hold = line.copy()
+        holding = (since >= SETTLE) & (since < 2 * UI)
+        hold[holding] = (GAIN * np.interp(openings, time, line) + OFFSET)[latest[holding]]
+        if stale is not None:
+            hold[(since >= 2 * UI) & (since < 3 * UI)] = stale
+        waves[f"v(xfront.xslice{index}.holdp)"] = 0.35 + hold / 2
+        waves[f"v(xfront.xslice{index}.holdn)"] = 0.35 - hold / 2
+    return waves, symbols
+
+
+@pytest.fixture(scope="module")
+def run():
+    waves, symbols = front_end()
+    return waves, symbols, characterise(waves, symbols)
+
+
+def characterise(waves, symbols):
+    return phase_pulse.characterise(waves, symbols, START, VDD, 0.1e-9, hold_prefix="xfront.")
+
+
+# ------------------------------------------------------------------------------
+# Pulse table
+# ------------------------------------------------------------------------------
+
+def test_pedestal_map(run):
+    _, _, result = run
+    pedestal = result.table.pedestal
+    assert pedestal.gain == pytest.approx(GAIN, abs=1e-3)
+    assert pedestal.offset == pytest.approx(OFFSET, abs=2e-5)
+    assert pedestal.rms < 2e-5
+    assert pedestal.apply([0.0, 0.01]) == pytest.approx([pedestal.offset, pedestal.offset + 0.01 * pedestal.gain])
+
+
+def test_table_on_the_cursor_grid(run):
+    _, _, result = run
+    table = result.table
+    assert table.main_delay == MAIN
+    assert table.cursors.shape == (32, phase_pulse.PRE + 1 + phase_pulse.POST)
+    lags = MAIN + PHASE + table.phase_ui[:, None] + (np.arange(table.cursors.shape[1]) - table.pre)[None, :]
+    # held terms: the map's gain scales the whole pulse
+    assert table.cursors == pytest.approx(GAIN * response(lags), abs=1e-4)
+    assert table.constant == pytest.approx(np.full(32, OFFSET), abs=1e-4)
+    assert table.main == pytest.approx(GAIN * response(MAIN + PHASE), rel=2e-3)
+    # the pre-cursor column carries the 0.3 tap at the opening
+    assert table.cursors[-1, 0] == pytest.approx(GAIN * 0.3 * response(DELAY + PHASE, {0: 1.0}), rel=1e-3)
+
+
+def test_a_row_one_ui_earlier_is_one_column_on(run):
+    _, _, result = run
+    times, values = result.table.whole_pulse()
+    order = np.argsort(times)
+    assert np.diff(times[order]) == pytest.approx(np.full(times.size - 1, 1 / 32))
+    assert values[order] == pytest.approx(GAIN * response(MAIN + PHASE + times[order]), abs=1e-4)
+
+
+def test_table_main_cursor_matches_the_held_fit(run):
+    _, _, result = run
+    assert result.held_main == pytest.approx(GAIN * response(MAIN + PHASE), rel=2e-3)
+    assert result.main_ratio == pytest.approx(1.0, abs=3e-3)
+
+
+def test_first_ui_of_the_window_is_not_fitted(run):
+    _, symbols, clean = run
+    planted, _ = front_end(stale=0.3)
+    stale = characterise(planted, symbols)
+    assert np.array_equal(stale.tracked, clean.tracked)
+    assert np.array_equal(stale.table.cursors, clean.table.cursors)
+
+
+def test_no_room_for_the_pre_cursor():
+    waves, symbols = front_end(taps={0: 1.0}, delay=0, count=120)
+    with pytest.raises(phase_pulse.PhasePulseError):
+        characterise(waves, symbols)
+
+
+def test_garbled_runs_fail(run):
+    waves, symbols, _ = run
+    broken = dict(waves)
+    broken["v(xfront.xslice2.holdp)"] = waves["v(xfront.xslice2.holdp)"].copy()
+    broken["v(xfront.xslice2.holdp)"][9000] = np.inf
+    with pytest.raises(SpiceError):
+        characterise(broken, symbols)
+    missing = {name: value for name, value in waves.items() if name != "v(ckb_0)"}
+    with pytest.raises(SpiceError):
+        characterise(missing, symbols)
+    with pytest.raises(phase_pulse.PhasePulseError):
+        characterise(waves, symbols[:30])
+    short, short_symbols = front_end(count=40)
+    with pytest.raises(phase_pulse.PhasePulseError):
+        characterise(short, short_symbols)
+
+
+def test_garbled_fits_fail():
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.fit_pedestal(np.ones(20), np.ones(19))
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.fit_pedestal(np.full(20, np.nan), np.ones(20))
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.fit_pedestal(np.ones(5), np.ones(5))
+    seen = np.sign(np.random.default_rng(3).standard_normal((60, 16)))
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.fit_table(np.zeros((32, 59)), seen, eye.phase_grid())
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.fit_table(np.zeros((31, 60)), seen, eye.phase_grid())
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.fit_table(np.zeros((32, 20)), seen[:20], eye.phase_grid())
+
+
+# ------------------------------------------------------------------------------
+# Held-value residual
+# ------------------------------------------------------------------------------
+
+def residual_case(rms, span=24, count=300):
+    """Held values of a known pulse plus a residual orthogonal to the fit, of known rms."""
+    symbols = prbs.symbols(prbs.prbs7(count)).astype(float)
+    times = START + (np.arange(count) + 0.5) * UI
+    index = np.arange(span - 1, count)
+    rows = np.column_stack([symbols[index[:, None] - np.arange(span)[None, :]], np.ones(index.size)])
+    pulse = 0.08 * 0.5 ** np.arange(span)
+    noise = np.random.default_rng(11).standard_normal(index.size)
+    noise -= rows @ np.linalg.lstsq(rows, noise, rcond=None)[0]
+    noise *= rms * np.sqrt((index.size - span - 1) / np.sum(noise ** 2))
+    held = np.full(count, 0.5)
+    held[index] = rows[:, :span] @ pulse + 0.002 + noise
+    return times, held, symbols
+
+
+def test_held_residual_known_answer():
+    times, held, symbols = residual_case(0.7e-3)
+    result = phase_pulse.held_residual(times, held, symbols, START)
+    assert result.rms_mv == pytest.approx(0.7, rel=1e-6)
+    assert (result.rows, result.parameters, result.span) == (277, 25, 24)
+
+
+def test_held_residual_of_a_linear_run_is_zero():
+    times, held, symbols = residual_case(0.0)
+    assert phase_pulse.held_residual(times, held, symbols, START).rms_mv < 1e-9
+
+
+def test_held_residual_refuses_a_short_run():
+    times, held, symbols = residual_case(1e-3, count=72)
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.held_residual(times, held, symbols, START)
+    shorter = phase_pulse.held_residual(times, held, symbols, START, span=16)
+    assert (shorter.rows, shorter.parameters) == (57, 17)
+
+
+def test_held_residual_garbled_input():
+    times, held, symbols = residual_case(1e-3)
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.held_residual(times[:-1], held, symbols, START)
+    broken = held.copy()
+    broken[100] = np.nan
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.held_residual(times, broken, symbols, START)
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.held_residual(times, held, 0.5 * symbols, START)
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.held_residual(times, held, symbols, START, span=0)
