@@ -222,12 +222,12 @@ def model_samples(table, seen, offset=0.0):
 class Eye:
     """Inner opening per bin, with height (V) at the sampling bin and width (UI)."""
 
-    def __init__(self, opening, main, centre, fractions=(None, None)):
+    def __init__(self, opening, main, centre, width):
         self.opening = opening
         self.main = main
         self.centre = centre
         self.height = float(opening[centre])
-        self.width = eye_width(opening, centre, fractions)
+        self.width = width
 
     def __repr__(self):
         return f"Eye(height={self.height:.6g}, width={self.width:.4f})"
@@ -285,56 +285,58 @@ def eye(samples, seen, centre, isi_taps=ISI_TAPS):
     opening = np.array([_opening(samples[index], seen, coefficients[index], main[index], isi_taps)
                         for index in range(bins)])
 
-    # edges where the main cursor changes
-    fractions = []
-    for step in (1, -1):
-        inner = _last_open(opening, centre, step)
-        outer = None if inner is None else (inner + step) % bins
-        if outer is None or main[outer] == main[inner]:
-            fractions.append(None)
+    # split the profile where the main cursor changes
+    # The opening jumps there, so each side is continued on its own main cursor up to the point
+    # where the two coefficients cross. A gap between bins can close the eye that way. From the
+    # last bin to the first, the history moves on by one symbol, and so do the columns.
+    positions, values = [], []
+    for index in range(bins):
+        positions.append(float(index))
+        values.append(opening[index])
+        after = (index + 1) % bins
+        shift = 1 if after == 0 else 0
+        old, new = main[index], main[after]
+        if new == old + shift or old + shift >= depth or new - shift < 0:
             continue
-        # The opening jumps where the main cursor changes, so that edge is taken where the two
-        # coefficients cross, or earlier where the inner bin's own main cursor closes.
-        old, new = main[inner], main[outer]
-        ahead = coefficients[inner, old] - coefficients[inner, new]
-        behind = coefficients[outer, old] - coefficients[outer, new]
+        ahead = coefficients[index, old] - coefficients[index, new - shift]
+        behind = coefficients[after, old + shift] - coefficients[after, new]
         fraction = ahead / (ahead - behind) if ahead > behind else 0.5
-        value = _opening(samples[outer], seen, coefficients[outer], old, isi_taps)
-        if value <= 0:
-            fraction = min(fraction, opening[inner] / (opening[inner] - value))
-        fractions.append(fraction)
-    return Eye(opening, main, centre, fractions)
+        old_after = _opening(samples[after], seen, coefficients[after], old + shift, isi_taps)
+        new_before = _opening(samples[index], seen, coefficients[index], new - shift, isi_taps)
+        positions += [index + fraction] * 2
+        values += [opening[index] + fraction * (old_after - opening[index]),
+                   new_before + fraction * (opening[after] - new_before)]
+    width = eye_width(values, positions.index(float(centre)), positions, bins)
+    return Eye(opening, main, centre, width)
 
 
-def _last_open(opening, centre, step):
-    """Last bin with a positive opening, walking from centre in direction step."""
-    bins = opening.size
-    if opening[centre] <= 0 or np.all(opening > 0):
-        return None
-    count = 0
-    while opening[(centre + step * (count + 1)) % bins] > 0:
-        count += 1
-    return (centre + step * count) % bins
+def eye_width(values, centre, positions=None, period=None):
+    """Span in UI around point centre, cyclic, where the opening stays positive.
 
-
-def eye_width(opening, centre, fractions=(None, None)):
-    """Span in UI of the bins around centre, cyclic over the UI, where the opening is positive,
-    interpolated to the zero crossings.
-
-    fractions may give, for the later and the earlier edge, how far beyond the last open bin
-    the eye closes, in bins, in place of the interpolation.
+    values is the opening at positions (bins, rising, default 0, 1, ...) over a period of
+    bins. The edges are interpolated to the zero crossings, and at a point given twice the
+    eye closes there if either side is closed.
     """
-    opening = np.asarray(opening, dtype=float)
-    bins = opening.size
-    if opening[centre] <= 0:
+    values = np.asarray(values, dtype=float)
+    count = values.size
+    positions = np.arange(count, dtype=float) if positions is None else np.asarray(positions, float)
+    period = count if period is None else period
+    if positions.shape != values.shape or np.any(np.diff(positions) < 0):
+        raise EyeError("opening positions must rise with the values")
+    if values[centre] <= 0:
         return 0.0
-    if np.all(opening > 0):
+    if np.all(values > 0):
         return 1.0
     reach = []
-    for step, fraction in zip((1, -1), fractions):
-        inner = _last_open(opening, centre, step)
-        if fraction is None:
-            inside, outside = opening[inner], opening[(inner + step) % bins]
-            fraction = inside / (inside - outside)
-        reach.append((inner - centre) * step % bins + fraction)
-    return float(sum(reach) / bins)
+    for step in (1, -1):
+        index, distance = centre, 0.0
+        while True:
+            following = (index + step) % count
+            gap = (positions[following] - positions[index]) * step % period
+            if values[following] <= 0:
+                distance += gap * values[index] / (values[index] - values[following])
+                break
+            distance += gap
+            index = following
+        reach.append(distance)
+    return float(sum(reach) / period)

@@ -164,6 +164,62 @@ def characterise(waves, symbols, data_start, vdd, clock_start, pre=PRE, post=POS
 
 
 # ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class EyeAgreement:
+    transistor: eye.Eye
+    model: eye.Eye
+    pedestal: PedestalMap       # the transistor run's own map
+    main_delay: int
+    conversions: int
+
+    @property
+    def height_error_pct(self):
+        """Model against transistor height, unsigned; a closed transistor eye gives infinity."""
+        return _error_pct(self.model.height, self.transistor.height)
+
+    @property
+    def width_error_pct(self):
+        return _error_pct(self.model.width, self.transistor.width)
+
+
+def _error_pct(model, transistor):
+    if transistor <= 0:
+        return float("inf")
+    return float(100 * abs(model - transistor) / transistor)
+
+
+def eye_agreement(waves, symbols, data_start, table, vdd, clock_start=None, times=None,
+                  slices=None, offset=0.0, ui=UI, hold_read=eye.HOLD_READ, hold_prefix="",
+                  clock_prefix=""):
+    """Eyes of a transistor run and of the model's pulse table for the same conversions.
+
+    Openings come from the run's ckb_i unless times and slices are given. The transistor
+    samples are mapped to held terms with the run's own pedestal map, and the main cursor's
+    delay comes from the run's own held values.
+    """
+    if times is None:
+        times, slices = eye.switch_openings(waves, vdd, clock_start, ui, clock_prefix)
+    tracked = eye.tracked_samples(waves, times, slices, ui, table.phase_ui.size, hold_prefix)
+    held = eye.held_values(waves, times, slices, hold_read, hold_prefix)
+    try:
+        held_pulse, _ = link.fit_pulse(times, held, symbols, data_start, HELD_SPAN, ui)
+    except link.LinkError as fault:
+        raise PhasePulseError(f"held-value fit failed: {fault}") from None
+    main_delay = int(np.argmax(held_pulse))
+
+    newest = eye.main_symbols(times, data_start, main_delay, ui) + table.pre
+    seen, usable = eye.symbol_history(symbols, newest, table.cursors.shape[1])
+    pedestal = fit_pedestal(tracked[-1, usable], held[usable])
+    transistor = eye.eye(pedestal.apply(tracked[:, usable]), seen, table.sampling_bin)
+    model = eye.eye(eye.model_samples(table, seen, offset), seen, table.sampling_bin)
+    return EyeAgreement(transistor=transistor, model=model, pedestal=pedestal,
+                        main_delay=main_delay, conversions=int(seen.shape[0]))
+
+
+# ------------------------------------------------------------------------------
 # Held-value residual
 # ------------------------------------------------------------------------------
 

@@ -226,6 +226,19 @@ def test_width_interpolates_both_edges_in_either_order():
     assert eye.eye_width(opening, 20) == pytest.approx(eye.eye_width(opening, 31))
 
 
+def test_eye_closing_between_bins_where_the_main_cursor_changes():
+    symbols = prbs.symbols(prbs.prbs7(254)).astype(float)
+    seen, _ = eye.symbol_history(symbols, np.arange(10, 254), 6)
+    bins = np.arange(32)[:, None]
+    newer, older, tail = 0.3 + 0.02 * bins, 0.8 - 0.02 * bins, 0.05
+    samples = newer * seen[:, 0] + older * seen[:, 1] + tail * seen[:, 5]
+    result = eye.eye(samples, seen, 31)
+    assert result.main.tolist() == [1] * 13 + [0] * 19
+    # closed from where 2 (older - newer - tail) crosses zero (bin 11.25) to the switch (12.5)
+    assert result.width == pytest.approx(1 - 1.25 / 32, abs=1e-9)
+    assert result.height == pytest.approx(2 * (0.92 - tail), abs=1e-9)
+
+
 def test_width_of_an_open_and_a_closed_eye():
     assert eye.eye_width(np.ones(32), 31) == 1.0
     closed = np.ones(32)

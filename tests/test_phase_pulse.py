@@ -2,6 +2,8 @@
 # test_phase_pulse.py    known answers for the per-phase pulse table
 # ==============================================================================
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -165,6 +167,50 @@ def test_garbled_fits_fail():
         phase_pulse.fit_table(np.zeros((31, 60)), seen, eye.phase_grid())
     with pytest.raises(phase_pulse.PhasePulseError):
         phase_pulse.fit_table(np.zeros((32, 20)), seen[:20], eye.phase_grid())
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def test_eye_agreement_of_a_run_with_its_own_table(run):
+    waves, symbols, result = run
+    agreement = phase_pulse.eye_agreement(waves, symbols, START, result.table, VDD, 0.1e-9,
+                                          hold_prefix="xfront.")
+    assert agreement.main_delay == MAIN
+    assert agreement.transistor.height == pytest.approx(agreement.model.height, rel=0.005)
+    assert agreement.height_error_pct < 0.5
+    assert agreement.width_error_pct < 0.5
+    # h1 removed, the pre-cursor left: 2 (0.965 - 0.285) of 36 mV in held terms
+    main, pre = GAIN * response(MAIN + PHASE), GAIN * response(MAIN + PHASE - 1)
+    assert agreement.transistor.height == pytest.approx(2 * (main - pre), rel=0.002)
+    assert agreement.transistor.height == pytest.approx(0.04895, abs=0.0001)
+
+
+def test_eye_agreement_is_unsigned_in_either_order(run):
+    waves, symbols, result = run
+    errors = []
+    for scale in (1.25, 0.75):
+        table = dataclasses.replace(result.table, cursors=scale * result.table.cursors)
+        agreement = phase_pulse.eye_agreement(waves, symbols, START, table, VDD, 0.1e-9,
+                                              hold_prefix="xfront.")
+        errors.append(agreement.height_error_pct)
+    assert errors == pytest.approx([25.0, 25.0], abs=0.5)
+
+
+def test_eye_agreement_of_a_closed_transistor_eye(run):
+    waves, symbols, result = run
+    inverted = dict(waves)
+    for index in range(eye.SLICES):
+        inverted[f"v(xfront.xslice{index}.holdp)"] = waves[f"v(xfront.xslice{index}.holdn)"]
+        inverted[f"v(xfront.xslice{index}.holdn)"] = waves[f"v(xfront.xslice{index}.holdp)"]
+    agreement = phase_pulse.eye_agreement(inverted, symbols, START, result.table, VDD, 0.1e-9,
+                                          hold_prefix="xfront.")
+    assert agreement.transistor.height < 0
+    assert agreement.height_error_pct == float("inf")
+    assert agreement.width_error_pct == float("inf")
+    with pytest.raises(SpiceError):
+        phase_pulse.eye_agreement(waves, symbols, START, result.table, VDD, 0.1e-9)
 
 
 # ------------------------------------------------------------------------------
