@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import (front_end, lane_measure, lane_training, measure_errors, phase_pulse, prbs,  # noqa: E402
+from model import (eye, front_end, lane_measure, lane_training, measure_errors, phase_pulse, prbs,  # noqa: E402
                    rtl_decoder, spice)
 
 # ------------------------------------------------------------------------------
@@ -135,7 +135,10 @@ def lane_bench(setting):
         eyes = phase_pulse.eye_agreement(
             waves, prbs.symbols(bits), front_end.DATA_START, trained.phases.table, vdd,
             clock_start=front_end.CLOCK_START, hold_prefix="xlane.xfront.", clock_prefix="xlane.")
-    except (phase_pulse.PhasePulseError, spice.SpiceError, ValueError) as fault:
+        times, slices = eye.switch_openings(waves, vdd, front_end.CLOCK_START, UI, "xlane.")
+        held = eye.held_values(waves, times, slices, hold_prefix="xlane.xfront.")
+        residual = phase_pulse.held_residual(times, held, prbs.symbols(bits), front_end.DATA_START)
+    except (phase_pulse.PhasePulseError, eye.EyeError, spice.SpiceError, ValueError) as fault:
         raise SystemExit(f"lane: eye measurement failed: {fault}") from None
 
     swing = lane_measure.open_circuit_swing(waves["time"], waves["v(drvp)"], waves["v(drvn)"])
@@ -168,6 +171,8 @@ def lane_bench(setting):
         "eye_width_transistor_ui": eyes.transistor.width,
         "eye_width_model_ui": eyes.model.width,
         "eye_conversions": eyes.conversions,
+        "lane_held_residual_mv": residual.rms_mv,
+        "lane_held_residual_taps": residual.span,
         "lsb_mv": 1e3 * np.mean(np.diff(trained.ladder)),
         "vcm_pad_v": trained.pad_common,
         "vcm_ctle_out_v": common("ctle"),

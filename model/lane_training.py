@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import ber, characterise, front_end, link, logic_run, mismatch, phase_pulse, spice
+from model import ber, characterise, front_end, link, logic_run, mismatch, phase_pulse, prbs, spice
 
 # ------------------------------------------------------------------------------
 # Stated conditions of the estimate
@@ -18,6 +18,9 @@ INPUT_NOISE_MV = 1.5        # input-referred, at the held value
 HOLD_CAP_FF    = 12.0       # each side of the track-and-hold, times cscale
 RJ_UI          = 0.015
 MODEL_SEED     = 21         # noise, jitter and data of the estimate
+
+# The 72-symbol pulse-fit run holds 53 fitted rows, two for each of 20 taps and a constant.
+RESIDUAL_SPAN  = 20
 
 
 def cpu_seconds():
@@ -97,10 +100,11 @@ def train(setting, draw=None):
     marks = cpu_seconds()
     start_state, ladder, pad_common = front_end.idle_bias_point(setting)
     front = front_end.characterise(setting, pad_common, start_state, draw)
-    phases = phase_pulse.characterise(front.fit_waves, front.fit_bits, front_end.FIT_START,
+    symbols = prbs.symbols(front.fit_bits)
+    phases = phase_pulse.characterise(front.fit_waves, symbols, front_end.FIT_START,
                                       setting["vdd"], front_end.FIT_CLOCK)
-    held_times, held = phases.times, phases.held
-    residual = phase_pulse.held_residual(held_times, held, front.fit_bits, front_end.FIT_START)
+    residual = phase_pulse.held_residual(phases.times, phases.held, symbols, front_end.FIT_START,
+                                         span=RESIDUAL_SPAN)
     cpu["front_end"], marks = cpu_seconds() - marks, cpu_seconds()
 
     # comparators and CTLE on transistors
