@@ -2,6 +2,7 @@
 # logic_tb.py    cocotb test of lane_logic around the link model
 # ==============================================================================
 
+import collections
 import json
 import os
 import resource
@@ -13,15 +14,19 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
 import logic_link
+from model import prbs
 
 WORD_PERIOD_PS = 1000
 RESET_WORDS    = 8
+STATE_ALIGN    = 3
 STATE_DONE     = 6
 SPARE_WORDS    = 64     # decoded words collected beyond the stated count
+HISTORY_WORDS  = 64     # fed words kept to place the local sequence
 
 A_CONTROL         = 0x00
 A_STATUS          = 0x04
 A_SPAN            = 0x08
+A_ALIGNMENT       = 0x0C
 A_CTLE_TRIM       = 0x24
 A_TAPS            = 0x28
 A_PRBS_ERRORS     = 0x2C
@@ -47,6 +52,10 @@ class Bench:
         self.codes = []
         self.sent = []
         self.unknown_controls = 0
+        self.checked_bits = 0
+        self.decoded_errors = None
+        self.delay = None
+        self.fed = collections.deque(maxlen=HISTORY_WORDS)
 
     def check(self, name, passed, detail):
         self.checks[name] = {"pass": bool(passed), "detail": str(detail)}
@@ -74,6 +83,7 @@ class Bench:
                 controls = logic_link.Controls()
             codes, bits = self.link.word(controls)
             self.dut.word16.value = logic_link.pack_codes(codes)
+            self.fed.append((codes, bits))
             if self.recording and bits is not None:
                 self.codes.append(codes)
                 self.sent.append(bits)
@@ -107,6 +117,34 @@ class Bench:
         return data
 
 
+    # ------------------------------------------------------------------------------
+    # Alignment
+    # ------------------------------------------------------------------------------
+
+    def main_cursor_delay(self):
+        """Codes from a symbol sent to the code that the local sequence puts it on, or None.
+
+        The estimator's local bit i sits on code i of the word it adapts on. The
+        word is found among the codes fed, and the local bits among the bits sent.
+        """
+        dut = self.dut
+        word = resolved(dut.word.value, "word")
+        local = resolved(dut.estimator.local_bits.value, "local_bits")
+        window = logic_link.unpack_codes(word, 32)
+        local = np.array([(local >> index) & 1 for index in range(32)])
+        codes = np.concatenate([codes for codes, _ in self.fed])
+        bits = np.concatenate([np.full(logic_link.WORD_CODES, -1) if sent is None else sent
+                               for _, sent in self.fed])
+        delays = set()
+        for start in range(codes.size - 31):
+            if not np.array_equal(codes[start:start + 32], window):
+                continue
+            for delay in range(prbs.PERIOD):
+                if start - delay >= 0 and np.array_equal(bits[start - delay:start - delay + 32], local):
+                    delays.add(delay)
+        return delays.pop() if len(delays) == 1 else None
+
+
 async def reset(dut):
     for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
         getattr(dut, name).value = 0
@@ -118,16 +156,46 @@ async def reset(dut):
 
 
 async def wait_for_end(bench, limit):
+    """Cycles to the end of training, or to the end of the trim searches for a calibration run."""
     dut = bench.dut
     for cycle in range(limit):
         await FallingEdge(dut.clk_logic)
         if bench.read("train_done") or bench.read("train_failed"):
+            return cycle + 1
+        if bench.case.stop == "calibration" and bench.read("train_state") == STATE_ALIGN:
             return cycle + 1
     return None
 
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
+
+
+def check_trims(bench):
+    link = bench.link
+    trims = bench.read("comparator_trim")
+    residual = np.abs(link.residual_offsets_mv(trims))
+    margin = link.residual_limits_mv(trims) - residual
+    slice_index, comparator = np.unravel_index(np.argmin(margin), margin.shape)
+    bench.check("comparator_trims", np.all(margin >= 0),
+                f"worst residual offset {residual.max():.2f} mV, least margin {margin.min():.2f} mV "
+                f"(slice {slice_index} comparator {comparator + 1}), raw worst "
+                f"{float(np.max(np.abs(link.offsets_mv))):.2f} mV")
+    # the CTLE search balances the trimmed zero-threshold comparators, not zero
+    ctle_trim = bench.read("ctle_trim")
+    ctle = link.residual_ctle_mv(ctle_trim)
+    target = link.ctle_target_mv(trims)
+    bench.check("ctle_trim", abs(ctle - target) <= link.ctle_limit_mv(ctle_trim),
+                f"residual {ctle:.2f} mV against {target:.2f} mV of the zero-threshold comparators, "
+                f"untrimmed {link.ctle_offset_mv:.2f} mV")
+
+
+async def check_calibrated(bench, cycles):
+    bench.check("outcome", bench.read("train_state") == STATE_ALIGN and not bench.read("train_failed"),
+                f"state {bench.read('train_state')}, failure code {bench.read('failure_code')} "
+                f"after {cycles} cycles")
+    if bench.checks["outcome"]["pass"]:
+        check_trims(bench)
 
 
 async def check_done(bench, cycles):
@@ -137,16 +205,12 @@ async def check_done(bench, cycles):
                 f"after {cycles} cycles")
     if not bench.checks["outcome"]["pass"]:
         return
+    check_trims(bench)
 
-    trims = bench.read("comparator_trim")
-    residual = bench.link.residual_offsets_mv(trims)
-    worst = float(np.max(np.abs(residual)))
-    bench.check("comparator_trims", worst <= 2 * case.comparator_trim_step_mv,
-                f"worst residual offset {worst:.2f} mV, raw worst "
-                f"{float(np.max(np.abs(bench.link.offsets_mv))):.2f} mV")
-    ctle = bench.link.residual_ctle_mv(bench.read("ctle_trim"))
-    bench.check("ctle_trim", abs(ctle) <= 2 * case.ctle_trim_step_mv,
-                f"residual {ctle:.2f} mV of {bench.link.ctle_offset_mv:.2f} mV")
+    bench.delay = bench.main_cursor_delay()
+    bench.check("alignment", bench.delay == logic_link.PRE_CURSORS,
+                f"local sequence puts each symbol on the code {bench.delay} after it, "
+                f"main cursor {logic_link.PRE_CURSORS} after it")
 
     # decoded bits
     bench.recording = True
@@ -170,6 +234,7 @@ async def check_done(bench, cycles):
         bench.check("decoded_bits", errors == 0 and checked >= case.checked_bits,
                     f"{errors} errors in {checked} bits")
     bench.checked_bits = checked
+    bench.decoded_errors = errors
 
     # model taps
     codes = np.concatenate(bench.codes)
@@ -181,8 +246,11 @@ async def check_done(bench, cycles):
     if case.closed_eye:
         rate = logic_link.raw_sign_error_rate(codes, sent)
         bench.check("closed_eye", rate >= 0.05, f"raw sign decisions wrong on {rate:.3f} of codes")
+    if case.stop != "checks":
+        return
 
     # registers
+    trims = bench.read("comparator_trim")
     status = await bench.apb_read(A_STATUS)
     bench.check("status_register", status & 1 and (status >> 4) & 7 == STATE_DONE and status & 8,
                 f"STATUS 0x{status:08x}")
@@ -239,7 +307,7 @@ async def check_failed(bench, cycles):
     bench.check("status_register", (status >> 1) & 1 and (status >> 8) & 15 == code,
                 f"STATUS 0x{status:08x}")
     if case.failure == "comparator_range":
-        planted = {(s, k) for s, k, _ in case.planted_offsets}
+        planted = {(s, k) for s, k, _ in getattr(case.front, "planted_offsets", ())}
         flagged = ((status >> 16) & 3, (status >> 12) & 7)
         bench.check("failed_comparator", flagged in planted,
                     f"slice {flagged[0]} comparator {flagged[1]} flagged, planted {sorted(planted)}")
@@ -247,6 +315,27 @@ async def check_failed(bench, cycles):
 # ------------------------------------------------------------------------------
 # Test
 # ------------------------------------------------------------------------------
+
+
+async def found_values(bench):
+    """Trims, taps, alignment and failure as the logic holds them when training ends.
+
+    lag_register counts slips of the local sequence from an arbitrary start, so
+    only main_cursor_delay ties the alignment to the symbols sent.
+    """
+    code = bench.read("failure_code")
+    alignment = await bench.apb_read(A_ALIGNMENT)
+    peak = (alignment >> 16) & 0x7FF
+    return {
+        "failure": logic_link.FAILURE_NAMES.get(code, f"unknown_{code}"),
+        "failure_code": code,
+        "state": bench.read("train_state"),
+        "comparator_trims": logic_link.signed_trims(bench.read("comparator_trim")).tolist(),
+        "ctle_trim": logic_link.sign_magnitude(bench.read("ctle_trim"), logic_link.CTLE_TRIM_BITS),
+        "taps": logic_link.taps_from_word(await bench.apb_read(A_TAPS)).tolist(),
+        "lag_register": alignment & 0x7F,
+        "peak_correlation": peak - 0x800 if peak & 0x400 else peak,
+    }
 
 
 @cocotb.test()
@@ -258,11 +347,14 @@ async def logic_case(dut):
     await reset(dut)
     cocotb.start_soon(bench.feed())
 
-    bench.checked_bits = 0
     cycles = await wait_for_end(bench, case.max_cycles)
+    found = {}
     try:
+        found = await found_values(bench)
         if cycles is None:
             bench.check("outcome", False, f"training did not end within {case.max_cycles} cycles")
+        elif case.stop == "calibration" and case.outcome == "done":
+            await check_calibrated(bench, cycles)
         elif case.outcome == "done":
             await check_done(bench, cycles)
         else:
@@ -275,10 +367,14 @@ async def logic_case(dut):
 
     result = {
         "case": case.name,
-        "failure": case.failure,
+        "stop": case.stop,
+        "expected_failure": case.failure,
+        **found,
+        "main_cursor_delay": bench.delay,
         "cycles": cycles,
         "checks": bench.checks,
         "checked_bits": bench.checked_bits,
+        "decoded_errors": bench.decoded_errors,
         "cpu_s": time.process_time() - started,
         "peak_rss_mb": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
     }
