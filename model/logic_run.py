@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 if str(BENCHES) not in sys.path:
-    sys.path.insert(0, str(BENCHES))
+    sys.path.append(str(BENCHES))
 
 import logic  # noqa: E402
 import logic_link  # noqa: E402

@@ -136,6 +136,138 @@ def test_planted_offset_and_seed(tmp_path):
     spread = np.delete(first.offsets_mv.ravel(), 8).std()
     assert 9.0 < spread < 20.0
 
+def test_long_pulse_keeps_its_tail(tmp_path):
+    pulse = [0.0, 40.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 8.0]
+    link = logic_link.Link(load(tmp_path, quiet_case(pulse_mv=pulse)))
+    _, bits = link.word(logic_link.Controls(idle_request=0))
+    values, more = link.line_mv(False)
+    symbols = prbs.symbols(np.concatenate([bits, more]))
+    # the tail sample reaches back 8 symbols, across the word boundary
+    assert values[3] == pytest.approx(40.0 * symbols[16 + 2] + 8.0 * symbols[16 + 3 - 8])
+    assert link.history.size == len(pulse) - 1
+
+# ------------------------------------------------------------------------------
+# Measured front end
+# ------------------------------------------------------------------------------
+
+
+def comparator_points(offset_mv, tap_mv, step_mv=2.0, far_step_mv=4.0):
+    return [[-31, tap_mv + offset_mv - 8 * step_mv - 23 * far_step_mv],
+            [-8, tap_mv + offset_mv - 8 * step_mv],
+            [0, tap_mv + offset_mv],
+            [8, tap_mv + offset_mv + 8 * step_mv],
+            [31, tap_mv + offset_mv + 8 * step_mv + 23 * far_step_mv]]
+
+
+def measured_case(**changes):
+    taps = [30.0 * (k - 4) for k in range(1, 8)]
+    entries = [{"slice": s, "comparator": k, "points": comparator_points(0.0, taps[k - 1])}
+               for s in range(4) for k in range(1, 8)]
+    entries[8]["points"] = comparator_points(10.0, taps[1])        # slice 1, comparator 2
+    table = {key: value for key, value in quiet_case().items()
+             if key not in ("lsb_mv", "pair_sigma_mv", "ctle_sigma_mv", "comparator_trim_step_mv",
+                            "ctle_trim_step_mv", "planted_offsets")}
+    table["measured"] = {"taps_mv": taps, "thresholds_mv": entries, "ctle_codes": [-15, 0, 15],
+                         "ctle_outputs_mv": [-10.0, 2.0, 20.0], "interpolation_error_mv": 0.5}
+    table["sources"] = {"seed": "test", "pulse_mv": "test", "noise_mv": "test", "measured": "test"}
+    table["measured"].update(changes)
+    return table
+
+
+def trim_bus(slice_index, comparator, code):
+    return code << ((slice_index * 7 + comparator - 1) * 6)
+
+
+def test_interpolation_known_answers():
+    points = ((-8, -16.0), (0, 0.0), (8, 32.0))
+    assert logic_link.interpolate(points, [-8, -4, 0, 2, 8]).tolist() == [-16.0, -8.0, 0.0, 8.0, 32.0]
+    # straight on beyond the end points, each with its own end segment
+    assert logic_link.interpolate(points, [-12, 12]).tolist() == [-24.0, 48.0]
+    assert logic_link.local_step(points, 0, 31) == 4.0
+    assert logic_link.local_step(points, -1, 31) == 2.0
+    assert logic_link.local_step(((-31, -31.0), (31, 31.0)), 31, 31) == 1.0
+    with pytest.raises(ValueError):
+        logic_link.interpolate(((0, 0.0),), 1)
+    with pytest.raises(ValueError):
+        logic_link.interpolate(((8, 0.0), (0, 1.0)), 1)
+
+
+def test_measured_thresholds_follow_trim_sign(tmp_path):
+    link = logic_link.Link(load(tmp_path, measured_case()))
+    assert link.offsets_mv[1, 1] == 10.0
+    assert np.count_nonzero(link.offsets_mv) == 1
+    raised = trim_bus(1, 2, 0b100100)       # +4 codes
+    lowered = trim_bus(1, 2, 0b000100)      # -4 codes
+    assert link.residual_offsets_mv(raised)[1, 1] == pytest.approx(18.0)
+    assert link.residual_offsets_mv(lowered)[1, 1] == pytest.approx(2.0)
+    assert link.residual_offsets_mv(trim_bus(1, 2, 0b011111))[1, 1] == pytest.approx(10.0 - 16.0 - 92.0)
+    assert link.residual_limits_mv(lowered)[1, 1] == pytest.approx(2.5)
+    assert link.residual_limits_mv(trim_bus(1, 2, 0b101000))[1, 1] == pytest.approx(4.5)
+
+
+def test_measured_cal_bus_and_ctle(tmp_path):
+    # the cal bus carries the measured tap, here on comparator 7's threshold and then above it
+    link = logic_link.Link(load(tmp_path, measured_case()))
+    codes, _ = link.word(logic_link.Controls(cal_en=1, cal_sel=7))
+    assert codes.tolist() == [6] * 16
+    moved = logic_link.Link(load(tmp_path, measured_case(taps_mv=[-95.0, -60.0, -30.0, 0.0, 30.0, 60.0, 95.0])))
+    codes, _ = moved.word(logic_link.Controls(cal_en=1, cal_sel=7))
+    assert codes.tolist() == [7] * 16
+    # CTLE offset 2 mV at code 0, 1.2 mV a code above and 0.8 mV a code below
+    assert link.residual_ctle_mv(0b00000) == 2.0
+    assert link.residual_ctle_mv(0b10101) == pytest.approx(8.0)
+    assert link.residual_ctle_mv(0b00101) == pytest.approx(-2.0)
+    assert link.ctle_limit_mv(0b00000) == pytest.approx(1.2 + 0.5)
+    codes, _ = link.word(logic_link.Controls(ctle_trim=0b00011))
+    assert codes.tolist() == [3] * 16
+
+
+@pytest.mark.parametrize("change", [
+    {"taps_mv": [-90.0, -60.0, -30.0, 0.0, 30.0, 60.0]},
+    {"taps_mv": [-90.0, -60.0, 0.0, -30.0, 30.0, 60.0, 90.0]},
+    {"ctle_codes": [-15, 0]},
+    {"ctle_codes": [-15, 0, 16]},
+    {"ctle_codes": [0, 0, 15]},
+    {"interpolation_error_mv": float("nan")},
+    {"thresholds_mv": []},
+])
+def test_measured_table_rejects_garbled(tmp_path, change):
+    with pytest.raises(logic_link.CaseError):
+        load(tmp_path, measured_case(**change))
+
+
+def test_measured_thresholds_reject_garbled(tmp_path):
+    for garble in ([[0, 1.0]], [[0, 1.0], [0, 2.0]], [[0, 1.0], [40, 2.0]], [[0, 1.0], [1.5, 2.0]],
+                   [[0, 1.0], [4, None]], [[0, 1.0], [4]]):
+        table = measured_case()
+        table["measured"]["thresholds_mv"][5]["points"] = garble
+        with pytest.raises(logic_link.CaseError):
+            load(tmp_path, table)
+    table = measured_case()
+    table["measured"]["thresholds_mv"][5]["comparator"] = 1
+    with pytest.raises(logic_link.CaseError):
+        load(tmp_path, table)
+    table = measured_case()
+    del table["sources"]["measured"]
+    with pytest.raises(logic_link.CaseError):
+        load(tmp_path, table)
+
+
+def test_balance_point():
+    assert logic_link.balance_point([3.0, -1.0, 1.0, 9.0], 0.0) == 2.0
+    assert logic_link.balance_point([-2.0, 2.0], 1.7) == pytest.approx(0.0, abs=1e-9)
+    # one far outlier pulls the noisy balance less than the mean
+    assert 0.0 < logic_link.balance_point([0.0, 0.0, 0.0, 8.0], 1.7) < 2.0
+    assert logic_link.balance_point([8.0, 0.0, 0.0, 0.0], 1.7) == logic_link.balance_point([0.0, 0.0, 0.0, 8.0], 1.7)
+    with pytest.raises(ValueError):
+        logic_link.balance_point([0.0, float("nan")], 1.0)
+
+
+def test_signed_trims():
+    signed = logic_link.signed_trims(trim_bus(0, 1, 0b100011) | trim_bus(3, 7, 0b000101))
+    assert signed[0, 0] == 3 and signed[3, 6] == -5
+    assert np.count_nonzero(signed) == 2
+
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
@@ -188,6 +320,8 @@ def test_least_squares_taps_known_channel():
 def test_committed_cases_load():
     names = [logic_link.load_case(path).name for path in CASES]
     assert names == ["beyond_range", "closed_eye", "idle_line", "mission", "random_data"]
+    measured = logic_link.load_case(ROOT / "tests/cases/characterised_tt.json")
+    assert isinstance(measured.front, logic_link.Measured) and measured.stop == "estimate"
 
 
 def test_case_rejects_unsourced_or_garbled(tmp_path):
@@ -196,7 +330,11 @@ def test_case_rejects_unsourced_or_garbled(tmp_path):
     with pytest.raises(logic_link.CaseError):
         load(tmp_path, table)
     with pytest.raises(logic_link.CaseError):
-        load(tmp_path, quiet_case(pulse_mv=[1.0, 80.0, 14.0]))
+        load(tmp_path, quiet_case(pulse_mv=[80.0, 1.0, 14.0]))
+    with pytest.raises(logic_link.CaseError):
+        load(tmp_path, quiet_case(pulse_mv=[80.0]))
+    with pytest.raises(logic_link.CaseError):
+        load(tmp_path, quiet_case(stop="halfway"))
     with pytest.raises(logic_link.CaseError):
         load(tmp_path, quiet_case(far_end="silent"))
     path = tmp_path / "broken.json"
