@@ -417,12 +417,14 @@ class Link:
         self.noise = np.random.default_rng(case.seed + 1)
         self.data = np.random.default_rng(case.seed + 2)
         self.pulse = np.array(case.pulse_mv)
+        self.pattern = prbs.pattern()
         self.pending = collections.deque([Controls()] * case.control_latency_words)
         self.history = np.zeros(0)
         self.sent = 0           # symbols sent since the far end last left idle
         self.data_words = 0
         self.cached_trim = None
-        self.cached_thresholds = None
+        self.cached_rows = None
+        self.cached_ctle = (None, 0.0)
 
     def nominal_thresholds_mv(self):
         return self.front.nominal_thresholds_mv()
@@ -455,8 +457,9 @@ class Link:
         if self.case.far_end == "random":
             bits = self.data.integers(0, 2, WORD_CODES).astype(np.uint8)
         else:
-            bits = np.resize(np.roll(prbs.pattern(), -(self.sent % prbs.PERIOD)), WORD_CODES)
-        symbols = prbs.symbols(bits)
+            start = self.sent % prbs.PERIOD
+            bits = np.resize(np.roll(self.pattern, -start), WORD_CODES)
+        symbols = 2.0 * bits - 1.0
         window = np.concatenate([self.history, symbols])
         values = link.levels(self.pulse, window)[self.history.size:]
         self.history = window[-(self.pulse.size - 1):] if self.pulse.size > 1 else np.zeros(0)
@@ -472,16 +475,16 @@ class Link:
             tap = applied.cal_sel if applied.cal_sel in range(1, COMPARATORS + 1) else 4
             held = np.full(WORD_CODES, self.nominal_thresholds_mv()[tap - 1])
         else:
-            held = values + self.residual_ctle_mv(applied.ctle_trim)
+            if applied.ctle_trim != self.cached_ctle[0]:
+                self.cached_ctle = (applied.ctle_trim, self.residual_ctle_mv(applied.ctle_trim))
+            held = values + self.cached_ctle[1]
         held = held + self.noise.normal(0.0, self.case.noise_mv, WORD_CODES)
         if applied.comparator_trim != self.cached_trim:
             self.cached_trim = applied.comparator_trim
-            self.cached_thresholds = self.thresholds_mv(applied.comparator_trim)
-        thresholds = self.cached_thresholds
-        codes = np.empty(WORD_CODES, dtype=np.int64)
-        for slice_index in range(SLICES):
-            positions = np.arange(slice_index, WORD_CODES, SLICES)
-            codes[positions] = slice_codes(held[positions], thresholds[slice_index])
+            self.cached_rows = self.thresholds_mv(applied.comparator_trim)[np.arange(WORD_CODES) % SLICES]
+
+        # An untrimmed slice may hold crossed thresholds, which the encoder still counts one by one.
+        codes = (held[:, None] > self.cached_rows).sum(axis=1)
         if bits is not None:
             self.data_words += 1
         return codes, bits
@@ -504,17 +507,6 @@ def balance_point(thresholds, noise):
         low, high = (middle, high) if share < 0.5 else (low, middle)
     return (low + high) / 2
 
-
-def slice_codes(values, thresholds):
-    """Count of a slice's comparators reading high.
-
-    Trimmed thresholds rise, and link.flash_codes serves. An untrimmed slice
-    may hold crossed thresholds, which the encoder still counts one by one.
-    """
-    thresholds = np.asarray(thresholds, dtype=float)
-    if np.all(np.diff(thresholds) > 0):
-        return link.flash_codes(values, thresholds)
-    return (np.asarray(values, dtype=float)[:, None] > thresholds[None, :]).sum(axis=1)
 
 # ------------------------------------------------------------------------------
 # Measurements

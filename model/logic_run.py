@@ -190,7 +190,10 @@ def _runner(folder):
 
 
 def run_case(text, folder, name):
-    """Run one case of the logic bench in folder and return its result object."""
+    """Run one case of the logic bench in folder and return its result object.
+
+    A folder holds one build and one run at a time.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     case_path = folder / f"{name}_case.json"
