@@ -116,8 +116,8 @@ def _code_points(points, name, largest):
         if not isinstance(point, (list, tuple)) or len(point) != 2:
             raise CaseError(f"{name}: {point!r} is not a (code, value) pair")
         code, value = point
-        if (isinstance(code, bool) or not isinstance(code, (int, float)) or code != int(code)
-                or abs(code) > largest):
+        if (isinstance(code, bool) or not isinstance(code, (int, float)) or not np.isfinite(code)
+                or code != int(code) or abs(code) > largest):
             raise CaseError(f"{name}: code {code!r} is not an integer within -{largest} .. {largest}")
         table.append((int(code), _numbers([value], name)[0]))
     table.sort()

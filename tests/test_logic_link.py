@@ -237,7 +237,7 @@ def test_measured_table_rejects_garbled(tmp_path, change):
 
 
 def test_measured_thresholds_reject_garbled(tmp_path):
-    for garble in ([[0, 1.0]], [[0, 1.0], [0, 2.0]], [[0, 1.0], [40, 2.0]], [[0, 1.0], [1.5, 2.0]],
+    for garble in ([[0, 1.0]], [[0, 1.0], [0, 2.0]], [[0, 1.0], [40, 2.0]], [[0, 1.0], [1.5, 2.0]], [[0, 1.0], [float("nan"), 2.0]],
                    [[0, 1.0], [4, None]], [[0, 1.0], [4]]):
         table = measured_case()
         table["measured"]["thresholds_mv"][5]["points"] = garble
