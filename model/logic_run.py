@@ -87,7 +87,8 @@ def _millivolts(values, name):
 
 
 def _code(value):
-    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer, float, np.floating)):
+    if (isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer, float, np.floating))
+            or not np.isfinite(value)):
         raise logic_link.CaseError(f"trim code {value!r} is not a number")
     return int(value) if float(value) == int(value) else float(value)
 
@@ -104,14 +105,16 @@ def measured_entry(table):
         except (TypeError, ValueError) as problem:
             raise logic_link.CaseError(f"threshold entry {key!r} is garbled") from problem
         entries.append({"slice": slice_index, "comparator": comparator, "points": pairs})
-    if table.interpolation_error is None or not np.isfinite(table.interpolation_error):
-        raise logic_link.CaseError("interpolation_error must be a number")
+    try:
+        interpolation_error = float(table.interpolation_error)
+    except (TypeError, ValueError) as problem:
+        raise logic_link.CaseError("interpolation_error must be a number") from problem
     return {
         "taps_mv": _millivolts(table.taps, "taps"),
         "thresholds_mv": entries,
         "ctle_codes": [_code(code) for code in table.ctle_codes],
         "ctle_outputs_mv": _millivolts(table.ctle_outputs, "ctle_outputs"),
-        "interpolation_error_mv": 1e3 * float(table.interpolation_error),
+        "interpolation_error_mv": 1e3 * interpolation_error,
     }
 
 

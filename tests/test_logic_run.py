@@ -117,6 +117,9 @@ def test_calibration_needs_no_pulse(tmp_path):
     {"taps": [0.0] * 7},
     {"taps": ["a"] * 7},
     {"ctle_codes": [-15, 0]},
+    {"ctle_codes": [-15, float("nan"), 15]},
+    {"interpolation_error": None},
+    {"interpolation_error": float("nan")},
     {"ctle_outputs": [0.0, float("inf"), 0.01]},
     {"pulse": [0.08, 0.0015, 0.014]},
 ])
