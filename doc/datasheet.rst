@@ -402,7 +402,7 @@ every ``delvtrand`` at zero.
      - ``lane``
 
 The PRBS7 count is the number of bits compared in a noiseless transient, so it proves no low
-error rate. The logic bench's cases are the mission case at its mismatch seed 1 (0 errors in 33,792
+error rate. The logic bench's cases are the mission case at the link model's own seed 1 (0 errors in 33,792
 decoded bits), a closed raw eye (12.6% of raw sign decisions wrong, 0 decoded errors), a
 comparator offset beyond the trim range (failure code 1), a line that never leaves idle (code 6)
 and random far-end data (code 5). The figures that miss a plan budget are listed in

@@ -55,7 +55,7 @@ class Trained:
     pad_common: float
     front: front_end.Characterisation
     operating: characterise.OperatingPoint
-    comparators: object             # threshold table of the named seed
+    comparators: characterise.Characterisation
     phases: phase_pulse.PhasePulse
     residual: phase_pulse.Residual
     noise_v: float
@@ -89,9 +89,9 @@ class Trained:
         return float(self.operating.outputs[codes.index(int(self.found.ctle_trim))])
 
 
-def train(setting, draw=None):
-    """Characterise the lane's blocks at the corner and the named seed, and train the logic."""
-    draw = mismatch.draw(mismatch.NAMED_SEED) if draw is None else draw
+def train(setting, seed=mismatch.NAMED_SEED):
+    """Characterise the lane's blocks at the corner and a mismatch seed, and train the logic."""
+    draw = mismatch.draw(seed)
     folder = Path(setting["folder"])
     folder.mkdir(parents=True, exist_ok=True)
     cpu = {}
@@ -108,8 +108,8 @@ def train(setting, draw=None):
     cpu["front_end"], marks = cpu_seconds() - marks, cpu_seconds()
 
     # comparators and CTLE on transistors
-    operating = characterise.operating_point(setting, draw)
-    comparators = characterise.characterise_seed(setting, draw, operating)
+    comparators = characterise.characterise(setting, seed, name="named_seed")
+    operating = comparators.operating
     cpu["thresholds"], marks = cpu_seconds() - marks, cpu_seconds()
 
     # the logic on the characterised link
