@@ -318,3 +318,38 @@ The smallest drain-source voltage in the CTLE stays below 0.1 V at two crossings
 ss_hot with R at 0.85, 0.082 V at ff_cold with R at 1.15) while every locked corner meets it,
 because the termination fixes the input common mode at 9/14 of vdd and the pair needs 0.30 V
 of it. Both still peak above 6 dB.
+
+6. Model and offsets
+--------------------
+
+6.1 Pulse at every phase from the tracked hold nodes
+   The estimate needs the held-value pulse at 32 phases of a UI, and one front-end run samples
+   at one phase only. The hold node tracks the CTLE output through the last UI of each track
+   window, so the pulse-fit run is read at 32 bins of that UI and fitted at each bin (one
+   pre-cursor, 14 post-cursors and a constant). The tracked values are mapped to held values
+   with a gain and an offset fitted at the opening. The gain comes out near 1.10 (tt) and
+   not 1, because the hold node keeps following the input for 8 to 10 ps after ckb crosses
+   vdd/2, so the map carries the aperture and not a pedestal. The offset is only 0.1 to 0.2 mV.
+   At the opening phase the mapped table's main cursor lies within 1.6% of the held-value fit.
+
+6.2 CTLE trim judged from the balance point
+   The logic's CTLE search does not aim at a zero offset. It aims at the level where the four
+   trimmed zero-threshold comparators read high half the time, which on the first
+   characterised table lay at -2.38 mV, so a check against zero failed by 2.1 mV while the
+   search worked as designed. The logic bench now judges the CTLE trim against that balance
+   point, taken with the case's noise.
+
+6.3 Retrained alignment between two equal cursors
+   With the taps retrained at every phase, phases 0.34 to 0.47 UI early fail training or
+   decoding. There the pulse has two nearly equal cursors (53.3 and 55.1 mV on the tt table),
+   and the alignment puts h0 on the later one by the largest single correlation, which leaves
+   a pre-cursor near h0 that four taps cannot take. The row is judged with the taps frozen at
+   the nominal phase, so this limits only the retrained range, which the model bench prints
+   beside it.
+
+6.4 A degeneration capacitor in femtofarads
+   The planted ctle_degeneration fault writes the 1.4 pF degeneration capacitor as 1.4 fF,
+   which moves the zero a thousand times higher. On a tt front-end run with the fault the
+   held main cursor fell from 87 to 36 mV, the logic trained taps of 39, 30, 13 and 6, and no
+   phase passed, frozen or retrained, so the model bench's phase_range falls to 0.
+

@@ -35,14 +35,17 @@ not built yet and is listed in ``signoff/pending``.
        because the reference pair compresses.
      - high
      - Each comparator is trimmed at its own threshold through the cal bus.
-     - Offset bench (pending).
+     - ``offset`` bench at every corner (five seeds, trimmed thresholds through the track
+       switch); the model and lane benches take the named seed's thresholds from the same
+       search.
    * - R3
      - Calibrating against a live line trims a common offset of 0.6 to 1 LSB into every
        comparator, and the model knew no CTLE offset.
      - high
      - Far end idles during calibration, the CTLE has its own trim, the model characterises it.
      - ``logic`` bench: the comparator and CTLE searches with the far end idle, at the named
-       seed; model characterisation of the CTLE offset (pending).
+       seed; ``model`` characterises the CTLE output at every trim code and prints
+       ``ctle_offset_mv`` and ``ctle_residual_mv``.
    * - R4
      - Self-synchronised PRBS7 on a closed raw eye converges to wrong taps and 46 errors in 712
        bits.
@@ -61,13 +64,17 @@ not built yet and is listed in ``signoff/pending``.
        eye from +1.02 to -0.85 of the DC level.
      - high
      - Fold only the last UI of each track window, for model and transistors alike.
-     - Eye function and its test (pending with the eye rows).
+     - ``model/eye.py`` and its unit test on a synthetic tracked waveform with a stale value
+       planted in the first UI; ``lane`` prints ``eye_height_error_pct`` and
+       ``eye_width_error_pct`` at every corner.
    * - R7
      - Forcing the other trims to full scale kicks comparator j by -6k where mission gives
        (8-2j)k, a trim error of 8 to 15 mV.
      - medium
      - Own-threshold calibration in the mission pattern, on whole loaded slices.
-     - Offset bench (pending).
+     - ``offset`` bench at every corner (five seeds, trimmed thresholds through the track
+       switch); the model and lane benches take the named seed's thresholds from the same
+       search.
    * - R8
      - A decoder at B = 64, P = 16, F = 25 runs 52.5 steps per cycle, 45,000 to 70,000 cells.
      - high
@@ -84,14 +91,15 @@ not built yet and is listed in ``signoff/pending``.
        1e-20 to 2e-8.
      - medium
      - Whole pulse response and trimmed offsets in the model; free-intercept extrapolation.
-     - ``lane`` uses the whole sampled pulse with its pre-cursor; model bench (pending).
+     - ``model`` estimates on the whole pulse at every phase (one pre-cursor and 14
+       post-cursors) with the named seed's trimmed thresholds; ``tests/test_ber.py`` checks the
+       free-intercept fit against an exact Gaussian case.
 
 2. Cases from a second reading
 ------------------------------
 
-A second reading of the plan found three more cases. The first is fixed in the lane. The other
-two belong to benches that are not built yet, so their rules are written into those benches'
-pending rows.
+A second reading of the plan found three more cases. The first is fixed in the lane, and the
+other two in the offset and model benches.
 
 .. list-table::
    :header-rows: 1
@@ -114,14 +122,17 @@ pending rows.
      - high
      - After trimming, measure every threshold through the track switch with the input at the
        corner's CTLE output common mode, and give those offsets to the model.
-     - Offset bench (pending).
+     - ``offset`` bench at every corner (five seeds, trimmed thresholds through the track
+       switch); the model and lane benches take the named seed's thresholds from the same
+       search.
    * - S3
      - A Gaussian fit from inflated noise cannot see an error floor from quantisation, offset and
        residual ISI at the stated noise.
      - medium
      - At each phase also decode long random data at the stated noise and search the worst
        noise-free pattern; an error in either rejects the phase.
-     - Model bench (pending).
+     - ``model`` bench at every corner; ``tests/test_ber.py`` rejects a phase on a pattern
+       error that the Gaussian fit cannot see.
 
 3. Review of the first lane
 ---------------------------
@@ -164,7 +175,8 @@ parts still to be built against the budgets. The table gives each finding with i
      - medium
      - Thresholds measured through the track switch in the mission pattern; the held values'
        linear-fit residual printed at every corner.
-     - Model bench, ``held_residual_mv`` (pending).
+     - ``model`` prints ``held_residual_mv`` at every corner (20 taps on the 72-symbol pulse-fit
+       run) and ``lane`` the 24-tap residual of its own 288-symbol run.
    * - T5
      - The CPU budgets sat below the measured rates, about 250 CPU-minutes of benches in all.
      - high
@@ -188,4 +200,5 @@ parts still to be built against the budgets. The table gives each finding with i
      - h0 at the lag of the largest single correlation; window energy only for the clear-peak
        test.
      - Unit test with a pre-cursor window that out-weighs the main-cursor window; ``logic``
-       bench mission case (taps 94, 15, -2, 0); ``lane`` at tt (h0 = 5.72).
+       bench checks that the main cursor lands in h0; ``model`` prints the pre-cursor and the
+       tail beyond h3 as fractions of h0 at both ends of the phase range.
