@@ -1,14 +1,16 @@
 # ==============================================================================
-# test_characterise.py    threshold search, decisions and trim fit
+# test_characterise.py    threshold search, trim lines and session schedule
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from model import characterise
+from model import characterise, mismatch
 from model.spice import SpiceError
 
 VDD = 0.7
+TAPS = np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09])
+RES = characterise.RAW_RESOLUTION
 
 
 def synthetic(threshold, step=0.0):
@@ -16,8 +18,8 @@ def synthetic(threshold, step=0.0):
     return lambda level, code=0: int(level > threshold + step * code)
 
 
-def search(comparator, start, step=4e-3, code=0):
-    found = characterise.ThresholdSearch(start, step)
+def search(comparator, start, step=4e-3, code=0, resolution=0.5e-3):
+    found = characterise.ThresholdSearch(start, step, resolution)
     while not found.done:
         level = found.next_level()
         found.update(level, comparator(level, code))
@@ -63,9 +65,18 @@ def test_garbled_decision_fails():
 @pytest.mark.parametrize("threshold", [-0.0913, -0.0301, 0.0, 0.0042, 0.0159, 0.0687])
 def test_search_finds_known_threshold(threshold):
     found = search(synthetic(threshold), start=0.0)
-    assert found.high - found.low <= characterise.RESOLUTION * (1 + 1e-9)
-    assert found.threshold == pytest.approx(threshold, abs=characterise.RESOLUTION / 2)
+    assert found.high - found.low <= 0.5e-3 * (1 + 1e-9)
+    assert found.low <= threshold < found.high
+    assert found.threshold == pytest.approx(threshold, abs=0.25e-3)
     assert len(found.levels) <= 13
+
+
+def test_raw_search_is_short():
+    # |offset| below the first step: two conversions to bracket, two to halve 8 mV to 2 mV
+    for offset in (-0.0071, -0.0012, 0.0033, 0.0079):
+        found = search(synthetic(0.03 + offset), 0.03, characterise.RAW_STEP, resolution=RES)
+        assert len(found.levels) == 4
+        assert found.threshold == pytest.approx(0.03 + offset, abs=RES / 2)
 
 
 def test_search_start_beside_threshold_is_short():
@@ -108,24 +119,51 @@ def test_garbled_decisions_fail(levels, decisions):
         characterise.threshold_from_decisions(levels, decisions)
 
 
-def test_predict_from_known_codes():
-    start, step = characterise.predict([], -0.03, 8)
-    assert start == pytest.approx(-0.03 + 8 * characterise.NOMINAL_TRIM_STEP)
-    start, _ = characterise.predict([(0, -0.025)], -0.03, -8)
-    assert start == pytest.approx(-0.025 - 8 * characterise.NOMINAL_TRIM_STEP)
-    start, step = characterise.predict([(0, -0.025), (8, -0.009)], -0.03, 31)
-    assert start == pytest.approx(-0.025 + 31 * 0.002)
-    assert step == pytest.approx(2e-3)
-    # a growing step is followed from the nearest codes, in either order
-    points = [(16, 0.030), (0, -0.025), (8, -0.009)]
-    for order in (points, points[::-1]):
-        start, step = characterise.predict(order, -0.03, 31)
-        assert start == pytest.approx(0.030 + 15 * 0.039 / 8)
-    start, step = characterise.predict(points, -0.03, 4)
-    assert start == pytest.approx(-0.017)
-    assert step == pytest.approx(1e-3)
-    with pytest.raises(ValueError):
-        characterise.predict([(16, 0.030), (16, 0.031)], -0.03, 15)
+# ------------------------------------------------------------------------------
+# Trim lines
+# ------------------------------------------------------------------------------
+
+LINE = [(0, -0.020), (6, 0.004), (8, 0.0125)]
+
+
+def test_threshold_between_measured_codes():
+    for points in (LINE, LINE[::-1], [LINE[1], LINE[0], LINE[2]]):
+        assert characterise.threshold_at(points, 0) == pytest.approx(-0.020)
+        assert characterise.threshold_at(points, 3) == pytest.approx(-0.008)
+        assert characterise.threshold_at(points, 7) == pytest.approx(0.00825)
+
+
+def test_threshold_beyond_measured_codes():
+    # straight on along the last two codes of each end, never from the overall fit
+    assert characterise.threshold_at(LINE, 10) == pytest.approx(0.0125 + 2 * 0.00425)
+    assert characterise.threshold_at(LINE, -4) == pytest.approx(-0.020 - 4 * 0.004)
+    assert characterise.threshold_at([(0, 0.01), (-5, -0.005)], -31) == pytest.approx(0.01 - 31 * 0.003)
+
+
+@pytest.mark.parametrize("points, code", [
+    ([(0, 0.01)], 3),
+    ([(0, 0.01), (0, 0.012)], 3),
+    ([(0, 0.01), (4, np.nan)], 3),
+    ([(0, 0.01), (40, 0.1)], 3),
+    ([(0, 0.01), (4, 0.02)], 32),
+    ([(0, 0.01), (4.5, 0.02)], 3),
+    ([], 0),
+])
+def test_garbled_trim_line_fails(points, code):
+    with pytest.raises((SpiceError, ValueError)):
+        characterise.threshold_at(points, code)
+
+
+def test_null_code_known_answer():
+    line = [(0, -0.020), (4, -0.008)]
+    assert characterise.null_code(line, 0.0) == pytest.approx(20 / 3)
+    assert characterise.null_code(line[::-1], 0.0) == pytest.approx(20 / 3)
+    # a trim that works the wrong way round nulls on the other side
+    swapped = [(0, -0.020), (4, -0.032)]
+    assert characterise.null_code(swapped, 0.0) == pytest.approx(-20 / 3)
+    # a tap out of reach gives the end of the range
+    assert characterise.null_code(line, 0.5) == 31
+    assert characterise.null_code(line, -0.5) == -31
 
 
 # ------------------------------------------------------------------------------
@@ -201,7 +239,43 @@ def test_worst_of_nothing_fails():
 
 
 # ------------------------------------------------------------------------------
-# Bench timing and deck
+# Clock phases
+# ------------------------------------------------------------------------------
+
+def pulse(text, time):
+    """Value of an ngspice PULSE source with a period, at the given times."""
+    low, high, delay, rise, fall, width, period = (float(field) for field in text[6:-1].split())
+    phase = np.mod(np.asarray(time) - delay, period)
+    value = np.where(phase < rise, low + (high - low) * phase / rise,
+                     np.where(phase < rise + width, high,
+                              np.where(phase < rise + width + fall,
+                                       high + (low - high) * (phase - rise - width) / fall, low)))
+    return np.where(np.asarray(time) < delay, low, value)
+
+
+def test_phases_are_periodic_from_the_start():
+    time = np.arange(0, 3 * characterise.PERIOD, 0.5e-12)
+    for phase in range(4):
+        text = characterise.clock_source(phase, VDD)
+        wave = pulse(text, time)
+        later = pulse(text, time + 5 * characterise.PERIOD)
+        assert np.allclose(wave, later)
+        # crosses vdd/2 rising at FIRST_RISE + phase UI, high for two UI
+        rising = characterise.FIRST_RISE + phase * characterise.UI
+        for moment, level in ((rising - 1e-12, 0), (rising + 1e-12, 1), (rising + 120e-12, 1),
+                              (rising + 130e-12, 0)):
+            value = pulse(text, [moment % characterise.PERIOD])[0]
+            assert (value > VDD / 2) == bool(level), (phase, moment)
+
+
+def test_phase_with_an_edge_at_the_start_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "FIRST_RISE", 2e-12)
+    with pytest.raises(ValueError):
+        characterise.clock_source(0, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Deck and start state
 # ------------------------------------------------------------------------------
 
 def test_stop_precedes_the_next_track_window():
@@ -210,80 +284,125 @@ def test_stop_precedes_the_next_track_window():
             moment = characterise.stop_time(index, conversion)
             next_rise = characterise.FIRST_RISE + index * characterise.UI + (conversion + 1) * characterise.PERIOD
             fire = next_rise - characterise.PERIOD + 2 * characterise.UI
-            assert fire + 80e-12 < moment < next_rise - characterise.EDGE / 2
+            assert fire + 80e-12 < moment <= next_rise - characterise.EDGE / 2
 
 
-def test_plan_uses_what_it_found():
-    plan = characterise.Plan(codes=[0, 8], taps=np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09]))
-    start, _ = plan.start(1, 5, 0)
-    assert start == pytest.approx(0.03)
-
-    plan.record(characterise.Search(1, 5, 0, search(synthetic(0.0412), start=0.03)))
-    start, _ = plan.start(1, 5, 8)
-    assert start == pytest.approx(0.0412 + 8 * characterise.NOMINAL_TRIM_STEP, abs=0.25e-3)
-
-    # a code searched again replaces its earlier threshold
-    for threshold in (0.0601, 0.0655):
-        plan.record(characterise.Search(1, 5, 8, search(synthetic(threshold), start=0.06)))
-    assert len(plan.known[(1, 5)]) == 2
-    start, _ = plan.start(1, 5, 16)
-    assert start == pytest.approx(0.0655 + 8 * (0.0655 - 0.0412) / 8, abs=0.5e-3)
+def setting_for(tmp_path):
+    return {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+            "folder": tmp_path}
 
 
-def test_threshold_deck_passes_mismatch(tmp_path):
-    from model import mismatch
+def test_threshold_deck_has_each_comparators_own_trim(tmp_path):
     lane = mismatch.draw(mismatch.NAMED_SEED)
-    setting = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    taps = np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09])
-    deck = characterise.threshold_deck(setting, lane, 0.35, taps, [0.0, 0.01, -0.01, 0.02], 8)
+    trims = {key: 0 for key in characterise.EVERY}
+    trims[(2, 3)] = 9
+    trims[(1, 7)] = -4
+    deck = characterise.threshold_deck(setting_for(tmp_path), lane, 0.35, [0.0, 0.01, -0.01, 0.02], trims)
+    lines = deck.splitlines()
     assert deck.startswith("* comparator thresholds")
     assert deck.rstrip().endswith(".end")
-    assert f"dvt_sig_4={lane.signal[2, 3]:.6e}" in deck.splitlines()[
-        next(i for i, line in enumerate(deck.splitlines()) if line.startswith("Xslice2"))]
-    assert "Vtrim_3 trim_3 0 0.7" in deck and "Vtrim_5 trim_5 0 0.7" in deck
-    assert "Vin_1p insrc_1p 0 0.355" in deck
+    slice2 = next(line for line in lines if line.startswith("Xslice2"))
+    assert f"dvt_sig_4={lane.signal[2, 3]:.6e}" in slice2
+    assert "trim_2_3_0 trim_2_3_1 trim_2_3_2 trim_2_3_3 trim_2_3_4 trim_2_3_5" in slice2
+    assert "trim_1_3_0" not in slice2
+    # 9 is 01001 with the sign bit set, -4 is 00100 with it clear
+    for net, value in (("trim_2_3_0", "0.7"), ("trim_2_3_3", "0.7"), ("trim_2_3_5", "0.7"),
+                       ("trim_2_3_1", "0"), ("trim_1_7_2", "0.7"), ("trim_1_7_5", "0"),
+                       ("trim_0_1_5", "0")):
+        assert f"V{net} {net} 0 {value}" in lines
+    assert sum(line.startswith("Vtrim_") for line in lines) == 4 * 7 * 6
+    assert "Vin_1p insrc_1p 0 0.355" in lines
     assert "{87*rscale}" in deck
 
 
+def test_threshold_deck_starts_from_the_given_state(tmp_path):
+    trims = {key: 0 for key in characterise.EVERY}
+    state = {"calp": 0.35, "xladder.sp21": 0.6051, "xslice0.holdp": 0.31}
+    deck = characterise.threshold_deck(setting_for(tmp_path), mismatch.zero(), 0.35, [0.02] * 4, trims, state)
+    start = " ".join(line for line in deck.splitlines() if line.startswith(".ic"))
+    assert "v(calp)=0.35 " in start and "v(xladder.sp21)=0.6051" in start
+    # a state's hold node stands, and the other hold nodes start at their input
+    assert "v(xslice0.holdp)=0.31 " in start
+    assert "v(xslice1.holdp)=0.36 " in start and "v(in_3n)=0.34 " in start
+
+
+def test_state_from_raw_takes_the_last_node_voltages():
+    vectors = {"time": np.array([0.0, 1e-12]), "v(xslice0.xcomp1.dl)": np.array([0.1, 0.2]),
+               "v(n.xclock0.n1n#di)": np.array([0.3, 0.4]), "i(vsupply)": np.array([1e-3, 2e-3])}
+    assert characterise.state_from_raw(vectors) == {"xslice0.xcomp1.dl": 0.2}
+    with pytest.raises(SpiceError):
+        characterise.state_from_raw({"time": np.array([0.0])})
+
+
+def test_first_guess_puts_reference_gates_at_their_taps():
+    ladder = {f"ref{side}_{k}": 0.35 + (1 if side == "p" else -1) * TAPS[k - 1] / 2
+              for k in range(1, 8) for side in "pn"}
+    ladder.update({"calp": 0.35, "caln": 0.35, "xladder.mid": 0.35})
+    operating = characterise.OperatingPoint(pad_common=0.45, codes=[0], outputs=np.zeros(1),
+                                            common=np.full(1, 0.35), taps=TAPS, tap_common=0.35,
+                                            ladder=ladder)
+    state = characterise.first_guess(operating)
+    assert state["xslice3.xcomp1.rpi"] == pytest.approx(0.305)
+    assert state["xslice3.xcomp1.rni"] == pytest.approx(0.395)
+    assert state["xladder.mid"] == 0.35
+
+
 # ------------------------------------------------------------------------------
-# Search schedule against a synthetic slice
+# Session schedule against synthetic slices
 # ------------------------------------------------------------------------------
 
 class SyntheticSlices:
     """Stands in for the session: every comparator decides at its slice's fire time on the
-    input level then applied, and holds the decision until the next fire."""
+    input level then applied, and holds the decision until the next fire. A trim change
+    acts from the second fire after it when slow is set."""
 
-    def __init__(self, thresholds, step, common_mode, levels, inverted=False):
+    def __init__(self, thresholds, line, common_mode, levels, trims, inverted=False, slow=False):
         self.inverted = inverted
-        self.thresholds = np.asarray(thresholds)       # [slice, comparator - 1]
-        self.step = step
+        self.slow = slow
+        self.thresholds = np.asarray(thresholds)        # [slice, comparator - 1] at code 0
+        self.line = line                                # threshold change at a code
         self.common = common_mode
         self.inputs = {(index, side): common_mode + sign * levels[index] / 2
                        for index in range(4) for side, sign in (("p", 1), ("n", -1))}
-        self.trim = [0] * 6
+        self.bits = {key: characterise.trim_bits(trims[key], 6) for key in characterise.EVERY}
+        self.acting = dict(trims)
+        self.pending = {}
         self.now = 0.0
         self.decided = np.zeros((4, 7), dtype=int)
+        self.alters = 0
 
-    def code(self):
-        magnitude = sum(bit << index for index, bit in enumerate(self.trim[:5]))
-        return magnitude if self.trim[5] else -magnitude
+    def code(self, key):
+        bits = self.bits[key]
+        magnitude = sum(bit << index for index, bit in enumerate(bits[:5]))
+        return magnitude if bits[5] else -magnitude
 
     def command(self, text):
         name, value = text.split()[1], float(text.split("=")[1])
+        self.alters += 1
         if name.startswith("vtrim_"):
-            self.trim[int(name[6:])] = int(value > VDD / 2)
+            index, comparator, bit = (int(field) for field in name[6:].split("_"))
+            self.bits[(index, comparator)][bit] = int(value > VDD / 2)
+            self.pending[(index, comparator)] = 2 if self.slow else 1
         else:
             self.inputs[(int(name[4]), name[5])] = value
 
     def run_to(self, stop, start_command=None):
         for index in range(4):
-            for conversion in range(400):
+            for conversion in range(-1, 400):
                 fire = (characterise.FIRST_RISE + index * characterise.UI
                         + conversion * characterise.PERIOD + 2 * characterise.UI)
                 if self.now < fire <= stop:
+                    for comparator in range(1, 8):
+                        key = (index, comparator)
+                        if key in self.pending:
+                            self.pending[key] -= 1
+                            if self.pending[key] == 0:
+                                del self.pending[key]
+                                self.acting[key] = self.code(key)
                     level = self.inputs[(index, "p")] - self.inputs[(index, "n")]
-                    limits = self.thresholds[index] + self.step * self.code()
-                    self.decided[index] = (level > limits) != self.inverted
+                    limits = [self.thresholds[index, k - 1] + self.line(self.acting[(index, k)], k)
+                              for k in range(1, 8)]
+                    self.decided[index] = (level > np.array(limits)) != self.inverted
         self.now = stop
 
     def last(self, name):
@@ -293,73 +412,196 @@ class SyntheticSlices:
         return VDD * (high if output.startswith("t_") else 1 - high)
 
 
-def test_schedule_finds_every_threshold():
-    taps = np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09])
-    generator = np.random.default_rng(3)
-    thresholds = taps + generator.normal(0, 0.014, size=(4, 7))
-    step = 2.3e-3
-    plan = characterise.Plan(codes=[0, 8, 31], taps=taps)
-    levels = [plan.start(index, 1, 0)[0] for index in range(4)]
-    fake = SyntheticSlices(thresholds, step, 0.35, levels)
-    finished, conversions = characterise._drive(fake, VDD, 0.35, plan, levels, 1.0)
-    assert len(finished) == 3 * 28
-    for item in finished:
-        expected = thresholds[item.slice, item.comparator - 1] + step * item.code
-        assert item.search.threshold == pytest.approx(expected, abs=characterise.RESOLUTION / 2)
-    # searches of one slice run back to back, so the slowest slice sets the count
-    assert conversions < 3 * (7 * 9 + characterise.TRIM_SETTLE + 2) + characterise.START_SETTLE
+def growing(step, outer=1.0):
+    """A trim line whose step grows by a fifth over each 8 codes, and is outer times larger
+    for comparators 1 and 7 than for comparator 4, growing with the square of the tap."""
+    return lambda code, comparator=4: (step * code * (1 + 0.2 * abs(code) / 8)
+                                       * (1 + (outer - 1) * (TAPS[comparator - 1] / 0.09) ** 2))
 
 
-def test_schedule_with_a_swapped_input_fails():
-    taps = np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09])
-    plan = characterise.Plan(codes=[0], taps=taps, comparators=(5,))
-    levels = [plan.start(index, 5, 0)[0] for index in range(4)]
-    fake = SyntheticSlices(np.tile(taps, (4, 1)), 0.0, 0.35, levels, inverted=True)
-    finished, _ = characterise._drive(fake, VDD, 0.35, plan, levels, 1.0)
-    assert len(finished) == 4
-    assert all("no threshold" in item.error for item in finished)
+def drive_plan(plan, thresholds, line, **options):
+    levels = [0.0] * 4
+    fake = SyntheticSlices(thresholds, line, 0.35, levels, plan.trims, **options)
+    conversions = characterise.drive(fake, VDD, 0.35, plan, levels, 1.0)
+    return fake, conversions
+
+
+def offsets(seed=3, spread=0.014):
+    return TAPS + np.random.default_rng(seed).normal(0, spread, size=(4, 7))
+
+
+def best_code(threshold, line, comparator):
+    tap = TAPS[comparator - 1]
+    return min(range(-31, 32), key=lambda code: abs(threshold + line(code, comparator) - tap))
+
+
+@pytest.mark.parametrize("step, outer", [(2.3e-3, 1.8), (3.5e-3, 1.0), (1.6e-3, 2.5)])
+def test_characterisation_measures_the_codes_around_each_null(step, outer):
+    thresholds = offsets()
+    line = growing(step, outer)
+    plan = characterise.CharacterisationPlan(TAPS)
+    _, conversions = drive_plan(plan, thresholds, line)
+    assert not plan.failed
+    measured = plan.thresholds()
+    assert len(measured) == 28
+    for (index, comparator), points in measured.items():
+        codes = [code for code, _ in points]
+        assert 0 in codes and len(codes) >= 2
+        for code, value in points:
+            expected = thresholds[index, comparator - 1] + line(code, comparator)
+            resolution = RES if code == 0 else characterise.LINE_RESOLUTION
+            assert abs(value - expected) <= resolution / 2 + 1e-12
+        # a measured code lies within one of the best code
+        best = best_code(thresholds[index, comparator - 1], line, comparator)
+        assert min(abs(code - best) for code in codes) <= 1, (index, comparator, codes, best)
+        assert len(points) <= 1 + characterise.FURTHER_CODES
+    assert conversions < 7 * 13
+
+
+def test_learned_step_follows_the_measured_lines():
+    plan = characterise.CharacterisationPlan(TAPS)
+    assert plan.step(4) == pytest.approx(characterise.NOMINAL_TRIM_STEP)
+    assert plan.step(1) == pytest.approx(2 * characterise.NOMINAL_TRIM_STEP)
+    assert plan.step(6) == pytest.approx(plan.step(2))
+    # comparator 4 of two slices and comparator 7 of a third, all at 3 mV a code times shape
+    plan.known[(0, 4)] = {0: 0.004, -2: -0.002}
+    plan.known[(1, 4)] = {0: -0.003, 1: 0.0, 5: 0.02}
+    plan.known[(2, 7)] = {0: 0.1, -4: 0.1 - 4 * 0.006}
+    plan.known[(3, 3)] = {0: -0.02}
+    assert plan.step(4) == pytest.approx(3e-3)
+    assert plan.step(7) == pytest.approx(6e-3)
+    assert plan.step(5) == pytest.approx(3e-3 * (1 + 1 / 9))
+
+
+def test_characterisation_follows_a_swapped_trim():
+    thresholds = offsets(seed=5)
+    line = growing(-2.3e-3, 1.8)
+    plan = characterise.CharacterisationPlan(TAPS)
+    drive_plan(plan, thresholds, line)
+    assert not plan.failed
+    for (index, comparator), points in plan.thresholds().items():
+        raw = thresholds[index, comparator - 1] - TAPS[comparator - 1]
+        codes = [code for code, _ in points]
+        # the first guess goes the wrong way, and the later codes come back to the null
+        if abs(raw) > 0.01:
+            assert any(code * raw < 0 for code in codes) and any(code * raw > 0 for code in codes)
+        best = best_code(thresholds[index, comparator - 1], line, comparator)
+        assert min(abs(code - best) for code in codes) <= 1
+
+
+def test_slow_trim_needs_its_settle(monkeypatch):
+    thresholds = np.tile(TAPS, (4, 1)) + np.array([[0.0307], [-0.0293], [0.0251], [-0.0249]])
+    line = growing(2.3e-3, 1.8)
+    plan = characterise.CharacterisationPlan(TAPS, comparators=(1,), further=1)
+    drive_plan(plan, thresholds, line, slow=True)
+    for (index, comparator), points in plan.thresholds().items():
+        for code, value in points:
+            assert value == pytest.approx(thresholds[index, 0] + line(code, 1), abs=RES / 2)
+    # without it the first conversion after a change reads the old code
+    monkeypatch.setattr(characterise, "TRIM_SETTLE", 0)
+    plan = characterise.CharacterisationPlan(TAPS, comparators=(1,), further=1)
+    drive_plan(plan, thresholds, line, slow=True)
+    errors = [abs(value - thresholds[index, 0] - line(code, 1))
+              for (index, _), points in plan.thresholds().items() for code, value in points]
+    assert max(errors) > characterise.LINE_RESOLUTION or plan.failed
+
+
+def test_swapped_input_fails_every_search():
+    plan = characterise.CharacterisationPlan(TAPS, comparators=(5,))
+    drive_plan(plan, np.tile(TAPS, (4, 1)), growing(3e-3), inverted=True)
+    assert len(plan.failed) == 4
+    assert all("no threshold" in item.error for item in plan.failed)
     assert not plan.known
     with pytest.raises(SpiceError):
-        finished[0].search.threshold
+        plan.failed[0].search.threshold
 
 
 def test_failed_search_leaves_the_others(tmp_path):
-    taps = np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09])
-    thresholds = np.tile(taps, (4, 1))
+    thresholds = np.tile(TAPS, (4, 1))
     thresholds[2, 0] = 0.5
-    plan = characterise.Plan(codes=[0], taps=taps)
-    levels = [plan.start(index, 1, 0)[0] for index in range(4)]
-    fake = SyntheticSlices(thresholds, 0.0, 0.35, levels)
+    plan = characterise.CharacterisationPlan(TAPS, further=1)
+    levels = [0.0] * 4
+    fake = SyntheticSlices(thresholds, growing(3e-3), 0.35, levels, plan.trims)
     progress = tmp_path / "searches.txt"
-    finished, _ = characterise._drive(fake, VDD, 0.35, plan, levels, 1.0, progress)
-    failed = [item for item in finished if item.error]
-    assert [(item.slice, item.comparator) for item in failed] == [(2, 1)]
-    assert len(finished) == 28
-    assert len(progress.read_text().splitlines()) == 28
+    characterise.drive(fake, VDD, 0.35, plan, levels, 1.0, progress)
+    assert [(item.slice, item.comparator) for item in plan.failed] == [(2, 1)]
+    assert len(plan.thresholds()) == 27
+    assert len(progress.read_text().splitlines()) == 1 + 27 * 2
+
+
+def test_trimmed_plan_brackets_each_threshold():
+    thresholds = offsets(seed=11)
+    line = growing(3.1e-3)
+    codes = {key: int(np.random.default_rng(key[0] * 7 + key[1]).integers(-9, 10)) for key in characterise.EVERY}
+    truth = {key: thresholds[key[0], key[1] - 1] + line(codes[key]) for key in characterise.EVERY}
+    # predictions up to 2 mV off either way
+    predicted = {key: value + (-1) ** key[1] * 0.002 * (key[0] / 3) for key, value in truth.items()}
+    plan = characterise.TrimmedPlan(codes, predicted)
+    fake, conversions = drive_plan(plan, thresholds, line)
+    assert not plan.failed and len(plan.found) == 28
+    trimmed = characterise.Trimmed(codes=codes, brackets=plan.found, taps=TAPS, conversions=conversions,
+                                   cpu_seconds=0.0)
+    offsets_found, bounds = trimmed.offsets(), trimmed.bounds()
+    for key, (low, high) in plan.found.items():
+        assert low < truth[key] < high
+        assert high - low <= characterise.TRIMMED_RESOLUTION * (1 + 1e-9)
+        offset = truth[key] - TAPS[key[1] - 1]
+        assert offsets_found[key] == pytest.approx(offset, abs=characterise.TRIMMED_RESOLUTION / 2)
+        assert abs(offset) <= bounds[key] <= abs(offset) + characterise.TRIMMED_RESOLUTION
+    # a prediction within half a resolution takes two conversions
+    exact = characterise.TrimmedPlan(codes, truth)
+    _, quick = drive_plan(exact, thresholds, line)
+    assert quick <= characterise.START_DISCARD + characterise.TRIM_SETTLE + 7 * 2 + 1
+
+
+def test_trimmed_plan_needs_every_comparator():
+    codes = {key: 0 for key in characterise.EVERY}
+    predicted = dict.fromkeys(characterise.EVERY, 0.0)
+    del predicted[(3, 7)]
+    with pytest.raises(ValueError):
+        characterise.TrimmedPlan(codes, predicted)
+    codes[(0, 1)] = 40
+    with pytest.raises(ValueError):
+        characterise.TrimmedPlan(codes, dict.fromkeys(characterise.EVERY, 0.0))
+
+
+def test_trimmed_bounds_in_both_orders():
+    taps = TAPS
+    brackets = {(0, 1): (-0.0935, -0.0925), (0, 2): (-0.0555, -0.0545)}
+    trimmed = characterise.Trimmed(codes={}, brackets=brackets, taps=taps, conversions=0, cpu_seconds=0.0)
+    assert trimmed.bounds()[(0, 1)] == pytest.approx(0.0035)
+    assert trimmed.bounds()[(0, 2)] == pytest.approx(0.0055)
+    assert trimmed.offsets()[(0, 1)] == pytest.approx(-0.003)
+    assert trimmed.offsets()[(0, 2)] == pytest.approx(0.005)
 
 
 # ------------------------------------------------------------------------------
 # Shared ngspice
 # ------------------------------------------------------------------------------
 
+RC = "* rc step\nv1 a 0 0\nr1 a b 1k\nc1 b 0 10f\n.save v(b)\n.end\n"
+
+
 def test_shared_session_pauses_and_takes_new_values(tmp_path):
     session = characterise.SharedSpice(tmp_path / "rc.log")
-    session.load("* rc step\nv1 a 0 0\nr1 a b 1k\nc1 b 0 10f\n.save v(b)\n.end\n")
-    session.run_to(100e-12, "tran 0.1p 1n 0 0.5p")
-    assert session.last("v(b)") == pytest.approx(0.0, abs=1e-9)
+    for _ in range(2):
+        session.load(RC)
+        session.run_to(100e-12, "tran 0.1p 1n 0 0.5p")
+        assert session.last("v(b)") == pytest.approx(0.0, abs=1e-9)
 
-    # tau = 10 ps after a 1 V step at the pause
-    session.command("alter v1 dc = 1")
-    session.run_to(110e-12)
-    assert session.last("v(b)") == pytest.approx(1 - np.exp(-1), abs=0.02)
-    session.run_to(200e-12)
-    assert session.last("v(b)") == pytest.approx(1.0, abs=1e-3)
+        # tau = 10 ps after a 1 V step at the pause
+        session.command("alter v1 dc = 1")
+        session.run_to(110e-12)
+        assert session.last("v(b)") == pytest.approx(1 - np.exp(-1), abs=0.02)
+        session.run_to(200e-12)
+        assert session.last("v(b)") == pytest.approx(1.0, abs=1e-3)
 
-    with pytest.raises(SpiceError):
-        session.last("v(nowhere)")
-    # the transient ends at 1 ns, so a pause past it is never reached
-    with pytest.raises(SpiceError):
-        session.run_to(2e-9)
+        with pytest.raises(SpiceError):
+            session.last("v(nowhere)")
+        # the transient ends at 1 ns, so a pause past it is never reached
+        with pytest.raises(SpiceError):
+            session.run_to(2e-9)
+        session.remove()
     session.write_log()
     assert "condition met" in (tmp_path / "rc.log").read_text()
 
@@ -369,12 +611,14 @@ def test_shared_session_pauses_and_takes_new_values(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_threshold_table_round_trip(tmp_path):
-    table = {(0, 1, 0): -0.08575, (3, 7, -31): 0.0125, (2, 4, 16): -0.0001}
+    table = {(0, 1): [(0, -0.08575), (4, -0.0751)], (3, 7): [(-31, 0.0125)], (2, 4): [(16, -0.0001)]}
     characterise.write_thresholds(tmp_path / "table.csv", table)
     read = characterise.read_thresholds(tmp_path / "table.csv")
     assert read.keys() == table.keys()
-    for key, value in table.items():
-        assert read[key] == pytest.approx(value, abs=1e-9)
+    for key, points in table.items():
+        assert [code for code, _ in read[key]] == [code for code, _ in sorted(points)]
+        for (_, value), (_, expected) in zip(read[key], sorted(points)):
+            assert value == pytest.approx(expected, abs=1e-9)
 
 
 @pytest.mark.parametrize("text", [
@@ -429,13 +673,3 @@ def test_ladder_state_known_answer():
 def test_garbled_ladder_state_fails(log):
     with pytest.raises(SpiceError):
         characterise.ladder_state(log)
-
-
-def test_threshold_deck_starts_the_ladder_at_its_operating_point(tmp_path):
-    from model import mismatch
-    setting = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    taps = np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09])
-    ladder = characterise.ladder_state(LADDER_LOG)
-    deck = characterise.threshold_deck(setting, mismatch.zero(), 0.35, taps, [0.0] * 4, 0, ladder)
-    start = next(line for line in deck.splitlines() if line.startswith(".ic"))
-    assert "v(calp)=0.35 " in start and "v(xladder.sp21)=0.6051" in start
