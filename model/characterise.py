@@ -354,7 +354,7 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 
 class SharedSpice:
     """ngspice as a library in this process, so that a transient can pause, take new source
-    values and resume. A process runs one session at a time."""
+    values and resume. Take it from shared_session()."""
 
     def __init__(self, log_path=None):
         name = ctypes.util.find_library("ngspice")
@@ -458,6 +458,25 @@ class SharedSpice:
     def write_log(self):
         if self.log_path:
             self.log_path.write_text("\n".join(self.lines) + "\n")
+
+
+_SESSION = None
+
+
+def shared_session(log_path=None):
+    """The process's one ngspice library, with its log restarted.
+
+    A second initialisation in one process loads the device models again, and ngspice then
+    finds no definition of nmos_lvt and the others, so every session reuses the first.
+    """
+    global _SESSION
+    if _SESSION is None:
+        _SESSION = SharedSpice(log_path)
+    else:
+        _SESSION.lines = []
+        _SESSION.checked = 0
+        _SESSION.log_path = Path(log_path) if log_path else None
+    return _SESSION
 
 
 # ------------------------------------------------------------------------------
@@ -773,7 +792,20 @@ class Search:
         return f"slice {self.slice} comparator {self.comparator} code {self.code}: {result} ({steps})"
 
 
-class CharacterisationPlan:
+class SlicePlan:
+    """Searches queued by slice. A failed search goes once more to the end of its queue,
+    because a decision can flip near the threshold when the kick pattern changes."""
+
+    def retry(self, finished, item):
+        key = (finished.slice, finished.comparator, finished.code)
+        if key in self.retried:
+            return False
+        self.retried.add(key)
+        self.queues[finished.slice].append(item)
+        return True
+
+
+class CharacterisationPlan(SlicePlan):
     """Every comparator at code 0, then at further codes near the one that nulls its offset.
 
     A further code is added until one lies within a code of the null, or half a code where
@@ -793,6 +825,7 @@ class CharacterisationPlan:
         self.trims = {key: 0 for key in EVERY}
         self.known = {}
         self.failed = []
+        self.retried = set()
         self.queues = [deque((comparator, 0) for comparator in self.comparators) for _ in range(SLICES)]
 
     def shape(self, comparator):
@@ -830,6 +863,8 @@ class CharacterisationPlan:
     def record(self, finished):
         key = (finished.slice, finished.comparator)
         if finished.error:
+            if self.retry(finished, (finished.comparator, finished.code)):
+                return
             self.failed.append(finished)
             return
         self.known.setdefault(key, {})[finished.code] = finished.search.threshold
@@ -865,7 +900,7 @@ class CharacterisationPlan:
         return START_DISCARD + 8 + (1 + self.further) * len(self.comparators) * SEARCH_CONVERSIONS
 
 
-class TrimmedPlan:
+class TrimmedPlan(SlicePlan):
     """Each comparator at its given code, starting from a bracket of one resolution around the
     threshold that the table predicts there."""
 
@@ -880,6 +915,7 @@ class TrimmedPlan:
         self.resolution = resolution
         self.found = {}
         self.failed = []
+        self.retried = set()
         self.queues = [deque(range(1, COMPARATORS + 1)) for _ in range(SLICES)]
 
     def next_search(self, index):
@@ -892,6 +928,8 @@ class TrimmedPlan:
 
     def record(self, finished):
         if finished.error:
+            if self.retry(finished, finished.comparator):
+                return
             self.failed.append(finished)
             return
         self.found[(finished.slice, finished.comparator)] = (finished.search.low, finished.search.high)
@@ -909,7 +947,7 @@ def run_plan(setting, lane, common_mode, plan, state, name):
     deck = threshold_deck(setting, lane, common_mode, levels, plan.trims, state)
     (setting["folder"] / f"{name}.sp").write_text(deck)
 
-    session = SharedSpice(setting["folder"] / f"{name}.log")
+    session = shared_session(setting["folder"] / f"{name}.log")
     progress = setting["folder"] / f"{name}_searches.txt"
     progress.write_text("")
     try:

@@ -526,7 +526,9 @@ def test_failed_search_leaves_the_others(tmp_path):
     characterise.drive(fake, VDD, 0.35, plan, levels, 1.0, progress)
     assert [(item.slice, item.comparator) for item in plan.failed] == [(2, 1)]
     assert len(plan.thresholds()) == 27
-    assert len(progress.read_text().splitlines()) == 1 + 27 * 2
+    # the failed search was tried twice
+    assert len(progress.read_text().splitlines()) == 2 + 27 * 2
+    assert plan.retried == {(2, 1, 0)}
 
 
 def test_trimmed_plan_brackets_each_threshold():
@@ -583,8 +585,9 @@ RC = "* rc step\nv1 a 0 0\nr1 a b 1k\nc1 b 0 10f\n.save v(b)\n.end\n"
 
 
 def test_shared_session_pauses_and_takes_new_values(tmp_path):
-    session = characterise.SharedSpice(tmp_path / "rc.log")
-    for _ in range(2):
+    for run in range(2):
+        session = characterise.shared_session(tmp_path / f"rc_{run}.log")
+        assert session is characterise.shared_session(tmp_path / f"rc_{run}.log")
         session.load(RC)
         session.run_to(100e-12, "tran 0.1p 1n 0 0.5p")
         assert session.last("v(b)") == pytest.approx(0.0, abs=1e-9)
@@ -602,8 +605,8 @@ def test_shared_session_pauses_and_takes_new_values(tmp_path):
         with pytest.raises(SpiceError):
             session.run_to(2e-9)
         session.remove()
-    session.write_log()
-    assert "condition met" in (tmp_path / "rc.log").read_text()
+        session.write_log()
+        assert "condition met" in (tmp_path / f"rc_{run}.log").read_text()
 
 
 # ------------------------------------------------------------------------------
