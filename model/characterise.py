@@ -61,6 +61,7 @@ LINE_STEP          = 2e-3
 LINE_RESOLUTION    = 1e-3
 TRIMMED_RESOLUTION = 1e-3
 FURTHER_CODES      = 3             # most codes measured beside code 0
+NULL_MARGIN        = 0.25          # a null this near a measured code needs no neighbour
 
 COMPARATOR_TRIM_BITS = 6
 CTLE_TRIM_BITS       = 5
@@ -808,8 +809,9 @@ class SlicePlan:
 class CharacterisationPlan(SlicePlan):
     """Every comparator at code 0, then at further codes near the one that nulls its offset.
 
-    A further code is added until one lies within a code of the null, or half a code where
-    the null lies beyond every measured code. A comparator's trim
+    Further codes are added until both codes beside the null are measured, because the
+    trim line has steps of up to twice its mean at the carries of the magnitude bits, and
+    a code interpolated across them was 2 mV off. A comparator's trim
     moves to its next code as soon as its last search ends, so that it has settled by the
     time the slice comes back to it.
     """
@@ -885,13 +887,19 @@ class CharacterisationPlan(SlicePlan):
             if code == known_code:
                 code += 1 if tap >= known else -1
             return code if abs(code) <= LARGEST_TRIM else None
-        # an extrapolated null must lie closer to a measured code than an interpolated one
+        # done once both codes beside the null are measured, or one lies on it
         target = null_code(list(points.items()), tap)
-        inside = min(points) <= target <= max(points)
-        if min(abs(code - target) for code in points) <= (1 if inside else 0.5):
+        below = [code for code in points if code <= target]
+        above = [code for code in points if code >= target]
+        if below and above and min(above) - max(below) <= 1:
             return None
-        code = int(np.clip(round(target), -LARGEST_TRIM, LARGEST_TRIM))
-        return None if code in points else code
+        if min(abs(code - target) for code in points) <= NULL_MARGIN:
+            return None
+        nearest = int(np.clip(math.floor(target), -LARGEST_TRIM, LARGEST_TRIM))
+        candidates = {nearest, min(nearest + 1, LARGEST_TRIM)}
+        missing = sorted((code for code in candidates if code not in points),
+                         key=lambda code: (abs(code - target), code))
+        return missing[0] if missing else None
 
     def thresholds(self):
         return {key: sorted(points.items()) for key, points in sorted(self.known.items())}
@@ -1057,8 +1065,12 @@ class Characterisation:
 
 
 def characterise(setting, seed, state=None, name=None):
-    """Operating point, and each comparator's threshold at code 0 and at the codes either side
-    of the one that nulls its offset, for one mismatch seed at the setting's corner."""
+    """Operating point, and each comparator's threshold at code 0 and at codes near the one
+    that nulls its offset, for one mismatch seed at the setting's corner.
+
+    state is a start state from start_state(), which one corner's seeds can share; without
+    it the two start runs are made here.
+    """
     before = cpu_seconds()
     name = name or f"seed_{seed}"
     lane = mismatch.draw(seed)

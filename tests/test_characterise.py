@@ -444,6 +444,7 @@ def test_characterisation_measures_the_codes_around_each_null(step, outer):
     assert not plan.failed
     measured = plan.thresholds()
     assert len(measured) == 28
+    hits = 0
     for (index, comparator), points in measured.items():
         codes = [code for code, _ in points]
         assert 0 in codes and len(codes) >= 2
@@ -451,11 +452,13 @@ def test_characterisation_measures_the_codes_around_each_null(step, outer):
             expected = thresholds[index, comparator - 1] + line(code, comparator)
             resolution = RES if code == 0 else characterise.LINE_RESOLUTION
             assert abs(value - expected) <= resolution / 2 + 1e-12
-        # a measured code lies within one of the best code
+        # the best code is measured, or one beside it where the null nearly meets a code
         best = best_code(thresholds[index, comparator - 1], line, comparator)
         assert min(abs(code - best) for code in codes) <= 1, (index, comparator, codes, best)
+        hits += best in codes
         assert len(points) <= 1 + characterise.FURTHER_CODES
-    assert conversions < 7 * 13
+    assert hits >= 26
+    assert conversions < 7 * 14
 
 
 def test_learned_step_follows_the_measured_lines():
