@@ -28,7 +28,7 @@ EDGE               = 15e-12
 FIRST_RISE         = 50e-12        # ph_0 crosses vdd/2 rising
 READ_LEAD          = 0.0           # pause at the start of a phase edge, a step boundary anyway
 STEP               = 1e-12
-MAX_STEP           = 3e-12         # the lane's step, which serves every corner
+MAX_STEP           = 3e-12         # the lane's step; 5 ps moved outer thresholds 1.75 mV inward
 BIAS_CURRENT       = 50e-6
 SPAN               = 2             # ladder span register default
 SOURCE_RESISTANCE  = 87            # CTLE load resistor of each side, times rscale
@@ -54,7 +54,9 @@ SEARCH_CONVERSIONS = 24            # most conversions one search may take
 
 # Resolution of each kind of search. The code-0 threshold gives the raw offset and
 # one end of the trim line, the further codes give the line where the trim lands,
-# and the trimmed thresholds are read as a bracket checked against the table.
+# and the trimmed thresholds are read as a bracket checked against the table. A
+# trimmed offset is taken at the bracket edge farther from its tap, so a 1 mV
+# bracket can overstate it by 1 mV against the 10 mV limit and never understate it.
 RAW_STEP           = 8e-3
 RAW_RESOLUTION     = 2e-3
 LINE_STEP          = 2e-3
