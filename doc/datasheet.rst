@@ -297,7 +297,46 @@ finish its first ABC pass in 15 minutes.
    * - lane_logic
      - 280,487 (plan: 35,000)
 
-5. Results
+5. Model, training and offsets
+------------------------------
+
+The model and lane benches share one sequence of steps (``model/lane_training.py``), run at
+each corner at the named mismatch seed 7001 (``delvtrand`` on one transistor of every input
+pair, 40 mV over the square root of the fin count). Two front-end runs on transistors choose
+the sampling phase and fit the held-value pulse. The same pulse-fit run, read at 32 bins of the
+last UI of each track window, gives the pulse at every phase of a UI, mapped to held values
+with a gain and offset fitted at the switch opening. A shared ngspice session then finds every
+comparator's threshold through the track switch, with four loaded slices searching at once and
+the input at the CTLE output common mode, at code 0 and at the codes either side of the one
+that nulls its offset. The CTLE output is taken at every trim code with the far end idle.
+lane_logic then runs under cocotb on the link model built from these tables, as the logic bench
+runs it, and its trims, alignment and taps are used by the estimate and, as static levels and
+decoder taps, by the transistor lane.
+
+The estimated BER is a model figure. At each phase the link uses the whole pulse (one
+pre-cursor and 14 post-cursors), the trimmed thresholds of the 28 comparators, the CTLE's
+residual offset, 1.5 mV rms of input-referred noise plus the hold capacitors' kT/C, both at the
+held value, and 0.015 UI rms of random jitter. Errors are counted with the noise and the jitter
+scaled up together until at least 100 occur, and Q^-1 of the error rate is fitted as a straight
+line in the inverse of the scale, with a free intercept, and read at a scale of 1. A phase is
+also rejected when 1e6 random symbols at the stated noise, or a de Bruijn sequence of order 16
+(the pulse table's whole span) without noise at each of the four slice alignments, gives an
+error. The taps and alignment stay at what the logic found at the nominal phase. The phase
+range is the run of passing phases around the nominal one, counted in steps of 1/32 UI. The
+bench also prints the range with the taps retrained at every phase.
+
+The eye at the track-and-hold output is measured by one function for the transistor lane and
+the model (``model/eye.py``). Only the last UI of each track window is folded. At each of the
+32 bins the post-cursor ISI of the three bits before the main cursor is removed with
+least-squares taps, and the inner opening gives the height at the sampling bin and the width
+where it stays positive. The model's samples come from its pulse table for the same symbols.
+
+The offset bench characterises the named seed and seeds 7002 to 7005 in the same way, lets
+lane_logic's calibration choose the trims on each seed's link model, and then measures every
+trimmed threshold through the track switch to a 1 mV bracket. The figure is the bracket edge
+farther from the tap.
+
+6. Results
 ----------
 
 The figures in the following table come from one ``.ci/run`` on a clean clone of commit

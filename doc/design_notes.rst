@@ -353,3 +353,32 @@ of it. Both still peak above 6 dB.
    held main cursor fell from 87 to 36 mV, the logic trained taps of 39, 30, 13 and 6, and no
    phase passed, frozen or retrained, so the model bench's phase_range falls to 0.
 
+
+6.5 Threshold searches: start-up sag and the cost of a conversion
+   The first threshold searches waited 60 conversions (15 ns, about 400 CPU-s a session)
+   because the ladder common mode sagged by about 15 mV at the start and recovered with a time
+   constant near 3 ns. The sag came from the comparators' reference gates, 2.2 fF behind
+   13 kohm each, charging from 0 V out of the tap decoupling. Every session now starts from the
+   state at the end of two short loaded runs made once per corner, with an operating point
+   solved around it, and the ladder common mode starts within 0.26 mV of its operating point.
+   Pauses fall on the clock-edge breakpoints (110 points a conversion, from 121), and the CTLE
+   trim table no longer carries the ladder (8.4 CPU-s a seed, from 25). A conversion of four
+   loaded slices still costs 5.8 to 8 CPU-s: 110 points, 3.8 Newton iterations each and about
+   1,900 BSIM-CMG instances, of which 24 of each comparator's 44 are static trim devices. A
+   5 ps maximum step cut the points to 73 but moved the outer thresholds by up to 1.75 mV, and
+   the tolerances and the integration method changed neither the points nor the iterations,
+   so the step stays at the lane's 3 ps and the model and offset benches stay above their CPU
+   budgets.
+
+6.6 Trim step at a magnitude carry
+   The comparator trim step is about 2.2 mV a code for comparator 4 and 3.8 to 4.3 mV for
+   comparators 1 and 7 at tt, because the two pairs sit unbalanced by the tap, and a step at a
+   magnitude carry can be twice the mean (seed 7004, slice 0, comparator 1: 7 mV from -3 to
+   -4 against 4.4 mV a code from 0 to -3). Interpolating across that carry left 4.6 mV after
+   trim, so the characterisation measures both codes beside each comparator's null, which
+   brought that seed to 2.7 mV for about 10% more conversions.
+
+6.7 A second ngspice start in one process
+   Loading the ngspice library a second time in one process lost the device models ("Unable
+   to find definition of model pmos_slvt"), so each process holds one library session and
+   reuses it.
