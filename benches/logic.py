@@ -42,6 +42,15 @@ def read_result(path):
     return result
 
 
+def run_test(runner, folder, case_path, result_path, name):
+    """One case of logic_tb on the lane_logic built in folder."""
+    runner.test(test_module="logic_tb", hdl_toplevel="lane_logic",
+                build_dir=str(folder / "sim_build"), test_dir=str(folder),
+                extra_env={"LOGIC_CASE": str(case_path), "LOGIC_RESULT": str(result_path)},
+                results_xml=str(folder / f"{name}.xml"), seed=1,
+                log_file=str(folder / f"{name}.log"))
+
+
 def main():
     from cocotb_tools.runner import get_runner
 
@@ -69,11 +78,7 @@ def main():
         result_path.unlink(missing_ok=True)
         before, wall = cpu_seconds(), time.time()
         try:
-            runner.test(test_module="logic_tb", hdl_toplevel="lane_logic",
-                        build_dir=str(folder / "sim_build"), test_dir=str(folder),
-                        extra_env={"LOGIC_CASE": str(path), "LOGIC_RESULT": str(result_path)},
-                        results_xml=str(folder / f"{name}.xml"), seed=1,
-                        log_file=str(folder / f"{name}.log"))
+            run_test(runner, folder, path, result_path, name)
         except (Exception, SystemExit) as problem:
             print(f"{name}: simulation failed: {problem}", file=sys.stderr)
         result = read_result(result_path)

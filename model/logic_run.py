@@ -207,11 +207,7 @@ def run_case(text, folder, name):
 
     runner = _runner(folder)
     try:
-        runner.test(test_module="logic_tb", hdl_toplevel="lane_logic",
-                    build_dir=str(folder / "sim_build"), test_dir=str(folder),
-                    extra_env={"LOGIC_CASE": str(case_path), "LOGIC_RESULT": str(result_path)},
-                    results_xml=str(folder / f"{name}.xml"), seed=1,
-                    log_file=str(folder / f"{name}.log"))
+        logic.run_test(runner, folder, case_path, result_path, name)
     except SystemExit:
         # a failed check ends the cocotb test, and the result file tells it from a crash
         pass

@@ -129,19 +129,28 @@ class PhasePulse:
         return self.table.main / self.held_main
 
 
-def characterise(waves, symbols, data_start, vdd, clock_start, pre=PRE, post=POST, ui=UI,
-                 bins=BINS, hold_read=eye.HOLD_READ, hold_prefix="", clock_prefix=""):
-    """Pulse table of a front-end run driven with symbols from data_start.
+@dataclasses.dataclass
+class Conversions:
+    """Samples of a run's conversions with the symbols each saw, mapped to held terms."""
+    times: np.ndarray
+    slices: np.ndarray
+    tracked: np.ndarray         # (bins, conversions), before the pedestal map
+    held: np.ndarray
+    held_pulse: np.ndarray
+    held_offset: float
+    main_delay: int
+    seen: np.ndarray            # symbols of the usable conversions, newest first
+    usable: np.ndarray
+    pedestal: PedestalMap
 
-    The main cursor's delay comes from the held-value fit. Tracked samples are mapped to held
-    terms with the pedestal map before the fit.
-    """
+
+def conversions(waves, times, slices, symbols, data_start, bins, depth, pre, ui=UI,
+                hold_read=eye.HOLD_READ, hold_prefix=""):
+    """Tracked and held samples of every conversion, the main cursor's delay from the
+    held-value fit, and the pedestal map fitted at the opening."""
     symbols = np.asarray(symbols)
-    times, slices = eye.switch_openings(waves, vdd, clock_start, ui, clock_prefix)
     tracked = eye.tracked_samples(waves, times, slices, ui, bins, hold_prefix)
     held = eye.held_values(waves, times, slices, hold_read, hold_prefix)
-
-    # main cursor from the held values
     try:
         held_pulse, held_offset = link.fit_pulse(times, held, symbols, data_start, HELD_SPAN, ui)
     except link.LinkError as fault:
@@ -150,17 +159,32 @@ def characterise(waves, symbols, data_start, vdd, clock_start, pre=PRE, post=POS
     if main_delay < pre:
         raise PhasePulseError(f"main cursor {main_delay} UI back leaves no room for {pre} pre-cursors")
 
-    # map and fit every bin
     newest = eye.main_symbols(times, data_start, main_delay, ui) + pre
-    seen, usable = eye.symbol_history(symbols, newest, pre + 1 + post)
+    seen, usable = eye.symbol_history(symbols, newest, depth)
     pedestal = fit_pedestal(tracked[-1, usable], held[usable])
-    phase_ui = eye.phase_grid(bins)
-    cursors, constant = fit_table(pedestal.apply(tracked[:, usable]), seen, phase_ui)
+    return Conversions(times=times, slices=slices, tracked=tracked, held=held,
+                       held_pulse=held_pulse, held_offset=float(held_offset),
+                       main_delay=main_delay, seen=seen, usable=usable, pedestal=pedestal)
 
+
+def characterise(waves, symbols, data_start, vdd, clock_start, pre=PRE, post=POST, ui=UI,
+                 bins=BINS, hold_read=eye.HOLD_READ, hold_prefix="", clock_prefix=""):
+    """Pulse table of a front-end run driven with symbols from data_start.
+
+    The main cursor's delay comes from the held-value fit. Tracked samples are mapped to held
+    terms with the pedestal map before the fit.
+    """
+    times, slices = eye.switch_openings(waves, vdd, clock_start, ui, clock_prefix)
+    run = conversions(waves, times, slices, symbols, data_start, bins, pre + 1 + post, pre, ui,
+                      hold_read, hold_prefix)
+
+    # fit every bin
+    phase_ui = eye.phase_grid(bins)
+    cursors, constant = fit_table(run.pedestal.apply(run.tracked[:, run.usable]), run.seen, phase_ui)
     table = PulseTable(phase_ui=phase_ui, cursors=cursors, constant=constant, pre=pre,
-                       main_delay=main_delay, rows=int(seen.shape[0]), pedestal=pedestal)
-    return PhasePulse(table=table, held_pulse=held_pulse, held_offset=float(held_offset),
-                      times=times, slices=slices, tracked=tracked, held=held)
+                       main_delay=run.main_delay, rows=int(run.seen.shape[0]), pedestal=run.pedestal)
+    return PhasePulse(table=table, held_pulse=run.held_pulse, held_offset=run.held_offset,
+                      times=times, slices=slices, tracked=run.tracked, held=run.held)
 
 
 # ------------------------------------------------------------------------------
@@ -202,21 +226,12 @@ def eye_agreement(waves, symbols, data_start, table, vdd, clock_start=None, time
     """
     if times is None:
         times, slices = eye.switch_openings(waves, vdd, clock_start, ui, clock_prefix)
-    tracked = eye.tracked_samples(waves, times, slices, ui, table.phase_ui.size, hold_prefix)
-    held = eye.held_values(waves, times, slices, hold_read, hold_prefix)
-    try:
-        held_pulse, _ = link.fit_pulse(times, held, symbols, data_start, HELD_SPAN, ui)
-    except link.LinkError as fault:
-        raise PhasePulseError(f"held-value fit failed: {fault}") from None
-    main_delay = int(np.argmax(held_pulse))
-
-    newest = eye.main_symbols(times, data_start, main_delay, ui) + table.pre
-    seen, usable = eye.symbol_history(symbols, newest, table.cursors.shape[1])
-    pedestal = fit_pedestal(tracked[-1, usable], held[usable])
-    transistor = eye.eye(pedestal.apply(tracked[:, usable]), seen, table.sampling_bin)
-    model = eye.eye(eye.model_samples(table, seen, offset), seen, table.sampling_bin)
-    return EyeAgreement(transistor=transistor, model=model, pedestal=pedestal,
-                        main_delay=main_delay, conversions=int(seen.shape[0]))
+    run = conversions(waves, times, slices, symbols, data_start, table.phase_ui.size,
+                      table.cursors.shape[1], table.pre, ui, hold_read, hold_prefix)
+    transistor = eye.eye(run.pedestal.apply(run.tracked[:, run.usable]), run.seen, table.sampling_bin)
+    model = eye.eye(eye.model_samples(table, run.seen, offset), run.seen, table.sampling_bin)
+    return EyeAgreement(transistor=transistor, model=model, pedestal=run.pedestal,
+                        main_delay=run.main_delay, conversions=int(run.seen.shape[0]))
 
 
 # ------------------------------------------------------------------------------
