@@ -4,12 +4,12 @@
 
 import dataclasses
 import re
-import resource
 from pathlib import Path
 
 import numpy as np
 
 from model import ber, characterise, front_end, link, logic_run, mismatch, phase_pulse, prbs, spice
+from model.characterise import cpu_seconds
 
 # ------------------------------------------------------------------------------
 # Stated conditions of the estimate
@@ -21,11 +21,6 @@ MODEL_SEED     = 21         # noise, jitter and data of the estimate
 
 # The 72-symbol pulse-fit run holds 53 fitted rows, two for each of 20 taps and a constant.
 RESIDUAL_SPAN  = 20
-
-
-def cpu_seconds():
-    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
 def corner_conditions(setting):
