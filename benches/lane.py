@@ -43,6 +43,12 @@ def lane_run(setting, trained, bits):
     waves = spice.read_raw(setting["folder"] / "lane.raw")
     spice.check_finished(waves, stop, "lane")
     return waves, stop
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -97,12 +103,14 @@ def model_bench(setting):
                 figures[f"phase_{label}_ui"] = (frozen.first_ui, frozen.last_ui)[result]
                 figures[f"pre_cursor_{label}"] = frozen.pre_cursor[result]
                 figures[f"tail_{label}"] = frozen.tail[result]
-        nominal = [phase for phase in frozen.phases if phase.offset == 0][0]
-        figures["nominal_log10_ber"] = nominal.estimate.log10_ber
         figures["sweep_cpu_s"] = frozen.cpu_s + retrained.cpu_s
         for phase in frozen.phases:
-            print(f"phase {phase.offset:+3d}/32: log10 BER {phase.estimate.log10_ber:8.2f}, "
-                  f"rejected {phase.rejection.rejected}")
+            # an estimate without two points of 100 errors has no extrapolation to print
+            estimate = phase.estimate.log10_ber
+            text = "no fit" if estimate is None else f"{estimate:8.2f}"
+            print(f"phase {phase.offset:+3d}/32: log10 BER {text}, rejected {phase.rejection.rejected}")
+            if phase.offset == 0 and estimate is not None:
+                figures["nominal_log10_ber"] = estimate
     figures["cpu_s"] = lane_training.cpu_seconds()
     print_figures(figures)
 

@@ -71,8 +71,10 @@ make lane          # signoff sim signoff/lane.toml lane --corner tt
 .ci/run            # installs make and time, then make ci: unit tests and signoff run
 ```
 
-`make lane` prints every lane figure, and then exits non-zero while the two eye rows, which
-need the model eye, are not yet printed, as `signoff/pending` lists.
+`make lane` characterises the front end and the comparators at the named mismatch seed, trains
+`lane_logic` on the link model built from them, runs the whole transistor lane with the trims
+and taps that the logic found, and prints every lane figure. `make bench BENCH=model` runs the
+model bench, which estimates the BER over the sampling phase after the same training.
 
 `make ci` is the test command. It runs the unit tests (`python3 -m pytest -q tests`), then
 `signoff run signoff/lane.toml` whole, then prints `signoff/pending` and the wall time and
@@ -85,6 +87,7 @@ against transistors).
 
 ## 4. Open items
 
-The lane runs with every trim at zero and every `delvtrand` at zero, so no mismatch is simulated
-in it yet. The model bench, the offset bench, the eye comparison and the flow are not built.
+The logic's OpenROAD flow and its eight rows, the layout fault, the doubled-wire margin study,
+the BER-against-SNR comparison and the plots other than the channel loss are not built. The
+lane, model and offset benches miss the plan's CPU budgets, and lane_logic its size budget.
 Every row and part that is not met or not built stands in `signoff/pending`, which CI prints.
