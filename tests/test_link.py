@@ -182,3 +182,9 @@ def test_best_phase_garbled():
     time = np.arange(0, 3e-9, 1e-12)
     with pytest.raises(link.LinkError):
         link.best_phase(time, np.zeros(10), np.ones(20), 0.5e-9, span=8, idle=4)
+
+
+def test_hold_noise_refuses_garbled_conditions():
+    for arguments in ((1.5, 0, 27), (1.5, -12, 27), (-0.1, 12, 27), (1.5, 12, -300)):
+        with pytest.raises(link.LinkError):
+            link.hold_noise_v(*arguments)
