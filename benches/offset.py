@@ -23,7 +23,7 @@ from model import characterise, lane_training, logic_run, mismatch, spice  # noq
 # Bench settings
 # ------------------------------------------------------------------------------
 SEEDS   = (mismatch.NAMED_SEED,) + mismatch.OFFSET_SEEDS
-WORKERS = 5                 # seeds simulated at once, one ngspice session each
+WORKERS = 2                 # seeds simulated at once, one ngspice session each
 EVERY   = characterise.EVERY
 
 

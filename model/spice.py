@@ -53,7 +53,15 @@ def write_spiceinit(folder):
     if not osdi.is_file():
         raise SpiceError(f"device model library missing: {osdi}")
     text = "set num_threads=1\nset ng_nomodcheck\nosdi " + str(osdi) + "\n"
-    (Path(folder) / ".spiceinit").write_text(text)
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    # Runs of several processes share a folder, and an ngspice that reads a file another
+    # process has just truncated starts without the device models, so the file is replaced
+    # whole.
+    fresh = path.with_name(f".spiceinit.{os.getpid()}")
+    fresh.write_text(text)
+    os.replace(fresh, path)
 
 
 def run(deck_text, folder, name, timeout_s=3600):

@@ -80,3 +80,25 @@ def test_signoff_corner_reads_the_bench_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "high")
     with pytest.raises(ValueError):
         spice.signoff_corner("lane")
+
+
+def test_spiceinit_is_written_once_and_whole(tmp_path):
+    spice.write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    text = path.read_text()
+    assert text.startswith("set num_threads=1\n") and "bsimcmg.osdi" in text
+    inode = path.stat().st_ino
+    spice.write_spiceinit(tmp_path)
+    assert path.stat().st_ino == inode and path.read_text() == text
+    # a stale file is replaced by a new one, never rewritten in place
+    path.write_text("set num_threads=4\n")
+    stale = path.stat().st_ino
+    spice.write_spiceinit(tmp_path)
+    assert path.read_text() == text and path.stat().st_ino != stale
+    assert sorted(item.name for item in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_spiceinit_without_device_models_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError):
+        spice.write_spiceinit(tmp_path)
