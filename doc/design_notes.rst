@@ -382,3 +382,12 @@ of it. Both still peak above 6 dB.
    Loading the ngspice library a second time in one process lost the device models ("Unable
    to find definition of model pmos_slvt"), so each process holds one library session and
    reuses it.
+
+6.8 Parallel seeds and a half-written .spiceinit
+   The first CI run of the offset bench lost seed 7002 at tt: its CTLE trim deck found no
+   device model ("Unknown model type bsimcmg_va"). Every ngspice run rewrote the folder's
+   .spiceinit in place, and the seeds run as parallel processes in one folder, so one ngspice
+   read the file while another process had just truncated it. The file is now written only
+   when it differs, through a new file that replaces the old one whole. Until then the run had
+   given a worst trimmed offset of 5.5 mV at tt (four seeds) and 5.61 mV at ss_hot (five
+   seeds), with the trims from the logic's calibration.
