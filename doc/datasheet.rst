@@ -340,11 +340,11 @@ farther from the tap.
 ----------
 
 The figures in the following table come from one ``.ci/run`` on a clean clone of commit
-b605da9 with an empty HOME. Analog figures are from the schematic (transistors with estimated
-wire loads), and logic figures from the RTL in Icarus. Values are given at tt / ss_hot /
-ff_cold where three appear, and each bench runs as
-``signoff sim signoff/lane.toml BENCH --corner CORNER``. The lane runs with every trim and
-every ``delvtrand`` at zero.
+e73b9dd with an empty HOME. Analog figures are from the schematic (transistors with estimated
+wire loads), model figures from the link model characterised on the schematic, and logic
+figures from the RTL in Icarus. Values are given at tt / ss_hot / ff_cold where three appear,
+and each bench runs as ``signoff sim signoff/lane.toml BENCH --corner CORNER``. The lane runs
+at the named mismatch seed 7001 with the trims and taps that lane_logic found on the model.
 
 .. list-table::
    :header-rows: 1
@@ -369,13 +369,48 @@ every ``delvtrand`` at zero.
      - <= 450 mVppd
      - bench source
      - ``lane``, every corner
-   * - PRBS7 errors, RTL decoder
+   * - PRBS7 errors, RTL decoder, named seed with the logic's trims and taps
      - 0 in 212 / 0 in 212 / 0 in 212 bits
      - 0 in >= 127 bits
      - transistors, pad to 1 GHz word; RTL decoder
      - ``lane``, 288 symbols
+   * - Eye height, model against transistors
+     - 0.84 / 0.04 / 2.53 %
+     - <= 20 %
+     - transistors and model, track-and-hold output
+     - ``lane``
+   * - Eye width, model against transistors
+     - 0.44 / 0.80 / 0.38 %
+     - <= 20 %
+     - transistors and model, track-and-hold output
+     - ``lane``
+   * - Sampling-phase range, estimated BER <= 1e-12
+     - 0.625 / 0.6875 / 0.6875 UI
+     - >= 0.25 UI (stretch 0.35)
+     - model estimate, taps frozen at the nominal phase
+     - ``model``
+   * - Phase range with taps retrained at every phase
+     - 0.8125 / 0.84375 / 0.84375 UI
+     - none
+     - model estimate
+     - ``model``
+   * - Worst comparator offset after trim
+     - 5.50 / 5.61 / 5.50 mV
+     - <= 10 mV
+     - transistors, 140 comparators of five seeds
+     - ``offset``
+   * - Worst comparator offset before trim
+     - 39 / 37 / 37 mV
+     - reported
+     - transistors
+     - ``offset``
+   * - Held-value residual to a 20-tap linear fit
+     - 1.18 / 1.40 / 1.00 mV rms
+     - watch
+     - transistors, 53 held values
+     - ``model``
    * - Analog energy, all blocks and clock buffers
-     - 0.436 pJ/bit at tt
+     - 0.438 pJ/bit at tt
      - <= 1 pJ/bit (stretch 0.6)
      - transistors
      - ``lane`` at tt
@@ -415,7 +450,7 @@ every ``delvtrand`` at zero.
      - transistors
      - ``slice_timing``
    * - Hold-node common mode before the fire
-     - 0.343 / 0.324 / 0.360 V
+     - 0.342 / 0.324 / 0.360 V
      - plan: 0.35 V +- 25 mV
      - transistors
      - ``lane``
@@ -435,10 +470,20 @@ every ``delvtrand`` at zero.
      - RTL
      - ``reset``
    * - Lane transient CPU per simulated bit
-     - 2.69 / 2.54 / 2.75 CPU-s
+     - 3.95 / 3.79 / 4.06 CPU-s, the machine shared with every other bench
      - plan: 2 CPU-s
      - ngspice, one thread
      - ``lane``
+   * - Model bench CPU time
+     - 999 / 955 / 1,193 CPU-s
+     - plan: 480 CPU-s
+     - ngspice, Icarus and the estimate
+     - ``model``
+   * - Offset bench CPU time, five seeds
+     - 4,058 / 4,021 / 4,250 CPU-s
+     - plan: 900 CPU-s
+     - ngspice and Icarus
+     - ``offset``
 
 The PRBS7 count is the number of bits compared in a noiseless transient, so it proves no low
 error rate. The logic bench's cases are the mission case at the link model's own seed 1 (0 errors in 33,792
@@ -446,3 +491,11 @@ decoded bits), a closed raw eye (12.6% of raw sign decisions wrong, 0 decoded er
 comparator offset beyond the trim range (failure code 1), a line that never leaves idle (code 6)
 and random far-end data (code 5). The figures that miss a plan budget are listed in
 ``signoff/pending`` with their reasons.
+
+The phase range runs from -0.219 to +0.375 UI around the nominal phase at tt (-0.281 to +0.375
+at ss_hot, -0.344 to +0.313 at ff_cold). At its late end the pre-cursor reaches 0.23 / 0.33 /
+0.42 of h0, and at its early end the tail beyond h3 reaches 0.11 / 0.15 / 0.08 of h0, both
+beyond the plan's allowance of 0.05 of h0. The estimate uses the whole pulse, so the range is
+judged with them. At the nominal phase the extrapolated BER lies far below the target (about
+1e-119 at tt), and 1e6 random symbols at the stated noise decode without error at every phase
+of the range.
