@@ -58,14 +58,18 @@ decoder taps that `lane_logic` found on the link model characterised at that see
 | Model bench CPU time | 999 / 955 / 1,193 CPU-s | plan: 480 CPU-s | ngspice, Icarus and the estimate | `model` bench |
 | Offset bench CPU time, five seeds | 4,058 / 4,021 / 4,250 CPU-s | plan: 900 CPU-s | ngspice and Icarus | `offset` bench |
 | Logic size, lane_logic | 280,487 cells | plan: 35,000 | Yosys, worst-case asap7 Liberty | `make cells` |
-| CI, unit tests and `signoff run` | FILL_CI | plan: 45 min, 200 CPU-min | 8 cores | `make ci` stage times |
+| CI, unit tests and `signoff run` | 4,989 s wall, 416.3 CPU-min (unit tests 71 s, 1.3 CPU-min) | plan: 45 min, 200 CPU-min | 8 cores | `make ci` stage times |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
 whole `signoff run`, which ended in SIGNOFF OPEN with 27 of 35 specification items met (all
-but the eight flow rows) and FILL_FAULTS. The CPU times of the lane, model and offset benches and
+but the eight flow rows) and all three planted faults caught. The CPU times of the lane, model and offset benches and
 the logic's size miss the plan's budgets (design notes, sections 3.7, 4.2 and 6.5). The lane's
 CPU rates above were taken with every bench of the run sharing the machine; alone, the lane
-transient ran at 2.5 to 2.75 CPU-s a bit in the CI run of b605da9.
+transient ran at 2.5 to 2.75 CPU-s a bit in the CI run of b605da9. CI passes the plan's 45
+minutes and 200 CPU-minutes in `signoff run`: the offset bench takes 206 CPU-minutes over the
+three corners, the lane 102, the model 52, and the CTLE fault's model reruns about 45. The
+offset and model benches are long because a conversion of four loaded slices costs 6 to 8
+CPU-s in ngspice, which a coarser step cannot cut without moving the thresholds.
 
 ## 3. Running it
 
