@@ -298,7 +298,11 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    half an LSB (15 mV) of quantisation on every sample, and the tail beyond h3 (6.9 mV, 0.086
    of h0) and the pre-cursor (1.5 mV) are not in the trellis. The model bench's phase sweep
    judges exactly this, so the figure is kept as an early sign that the 1e-12 estimate will be
-   tight at tt.
+   tight at tt. In the CI run of e73b9dd the model bench, on the whole pulse of each corner
+   with the logic's taps, decoded 1e6 random symbols at the stated noise without an error at
+   every phase inside the range, and the range came to 0.625 UI at tt. The decoder bench's one
+   error belongs to its older typed pulse (commit f6d910c) and its own training, which were not
+   examined further.
 
 5. Crossed corners
 ------------------

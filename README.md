@@ -46,6 +46,7 @@ decoder taps that `lane_logic` found on the link model characterised at that see
 | Analog energy, all blocks and clock buffers | 0.438 pJ/bit at tt | <= 1 pJ/bit (stretch 0.6) | transistors | `lane` bench at tt |
 | CTLE peaking at 8 GHz over DC | 9.36 / 7.79 / 9.59 dB | >= 5 dB | transistors | `ctle` bench |
 | CTLE peaking, passives at 0.85 and 1.15, the lower | 8.53 / 6.00 / 9.59 dB | >= 5 dB (own row) | transistors | `ctle_crossed` bench |
+| CTLE output pole, four loaded slices | 12.8 / 10.4 / 15.4 GHz | plan: > 10 GHz at ss_hot | transistors | `ctle` bench |
 | Comparator, 10 mV to SR latch output | 38.4 / 53.0 / 29.0 ps | <= 80 ps | transistors | `comparator` bench |
 | First-rank setup margin | 79.7 / 40.3 / 103.2 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
 | First-rank hold margin | 87.4 / 95.9 / 81.9 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
@@ -62,8 +63,8 @@ decoder taps that `lane_logic` found on the link model characterised at that see
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
 whole `signoff run`, which ended in SIGNOFF OPEN with 27 of 35 specification items met (all
-but the eight flow rows) and all three planted faults caught. The CPU times of the lane, model and offset benches and
-the logic's size miss the plan's budgets (design notes, sections 3.7, 4.2 and 6.5). The lane's
+but the eight flow rows) and all three planted faults caught. The CPU times of the lane, model
+and offset benches and the logic's size miss the plan's budgets (design notes, sections 3.7, 4.2 and 6.5). The lane's
 CPU rates above were taken with every bench of the run sharing the machine; alone, the lane
 transient ran at 2.5 to 2.75 CPU-s a bit in the CI run of b605da9. CI passes the plan's 45
 minutes and 200 CPU-minutes in `signoff run`: the offset bench takes 206 CPU-minutes over the
