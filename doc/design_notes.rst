@@ -404,3 +404,10 @@ of it. Both still peak above 6 dB.
    when it differs, through a new file that replaces the old one whole. Until then the run had
    given a worst trimmed offset of 5.5 mV at tt (four seeds) and 5.61 mV at ss_hot (five
    seeds), with the trims from the logic's calibration.
+
+6.9 Eye width after ISI removal
+   With the post-cursor ISI of three bits removed at every bin, the eye stays open over 0.97
+   to 0.98 of a UI on transistors and model alike, and closes only where the main cursor moves
+   from one symbol to the next. The width agreement is therefore met by a wide margin almost
+   regardless of the front end, and the height agreement and the phase range carry the real
+   comparison of model and transistors.
