@@ -6,7 +6,6 @@ import ctypes
 import ctypes.util
 import dataclasses
 import math
-import os
 import re
 import resource
 from collections import deque
@@ -375,10 +374,7 @@ class SharedSpice:
         self._print = _PRINT(self._on_print)
         self._exit = _EXIT(self._on_exit)
         self.library.ngSpice_Init(self._print, None, self._exit, None, None, None, None)
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-        osdi = pdk / "asap7/models/osdi/bsimcmg.osdi"
-        if not osdi.is_file():
-            raise SpiceError(f"device model library missing: {osdi}")
+        osdi = spice.device_library()
         for text in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", f"osdi {osdi}"):
             self.command(text)
 

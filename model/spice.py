@@ -47,12 +47,16 @@ def signoff_corner(bench):
         raise SystemExit(f"{bench}: {missing} is not set; run through signoff") from None
 
 
-def write_spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
+def device_library():
+    """The kit's compiled BSIM-CMG library, which every ngspice run loads."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     if not osdi.is_file():
         raise SpiceError(f"device model library missing: {osdi}")
-    text = "set num_threads=1\nset ng_nomodcheck\nosdi " + str(osdi) + "\n"
+    return osdi
+
+
+def write_spiceinit(folder):
+    text = "set num_threads=1\nset ng_nomodcheck\nosdi " + str(device_library()) + "\n"
     path = Path(folder) / ".spiceinit"
     if path.is_file() and path.read_text() == text:
         return
