@@ -344,18 +344,20 @@ of it. Both still peak above 6 dB.
    not 1, because the hold node keeps following the input for 8 to 10 ps after ckb crosses
    vdd/2, so the map carries the aperture and not a pedestal. The offset is only 0.1 to 0.2 mV.
    At the opening phase the mapped table's main cursor lies within 1.6% of the held-value fit.
+   These figures come from the tt pulse-fit run of the CI run of b605da9 (schematic).
 
 6.2 CTLE trim judged from the balance point
    The logic's CTLE search does not aim at a zero offset. It aims at the level where the four
-   trimmed zero-threshold comparators read high half the time, which on the first
-   characterised table lay at -2.38 mV, so a check against zero failed by 2.1 mV while the
+   trimmed zero-threshold comparators read high half the time, which on the typed table of
+   tests/cases/characterised_tt.json lay at -2.38 mV, so a check against zero failed by 2.1 mV while the
    search worked as designed. The logic bench now judges the CTLE trim against that balance
    point, taken with the case's noise.
 
 6.3 Retrained alignment between two equal cursors
    With the taps retrained at every phase, phases 0.34 to 0.47 UI early fail training or
    decoding. There the pulse has two nearly equal cursors (53.3 and 55.1 mV on the tt table),
-   and the alignment puts h0 on the later one by the largest single correlation, which leaves
+   and the alignment puts h0 on the later one by the largest single correlation (model, on
+   the tt pulse table fitted from the CI run of b605da9), which leaves
    a pre-cursor near h0 that four taps cannot take. The row is judged with the taps frozen at
    the nominal phase, so this limits only the retrained range, which the model bench prints
    beside it.
@@ -364,11 +366,14 @@ of it. Both still peak above 6 dB.
    The planted ctle_degeneration fault writes the 1.4 pF degeneration capacitor as 1.4 fF,
    which moves the zero a thousand times higher. On a tt front-end run with the fault the
    held main cursor fell from 87 to 36 mV, the logic trained taps of 39, 30, 13 and 6, and no
-   phase passed, frozen or retrained, so the model bench's phase_range falls to 0.
+   phase passed, frozen or retrained (model, on a tt front-end run of the b605da9 cells with
+   the fault applied). In the fault run of the CI run of e73b9dd the model bench gave 0.1875 UI
+   at tt and 0 at ss_hot, so the fault fails phase_range.
 
 
 6.5 Threshold searches: start-up sag and the cost of a conversion
-   The first threshold searches waited 60 conversions (15 ns, about 400 CPU-s a session)
+   The figures of this section come from threshold runs at tt on the schematic while the
+   searches were developed, outside CI. The first threshold searches waited 60 conversions (15 ns, about 400 CPU-s a session)
    because the ladder common mode sagged by about 15 mV at the start and recovered with a time
    constant near 3 ns. The sag came from the comparators' reference gates, 2.2 fF behind
    13 kohm each, charging from 0 V out of the tap decoupling. Every session now starts from the
@@ -384,7 +389,8 @@ of it. Both still peak above 6 dB.
    budgets.
 
 6.6 Trim step at a magnitude carry
-   The comparator trim step is about 2.2 mV a code for comparator 4 and 3.8 to 4.3 mV for
+   In threshold runs at tt on the schematic, outside CI, the comparator trim step is about
+   2.2 mV a code for comparator 4 and 3.8 to 4.3 mV for
    comparators 1 and 7 at tt, because the two pairs sit unbalanced by the tap, and a step at a
    magnitude carry can be twice the mean (seed 7004, slice 0, comparator 1: 7 mV from -3 to
    -4 against 4.4 mV a code from 0 to -3). Interpolating across that carry left 4.6 mV after

@@ -58,7 +58,7 @@ decoder taps that `lane_logic` found on the link model characterised at that see
 | Lane bench CPU time, whole bench | 2,052 / 1,956 / 2,140 CPU-s | plan: 900 CPU-s | ngspice and Icarus | `lane` bench |
 | Model bench CPU time | 999 / 955 / 1,193 CPU-s | plan: 480 CPU-s | ngspice, Icarus and the estimate | `model` bench |
 | Offset bench CPU time, five seeds | 4,058 / 4,021 / 4,250 CPU-s | plan: 900 CPU-s | ngspice and Icarus | `offset` bench |
-| Logic size, lane_logic | 280,487 cells | plan: 35,000 | Yosys, worst-case asap7 Liberty | `make cells` |
+| Logic size, lane_logic | 280,487 cells | plan: 35,000 | Yosys, worst-case asap7 Liberty | `make cells` at commit df47486, not in CI |
 | CI, unit tests and `signoff run` | 4,989 s wall, 416.3 CPU-min (unit tests 71 s, 1.3 CPU-min) | plan: 45 min, 200 CPU-min | 8 cores | `make ci` stage times |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
