@@ -84,33 +84,65 @@ def training_figures(trained):
 
 def model_bench(setting):
     """Characterisation, training and the estimated BER over the sampling phase."""
+    ber = lane_training.ber
     trained = lane_training.train(setting)
     figures = training_figures(trained)
-    figures.update({"ber_target": lane_training.ber.TARGET, "rj_ui_rms": lane_training.RJ_UI,
-                    "noise_mv_rms": lane_training.INPUT_NOISE_MV,
+    figures.update({"ber_target": ber.TARGET, "ber_allowance": ber.ALLOWANCE,
+                    "rj_ui_rms": lane_training.RJ_UI, "noise_mv_rms": lane_training.INPUT_NOISE_MV,
                     "hold_noise_mv_rms": 1e3 * trained.noise_v})
     if not trained.found.ok or trained.found.taps is None:
         # a lane that cannot train has no phase that works
         print(f"model: the logic ended training with {trained.found.failure}", file=sys.stderr)
         figures["phase_range_ui"] = 0.0
+        figures["cpu_s"] = lane_training.cpu_seconds()
+        print_figures(figures)
+        return
+
+    # phase sweeps, judged on ten times the estimate
+    frozen = lane_training.phase_sweep(trained)
+    retrained = lane_training.phase_sweep(trained, retrain=True)
+    figures["phase_range_ui"] = frozen.range_ui
+    figures["phase_range_without_allowance_ui"] = frozen.range_without_allowance_ui
+    figures["phase_range_retrained_ui"] = retrained.range_ui
+    for label, result in (("first", 0), ("last", 1)):
+        if frozen.first_ui is not None:
+            figures[f"phase_{label}_ui"] = (frozen.first_ui, frozen.last_ui)[result]
+            figures[f"pre_cursor_{label}"] = frozen.pre_cursor[result]
+            figures[f"tail_{label}"] = frozen.tail[result]
+        if frozen.first_without_allowance_ui is not None:
+            figures[f"phase_{label}_without_allowance_ui"] = (
+                frozen.first_without_allowance_ui, frozen.last_without_allowance_ui)[result]
+    figures["sweep_cpu_s"] = frozen.cpu_s + retrained.cpu_s
+    for phase in frozen.phases:
+        # an estimate without two points of 100 errors has no extrapolation to print
+        estimate = phase.estimate.log10_ber
+        text = "no fit" if estimate is None else f"{estimate:8.2f}"
+        print(f"phase {phase.offset:+3d}/32: log10 BER {text}, rejected {phase.rejection.rejected}, "
+              f"in range {phase.passed(allowance=frozen.allowance)}, without allowance {phase.passed()}")
+        if phase.offset == 0 and estimate is not None:
+            figures["nominal_log10_ber"] = estimate
+    ber.write_bathtub(setting["folder"] / "bathtub.csv", frozen, setting["name"])
+
+    # direct counts against the extrapolation
+    comparisons = ber.compare_range(lane_training.estimate_link(trained),
+                                    trained.phases.table.sampling_bin, lane_training.MODEL_SEED,
+                                    frozen)
+    for label, count in comparisons.items():
+        figures.update({f"count_ratio_{label}": count.ratio, f"count_errors_{label}": count.errors,
+                        f"count_symbols_{label}": count.bits, f"count_scale_{label}": count.scale,
+                        f"count_decades_{label}": count.decades,
+                        f"count_log10_estimate_{label}": count.log10_estimate})
+        print(f"count at phase {count.offset:+d}/32: {count.errors} errors in {count.bits} symbols "
+              f"at {count.scale:.3f} times the noise and jitter, estimate 1e{count.log10_estimate:.2f}, "
+              f"ratio {count.ratio:.3g}")
+        if not count.enough:
+            print(f"count at phase {count.offset:+d}/32 has fewer than {count.min_errors} errors, "
+                  f"so its ratio is rough")
+    if comparisons:
+        figures["count_ratio_worst"] = ber.worst_ratio(comparisons.values()).ratio
     else:
-        frozen = lane_training.phase_sweep(trained)
-        retrained = lane_training.phase_sweep(trained, retrain=True)
-        figures["phase_range_ui"] = frozen.range_ui
-        figures["phase_range_retrained_ui"] = retrained.range_ui
-        for label, result in (("first", 0), ("last", 1)):
-            if frozen.first_ui is not None:
-                figures[f"phase_{label}_ui"] = (frozen.first_ui, frozen.last_ui)[result]
-                figures[f"pre_cursor_{label}"] = frozen.pre_cursor[result]
-                figures[f"tail_{label}"] = frozen.tail[result]
-        figures["sweep_cpu_s"] = frozen.cpu_s + retrained.cpu_s
-        for phase in frozen.phases:
-            # an estimate without two points of 100 errors has no extrapolation to print
-            estimate = phase.estimate.log10_ber
-            text = "no fit" if estimate is None else f"{estimate:8.2f}"
-            print(f"phase {phase.offset:+3d}/32: log10 BER {text}, rejected {phase.rejection.rejected}")
-            if phase.offset == 0 and estimate is not None:
-                figures["nominal_log10_ber"] = estimate
+        print("model: no phase has a fit to count against", file=sys.stderr)
+    figures["count_cpu_s"] = sum(count.cpu_s for count in comparisons.values())
     figures["cpu_s"] = lane_training.cpu_seconds()
     print_figures(figures)
 

@@ -2,9 +2,11 @@
 # ber.py    error-rate estimate and sampling-phase sweep
 # ==============================================================================
 
+import csv
 import dataclasses
 import functools
 import math
+import sys
 import time
 
 import numba
@@ -20,6 +22,7 @@ COMPARATORS      = 7
 MIN_TAPS         = PRE + 13     # pre-cursor, main cursor and 12 post-cursors
 
 TARGET           = 1e-12
+ALLOWANCE        = 10.0         # the range is judged on the estimate times this
 MIN_ERRORS       = 100
 LADDER           = (16.0, 12.0, 10.0, 8.0, 7.0, 6.0, 5.0, 4.0, 3.5, 3.0, 2.5, 2.25, 2.0, 1.75,
                     1.5, 1.25)
@@ -31,6 +34,12 @@ PATTERN_ORDER    = 12           # least de Bruijn order of the noise-free patter
 FIRST_CHUNK      = 1 << 14
 LAST_CHUNK       = 1 << 19
 
+# Count against the estimate, 1.5 decades below the last fitted point
+COMPARE_DECADES  = 1.5
+COMPARE_PREDICTED = 40          # errors the fit predicts for the count
+COMPARE_ERRORS   = 20           # fewer counted leave a rough ratio
+COMPARE_SYMBOLS  = 1 << 25
+
 # Jitter draws are clipped at this many sigma, so the interpolated rows stay within a table
 # built around the phase. At 6 sigma the clip moves one conversion in 5e8.
 JITTER_CLIP      = 6.0
@@ -39,6 +48,7 @@ JITTER_CLIP      = 6.0
 STREAM_LADDER    = 1
 STREAM_RANDOM    = 2
 STREAM_TRAINING  = 3
+STREAM_COMPARE   = 4
 
 
 class BerError(ValueError):
@@ -300,6 +310,8 @@ class Estimate:
     q_factor: float | None
     points: tuple
     used: tuple
+    intercept: float | None = None
+    slope: float | None = None
 
     @property
     def log10_ber(self):
@@ -312,6 +324,26 @@ class Estimate:
     def meets(self, target=TARGET):
         return self.q_factor is not None and self.q_factor >= q_inverse(target)
 
+    def log10_ber_at(self, scale):
+        """The fitted curve at noise and jitter times scale."""
+        self._check_fit()
+        return log10_q(self.intercept + self.slope / float(scale))
+
+    def scale_at(self, log10_ber):
+        """Scale at which the fitted curve gives 10^log10_ber."""
+        self._check_fit()
+        excess = q_inverse(10.0 ** log10_ber) - self.intercept
+        if self.slope <= 0 or excess <= 0:
+            raise BerError(f"the fit (intercept {self.intercept:.3g}, slope {self.slope:.3g}) "
+                           f"never reaches 1e{log10_ber:.2f} at a positive scale")
+        return self.slope / excess
+
+    def _check_fit(self):
+        if self.intercept is None or self.slope is None:
+            raise BerError("the estimate holds no fitted curve")
+        if not (math.isfinite(self.intercept) and math.isfinite(self.slope)):
+            raise BerError("the fitted curve is not finite")
+
 
 def extrapolate(points, min_errors=MIN_ERRORS, fit_points=FIT_POINTS):
     """Gaussian-tail fit with a free intercept on the lowest scales with enough errors."""
@@ -323,7 +355,8 @@ def extrapolate(points, min_errors=MIN_ERRORS, fit_points=FIT_POINTS):
     inverse_scale = np.array([1.0 / point.scale for point in used])
     q = np.array([q_inverse(point.rate) for point in used])
     slope, intercept = np.polyfit(inverse_scale, q, 1)
-    return Estimate(q_factor=float(intercept + slope), points=tuple(points), used=used)
+    return Estimate(q_factor=float(intercept + slope), points=tuple(points), used=used,
+                    intercept=float(intercept), slope=float(slope))
 
 
 def estimate(link, index, taps_q, lag, seed, ladder=LADDER, max_symbols=MAX_SYMBOLS,
@@ -483,12 +516,14 @@ class PhaseResult:
     estimate: Estimate
     rejection: Rejection
 
-    def passed(self, target=TARGET):
-        return self.estimate.meets(target) and not self.rejection.rejected
+    def passed(self, target=TARGET, allowance=1.0):
+        """Not rejected, and the estimate times allowance at most target."""
+        return self.estimate.meets(target / allowance) and not self.rejection.rejected
 
 
 @dataclasses.dataclass(frozen=True)
 class Sweep:
+    """Phases of a sweep and the range judged with the allowance, beside the range without it."""
     phases: tuple
     range_ui: float
     first_ui: float | None
@@ -497,20 +532,34 @@ class Sweep:
     tail: tuple
     retrained: bool
     cpu_s: float
+    allowance: float = 1.0
+    range_without_allowance_ui: float = 0.0
+    first_without_allowance_ui: float | None = None
+    last_without_allowance_ui: float | None = None
+
+
+def range_ends(phases, target=TARGET, allowance=1.0):
+    """Positions of the first and last phase of the range around the middle phase, or None."""
+    return phase_range([phase.passed(target, allowance) for phase in phases], len(phases) // 2)
 
 
 def sweep(link, nominal, seed, taps_q=None, lag=0, retrain=False, target=TARGET,
-          random_count=RANDOM_SYMBOLS, training_count=TRAINING_SYMBOLS, **options):
+          allowance=ALLOWANCE, random_count=RANDOM_SYMBOLS, training_count=TRAINING_SYMBOLS,
+          **options):
     """Estimate and rejection at the 32 phases from -16 to +15 steps around grid index nominal.
 
     Frozen, every phase decodes with the taps and lag of the nominal phase. Retrained, each
     phase trains its own, and a phase without a clear correlation peak is rejected. The range
-    counts the passing phases around the nominal one at 1/32 UI each.
+    counts the passing phases around the nominal one at 1/32 UI each, with the estimate
+    multiplied by allowance, and the range without it is kept beside.
     """
     started = time.process_time()
     nominal = int(nominal)
     if not 0 <= nominal < STEPS_PER_UI:
         raise BerError(f"nominal index {nominal} lies outside the grid")
+    allowance = float(allowance)
+    if not (math.isfinite(allowance) and allowance >= 1):
+        raise BerError(f"the allowance must be a finite factor of at least 1, got {allowance}")
     if not retrain:
         if taps_q is None:
             raise BerError("a frozen sweep needs the taps of the nominal phase")
@@ -532,17 +581,25 @@ def sweep(link, nominal, seed, taps_q=None, lag=0, retrain=False, target=TARGET,
                                    lag=int(lag), taps_q=tuple(int(t) for t in taps_q),
                                    estimate=found, rejection=rejection))
 
-    ends = phase_range([result.passed(target) for result in results], STEPS_PER_UI // 2)
+    # range without the allowance, a watch figure
+    bare = range_ends(results, target)
+    watch = {"allowance": allowance}
+    if bare is not None:
+        watch.update(range_without_allowance_ui=(bare[1] - bare[0] + 1) / STEPS_PER_UI,
+                     first_without_allowance_ui=results[bare[0]].phase_ui,
+                     last_without_allowance_ui=results[bare[1]].phase_ui)
+
+    ends = range_ends(results, target, allowance)
     if ends is None:
         return Sweep(phases=tuple(results), range_ui=0.0, first_ui=None, last_ui=None,
                      pre_cursor=(), tail=(), retrained=retrain,
-                     cpu_s=time.process_time() - started)
+                     cpu_s=time.process_time() - started, **watch)
     fractions = [cursor_fractions(pulse_row(link.pulses, nominal + results[end].offset),
                                   results[end].lag) for end in ends]
     return Sweep(phases=tuple(results), range_ui=(ends[1] - ends[0] + 1) / STEPS_PER_UI,
                  first_ui=results[ends[0]].phase_ui, last_ui=results[ends[1]].phase_ui,
                  pre_cursor=tuple(f[0] for f in fractions), tail=tuple(f[1] for f in fractions),
-                 retrained=retrain, cpu_s=time.process_time() - started)
+                 retrained=retrain, cpu_s=time.process_time() - started, **watch)
 
 
 def both_modes(link, nominal, seed, taps_q, lag=0, **options):
@@ -550,3 +607,187 @@ def both_modes(link, nominal, seed, taps_q, lag=0, **options):
     frozen = sweep(link, nominal, seed, taps_q=taps_q, lag=lag, **options)
     retrained = sweep(link, nominal, seed, retrain=True, **options)
     return frozen, retrained
+
+
+# ------------------------------------------------------------------------------
+# Count against the estimate
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Comparison:
+    """Direct count at a scale where the fit lies some decades below its last point."""
+    offset: int
+    scale: float
+    decades: float              # below the rate of the last fitted point
+    log10_estimate: float       # the fitted curve at scale
+    errors: int
+    bits: int
+    min_errors: int = COMPARE_ERRORS
+    cpu_s: float = 0.0
+
+    @property
+    def rate(self):
+        return self.errors / self.bits
+
+    @property
+    def ratio(self):
+        """Count over estimate, above 1 where the estimate is low."""
+        return self.rate / 10.0 ** self.log10_estimate
+
+    @property
+    def enough(self):
+        return self.errors >= self.min_errors
+
+
+def compare(link, index, taps_q, lag, found, seed, decades=COMPARE_DECADES,
+            predicted_errors=COMPARE_PREDICTED, min_errors=COMPARE_ERRORS,
+            max_symbols=COMPARE_SYMBOLS, offset=0):
+    """Errors counted at the scale where the estimate's fit lies decades below its last point.
+
+    Noise and jitter are scaled together, as on the ladder. The count runs for as many
+    symbols as the fit needs to predict predicted_errors, at most max_symbols, so a low
+    estimate shows as a surplus of errors. A count below min_errors is marked as short.
+    """
+    if found.q_factor is None or len(found.used) < 2:
+        raise BerError("a phase without a fitted estimate has nothing to compare")
+    decades = float(decades)
+    if not (math.isfinite(decades) and decades > 0):
+        raise BerError(f"the count must lie a positive number of decades below, got {decades}")
+    if min(int(predicted_errors), int(min_errors), int(max_symbols)) < 1:
+        raise BerError("the count needs at least one error predicted and one symbol")
+    started = time.process_time()
+    last = min(found.used, key=lambda point: point.scale)
+    scale = found.scale_at(math.log10(last.rate) - decades)
+    predicted = found.log10_ber_at(scale)
+    symbols = min(math.ceil(int(predicted_errors) / 10.0 ** predicted), int(max_symbols))
+    rng = _generator(seed, STREAM_COMPARE, index)
+    errors, bits = run_random(link, index, taps_q, lag, scale, rng, symbols, sys.maxsize)
+    return Comparison(offset=int(offset), scale=float(scale),
+                      decades=math.log10(last.rate) - predicted, log10_estimate=predicted,
+                      errors=errors, bits=bits, min_errors=int(min_errors),
+                      cpu_s=time.process_time() - started)
+
+
+def compare_range(link, nominal, seed, swept, **options):
+    """Counts at the first phase of the judged range, the nominal phase and the last one.
+
+    Without a range only the nominal phase is counted, and a phase without a fit is skipped.
+    Returns a mapping of "first", "nominal" and "last" to comparisons.
+    """
+    phases = {phase.offset: phase for phase in swept.phases}
+    if 0 not in phases:
+        raise BerError("the sweep holds no nominal phase")
+    chosen = {"nominal": 0}
+    if swept.first_ui is not None:
+        step = 1 / STEPS_PER_UI
+        chosen["first"] = round((swept.first_ui - phases[0].phase_ui) / step)
+        chosen["last"] = round((swept.last_ui - phases[0].phase_ui) / step)
+    comparisons = {}
+    for label in ("first", "nominal", "last"):
+        if label not in chosen or phases[chosen[label]].estimate.q_factor is None:
+            continue
+        phase = phases[chosen[label]]
+        comparisons[label] = compare(link, int(nominal) + phase.offset, phase.taps_q, phase.lag,
+                                     phase.estimate, seed, offset=phase.offset, **options)
+    return comparisons
+
+
+def worst_ratio(comparisons):
+    """The comparison whose count stands highest over its estimate."""
+    comparisons = list(comparisons)
+    if not comparisons:
+        raise BerError("no comparison to pick from")
+    return max(comparisons, key=lambda comparison: comparison.ratio)
+
+
+# ------------------------------------------------------------------------------
+# Bathtub table
+# ------------------------------------------------------------------------------
+
+BATHTUB_COLUMNS = ("corner", "offset", "phase_ui", "log10_ber", "rejected", "allowance",
+                   "first_ui", "last_ui", "first_without_allowance_ui",
+                   "last_without_allowance_ui")
+
+
+def write_bathtub(path, swept, corner):
+    """Every phase of a sweep with its estimate, and the range's ends on every row."""
+    ends = [swept.first_ui, swept.last_ui, swept.first_without_allowance_ui,
+            swept.last_without_allowance_ui]
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(BATHTUB_COLUMNS)
+        for phase in swept.phases:
+            estimate = phase.estimate.log10_ber
+            writer.writerow([corner, phase.offset, f"{phase.phase_ui:.6f}",
+                             "" if estimate is None else f"{estimate:.4f}",
+                             int(phase.rejection.rejected), f"{swept.allowance:g}"]
+                            + ["" if end is None else f"{end:.6f}" for end in ends])
+
+
+@dataclasses.dataclass(frozen=True)
+class Bathtub:
+    corner: str
+    offset: np.ndarray
+    phase_ui: np.ndarray
+    log10_ber: np.ndarray       # nan where a phase has no fit
+    rejected: np.ndarray
+    allowance: float
+    ends: tuple                 # (first, last) with the allowance, or None
+    ends_without_allowance: tuple
+
+
+def read_bathtub(path):
+    """A bathtub table as written by write_bathtub, checked whole."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.reader(stream))
+    except OSError as fault:
+        raise BerError(f"bathtub table {path} cannot be read: {fault}") from None
+    if not rows or tuple(rows[0]) != BATHTUB_COLUMNS:
+        raise BerError(f"bathtub table {path} lacks the header {','.join(BATHTUB_COLUMNS)}")
+    body = rows[1:]
+    if len(body) != STEPS_PER_UI or any(len(row) != len(BATHTUB_COLUMNS) for row in body):
+        raise BerError(f"bathtub table {path} must hold {STEPS_PER_UI} full rows")
+
+    def number(text, blank_ok=False):
+        if text == "" and blank_ok:
+            return math.nan
+        try:
+            value = float(text)
+        except ValueError:
+            raise BerError(f"bathtub table {path} holds {text!r} where a number belongs") from None
+        if not math.isfinite(value):
+            raise BerError(f"bathtub table {path} holds a value that is not finite")
+        return value
+
+    columns = {name: [row[k] for row in body] for k, name in enumerate(BATHTUB_COLUMNS)}
+    for name in ("corner", "allowance") + BATHTUB_COLUMNS[6:]:
+        if len(set(columns[name])) != 1:
+            raise BerError(f"bathtub table {path} changes {name} between rows")
+    if not columns["corner"][0]:
+        raise BerError(f"bathtub table {path} names no corner")
+    offset = np.array([number(text) for text in columns["offset"]])
+    if not np.array_equal(offset, np.arange(-STEPS_PER_UI // 2, STEPS_PER_UI // 2)):
+        raise BerError(f"bathtub table {path} must step through offsets -16 to +15")
+    phase_ui = np.array([number(text) for text in columns["phase_ui"]])
+    if np.abs(np.diff(phase_ui) - 1 / STEPS_PER_UI).max() > 1e-5:
+        raise BerError(f"bathtub table {path} phases must rise by 1/{STEPS_PER_UI} UI")
+    if set(columns["rejected"]) - {"0", "1"}:
+        raise BerError(f"bathtub table {path} marks a rejection other than 0 or 1")
+    allowance = number(columns["allowance"][0])
+    if allowance < 1:
+        raise BerError(f"bathtub table {path} has an allowance below 1")
+
+    def pair(first, last):
+        first, last = (number(columns[name][0], blank_ok=True) for name in (first, last))
+        if math.isnan(first) != math.isnan(last) or (not math.isnan(first) and last < first):
+            raise BerError(f"bathtub table {path} has a garbled range")
+        return None if math.isnan(first) else (first, last)
+
+    return Bathtub(corner=columns["corner"][0], offset=offset.astype(int), phase_ui=phase_ui,
+                   log10_ber=np.array([number(text, blank_ok=True)
+                                       for text in columns["log10_ber"]]),
+                   rejected=np.array([text == "1" for text in columns["rejected"]]),
+                   allowance=allowance, ends=pair("first_ui", "last_ui"),
+                   ends_without_allowance=pair("first_without_allowance_ui",
+                                               "last_without_allowance_ui"))
