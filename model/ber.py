@@ -34,11 +34,11 @@ PATTERN_ORDER    = 12           # least de Bruijn order of the noise-free patter
 FIRST_CHUNK      = 1 << 14
 LAST_CHUNK       = 1 << 19
 
-# Count against the estimate, 1.5 decades below the last fitted point
-COMPARE_DECADES  = 1.5
-COMPARE_PREDICTED = 40          # errors the fit predicts for the count
-COMPARE_ERRORS   = 20           # fewer counted leave a rough ratio
-COMPARE_SYMBOLS  = 1 << 25
+# Count against the estimate
+COUNT_DECADES    = 1.5          # below the last fitted point
+COUNT_PREDICTED  = 40           # errors the fit predicts for the count
+COUNT_ERRORS     = 20           # fewer counted leave a rough ratio
+COUNT_SYMBOLS    = 1 << 25
 
 # Jitter draws are clipped at this many sigma, so the interpolated rows stay within a table
 # built around the phase. At 6 sigma the clip moves one conversion in 5e8.
@@ -48,7 +48,7 @@ JITTER_CLIP      = 6.0
 STREAM_LADDER    = 1
 STREAM_RANDOM    = 2
 STREAM_TRAINING  = 3
-STREAM_COMPARE   = 4
+STREAM_COUNT     = 4
 
 
 class BerError(ValueError):
@@ -622,7 +622,7 @@ class Comparison:
     log10_estimate: float       # the fitted curve at scale
     errors: int
     bits: int
-    min_errors: int = COMPARE_ERRORS
+    min_errors: int = COUNT_ERRORS
     cpu_s: float = 0.0
 
     @property
@@ -639,9 +639,9 @@ class Comparison:
         return self.errors >= self.min_errors
 
 
-def compare(link, index, taps_q, lag, found, seed, decades=COMPARE_DECADES,
-            predicted_errors=COMPARE_PREDICTED, min_errors=COMPARE_ERRORS,
-            max_symbols=COMPARE_SYMBOLS, offset=0):
+def compare(link, index, taps_q, lag, found, seed, decades=COUNT_DECADES,
+            predicted_errors=COUNT_PREDICTED, min_errors=COUNT_ERRORS,
+            max_symbols=COUNT_SYMBOLS, offset=0):
     """Errors counted at the scale where the estimate's fit lies decades below its last point.
 
     Noise and jitter are scaled together, as on the ladder. The count runs for as many
@@ -660,7 +660,7 @@ def compare(link, index, taps_q, lag, found, seed, decades=COMPARE_DECADES,
     scale = found.scale_at(math.log10(last.rate) - decades)
     predicted = found.log10_ber_at(scale)
     symbols = min(math.ceil(int(predicted_errors) / 10.0 ** predicted), int(max_symbols))
-    rng = _generator(seed, STREAM_COMPARE, index)
+    rng = _generator(seed, STREAM_COUNT, index)
     errors, bits = run_random(link, index, taps_q, lag, scale, rng, symbols, sys.maxsize)
     return Comparison(offset=int(offset), scale=float(scale),
                       decades=math.log10(last.rate) - predicted, log10_estimate=predicted,

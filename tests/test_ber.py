@@ -2,6 +2,7 @@
 # test_ber.py    error-rate estimate and phase sweep checks
 # ==============================================================================
 
+import dataclasses
 import math
 
 import numpy as np
@@ -69,6 +70,41 @@ def cursor_row(values):
 
 def tt_link():
     return ber.Link(PULSES_TT_MV * 1e-3, PHASES, np.tile(LADDER, (4, 1)), 0.0, NOISE_TT, RJ_UI)
+
+
+def slicer_link(h0, sigma):
+    """No ISI and one sign threshold in reach, so BER = Q(h0 / sigma) at any phase."""
+    thresholds = np.tile(np.arange(-3.0, 3.5, 1.0), (4, 1))
+    return flat_link(cursor_row([0.0, h0]), thresholds, noise=sigma, rj=0.02)
+
+
+def q_function(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def phase_at(offset, log10_ber, rejected=False):
+    estimate = ber.Estimate(q_factor=None if log10_ber is None else ber.q_inverse(10.0 ** log10_ber),
+                            points=(), used=())
+    rejection = ber.Rejection(random_errors=int(rejected), random_bits=1000, pattern_errors=0,
+                              pattern_bits=1000)
+    return ber.PhaseResult(offset=offset, phase_ui=offset / 32, lag=0, taps_q=(16, 0, 0, 0),
+                           estimate=estimate, rejection=rejection)
+
+
+def bathtub_sweep():
+    """Sweep of typed estimates: a decade of allowance takes one phase off each end."""
+    estimates = {offset: -40.0 if abs(offset) < 5 else -3.0 for offset in range(-16, 16)}
+    estimates.update({-6: -12.5, -5: -14.0, 5: -15.0, 6: -12.2, 7: None})
+    phases = [phase_at(offset, value, rejected=offset in (-16, 15))
+              for offset, value in estimates.items()]
+    ends = ber.range_ends(phases, allowance=10)
+    bare = ber.range_ends(phases)
+    return ber.Sweep(phases=tuple(phases), range_ui=(ends[1] - ends[0] + 1) / 32,
+                     first_ui=phases[ends[0]].phase_ui, last_ui=phases[ends[1]].phase_ui,
+                     pre_cursor=(), tail=(), retrained=False, cpu_s=0.0, allowance=10.0,
+                     range_without_allowance_ui=(bare[1] - bare[0] + 1) / 32,
+                     first_without_allowance_ui=phases[bare[0]].phase_ui,
+                     last_without_allowance_ui=phases[bare[1]].phase_ui)
 
 # ------------------------------------------------------------------------------
 # Link samples
@@ -217,6 +253,20 @@ def test_range_takes_the_run_around_the_nominal_phase():
     assert ber.phase_range([True] * 6, 0) == (0, 5)
 
 
+def test_allowance_takes_a_decade_off_the_estimate():
+    assert phase_at(0, -12.3).passed() and not phase_at(0, -12.3).passed(allowance=10)
+    assert phase_at(0, -13.1).passed(allowance=10)
+    assert not phase_at(0, -11.9).passed()
+    assert not phase_at(0, -30.0, rejected=True).passed(allowance=10)
+    assert not phase_at(0, None).passed()
+
+    swept = bathtub_sweep()
+    assert (swept.first_ui, swept.last_ui) == (-5 / 32, 5 / 32)
+    assert (swept.first_without_allowance_ui, swept.last_without_allowance_ui) == (-6 / 32, 6 / 32)
+    assert swept.range_ui == pytest.approx(11 / 32)
+    assert swept.range_without_allowance_ui == pytest.approx(13 / 32)
+
+
 def test_cursor_fractions_of_the_decoder_main_cursor():
     row = cursor_row([-0.004, 0.08, 0.02, 0.01, 0.005, 0.002, -0.002])
     pre, tail = ber.cursor_fractions(row)
@@ -224,6 +274,146 @@ def test_cursor_fractions_of_the_decoder_main_cursor():
     assert tail == pytest.approx(0.05)
     with pytest.raises(ber.BerError):
         ber.cursor_fractions(row, lag=-1)
+
+# ------------------------------------------------------------------------------
+# Count against the estimate
+# ------------------------------------------------------------------------------
+
+
+def test_count_of_a_gaussian_slicer_meets_its_exact_fit():
+    h0 = 0.1
+    sigma = h0 / ber.q_inverse(1e-12)
+    link = slicer_link(h0, sigma)
+    found = ber.estimate(link, 16, [16, 0, 0, 0], 0, seed=9, ladder=(6, 5, 4, 3),
+                         max_symbols=2_000_000, min_errors=5000)
+    count = ber.compare(link, 16, [16, 0, 0, 0], 0, found, seed=9, predicted_errors=1000)
+
+    last = found.used[0]
+    assert last.scale == 3
+    assert count.decades == pytest.approx(1.5)
+    assert math.log10(last.rate) - math.log10(q_function(h0 / (count.scale * sigma))) \
+        == pytest.approx(1.5, abs=0.05)
+    assert count.rate == pytest.approx(q_function(h0 / (count.scale * sigma)), rel=0.1)
+    assert count.ratio == pytest.approx(1.0, abs=0.15)
+    assert count.enough and count.errors > 700
+
+
+def test_count_shows_an_estimate_that_is_low():
+    # the typed fit lies 0.25 above the true Q^-1 = k/m, so its rate is low at every scale
+    h0 = 0.1
+    sigma = h0 / ber.q_inverse(1e-12)
+    k = h0 / sigma
+    link = slicer_link(h0, sigma)
+    last = ber.Point(scale=3.0, errors=round(1e6 * q_function(k / 3)), bits=10**6)
+    low = ber.Estimate(q_factor=0.25 + k, points=(last,), used=(ber.Point(4.0, 1, 1), last),
+                       intercept=0.25, slope=k)
+    count = ber.compare(link, 16, [16, 0, 0, 0], 0, low, seed=5, predicted_errors=1000)
+
+    expected = q_function(k / count.scale) / q_function(0.25 + k / count.scale)
+    assert expected > 2
+    assert count.ratio == pytest.approx(expected, rel=0.12)
+    assert count.log10_estimate == pytest.approx(math.log10(last.rate) - 1.5)
+
+
+def test_short_count_is_marked():
+    h0 = 0.1
+    sigma = h0 / ber.q_inverse(1e-12)
+    link = slicer_link(h0, sigma)
+    found = ber.estimate(link, 16, [16, 0, 0, 0], 0, seed=9, ladder=(6, 5, 4, 3),
+                         max_symbols=200_000, min_errors=1000)
+    count = ber.compare(link, 16, [16, 0, 0, 0], 0, found, seed=9, max_symbols=20_000)
+    assert count.bits < 40_000 and not count.enough
+
+
+def test_worst_ratio_in_both_orders():
+    low = ber.Comparison(offset=-5, scale=2.0, decades=1.5, log10_estimate=-5.0, errors=30,
+                         bits=10**6)
+    high = ber.Comparison(offset=5, scale=2.0, decades=1.5, log10_estimate=-6.0, errors=12,
+                          bits=10**6)
+    assert low.ratio == pytest.approx(3.0) and high.ratio == pytest.approx(12.0)
+    assert ber.worst_ratio([low, high]) is high
+    assert ber.worst_ratio([high, low]) is high
+
+
+def test_counts_at_the_range_ends_and_nominal_phase():
+    h0 = 0.1
+    sigma = h0 / ber.q_inverse(1e-12)
+    link = slicer_link(h0, sigma)
+    found = ber.estimate(link, 16, [16, 0, 0, 0], 0, seed=9, ladder=(6, 5, 4, 3),
+                         max_symbols=200_000, min_errors=1000)
+    swept = bathtub_sweep()
+    fitted = dataclasses.replace(swept, phases=tuple(
+        dataclasses.replace(phase, estimate=found) for phase in swept.phases))
+    counts = ber.compare_range(link, 16, 9, fitted)
+    assert {label: count.offset for label, count in counts.items()} == \
+        {"first": -5, "nominal": 0, "last": 5}
+    assert all(0.5 < count.ratio < 2 for count in counts.values())
+
+    # without a range only the nominal phase is counted, and a phase without a fit never
+    closed = dataclasses.replace(fitted, range_ui=0.0, first_ui=None, last_ui=None)
+    assert list(ber.compare_range(link, 16, 9, closed)) == ["nominal"]
+    unfitted = dataclasses.replace(fitted, phases=tuple(
+        dataclasses.replace(phase, estimate=ber.Estimate(None, (), ())) for phase in swept.phases))
+    assert ber.compare_range(link, 16, 9, unfitted) == {}
+
+
+def test_garbled_comparison_input_raises():
+    link = slicer_link(0.1, 0.01)
+    point = ber.Point(scale=3.0, errors=100, bits=10**4)
+    fitted = ber.Estimate(q_factor=7.0, points=(point,), used=(ber.Point(4.0, 200, 10**4), point),
+                          intercept=0.0, slope=7.0)
+    unfitted = ber.Estimate(q_factor=None, points=(point,), used=())
+    falling = dataclasses.replace(fitted, slope=-1.0)
+    bare = dataclasses.replace(fitted, intercept=None, slope=None)
+    for found, options in ((unfitted, {}), (falling, {}), (bare, {}),
+                           (fitted, {"decades": 0.0}), (fitted, {"decades": float("nan")}),
+                           (fitted, {"predicted_errors": 0}), (fitted, {"max_symbols": 0})):
+        with pytest.raises(ber.BerError):
+            ber.compare(link, 16, [16, 0, 0, 0], 0, found, seed=1, **options)
+    with pytest.raises(ber.BerError):
+        ber.worst_ratio([])
+    with pytest.raises(ber.BerError):
+        ber.sweep(link, 16, seed=1, taps_q=[16, 0, 0, 0], allowance=0.5)
+
+# ------------------------------------------------------------------------------
+# Bathtub table
+# ------------------------------------------------------------------------------
+
+
+def test_bathtub_table_round_trip(tmp_path):
+    path = tmp_path / "bathtub.csv"
+    ber.write_bathtub(path, bathtub_sweep(), "tt")
+    table = ber.read_bathtub(path)
+    assert table.corner == "tt" and table.allowance == 10
+    assert table.ends == (-5 / 32, 5 / 32) and table.ends_without_allowance == (-6 / 32, 6 / 32)
+    assert list(table.offset) == list(range(-16, 16))
+    assert table.log10_ber[16] == -40 and table.log10_ber[10] == -12.5
+    assert math.isnan(table.log10_ber[23])
+    assert table.rejected[0] and table.rejected[31] and not table.rejected[1:31].any()
+
+
+def test_garbled_bathtub_table_fails(tmp_path):
+    good = tmp_path / "good.csv"
+    ber.write_bathtub(good, bathtub_sweep(), "tt")
+    lines = good.read_text().splitlines()
+    cases = {
+        "header": [lines[0].replace("log10_ber", "ber")] + lines[1:],
+        "short": lines[:-1],
+        "number": lines[:5] + [lines[5].replace("-3.0000", "x")] + lines[6:],
+        "infinite": lines[:5] + [lines[5].replace("-3.0000", "inf")] + lines[6:],
+        "rejection": lines[:5] + [lines[5].replace(",0,10,", ",2,10,")] + lines[6:],
+        "ends": lines[:5] + [lines[5].replace("-0.156250", "-0.125000", 1)] + lines[6:],
+        "order": [lines[0], lines[2], lines[1]] + lines[3:],
+        "empty": [],
+    }
+    for name, text in cases.items():
+        path = tmp_path / f"{name}.csv"
+        path.write_text("\n".join(text) + "\n")
+        assert path.read_text() != good.read_text() or name == "empty"
+        with pytest.raises(ber.BerError):
+            ber.read_bathtub(path)
+    with pytest.raises(ber.BerError):
+        ber.read_bathtub(tmp_path / "missing.csv")
 
 # ------------------------------------------------------------------------------
 # Garbled input
@@ -297,5 +487,9 @@ def test_tt_sweep_with_frozen_taps():
     assert 0.5 <= result.range_ui <= 0.75
     assert result.first_ui < 0 < result.last_ui
     assert result.range_ui == pytest.approx(result.last_ui - result.first_ui + 1 / 32)
+    assert result.allowance == ber.ALLOWANCE == 10
+    assert result.first_without_allowance_ui <= result.first_ui
+    assert result.last_ui <= result.last_without_allowance_ui
+    assert result.range_ui <= result.range_without_allowance_ui
     assert all(0 <= value < 1 for value in result.pre_cursor + result.tail)
     assert result.cpu_s < 120
