@@ -66,6 +66,11 @@ bench: $(SETUP)
 figures: $(SETUP)
 	$(PYTHON) doc/figures/plot_channel.py
 
+# Bathtub of the model bench, for instance
+# make bathtub MODEL_RUNS="build/signoff/lane/spec/model/*" RUN="CI run of <commit>"
+bathtub: $(SETUP)
+	$(PYTHON) doc/figures/plot_bathtub.py --run "$(RUN)" $(wildcard $(MODEL_RUNS))
+
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI
 # ------------------------------------------------------------------------------

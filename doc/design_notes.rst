@@ -417,3 +417,41 @@ of it. Both still peak above 6 dB.
    from one symbol to the next. The width agreement is therefore met by a wide margin almost
    regardless of the front end, and the height agreement and the phase range carry the real
    comparison of model and transistors.
+
+6.10 Extrapolated BER low away from the fitted points
+   The Gaussian-tail fit with a free intercept reads low as it extrapolates, and more so the
+   farther it goes, because the error curve bends toward the slope of the worst pattern. On the
+   typical pulse the estimate was 1.7 times low one decade below its last fitted point and 2.3
+   times low two decades below. The phase range is therefore judged with the estimate
+   multiplied by 10, so a phase counts only when ten times its estimate is at most 1e-12 and it
+   is not rejected. The range without that allowance is printed beside it as
+   phase_range_without_allowance_ui, a watch figure.
+
+   The fit is also checked against a direct count. At the first and last phase of the judged
+   range and at the nominal phase, errors are counted at the scale where the phase's own fit
+   lies 1.5 decades below its last fitted point, with noise and jitter scaled together as on
+   the ladder, for as many symbols as the fit needs to predict 40 errors. The count over the
+   fit's value is printed as count_ratio_first, count_ratio_nominal and count_ratio_last, with
+   the errors and symbols behind each, and the largest as count_ratio_worst. A count of fewer
+   than 20 errors is flagged as rough. The three counts cost 19 CPU-s of the model bench.
+
+   The counts of the model bench at tt (signoff sim at commit 401f28c, outside CI, model on
+   the schematic characterisation) are given in the following table.
+
+   ==========  =========  ======================  ==================  ===================
+   Phase       Scale      Errors in symbols       Estimate at scale   Count / estimate
+   ==========  =========  ======================  ==================  ===================
+   -7/32 UI    1.940      68 in 18,274,803        2.19e-6             1.70
+   nominal     5.627      59 in 10,359,682        3.86e-6             1.48
+   +12/32 UI   2.168      37 in 5,838,129         6.85e-6             0.93
+   ==========  =========  ======================  ==================  ===================
+
+   The counts carry a Poisson spread of 12 to 16%, so the early end and the nominal phase
+   confirm a low estimate and the late end is consistent with 1. The decade of allowance moves
+   neither end at tt. The range is 0.625 UI with and without it, because the estimate falls by
+   six decades or more in each 1/32 UI step at both ends. The end phases lie at 1e-14.5 and
+   1e-14.7, so their estimates would have to be about 300 and 540 times low to drop a phase.
+   A ratio measured 1.5 decades out does not bound the error at 1e-12, which lies about eight
+   decades below the last fitted point, and the allowance is not derived from these ratios.
+   The whole bench took 1,475 CPU-s, of which 937 went to the threshold searches.
+   doc/figures/bathtub.png is drawn from the same run by doc/figures/plot_bathtub.py.

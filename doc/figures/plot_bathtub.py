@@ -79,10 +79,10 @@ def main():
     judged = target - math.log10(allowance)
     axes.axhline(target, color="black", linewidth=0.8)
     axes.axhline(judged, color="black", linewidth=0.8, linestyle="--")
-    axes.annotate(f"target 1e{target:.0f}", (-0.5, target), xytext=(2, 2),
+    axes.annotate(f"target 1e{target:.0f}", (0, target), xytext=(0, 2), ha="center",
                   textcoords="offset points", fontsize=8)
-    axes.annotate(f"judged line, estimate x {allowance:g} at the target", (-0.5, judged),
-                  xytext=(2, -9), textcoords="offset points", fontsize=8)
+    axes.annotate(f"judged line, estimate x {allowance:g} at the target", (0, judged),
+                  xytext=(0, -9), ha="center", textcoords="offset points", fontsize=8)
 
     axes.set_xlim(-0.5, 0.5)
     axes.set_ylim(FLOOR, 0)
