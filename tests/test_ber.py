@@ -315,6 +315,20 @@ def test_count_shows_an_estimate_that_is_low():
     assert count.log10_estimate == pytest.approx(math.log10(last.rate) - 1.5)
 
 
+def test_count_scales_the_jitter_as_the_ladder_does():
+    # h0 falls linearly to zero 4 steps early and noise is off, so BER = Q(0.125 UI / rj)
+    rj = 0.02
+    rows = np.zeros((ber.STEPS_PER_UI, TAPS))
+    rows[:, ber.PRE] = 0.01 * (np.arange(ber.STEPS_PER_UI) - 12)
+    link = ber.Link(rows, PHASES, np.tile(np.arange(-3.0, 3.5, 1.0), (4, 1)), 0.0, 0.0, rj)
+    found = ber.estimate(link, 16, [16, 0, 0, 0], 0, seed=3, ladder=(4, 3.5, 3, 2.5),
+                         max_symbols=1_000_000, min_errors=2000)
+    assert found.used[0].rate == pytest.approx(q_function(0.125 / (2.5 * rj)), rel=0.1)
+    count = ber.compare(link, 16, [16, 0, 0, 0], 0, found, seed=3, predicted_errors=600)
+    assert count.rate == pytest.approx(q_function(0.125 / (count.scale * rj)), rel=0.12)
+    assert count.ratio == pytest.approx(1.0, abs=0.15)
+
+
 def test_short_count_is_marked():
     h0 = 0.1
     sigma = h0 / ber.q_inverse(1e-12)
