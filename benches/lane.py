@@ -21,6 +21,7 @@ LANE_SYMBOLS  = 288
 SETTLE        = 3.0e-9      # words before this carry start-up, not data
 WORD_DELAY    = 0.5e-9      # sample the 1 GHz word half a period after its clock
 UI            = front_end.UI
+EYES_FILE     = "eyes.npz"  # folded plain eyes for doc/figures/plot_eyes.py
 
 
 # ------------------------------------------------------------------------------
@@ -146,7 +147,8 @@ def lane_bench(setting):
         times, slices = eye.switch_openings(waves, vdd, front_end.CLOCK_START, UI, "xlane.")
         held = eye.held_values(waves, times, slices, hold_prefix="xlane.xfront.")
         residual = phase_pulse.held_residual(times, held, prbs.symbols(bits), front_end.DATA_START)
-    except (phase_pulse.PhasePulseError, eye.EyeError, spice.SpiceError, ValueError) as fault:
+        eyes.save(setting["folder"] / EYES_FILE)
+    except (phase_pulse.PhasePulseError, eye.EyeError, spice.SpiceError, ValueError, OSError) as fault:
         raise SystemExit(f"lane: eye measurement failed: {fault}") from None
 
     swing = lane_measure.open_circuit_swing(waves["time"], waves["v(drvp)"], waves["v(drvn)"])
@@ -179,6 +181,12 @@ def lane_bench(setting):
         "eye_width_transistor_ui": eyes.transistor.width,
         "eye_width_model_ui": eyes.model.width,
         "eye_conversions": eyes.conversions,
+        "eye_isi_removed_height_error_pct": eyes.isi_removed_height_error_pct,
+        "eye_isi_removed_width_error_pct": eyes.isi_removed_width_error_pct,
+        "eye_isi_removed_height_transistor_mv": 1e3 * eyes.transistor_isi_removed.height,
+        "eye_isi_removed_height_model_mv": 1e3 * eyes.model_isi_removed.height,
+        "eye_isi_removed_width_transistor_ui": eyes.transistor_isi_removed.width,
+        "eye_isi_removed_width_model_ui": eyes.model_isi_removed.width,
         "lane_held_residual_mv": residual.rms_mv,
         "lane_held_residual_taps": residual.span,
         "lsb_mv": 1e3 * np.mean(np.diff(trained.ladder)),

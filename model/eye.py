@@ -310,6 +310,15 @@ def eye(samples, seen, centre, isi_taps=ISI_TAPS):
     return Eye(opening, main, centre, width)
 
 
+def plain_eye(samples, seen, centre):
+    """Eye with every bit's ISI left in, as an oscilloscope shows it.
+
+    Each bin is split by the symbol that dominates it, and the opening is the lowest sample of
+    that symbol +1 less the highest of -1. The width is the span of positive opening.
+    """
+    return eye(samples, seen, centre, isi_taps=0)
+
+
 def eye_width(values, centre, positions=None, period=None):
     """Span in UI around point centre, cyclic, where the opening stays positive.
 

@@ -193,11 +193,19 @@ def characterise(waves, symbols, data_start, vdd, clock_start, pre=PRE, post=POS
 
 @dataclasses.dataclass
 class EyeAgreement:
+    """Plain eyes of transistors and model, judged, and the eyes with ISI_TAPS bits of ISI
+    removed, printed only."""
     transistor: eye.Eye
     model: eye.Eye
+    transistor_isi_removed: eye.Eye
+    model_isi_removed: eye.Eye
     pedestal: PedestalMap       # the transistor run's own map
     main_delay: int
     conversions: int
+    phase_ui: np.ndarray
+    transistor_samples: np.ndarray  # (bins, conversions), held terms
+    model_samples: np.ndarray
+    seen: np.ndarray
 
     @property
     def height_error_pct(self):
@@ -207,6 +215,72 @@ class EyeAgreement:
     @property
     def width_error_pct(self):
         return _error_pct(self.model.width, self.transistor.width)
+
+    @property
+    def isi_removed_height_error_pct(self):
+        return _error_pct(self.model_isi_removed.height, self.transistor_isi_removed.height)
+
+    @property
+    def isi_removed_width_error_pct(self):
+        return _error_pct(self.model_isi_removed.width, self.transistor_isi_removed.width)
+
+    def save(self, path):
+        """Folded plain-eye samples of both eyes, with the symbol each sample stands for."""
+        centre = self.transistor.centre
+        np.savez_compressed(
+            path, phase_ui=self.phase_ui, sampling_bin=centre,
+            transistor=self.transistor_samples, model=self.model_samples,
+            transistor_bit=self.seen[:, self.transistor.main].T,
+            model_bit=self.seen[:, self.model.main].T,
+            height_v=np.array([self.transistor.height, self.model.height]),
+            width_ui=np.array([self.transistor.width, self.model.width]))
+
+
+@dataclasses.dataclass
+class FoldedEyes:
+    phase_ui: np.ndarray
+    sampling_bin: int
+    samples: dict           # transistor and model, (bins, conversions) each
+    bits: dict              # symbol of each sample's own bin, same shape
+    height_v: dict
+    width_ui: dict
+
+
+def load_eyes(path):
+    """Folded eyes that EyeAgreement.save wrote, checked for shape and content."""
+    names = ("phase_ui", "sampling_bin", "transistor", "model", "transistor_bit", "model_bit",
+             "height_v", "width_ui")
+    try:
+        with np.load(path) as stored:
+            missing = [name for name in names if name not in stored.files]
+            if missing:
+                raise PhasePulseError(f"{path}: {', '.join(missing)} missing")
+            data = {name: np.asarray(stored[name]) for name in names}
+    except (OSError, ValueError) as fault:
+        raise PhasePulseError(f"{path}: unreadable ({fault})") from None
+    phase_ui = data["phase_ui"].astype(float)
+    bins = phase_ui.size
+    centre = int(data["sampling_bin"])
+    if phase_ui.ndim != 1 or bins < 4 or not 0 <= centre < bins:
+        raise PhasePulseError(f"{path}: phase grid or sampling bin garbled")
+    samples, bits = {}, {}
+    for side in ("transistor", "model"):
+        values, signs = data[side].astype(float), data[f"{side}_bit"]
+        if values.ndim != 2 or values.shape[0] != bins or values.shape[1] < 2:
+            raise PhasePulseError(f"{path}: {side} samples have shape {values.shape}")
+        if signs.shape != values.shape or not np.all(np.abs(signs) == 1):
+            raise PhasePulseError(f"{path}: {side} symbols garbled")
+        if not np.all(np.isfinite(values)):
+            raise PhasePulseError(f"{path}: {side} samples are not finite")
+        samples[side], bits[side] = values, signs.astype(int)
+    if samples["transistor"].shape != samples["model"].shape:
+        raise PhasePulseError(f"{path}: transistor and model conversions differ")
+    height, width = data["height_v"].astype(float), data["width_ui"].astype(float)
+    if height.shape != (2,) or width.shape != (2,) or not np.all(np.isfinite(height)):
+        raise PhasePulseError(f"{path}: eye figures garbled")
+    sides = ("transistor", "model")
+    return FoldedEyes(phase_ui=phase_ui, sampling_bin=centre, samples=samples, bits=bits,
+                      height_v=dict(zip(sides, height)), width_ui=dict(zip(sides, width)))
 
 
 def _error_pct(model, transistor):
@@ -222,16 +296,22 @@ def eye_agreement(waves, symbols, data_start, table, vdd, clock_start=None, time
 
     Openings come from the run's ckb_i unless times and slices are given. The transistor
     samples are mapped to held terms with the run's own pedestal map, and the main cursor's
-    delay comes from the run's own held values.
+    delay comes from the run's own held values. One eye function serves both sides.
     """
     if times is None:
         times, slices = eye.switch_openings(waves, vdd, clock_start, ui, clock_prefix)
     run = conversions(waves, times, slices, symbols, data_start, table.phase_ui.size,
                       table.cursors.shape[1], table.pre, ui, hold_read, hold_prefix)
-    transistor = eye.eye(run.pedestal.apply(run.tracked[:, run.usable]), run.seen, table.sampling_bin)
-    model = eye.eye(eye.model_samples(table, run.seen, offset), run.seen, table.sampling_bin)
-    return EyeAgreement(transistor=transistor, model=model, pedestal=run.pedestal,
-                        main_delay=run.main_delay, conversions=int(run.seen.shape[0]))
+    centre = table.sampling_bin
+    transistor = run.pedestal.apply(run.tracked[:, run.usable])
+    model = eye.model_samples(table, run.seen, offset)
+    return EyeAgreement(transistor=eye.plain_eye(transistor, run.seen, centre),
+                        model=eye.plain_eye(model, run.seen, centre),
+                        transistor_isi_removed=eye.eye(transistor, run.seen, centre),
+                        model_isi_removed=eye.eye(model, run.seen, centre),
+                        pedestal=run.pedestal, main_delay=run.main_delay,
+                        conversions=int(run.seen.shape[0]), phase_ui=table.phase_ui,
+                        transistor_samples=transistor, model_samples=model, seen=run.seen)
 
 
 # ------------------------------------------------------------------------------

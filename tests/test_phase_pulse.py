@@ -181,10 +181,16 @@ def test_eye_agreement_of_a_run_with_its_own_table(run):
     assert agreement.transistor.height == pytest.approx(agreement.model.height, rel=0.005)
     assert agreement.height_error_pct < 0.5
     assert agreement.width_error_pct < 0.5
-    # h1 removed, the pre-cursor left: 2 (0.965 - 0.285) of 36 mV in held terms
+    # plain eye: every other cursor of the pulse comes off the main one
+    cursors = GAIN * response(MAIN + PHASE + np.arange(-3, 20))
+    expected = 2 * (cursors[3] - np.abs(np.delete(cursors, 3)).sum())
+    assert agreement.transistor.height == pytest.approx(expected, rel=0.002)
+    assert agreement.transistor.height == pytest.approx(0.01654, abs=0.0001)
+    # watch eye: h1 removed, the pre-cursor left, 2 (0.965 - 0.285) of 36 mV in held terms
     main, pre = GAIN * response(MAIN + PHASE), GAIN * response(MAIN + PHASE - 1)
-    assert agreement.transistor.height == pytest.approx(2 * (main - pre), rel=0.002)
-    assert agreement.transistor.height == pytest.approx(0.04895, abs=0.0001)
+    assert agreement.transistor_isi_removed.height == pytest.approx(2 * (main - pre), rel=0.002)
+    assert agreement.transistor_isi_removed.height == pytest.approx(0.04895, abs=0.0001)
+    assert agreement.isi_removed_height_error_pct < 0.5
 
 
 def test_eye_agreement_is_unsigned_in_either_order(run):
