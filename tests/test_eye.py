@@ -14,6 +14,7 @@ DELAY     = 2        # UI from a symbol to its first response at the hold node
 PHASE     = 0.75     # UI from a symbol boundary at the hold node to the opening
 RATE      = 4.0      # UI over the time constant of the filter
 TAPS      = {0: 1.0, 1: 0.5, 4: 0.25}
+ECHO      = 0.25
 AMPLITUDE = 0.05
 VDD       = 0.7
 EDGE      = 10e-12
@@ -43,6 +44,14 @@ def response(lag):
                            for shift, weight in TAPS.items())
 
 
+def triangle_response(lag):
+    """Triangle two UI wide with a quarter echo one UI later, at the hold node."""
+    x = np.asarray(lag, dtype=float) - DELAY
+    triangle = np.maximum(0.0, 1 - np.abs(x - 1))
+    echo = np.maximum(0.0, 1 - np.abs(x - 2))
+    return AMPLITUDE * (triangle + ECHO * echo)
+
+
 def reference_opening(phase):
     """Inner opening at phase UI from the opening, from the pulse itself."""
     lags = DELAY + PHASE + phase + np.arange(-2, 24)
@@ -62,7 +71,7 @@ def clock(time, first):
     return VDD * np.where(phase < UI, rise, np.where(phase < 3 * UI, fall, again))
 
 
-def front_end(symbols=None, stale=None, gain=1.0, offset=0.0):
+def front_end(symbols=None, stale=None, gain=1.0, offset=0.0, pulse=response):
     """Waveforms of four slices tracking a filtered NRZ line.
 
     A slice tracks for SETTLE after each opening, as the switch does while ckb rises, then holds
@@ -74,7 +83,7 @@ def front_end(symbols=None, stale=None, gain=1.0, offset=0.0):
     time = np.arange(0, START + (symbols.size + 1) * UI, STEP)
     line = np.zeros_like(time)
     for index, symbol in enumerate(symbols):
-        line += symbol * response((time - START) / UI - index)
+        line += symbol * pulse((time - START) / UI - index)
     waves = {"time": time}
     for index in range(SLICES):
         first = START + (index + PHASE) * UI
@@ -210,6 +219,74 @@ def test_main_cursor_is_the_largest_in_either_order():
         # the older of the two is removed as ISI, the newer one stays as a pre-cursor
         expected = 2 * (first - 0.05) if first > second else 2 * (second - first - 0.05)
         assert result.height == pytest.approx(expected, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Plain eye
+# ------------------------------------------------------------------------------
+
+def plain_reference(phase):
+    """Plain opening of the triangle line, in units of AMPLITUDE, phase in UI from the opening.
+
+    A fraction u into a UI (u = 0.75 at the opening) the three symbols on the line weigh
+    c0 = u, c1 = 1 - u + u / 4 and c2 = (1 - u) / 4. For u above 4/7 the newest symbol leads
+    and the opening is 2 (c0 - c1 - c2) = 2 (2u - 1.25), open above u = 0.625. Below, c1 leads
+    and the opening is 2 (c1 - c0 - c2) = 2 (0.75 - 1.5u), open below u = 0.5. The height at
+    the opening is therefore 2 (1.5 - 1.25) = 0.5, or 25 mV, and the eye is closed from
+    u = 0.5 to 0.625 only, a width of 0.875 UI, with its edges 0.25 and 0.125 UI before the
+    opening.
+    """
+    u = (0.75 + np.asarray(phase, dtype=float)) % 1.0
+    return np.where(u > 4 / 7, 2 * (2 * u - 1.25), 2 * (0.75 - 1.5 * u))
+
+
+@pytest.fixture(scope="module")
+def triangle():
+    return front_end(pulse=triangle_response)
+
+
+def test_plain_eye_of_a_known_pulse(triangle):
+    samples, seen, _ = conversions(*triangle)
+    result = eye.plain_eye(samples, seen, eye.sampling_bin())
+
+    assert result.height == pytest.approx(0.5 * AMPLITUDE, abs=1e-6)
+    assert result.width == pytest.approx(0.875, abs=1e-6)
+    expected = AMPLITUDE * plain_reference(eye.phase_grid())
+    assert result.opening == pytest.approx(expected, abs=1e-6)
+
+    # closed 0.25 to 0.125 UI before the opening, so a swapped edge moves the centre
+    phase = eye.phase_grid()
+    assert np.all(result.opening[(phase > -0.25) & (phase < -0.125)] < 0)
+    assert np.all(result.opening[(phase < -0.25) | (phase > -0.125)] > 0)
+
+
+def test_plain_eye_keeps_the_isi_that_the_watch_eye_removes(triangle):
+    samples, seen, _ = conversions(*triangle)
+    plain = eye.plain_eye(samples, seen, eye.sampling_bin())
+    removed = eye.eye(samples, seen, eye.sampling_bin())
+    # c1 and c2 are taken out of the watch eye, which leaves 2 c0 at the opening
+    assert removed.height == pytest.approx(2 * 0.75 * AMPLITUDE, abs=1e-6)
+    assert plain.height < 0.4 * removed.height
+    assert plain.width < removed.width
+
+
+def test_plain_eye_of_model_samples_matches_the_waveform(triangle):
+    samples, seen, _ = conversions(*triangle)
+    lags = DELAY + PHASE + eye.phase_grid()[:, None] + (np.arange(DEPTH) - PRE)[None, :]
+    table = triangle_response(lags)
+    model = eye.plain_eye(eye.model_samples(table, seen), seen, eye.sampling_bin())
+    transistor = eye.plain_eye(samples, seen, eye.sampling_bin())
+    assert model.height == pytest.approx(transistor.height, abs=1e-6)
+    assert model.width == pytest.approx(transistor.width, abs=1e-6)
+    halved = eye.plain_eye(eye.model_samples(0.5 * table, seen), seen, eye.sampling_bin())
+    assert halved.height == pytest.approx(0.5 * transistor.height, abs=1e-6)
+
+
+def test_plain_eye_of_an_inverted_line_is_closed(triangle):
+    samples, seen, _ = conversions(*triangle)
+    result = eye.plain_eye(samples, -seen, eye.sampling_bin())
+    assert result.height < -0.01
+    assert result.width == 0.0
 
 
 # ------------------------------------------------------------------------------

@@ -219,6 +219,118 @@ def test_eye_agreement_of_a_closed_transistor_eye(run):
         phase_pulse.eye_agreement(waves, symbols, START, result.table, VDD, 0.1e-9)
 
 
+def test_eye_widths_unequal_in_either_order(run):
+    waves, symbols, result = run
+    wider_echo = {0: 0.3, 1: 1.0, 2: 0.55}
+    other_waves, _ = front_end(taps=wider_echo)
+    other = characterise(other_waves, symbols)
+    pairs = (((waves, other.table), (waves, result.table), (other_waves, other.table)),
+             ((other_waves, result.table), (other_waves, other.table), (waves, result.table)))
+    for (mixed_waves, mixed_table), (own_waves, own_table), (model_waves, model_table) in pairs:
+        mixed = phase_pulse.eye_agreement(mixed_waves, symbols, START, mixed_table, VDD, 0.1e-9,
+                                          hold_prefix="xfront.")
+        transistor = phase_pulse.eye_agreement(own_waves, symbols, START, own_table, VDD, 0.1e-9,
+                                               hold_prefix="xfront.").transistor
+        model = phase_pulse.eye_agreement(model_waves, symbols, START, model_table, VDD, 0.1e-9,
+                                          hold_prefix="xfront.").model
+        assert mixed.transistor.width == pytest.approx(transistor.width, abs=1e-9)
+        assert mixed.model.width == pytest.approx(model.width, abs=0.01)
+        expected = 100 * abs(model.width - transistor.width) / transistor.width
+        assert mixed.width_error_pct == pytest.approx(expected, abs=1.5)
+        assert mixed.width_error_pct > 5
+
+
+def test_error_is_taken_against_the_transistor_eye(run):
+    waves, symbols, result = run
+    agreement = phase_pulse.eye_agreement(waves, symbols, START, result.table, VDD, 0.1e-9,
+                                          hold_prefix="xfront.")
+    narrow = eye.Eye(np.full(32, 0.02), agreement.model.main, 31, 0.6)
+    wide = eye.Eye(np.full(32, 0.04), agreement.model.main, 31, 0.8)
+    for transistor, model, height, width in ((wide, narrow, 50.0, 25.0),
+                                             (narrow, wide, 100.0, 100 / 3)):
+        swapped = dataclasses.replace(agreement, transistor=transistor, model=model)
+        assert swapped.height_error_pct == pytest.approx(height)
+        assert swapped.width_error_pct == pytest.approx(width)
+        watch = dataclasses.replace(agreement, transistor_isi_removed=transistor,
+                                    model_isi_removed=model)
+        assert watch.isi_removed_height_error_pct == pytest.approx(height)
+        assert watch.isi_removed_width_error_pct == pytest.approx(width)
+        assert watch.height_error_pct == agreement.height_error_pct
+
+
+def test_garbled_eye_waveform_fails(run):
+    waves, symbols, result = run
+    broken = dict(waves)
+    broken["v(xfront.xslice3.holdn)"] = waves["v(xfront.xslice3.holdn)"].copy()
+    broken["v(xfront.xslice3.holdn)"][12000] = np.nan
+    with pytest.raises(SpiceError):
+        phase_pulse.eye_agreement(broken, symbols, START, result.table, VDD, 0.1e-9,
+                                  hold_prefix="xfront.")
+    missing = {name: value for name, value in waves.items() if name != "v(xfront.xslice1.holdp)"}
+    with pytest.raises(SpiceError):
+        phase_pulse.eye_agreement(missing, symbols, START, result.table, VDD, 0.1e-9,
+                                  hold_prefix="xfront.")
+
+
+# ------------------------------------------------------------------------------
+# Folded eyes on file
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def saved(run, tmp_path_factory):
+    waves, symbols, result = run
+    table = dataclasses.replace(result.table, cursors=0.75 * result.table.cursors)
+    agreement = phase_pulse.eye_agreement(waves, symbols, START, table, VDD, 0.1e-9,
+                                          hold_prefix="xfront.")
+    path = tmp_path_factory.mktemp("eyes") / "eyes.npz"
+    agreement.save(path)
+    return agreement, path
+
+
+def test_folded_eyes_round_trip(saved):
+    agreement, path = saved
+    folded = phase_pulse.load_eyes(path)
+    assert folded.sampling_bin == 31
+    assert folded.phase_ui == pytest.approx(eye.phase_grid())
+    assert np.array_equal(folded.samples["transistor"], agreement.transistor_samples)
+    assert np.array_equal(folded.samples["model"], agreement.model_samples)
+    assert folded.height_v["transistor"] == agreement.transistor.height
+    assert folded.height_v["model"] == pytest.approx(0.75 * agreement.transistor.height, rel=0.01)
+    assert folded.width_ui["model"] == agreement.model.width
+
+    # each sample's symbol splits the samples at the sampling bin into the two rails
+    for side in ("transistor", "model"):
+        values, bits = folded.samples[side][31], folded.bits[side][31]
+        assert values[bits > 0].min() - values[bits < 0].max() == pytest.approx(
+            folded.height_v[side], abs=1e-12)
+
+
+def test_missing_or_garbled_eye_file_fails(saved, tmp_path):
+    _, path = saved
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.load_eyes(tmp_path / "absent.npz")
+    (tmp_path / "text.npz").write_text("not an archive")
+    with pytest.raises(phase_pulse.PhasePulseError):
+        phase_pulse.load_eyes(tmp_path / "text.npz")
+
+    with np.load(path) as stored:
+        good = {name: stored[name] for name in stored.files}
+    faults = {
+        "no_model": {name: value for name, value in good.items() if name != "model"},
+        "nan": dict(good, transistor=np.where(np.arange(good["transistor"].size).reshape(
+            good["transistor"].shape) == 40, np.nan, good["transistor"])),
+        "zero_bit": dict(good, model_bit=0 * good["model_bit"]),
+        "short": dict(good, model=good["model"][:, :-1], model_bit=good["model_bit"][:, :-1]),
+        "bin": dict(good, sampling_bin=np.array(32)),
+        "figures": dict(good, height_v=np.array([0.01])),
+    }
+    for name, content in faults.items():
+        broken = tmp_path / f"{name}.npz"
+        np.savez(broken, **content)
+        with pytest.raises(phase_pulse.PhasePulseError):
+            phase_pulse.load_eyes(broken)
+
+
 # ------------------------------------------------------------------------------
 # Held-value residual
 # ------------------------------------------------------------------------------
