@@ -414,6 +414,30 @@ of it. Both still peak above 6 dB.
 6.9 Eye width after ISI removal
    With the post-cursor ISI of three bits removed at every bin, the eye stays open over 0.97
    to 0.98 of a UI on transistors and model alike, and closes only where the main cursor moves
-   from one symbol to the next. The width agreement is therefore met by a wide margin almost
-   regardless of the front end, and the height agreement and the phase range carry the real
-   comparison of model and transistors.
+   from one symbol to the next. A width agreement on that eye is met by a wide margin almost
+   regardless of the front end. The eye rows therefore compare the plain eye, with every
+   bit's ISI left in, as an oscilloscope shows it. At each bin of the last UI of the track
+   window the samples are split by the symbol that dominates that bin, and the opening is the
+   lowest sample of a +1 less the highest of a -1. The height is read at the switch opening,
+   which is the sampling phase, and the width is the span of positive opening. One function
+   takes both the transistor samples, mapped to held terms, and the samples that the model's
+   pulse table gives for the same symbols. The eye with three bits of ISI removed is still
+   printed, under the eye_isi_removed figures, and is not judged.
+
+   One lane bench run at tt gave the figures in the following table (``signoff sim
+   signoff/lane.toml lane --corner tt`` at commit 2815c94, the schematic against the model,
+   outside CI, 2,758 CPU-s, 272 conversions).
+
+   ======================  ===========  =========  =====
+   Eye                     Transistors  Model      Error
+   ======================  ===========  =========  =====
+   Plain, height           90.07 mV     90.98 mV   1.01%
+   Plain, width            0.859 UI     0.861 UI   0.33%
+   ISI removed, height     159.82 mV    161.15 mV  0.84%
+   ISI removed, width      0.979 UI     0.983 UI   0.44%
+   ======================  ===========  =========  =====
+
+   The plain eye closes from 0.38 to 0.24 UI before the sampling phase and is open most,
+   127 mV, about 0.22 UI after it. Bin by bin the two openings lie within 2.1 mV of each
+   other. doc/figures/eyes_tt.png shows both eyes, drawn by doc/figures/plot_eyes.py from the
+   eyes.npz of that run's folder.

@@ -2,9 +2,11 @@
 # ==============================================================================
 # plot_eyes.py    generates eyes_tt.png from a lane run's folded eyes
 # ==============================================================================
-# Draws the plain eye at the track-and-hold output, transistors beside the model,
-# from the eyes.npz that the lane bench leaves in its run folder, for example
-#     doc/figures/plot_eyes.py build/signoff/lane.sim.lane/tt
+# Draws the plain eye at the track-and-hold output, transistors (schematic) beside
+# the model, from the eyes.npz that the lane bench leaves in its run folder. The
+# committed eyes_tt.png comes from the folder build/signoff/lane.sim.lane/spec/lane/tt
+# of `signoff sim signoff/lane.toml lane --corner tt` at commit 2815c94:
+#     doc/figures/plot_eyes.py build/signoff/lane.sim.lane/spec/lane/tt
 
 import sys
 from pathlib import Path
@@ -38,7 +40,7 @@ def draw(axes, folded, side):
     samples, bits = 1e3 * folded.samples[side], folded.bits[side]
     for conversion in range(samples.shape[1]):
         for x, y in centred(phase_ui, samples[:, conversion]):
-            axes.plot(x, y, color="tab:blue", linewidth=0.5, alpha=0.25)
+            axes.plot(x, y, color="tab:blue", linewidth=0.6, alpha=0.3, antialiased=False)
 
     # inner opening at the sampling phase
     sampled, bit = samples[centre], bits[centre]
@@ -62,7 +64,7 @@ def main():
     except phase_pulse.PhasePulseError as fault:
         raise SystemExit(f"plot_eyes: {fault}") from None
 
-    figure, panels = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
+    figure, panels = plt.subplots(1, 2, figsize=(7, 3.2), dpi=80, sharey=True)
     for axes, side in zip(panels, ("transistor", "model")):
         draw(axes, folded, side)
     panels[0].set_ylabel("Held differential value (mV)")
