@@ -313,8 +313,9 @@ def eye(samples, seen, centre, isi_taps=ISI_TAPS):
 def plain_eye(samples, seen, centre):
     """Eye with every bit's ISI left in, as an oscilloscope shows it.
 
-    Each bin is split by the symbol that dominates it, and the opening is the lowest sample of
-    that symbol +1 less the highest of -1. The width is the span of positive opening.
+    Each bin is split by the symbol with the largest coefficient in a linear fit of that bin,
+    and the opening is the lowest sample of that symbol +1 less the highest of -1. The width is
+    the span of positive opening.
     """
     return eye(samples, seen, centre, isi_taps=0)
 

@@ -193,8 +193,8 @@ def characterise(waves, symbols, data_start, vdd, clock_start, pre=PRE, post=POS
 
 @dataclasses.dataclass
 class EyeAgreement:
-    """Plain eyes of transistors and model, judged, and the eyes with ISI_TAPS bits of ISI
-    removed, printed only."""
+    """Plain eyes of transistors and model, which are judged, and the eyes with eye.ISI_TAPS
+    bits of ISI removed, which are printed only."""
     transistor: eye.Eye
     model: eye.Eye
     transistor_isi_removed: eye.Eye
@@ -254,30 +254,44 @@ def load_eyes(path):
         with np.load(path) as stored:
             missing = [name for name in names if name not in stored.files]
             if missing:
-                raise PhasePulseError(f"{path}: {', '.join(missing)} missing")
+                raise PhasePulseError(f"{', '.join(missing)} missing")
             data = {name: np.asarray(stored[name]) for name in names}
-    except (OSError, ValueError) as fault:
+        return _folded(data)
+    except PhasePulseError as fault:
+        raise PhasePulseError(f"{path}: {fault}") from None
+    except (OSError, ValueError, TypeError) as fault:
         raise PhasePulseError(f"{path}: unreadable ({fault})") from None
+
+
+def _folded(data):
     phase_ui = data["phase_ui"].astype(float)
     bins = phase_ui.size
+    if phase_ui.ndim != 1 or bins < 4 or data["sampling_bin"].shape != ():
+        raise PhasePulseError("phase grid or sampling bin garbled")
     centre = int(data["sampling_bin"])
-    if phase_ui.ndim != 1 or bins < 4 or not 0 <= centre < bins:
-        raise PhasePulseError(f"{path}: phase grid or sampling bin garbled")
+    if not 0 <= centre < bins:
+        raise PhasePulseError(f"sampling bin {centre} lies outside {bins} bins")
+
     samples, bits = {}, {}
     for side in ("transistor", "model"):
         values, signs = data[side].astype(float), data[f"{side}_bit"]
         if values.ndim != 2 or values.shape[0] != bins or values.shape[1] < 2:
-            raise PhasePulseError(f"{path}: {side} samples have shape {values.shape}")
+            raise PhasePulseError(f"{side} samples have shape {values.shape}")
         if signs.shape != values.shape or not np.all(np.abs(signs) == 1):
-            raise PhasePulseError(f"{path}: {side} symbols garbled")
+            raise PhasePulseError(f"{side} symbols garbled")
+        if np.all(signs[centre] > 0) or np.all(signs[centre] < 0):
+            raise PhasePulseError(f"{side} symbols never change at the sampling bin")
         if not np.all(np.isfinite(values)):
-            raise PhasePulseError(f"{path}: {side} samples are not finite")
+            raise PhasePulseError(f"{side} samples are not finite")
         samples[side], bits[side] = values, signs.astype(int)
     if samples["transistor"].shape != samples["model"].shape:
-        raise PhasePulseError(f"{path}: transistor and model conversions differ")
+        raise PhasePulseError("transistor and model conversions differ")
+
     height, width = data["height_v"].astype(float), data["width_ui"].astype(float)
     if height.shape != (2,) or width.shape != (2,) or not np.all(np.isfinite(height)):
-        raise PhasePulseError(f"{path}: eye figures garbled")
+        raise PhasePulseError("eye figures garbled")
+    if not np.all((width >= 0) & (width <= 1)):
+        raise PhasePulseError(f"eye widths {width} lie outside 0 to 1 UI")
     sides = ("transistor", "model")
     return FoldedEyes(phase_ui=phase_ui, sampling_bin=centre, samples=samples, bits=bits,
                       height_v=dict(zip(sides, height)), width_ui=dict(zip(sides, width)))

@@ -315,19 +315,26 @@ def test_missing_or_garbled_eye_file_fails(saved, tmp_path):
 
     with np.load(path) as stored:
         good = {name: stored[name] for name in stored.files}
+    nan = good["transistor"].copy()
+    nan[3, 40] = np.nan
     faults = {
-        "no_model": {name: value for name, value in good.items() if name != "model"},
-        "nan": dict(good, transistor=np.where(np.arange(good["transistor"].size).reshape(
-            good["transistor"].shape) == 40, np.nan, good["transistor"])),
-        "zero_bit": dict(good, model_bit=0 * good["model_bit"]),
-        "short": dict(good, model=good["model"][:, :-1], model_bit=good["model_bit"][:, :-1]),
-        "bin": dict(good, sampling_bin=np.array(32)),
-        "figures": dict(good, height_v=np.array([0.01])),
+        "no_model": ({name: value for name, value in good.items() if name != "model"}, "missing"),
+        "nan": (dict(good, transistor=nan), "not finite"),
+        "zero_bit": (dict(good, model_bit=0 * good["model_bit"]), "symbols garbled"),
+        "short": (dict(good, model=good["model"][:, :-1], model_bit=good["model_bit"][:, :-1]),
+                  "conversions differ"),
+        "bin": (dict(good, sampling_bin=np.array(32)), "outside 32 bins"),
+        "figures": (dict(good, height_v=np.array([0.01])), "figures garbled"),
+        "wide": (dict(good, width_ui=np.array([0.8, 1.6])), "outside 0 to 1"),
+        "nan_width": (dict(good, width_ui=np.array([np.nan, 0.8])), "outside 0 to 1"),
+        "bins": (dict(good, sampling_bin=np.array([31, 31])), "sampling bin garbled"),
+        "text": (dict(good, phase_ui=np.array(["a"] * 32)), "unreadable"),
+        "one_sided": (dict(good, transistor_bit=np.abs(good["transistor_bit"])), "never change"),
     }
-    for name, content in faults.items():
+    for name, (content, reason) in faults.items():
         broken = tmp_path / f"{name}.npz"
         np.savez(broken, **content)
-        with pytest.raises(phase_pulse.PhasePulseError):
+        with pytest.raises(phase_pulse.PhasePulseError, match=reason):
             phase_pulse.load_eyes(broken)
 
 
