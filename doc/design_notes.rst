@@ -252,8 +252,8 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    CTLE trims that lane_logic's calibration found on the characterised link as static levels,
    and the taps of its LMS (89, 22, -6, -3 at tt; 85, 27, -2, -3 at ss_hot; 80, 2, -2, -2 at
    ff_cold). In the CI run of e73b9dd it made 0 errors in 212 RTL-decoded bits at every
-   corner, and the model's eye at the track-and-hold output agreed with the transistors' within
-   2.6% in height and 0.8% in width. The trimmed thresholds of the model table lie within 5.0,
+   corner, and the model's eye at the track-and-hold output, with three bits of ISI removed
+   (section 6.9), agreed with the transistors' within 2.6% in height and 0.8% in width. The trimmed thresholds of the model table lie within 5.0,
    4.0 and 4.1 mV of their taps, and the CTLE residual within 0.4 mV.
 
 4. Logic
