@@ -202,3 +202,74 @@ parts still to be built against the budgets. The table gives each finding with i
      - Unit test with a pre-cursor window that out-weighs the main-cursor window; ``logic``
        bench checks that the main cursor lands in h0; ``model`` prints the pre-cursor and the
        tail beyond h3 as fractions of h0 at both ends of the phase range.
+
+4. Review of the model and corners
+----------------------------------
+
+The landing with the lane error-free at three corners was read as netlists, RTL and bench code,
+and its figures were checked against a fresh CI run and against checks made outside the
+project. The table gives each finding with its cover. Rows U1, U5 and U6 belong to the hardened
+decoder unit and the logic's flow, which are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 28 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - lane_logic came to 280,487 cells against 35,000, the decoder 271,830 of them, and one
+       pipeline stage of 5,894 instances still had 7 routing violations after 43 minutes of
+       detailed routing.
+     - high
+     - One repeated decoder unit of at most 8,000 cells is hardened as a macro and its 43
+       copies are placed by the same flow script; at most 40,000 cells in the top.
+     - *pending*: the hardened decoder unit, ``make cells`` for unit, top and total, and the
+       flow in CI (``signoff/pending``: ``logic_size_budget``, ``flow``).
+   * - U2
+     - CI took 83 minutes and 416 CPU-minutes on 8 cores, about 300 of them in threshold
+       searches of 88 conversions at 6 to 8 CPU-s, so the flow would push CI past 110 minutes.
+     - high
+     - Each search starts from a predicted bracket in a deck without the logic behind the
+       latches' first gates; bench budgets of 22, 6 and 13 CPU-minutes a corner add up to CI's
+       200 CPU-minutes with the flow.
+     - TO FILL
+   * - U3
+     - With three bits of ISI removed the eye stays open over 0.97 to 0.98 UI on model and
+       transistors alike, so the width row holds whatever the front end does.
+     - medium
+     - The binding eye rows compare the plain eye, all ISI left in; the ISI-removed eye is a
+       watch figure.
+     - TO FILL
+   * - U4
+     - The Gaussian-tail estimate was 1.7 times low one decade and 2.3 times low two decades
+       below its last fitted point.
+     - medium
+     - The phase range is judged with the estimate multiplied by 10, and the ratio to a direct
+       count at a countable noise is printed beside it.
+     - TO FILL
+   * - U5
+     - A layout fault patched into the flow's build step either leaves the routed database as it
+       was or reruns the whole flow, and a read-back of the router's report misses damage made
+       after it.
+     - high
+     - The flow ends in a short finishing step that makes the final database; the fault patches
+       that step alone, and the flow bench counts violations and times the final database.
+     - *pending*: the flow, its bench and the layout fault (``signoff/pending``: ``flow``,
+       ``fault_layout`` and the eight flow rows).
+   * - U6
+     - A pipeline-stage macro must hold the deepest survivor wait of all 43 positions, about
+       1,900 flip-flops a copy, and had 1,072 pins.
+     - high
+     - Whole-block units with their own codes, survivors and traceback, about 200 pins, metrics
+       of at most 16 bits from a bound over a saturated tap format.
+     - *pending*: the decoder bench against Python at the new format and the model's phase
+       range at both formats (``signoff/pending``: ``logic_size_budget``, ``flow``).
+   * - U7
+     - The README said that CI meets 45 minutes and 200 CPU-minutes; it met neither.
+     - low
+     - The README states the measured CI time and what it misses.
+     - TO FILL
