@@ -18,12 +18,15 @@ DECK = ROOT / "benches" / "ctle.sp"
 # passive extremes, each run with rscale = cscale
 EXTREMES = {"low": 0.85, "high": 1.15}
 
-# Two probe nodes read the parameters back, so that a run whose rscale or
-# cscale lost to the corner header fails instead of repeating the corner.
+# Probe nodes read the parameters back, so that a run whose rscale or cscale
+# lost to the corner header, or whose wire lost to the bench's own default,
+# fails instead of repeating the corner.
 SCALE_PROBES = ["Iscale_r 0 scale_r 1", "Rscale_r scale_r 0 {rscale}",
-                "Iscale_c 0 scale_c 1", "Rscale_c scale_c 0 {cscale}"]
+                "Iscale_c 0 scale_c 1", "Rscale_c scale_c 0 {cscale}",
+                "Iscale_w 0 scale_w 1", "Rscale_w scale_w 0 {wire}"]
 SCALE_ECHO = ['let rscale_used = v(scale_r)', 'echo "rscale_used = $&rscale_used"',
-              'let cscale_used = v(scale_c)', 'echo "cscale_used = $&cscale_used"']
+              'let cscale_used = v(scale_c)', 'echo "cscale_used = $&cscale_used"',
+              'let wire_used = v(scale_w)', 'echo "wire_used = $&wire_used"']
 
 
 # ------------------------------------------------------------------------------
@@ -31,7 +34,11 @@ SCALE_ECHO = ['let rscale_used = v(scale_r)', 'echo "rscale_used = $&rscale_used
 # ------------------------------------------------------------------------------
 
 def deck(bench_text, header, netlist, scale):
-    """The ctle deck at the corner, with both passive scales set after the header."""
+    """The ctle deck at the corner, with both passive scales set after the header.
+
+    The bench's own lines, .param wire=1 among them, go ahead of the header, because the
+    last .param wins and the corner's wire must.
+    """
     lines = bench_text.splitlines()
     body = lines[1:]
     try:
@@ -41,9 +48,8 @@ def deck(bench_text, header, netlist, scale):
     except ValueError as exc:
         raise spice.SpiceError(f"{DECK.name}: no .control, op or .end line") from exc
     parameters = [f".param rscale={scale:g}", f".param cscale={scale:g}"]
-    text = [lines[0] + f", passives at {scale:g}",
-            f".include {header}", *parameters, f".include {netlist}",
-            *body[:control], *SCALE_PROBES,
+    text = [lines[0] + f", passives at {scale:g}", *body[:control],
+            f".include {header}", *parameters, f".include {netlist}", *SCALE_PROBES,
             *body[control:first_op + 1], *SCALE_ECHO,
             *body[first_op + 1:end], *parameters, ".end"]
     return "\n".join(text) + "\n"
@@ -53,12 +59,12 @@ def deck(bench_text, header, netlist, scale):
 # Figures
 # ------------------------------------------------------------------------------
 
-def peaking(log_text, scale):
-    """Peaking of one run; the run must show that it used the requested scales."""
-    values = spice.measures(log_text, ["rscale_used", "cscale_used", "peaking_db"])
-    for name in ("rscale_used", "cscale_used"):
-        if abs(values[name] - scale) > 1e-6:
-            raise spice.SpiceError(f"{name} is {values[name]:g}, not {scale:g}")
+def peaking(log_text, scale, wire=1.0):
+    """Peaking of one run; the run must show that it used the requested scales and wire."""
+    values = spice.measures(log_text, ["rscale_used", "cscale_used", "wire_used", "peaking_db"])
+    for name, wanted in (("rscale_used", scale), ("cscale_used", scale), ("wire_used", wire)):
+        if abs(values[name] - wanted) > 1e-6:
+            raise spice.SpiceError(f"{name} is {values[name]:g}, not {wanted:g}")
     if len(re.findall(r"^\s*peaking_db\s*=", log_text, re.MULTILINE)) != 1:
         raise spice.SpiceError("peaking_db printed more than once")
     return values["peaking_db"]
@@ -74,6 +80,7 @@ def worst(peakings):
 
 def main():
     setting = spice.signoff_corner("ctle_crossed")
+    wire = spice.corner_wire()
     folder = setting["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     if not DECK.is_file():
@@ -85,7 +92,7 @@ def main():
     for name, scale in EXTREMES.items():
         log = spice.run(deck(bench_text, setting["header"], setting["netlist"], scale),
                         folder, f"ctle_{name}")
-        peakings[name] = peaking(log, scale)
+        peakings[name] = peaking(log, scale, wire)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for name, value in peakings.items():

@@ -31,16 +31,18 @@ EVERY   = characterise.EVERY
 # Corner setting
 # ------------------------------------------------------------------------------
 
-def corner_setting(name):
+def corner_setting(name, wire=1.0):
     """The header and netlist that signoff hands a command bench, built from the limits and
     the circuits for a run outside signoff."""
+    if not wire > 0:
+        raise SystemExit(f"offset: wire loads scale by a positive number, not {wire}")
     limits = tomllib.loads((ROOT / "signoff/lane.limits.toml").read_text())
     corners = {corner["name"]: corner for corner in limits.get("corner", [])}
     if name not in corners:
         raise SystemExit(f"offset: no corner {name} in the limits ({', '.join(corners)})")
     corner = corners[name]
     cells = tomllib.loads((ROOT / "signoff/lane.toml").read_text())["library"]["cells"]
-    folder = ROOT / "build/offset" / name
+    folder = ROOT / "build/offset" / (name if wire == 1 else f"{name}_wire_{wire:g}")
     folder.mkdir(parents=True, exist_ok=True)
 
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -50,6 +52,7 @@ def corner_setting(name):
     header = [f"* {name}", f".include {models}", ".option seed=1", f".temp {corner['temp']}",
               f".param vdd={corner['vdd']}"]
     header += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    header.append(f".param wire={wire:g}")
     (folder / "header.spice").write_text("\n".join(header) + "\n")
     netlist = [(ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells]
     (folder / "cells.spice").write_text("\n".join(netlist))
@@ -164,10 +167,13 @@ def figures(results):
 # Bench
 # ------------------------------------------------------------------------------
 
-def setting_for(corner):
+def setting_for(corner, wire=1.0):
     if corner is None:
+        # under signoff the corner header carries the wire value
+        if wire != 1:
+            raise SystemExit("offset: --wire goes with --corner")
         return spice.signoff_corner("offset")
-    return corner_setting(corner)
+    return corner_setting(corner, wire)
 
 
 def main():
@@ -175,9 +181,10 @@ def main():
     parser.add_argument("--corner", help="corner of the limits, for a run outside signoff")
     parser.add_argument("--seeds", default=",".join(str(seed) for seed in SEEDS))
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--wire", type=float, default=1.0, help="wire-load multiplier, with --corner")
     arguments = parser.parse_args()
     seeds = [int(seed) for seed in arguments.seeds.split(",")]
-    setting = setting_for(arguments.corner)
+    setting = setting_for(arguments.corner, arguments.wire)
     setting["folder"].mkdir(parents=True, exist_ok=True)
 
     # start state of every session, from a lane without mismatch

@@ -32,6 +32,8 @@ TAP_DECOUPLING = 200e-15
 # Clock-pin charge over vdd of one slice (seven comparators and the
 # track-and-hold) as this bench measures it at tt, which stands in for slices
 # 1 to 3 on ckb_1 to ckb_3. The bench prints the real slice's figure beside it.
+# It carries no wire term, because the real slice drew 9.51 fF at wire = 1 and
+# 9.42 fF at wire = 2 (ss_hot).
 SLICE_CLOCK_LOAD = 10.6e-15
 
 # Conversions of slice 0, in order: input (differential, V) and expected code.

@@ -47,6 +47,54 @@ def signoff_corner(bench):
         raise SystemExit(f"{bench}: {missing} is not set; run through signoff") from None
 
 
+def deck_parameter(deck_text, name, folder="."):
+    """Value of a top-level .param as ngspice takes it, the last assignment winning, with
+    every .include read in place; an include that is missing raises."""
+    found = []
+
+    def walk(lines, where, depth=0):
+        for line in lines:
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                depth += 1
+            elif keyword == ".ends":
+                depth -= 1
+            elif keyword == ".include" and len(words) == 2:
+                target = Path(words[1].strip("\"'"))
+                target = target if target.is_absolute() else where / target
+                if not target.is_file():
+                    raise SpiceError(f"include file missing: {target}")
+                depth = walk(target.read_text(errors="replace").splitlines(), target.parent, depth)
+            elif keyword == ".param" and depth == 0:
+                found.extend(value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(words[0]):])
+                             if key.lower() == name.lower())
+        return depth
+
+    # the first line of a deck is its title
+    walk(deck_text.splitlines()[1:], Path(folder))
+    if not found:
+        raise SpiceError(f"no .param {name} in the deck")
+    try:
+        return float(found[-1])
+    except ValueError as exc:
+        raise SpiceError(f".param {name} is {found[-1]}, not a number") from exc
+
+
+def corner_wire():
+    """Wire-load multiplier of this run: SIGNOFF_WIRE when signoff sets it, else 1."""
+    text = os.environ.get("SIGNOFF_WIRE", "1")
+    try:
+        wire = float(text)
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_WIRE is {text!r}, not a number") from None
+    if not wire > 0:
+        raise SystemExit(f"SIGNOFF_WIRE is {text!r}; wire loads scale by a positive number")
+    return wire
+
+
 def device_library():
     """The kit's compiled BSIM-CMG library, which every ngspice run loads."""
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"

@@ -15,9 +15,9 @@ crossed = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(crossed)
 
 
-def log(peaking="6.25", rscale="0.85", cscale="0.85"):
+def log(peaking="6.25", rscale="0.85", cscale="0.85", wire="1"):
     lines = ["vcm_out = 0.3339", f"rscale_used = {rscale}", f"cscale_used = {cscale}",
-             "dc_gain_db = -0.12"]
+             f"wire_used = {wire}", "dc_gain_db = -0.12"]
     if peaking is not None:
         lines.append(f"peaking_db = {peaking}")
     lines += ["peak_freq_ghz = 10.04", "pole_ghz = 22.87"]
@@ -52,6 +52,16 @@ def test_scale_that_lost_to_the_header_fails():
         crossed.peaking(log("6.25", cscale="1.15"), 0.85)
     with pytest.raises(SpiceError):
         crossed.peaking(log("6.25", rscale="0.85", cscale="0.85").replace("cscale_used", "c"), 0.85)
+
+
+def test_wire_that_lost_to_the_bench_default_fails():
+    assert crossed.peaking(log("6.25", wire="2"), 0.85, 2.0) == pytest.approx(6.25, abs=1e-9)
+    with pytest.raises(SpiceError):
+        crossed.peaking(log("6.25", wire="1"), 0.85, 2.0)
+    with pytest.raises(SpiceError):
+        crossed.peaking(log("6.25", wire="2"), 0.85)
+    with pytest.raises(SpiceError):
+        crossed.peaking(log("6.25").replace("wire_used", "w"), 0.85)
 
 
 def test_peaking_printed_twice_fails():
