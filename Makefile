@@ -93,6 +93,20 @@ crossings: $(SETUP)
 	done
 
 # ------------------------------------------------------------------------------
+# Margins at doubled wire loads, outside CI
+# ------------------------------------------------------------------------------
+# Every corner bench at wire = 1 and 2, each run in build/margins/runs, then
+# doc/margins.rst, its numbers and their plot. A failed run is recorded in the
+# table and does not stop the scan.
+.PHONY: margins
+MARGIN_PROCESSES ?= 8
+
+margins: $(SETUP)
+	$(PYTHON) benches/margins.py --processes $(MARGIN_PROCESSES)
+	$(PYTHON) doc/margins.py
+	$(PYTHON) doc/figures/plot_margins.py
+
+# ------------------------------------------------------------------------------
 # Logic size
 # ------------------------------------------------------------------------------
 # Yosys with the asap7 flow's mapping, one decoder stage and the whole decoder

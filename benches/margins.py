@@ -22,18 +22,22 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 WIRES   = (1, 2)
 
 # CPU-minutes of one run and the ngspice processes it holds at once. The long
-# benches' times are those of the CI run of e73b9dd at wire = 1; the offset
-# bench simulates two seeds at once.
+# benches' times are those of the CI run of e73b9dd at wire = 1, the short ones
+# those of the scan; the offset bench simulates two seeds at once.
 BENCHES = {
     "offset":       {"cpu_minutes": 70.0, "processes": 2},
     "lane":         {"cpu_minutes": 36.0, "processes": 1},
     "model":        {"cpu_minutes": 20.0, "processes": 1},
+    "ctle_crossed": {"cpu_minutes": 1.6,  "processes": 1},
+    "ctle":         {"cpu_minutes": 0.9,  "processes": 1},
     "slice_timing": {"cpu_minutes": 0.8,  "processes": 1},
-    "ctle_crossed": {"cpu_minutes": 0.5,  "processes": 1},
-    "ctle":         {"cpu_minutes": 0.3,  "processes": 1},
     "comparator":   {"cpu_minutes": 0.2,  "processes": 1},
     "channel":      {"cpu_minutes": 0.1,  "processes": 1},
 }
+
+# signoff sim refuses --at wire for a deck that never uses it, and the channel
+# carries no wire load, so its runs at both wire values are made without it.
+WIRELESS = ("channel",)
 SHORT = ("channel", "ctle", "ctle_crossed", "comparator", "slice_timing")
 
 
@@ -90,8 +94,10 @@ def commit():
 
 
 def command(bench, corner, wire, runs=RUNS):
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"wire={wire:g}",
-            "--out", str(run_folder(bench, corner, wire, runs).relative_to(ROOT)), "-j", "1"]
+    words = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    if bench not in WIRELESS:
+        words += ["--at", f"wire={wire:g}"]
+    return words + ["--out", str(run_folder(bench, corner, wire, runs).relative_to(ROOT)), "-j", "1"]
 
 
 def start(bench, corner, wire, runs=RUNS):
