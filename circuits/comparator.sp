@@ -51,14 +51,14 @@ Nprdr   dr    clk   vdd   vdd pmos_lvt  l=20n nfin=2
 * ------------------------------------------------------------------------------
 * The latch output drives the lower device of each NAND stack, whose bias does
 * not depend on the stored state, so the latch adds no state-dependent load.
-Nsq1    q     ol    vdd   vdd pmos_slvt l=20n nfin=4    $ drives the 1.4 fF encoder load
-Nsq2    q     qb    vdd   vdd pmos_slvt l=20n nfin=4
-Nsq3    q     qb    sq    vss nmos_slvt l=20n nfin=4
-Nsq4    sq    ol    vss   vss nmos_slvt l=20n nfin=4
-Nsb1    qb    or    vdd   vdd pmos_slvt l=20n nfin=4
-Nsb2    qb    q     vdd   vdd pmos_slvt l=20n nfin=4
-Nsb3    qb    q     sb    vss nmos_slvt l=20n nfin=4
-Nsb4    sb    or    vss   vss nmos_slvt l=20n nfin=4
+Nsq1    q     ol    vdd   vdd pmos_slvt l=20n nfin=6    $ 5 um of route and the first adder
+Nsq2    q     qb    vdd   vdd pmos_slvt l=20n nfin=6
+Nsq3    q     qb    sq    vss nmos_slvt l=20n nfin=6
+Nsq4    sq    ol    vss   vss nmos_slvt l=20n nfin=6
+Nsb1    qb    or    vdd   vdd pmos_slvt l=20n nfin=6
+Nsb2    qb    q     vdd   vdd pmos_slvt l=20n nfin=6
+Nsb3    qb    q     sb    vss nmos_slvt l=20n nfin=6
+Nsb4    sb    or    vss   vss nmos_slvt l=20n nfin=6
 
 * ------------------------------------------------------------------------------
 * Offset trim

@@ -97,14 +97,16 @@ model bench, which estimates the BER over the sampling phase after the same trai
 `signoff run signoff/lane.toml` whole, then prints `signoff/pending` and the wall time and
 CPU-minutes of each stage.
 
-Two targets run outside CI. `make cells` synthesises one decoder stage, the decoder at B = 64 and
+Three targets run outside CI. `make cells` synthesises one decoder stage, the decoder at B = 64 and
 128, and lane_logic with Yosys and prints their cell counts. `make crossings` runs the short
 benches at crossed corners (slow transistors cold, fast transistors hot at low supply, passives
-against transistors).
+against transistors). `make margins` runs every corner bench at wire = 1 and 2 at the three
+corners and writes `doc/margins.rst`, its CSV and `doc/figures/margin_scan.png`.
 
 ## 4. Open items
 
-The logic's OpenROAD flow and its eight rows, the layout fault, the doubled-wire margin study,
-the BER-against-SNR comparison and the plots other than the channel loss are not built. The
-lane, model and offset benches miss the plan's CPU budgets, and lane_logic its size budget.
+The logic's OpenROAD flow and its eight rows, the layout fault, the BER-against-SNR comparison
+and the eye, bathtub and training plots are not built. The doubled-wire margin study has run the
+short benches only. The lane, model and offset benches miss the plan's CPU budgets, and
+lane_logic its size budget.
 Every row and part that is not met or not built stands in `signoff/pending`, which CI prints.
