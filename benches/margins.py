@@ -21,9 +21,9 @@ RUNS = ROOT / "build" / "margins" / "runs"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 WIRES   = (1, 2)
 
-# CPU-minutes of one run and the ngspice processes it holds at once. The long
-# benches' times are those of the CI run of e73b9dd at wire = 1, the short ones
-# those of the scan; the offset bench simulates two seeds at once.
+# CPU-minutes of one run in all and the ngspice processes it holds at once. The
+# long benches' times are those of the CI run of e73b9dd at wire = 1, the short
+# ones those of the scan; the offset bench simulates two seeds at once.
 BENCHES = {
     "offset":       {"cpu_minutes": 70.0, "processes": 2},
     "lane":         {"cpu_minutes": 36.0, "processes": 1},
@@ -65,7 +65,7 @@ def plan(benches, corners=CORNERS, wires=WIRES):
 
 def estimate(runs, processes):
     """CPU-minutes of the scan and the wall minutes of a greedy schedule under the budget."""
-    cpu = sum(BENCHES[bench]["cpu_minutes"] * BENCHES[bench]["processes"] for bench, _, _ in runs)
+    cpu = sum(BENCHES[bench]["cpu_minutes"] for bench, _, _ in runs)
     busy = []           # (end, processes) of runs in flight
     clock = 0.0
     for bench, _, _ in runs:
@@ -73,7 +73,7 @@ def estimate(runs, processes):
         while sum(held for _, held in busy) + need > processes:
             clock = min(end for end, _ in busy)
             busy = [(end, held) for end, held in busy if end > clock]
-        busy.append((clock + BENCHES[bench]["cpu_minutes"], need))
+        busy.append((clock + BENCHES[bench]["cpu_minutes"] / need, need))
     wall = max((end for end, _ in busy), default=0.0)
     return cpu, wall
 
@@ -116,7 +116,7 @@ def finish(run, status, usage, runs=RUNS):
     """Status of a finished run, with the CPU time of signoff and everything under it."""
     exit_code = os.waitstatus_to_exitcode(status)
     record = {"bench": run["bench"], "corner": run["corner"], "wire": run["wire"],
-              "exit": exit_code, "command": run["command"], "commit": run["commit"],
+              "exit": exit_code, "command": run["command"], "commit": run["commit"], "scan": run["scan"],
               "wall_s": round(time.time() - run["started"], 1),
               "cpu_s": round(usage.ru_utime + usage.ru_stime, 1)}
     status_path(run["bench"], run["corner"], run["wire"], runs).write_text(json.dumps(record, indent=1) + "\n")
@@ -135,6 +135,7 @@ def scan(runs_planned, processes, runs=RUNS):
             pending.remove(fitting[0])
             run = start(bench, corner, wire, runs)
             run["commit"] = head
+            run["scan"] = " ".join(["python3", "benches/margins.py", *sys.argv[1:]])
             flying[run["process"].pid] = run
             print(f"started  {bench:13s} {corner:8s} wire={wire:g}", flush=True)
             continue
