@@ -38,7 +38,6 @@ BENCHES = {
 # signoff sim refuses --at wire for a deck that never uses it, and the channel
 # carries no wire load, so its runs at both wire values are made without it.
 WIRELESS = ("channel",)
-SHORT = ("channel", "ctle", "ctle_crossed", "comparator", "slice_timing")
 
 
 def run_name(corner, wire):
@@ -64,17 +63,24 @@ def plan(benches, corners=CORNERS, wires=WIRES):
 
 
 def estimate(runs, processes):
-    """CPU-minutes of the scan and the wall minutes of a greedy schedule under the budget."""
+    """CPU-minutes of the scan and the wall minutes of the scan's own schedule: the first
+    waiting run that fits the budget starts whenever one ends."""
     cpu = sum(BENCHES[bench]["cpu_minutes"] for bench, _, _ in runs)
+    pending = [bench for bench, _, _ in runs]
     busy = []           # (end, processes) of runs in flight
-    clock = 0.0
-    for bench, _, _ in runs:
-        need = BENCHES[bench]["processes"]
-        while sum(held for _, held in busy) + need > processes:
-            clock = min(end for end, _ in busy)
-            busy = [(end, held) for end, held in busy if end > clock]
-        busy.append((clock + BENCHES[bench]["cpu_minutes"] / need, need))
-    wall = max((end for end, _ in busy), default=0.0)
+    clock = wall = 0.0
+    while pending:
+        held = sum(need for _, need in busy)
+        fitting = [bench for bench in pending if held + BENCHES[bench]["processes"] <= processes]
+        if fitting:
+            bench = fitting[0]
+            pending.remove(bench)
+            need = BENCHES[bench]["processes"]
+            busy.append((clock + BENCHES[bench]["cpu_minutes"] / need, need))
+            wall = max(wall, busy[-1][0])
+            continue
+        clock = min(end for end, _ in busy)
+        busy = [(end, need) for end, need in busy if end > clock]
     return cpu, wall
 
 
@@ -119,7 +125,8 @@ def finish(run, status, usage, runs=RUNS):
               "exit": exit_code, "command": run["command"], "commit": run["commit"], "scan": run["scan"],
               "wall_s": round(time.time() - run["started"], 1),
               "cpu_s": round(usage.ru_utime + usage.ru_stime, 1)}
-    status_path(run["bench"], run["corner"], run["wire"], runs).write_text(json.dumps(record, indent=1) + "\n")
+    path = status_path(run["bench"], run["corner"], run["wire"], runs)
+    path.write_text(json.dumps(record, indent=1) + "\n")
     return record
 
 

@@ -430,21 +430,22 @@ of it. Both still peak above 6 dB.
    command bench writes under a header holding wire = 2.
 
 7.2 First-rank setup at ss_hot with wire = 2
-   At wire = 2 the slice timing bench gave a first-rank setup margin of -9.2 ps at ss_hot
-   (40.3 ps at wire = 1), and clock to code went from 147 to 193 ps. Waveforms of the 4 to 3
-   step showed where the 46 ps went. The comparator's output fell 19 ps later, because its
-   4-fin SR latch pulls q down only after qb has risen, and both now carry 2 fF of route. The
-   first adder's sum rose 11 ps later through its three-high stack of 2-fin pmos, and the
-   output inverter into the 16 fF route took 6 ps more. Six variants were run in the bench's
-   ss_hot deck with the cells replaced, and gave setup margins at wire = 2 as follows:
-   sum stacks doubled or tripled (14.7 ps), with the mux, carry inverter and output stages
-   widened as well (16.9 ps), with the SR latch at 6 fins too (19.7 ps), with every adder
-   device widened (28.1 ps, or 20.3 ps with the 4-fin latch), and with the p stack at 8 fins
-   and the carry inverter at 5 (32.6 ps). The last one was taken. The SR latch is at 6 fins,
-   every adder device is 4 or 5 fins with the three-high p stack at 8, the mux and its
-   gates are at 2 fins, and the output stages are 7 fins and 30/24 fins. In ``make margins``
-   runs of the slice timing bench (schematic), setup is now 95.0 / 65.0 / 109.0 ps at wire = 1
-   and 75.1 / 32.6 / 101.0 ps at wire = 2 (tt / ss_hot / ff_cold), hold stays at 81 ps or
-   more, and clock to code at ss_hot is 123 ps at wire = 1 and 152 ps at wire = 2. The
-   comparator bench gives 36.6 / 50.1 ps at tt / ss_hot, wire = 1. The offset, model and lane
-   benches have not been rerun on the larger latch and encoder.
+   At wire = 2 the slice timing bench gave a first-rank setup margin of -9.2 ps at ss_hot (40.3
+   ps at wire = 1), and clock to code went from 147 to 193 ps. Waveforms of the 4 to 3 step
+   showed where the 46 ps went. The comparator's output fell 19 ps later, because its 4-fin SR
+   latch pulls q down only after qb has risen, and both now carry 2 fF of route. The first
+   adder's sum rose 11 ps later through its three-high stack of 2-fin pmos, and the output
+   inverter into the 16 fF route took 6 ps more. Six variants were run in the bench's ss_hot
+   deck with the cells replaced, and gave setup margins at wire = 2 as follows: the sum's
+   stacks widened (14.7 ps), with the mux, carry inverter and output stages widened as well
+   (16.9 ps), with the SR latch at 6 fins too (19.7 ps), with every adder device widened (28.1
+   ps, or 20.3 ps with the 4-fin latch), and with the p stack at 8 fins and the carry inverter
+   at 5 (32.6 ps). The last one was taken. The SR latch is at 6 fins, every adder device is 4
+   or 5 fins with the three-high p stack at 8, the mux and its gates are at 2 fins, and the
+   output stages are 7 fins and 30/24 fins. In the ``make margins`` runs of commit 99fa04a
+   (slice timing bench, schematic), setup is now 95.0 / 65.0 / 109.0 ps at wire = 1 and 75.1 /
+   32.6 / 101.0 ps at wire = 2 (tt / ss_hot / ff_cold), hold stays at 81 ps or more, and clock
+   to code at ss_hot is 123 ps at wire = 1 and 152 ps at wire = 2. The comparator bench gives
+   36.6 / 50.1 / 28.0 ps at wire = 1 and 42.6 / 59.4 / 31.8 ps at wire = 2 (38.4 / 53.0 / 29.0
+   and 45.4 / 63.9 / 33.4 ps with the 4-fin latch). The offset, model and lane benches have not
+   been rerun on the larger latch and encoder.

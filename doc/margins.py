@@ -240,7 +240,7 @@ def grid(header, lines):
     """An RST grid table."""
     widths = [max(len(str(item)) for item in column) for column in zip(header, *lines)]
     rule = lambda mark: "+" + "+".join(mark * (width + 2) for width in widths) + "+"
-    text = lambda items: "| " + " | ".join(str(item).ljust(width) for item, width in zip(items, widths)) + " |"
+    text = lambda items: "| " + " | ".join(str(item).ljust(size) for item, size in zip(items, widths)) + " |"
     out = [rule("-"), text(header), rule("=")]
     for line in lines:
         out += [text(line), rule("-")]

@@ -186,7 +186,8 @@ def test_every_run_has_its_own_folder():
     assert words[words.index("--at") + 1] == "wire=2"
     assert words[words.index("--out") + 1] == "build/margins/runs/slice_timing/ss_hot-wire2"
     words = scan.command("channel", "ss_hot", 2.0)
-    assert "--at" not in words and words[words.index("--out") + 1] == "build/margins/runs/channel/ss_hot-wire2"
+    assert "--at" not in words
+    assert words[words.index("--out") + 1] == "build/margins/runs/channel/ss_hot-wire2"
 
 
 def test_estimate_keeps_to_the_process_budget():

@@ -27,7 +27,8 @@ def read(path=TABLE):
         sys.exit(f"plot_margins: {path} missing; run doc/margins.py first")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     entries = list(csv.DictReader(lines))
-    needed = {"row", "corner", "unit"} | {f"{kind}_wire{wire}" for kind in ("margin", "result") for wire in WIRES}
+    needed = {"row", "corner", "unit"}
+    needed |= {f"{kind}_wire{wire}" for kind in ("margin", "result") for wire in WIRES}
     if not entries or not needed <= set(entries[0]):
         sys.exit(f"plot_margins: {path} lacks its columns")
     rows = {}
@@ -40,7 +41,7 @@ def main():
     rows = read()
     count = len(rows)
     height = math.ceil(count / COLUMNS)
-    figure, axes = plt.subplots(height, COLUMNS, figsize=(11, 1.9 * height), dpi=72, squeeze=False)
+    figure, axes = plt.subplots(height, COLUMNS, figsize=(11, 1.9 * height), dpi=64, squeeze=False)
     for axis, (name, entries) in zip(axes.flat, rows.items()):
         by_corner = {entry["corner"]: entry for entry in entries}
         for position, corner in enumerate(CORNERS):
@@ -63,12 +64,13 @@ def main():
     for axis in list(axes.flat)[count:]:
         axis.axis("off")
     handles = [plt.Rectangle((0, 0), 1, 1, color=COLOURS[wire]) for wire in WIRES]
-    figure.legend(handles, [f"margin at wire = {wire}" for wire in WIRES], loc="upper right", fontsize=7, ncol=2)
-    figure.suptitle("Margin to the limit of each row at wire = 1 and 2 (schematic; model-bench rows from the link model)\n"
-                    "from doc/figures/margin_scan.csv, written by doc/margins.py from make margins",
-                    fontsize=8, x=0.01, ha="left")
+    figure.legend(handles, [f"margin at wire = {wire}" for wire in WIRES], loc="upper right", fontsize=7,
+                  ncol=2)
+    figure.suptitle("Margin to the limit of each row at wire = 1 and 2, in the row's unit (schematic; "
+                    "model-bench rows from the link model)\nfrom doc/figures/margin_scan.csv, written by "
+                    "doc/margins.py from the runs of make margins", fontsize=8, x=0.01, ha="left")
     figure.tight_layout(rect=(0, 0, 1, 0.97 - 0.1 / height))
-    figure.savefig(FIGURE)
+    figure.savefig(FIGURE, pil_kwargs={"optimize": True})
     print(f"wrote {FIGURE}: {count} rows")
 
 
