@@ -42,7 +42,8 @@ Vtrim  trim 0 0
 Xdut   inp inn refp refn clk trim trim trim trim trim trim q qb vdd 0 comparator
 
 * encoder input and wire
-Cq     q  0 {1f+0.4f*wire*cscale}
+* q drives the first adder of the encoder, 2.5 fF at tt and mid-rail.
+Cq     q  0 {2.5f+0.4f*wire*cscale}
 Cqb    qb 0 {1f+0.4f*wire*cscale}
 
 .control

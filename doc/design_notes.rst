@@ -445,7 +445,9 @@ of it. Both still peak above 6 dB.
    output stages are 7 fins and 30/24 fins. In the ``make margins`` runs of commit 99fa04a
    (slice timing bench, schematic), setup is now 95.0 / 65.0 / 109.0 ps at wire = 1 and 75.1 /
    32.6 / 101.0 ps at wire = 2 (tt / ss_hot / ff_cold), hold stays at 81 ps or more, and clock
-   to code at ss_hot is 123 ps at wire = 1 and 152 ps at wire = 2. The comparator bench gives
-   36.6 / 50.1 / 28.0 ps at wire = 1 and 42.6 / 59.4 / 31.8 ps at wire = 2 (38.4 / 53.0 / 29.0
-   and 45.4 / 63.9 / 33.4 ps with the 4-fin latch). The offset, model and lane benches have not
-   been rerun on the larger latch and encoder.
+   to code at ss_hot is 123 ps at wire = 1 and 152 ps at wire = 2. The wider adder raises the
+   encoder's input from 1.1 to 2.5 fF (tt, mid-rail), so the comparator bench's q load now
+   holds 2.5 fF in place of 1 fF. It gives 40.1 / 54.8 / 30.7 ps at wire = 1 and 46.0 / 64.0 /
+   34.5 ps at wire = 2, against 38.4 / 53.0 / 29.0 and 45.4 / 63.9 / 33.4 ps with the 4-fin
+   latch and the 1 fF load. The offset, model and lane benches have not been rerun on the
+   larger latch and encoder.
