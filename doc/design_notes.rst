@@ -447,7 +447,7 @@ of it. Both still peak above 6 dB.
    32.6 / 101.0 ps at wire = 2 (tt / ss_hot / ff_cold), hold stays at 81 ps or more, and clock
    to code at ss_hot is 123 ps at wire = 1 and 152 ps at wire = 2. The wider adder raises the
    encoder's input from 1.1 to 2.5 fF (tt, mid-rail), so the comparator bench's q load now
-   holds 2.5 fF in place of 1 fF. It gives 40.1 / 54.8 / 30.7 ps at wire = 1 and 46.0 / 64.0 /
-   34.5 ps at wire = 2, against 38.4 / 53.0 / 29.0 and 45.4 / 63.9 / 33.4 ps with the 4-fin
-   latch and the 1 fF load. The offset, model and lane benches have not been rerun on the
-   larger latch and encoder.
+   holds 2.5 fF in place of 1 fF. In the make margins runs of commit 9996a3e it gives 40.1 /
+   54.8 / 30.7 ps at wire = 1 and 46.0 / 64.0 / 34.5 ps at wire = 2, against 38.4 / 53.0 / 29.0
+   and 45.4 / 63.9 / 33.4 ps with the 4-fin latch and the 1 fF load. The offset, model and lane
+   benches have not been rerun on the larger latch and encoder.
