@@ -57,8 +57,29 @@ pending:
 # ------------------------------------------------------------------------------
 # While designing
 # ------------------------------------------------------------------------------
+# The lane bench writes its steps to progress.txt in its run folder, which is shown
+# here every few seconds. signoff's own output is held back until it returns.
+LANE_CPU_MIN  := 34
+LANE_WALL_MIN := 35
+LANE_MEASURED := the lane bench at tt in the CI run of e73b9dd, 2,052 CPU-s
+LANE_DIR      := build/signoff/lane.sim.lane/spec/lane/$(CORNER)
+
 lane: $(SETUP)
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	@echo "==== lane at $(CORNER): about $(LANE_CPU_MIN) CPU-minutes, $(LANE_WALL_MIN) minutes wall on a free core ($(LANE_MEASURED))"
+	@rm -f $(LANE_DIR)/progress.txt build/lane_signoff.txt; \
+	signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane_signoff.txt 2>&1 & pid=$$!; \
+	shown=0; running=1; \
+	while [ $$running = 1 ]; do \
+	    sleep 5; kill -0 $$pid 2>/dev/null || running=0; \
+	    if [ -f $(LANE_DIR)/progress.txt ]; then \
+	        total=$$(wc -l < $(LANE_DIR)/progress.txt); \
+	        if [ $$total -gt $$shown ]; then \
+	            head -n $$total $(LANE_DIR)/progress.txt | tail -n +$$((shown + 1)); shown=$$total; \
+	        fi; \
+	    fi; \
+	done; \
+	wait $$pid; status=$$?; \
+	cat build/lane_signoff.txt; exit $$status
 
 bench: $(SETUP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import (eye, front_end, lane_measure, lane_training, measure_errors, phase_pulse, prbs,  # noqa: E402
                    rtl_decoder, spice)
+from model.progress import Progress  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -27,9 +28,10 @@ UI            = front_end.UI
 # The lane
 # ------------------------------------------------------------------------------
 
-def lane_run(setting, trained, bits):
+def lane_run(setting, trained, bits, progress):
     """Whole transistor lane with the trims the logic found, from pads to the 1 GHz word."""
     stop = front_end.DATA_START + bits.size * UI
+    progress.line(f"transient: {bits.size} UI, {1e9 * stop:.2f} ns, one ngspice process")
     ctle, hold = front_end.node_names("xlane.xfront.")
     clocks = [f"v(xlane.ckb_{index})" for index in range(front_end.SLICES)]
     vectors = ([f"v(w16_{bit})" for bit in range(48)] + ["v(clk1)", "v(drvp)", "v(drvn)", "i(vdd)",
@@ -39,7 +41,8 @@ def lane_run(setting, trained, bits):
                       front_end.lane_instance(trained.draw, trained.trims),
                       front_end.transient(stop, vectors, "lane.raw", trained.start_state,
                                           "xlane.xfront.")])
-    spice.run(front_end.deck(setting, "lane PRBS7", body), setting["folder"], "lane")
+    spice.run(front_end.deck(setting, "lane PRBS7", body), setting["folder"], "lane",
+              progress=progress.transient("transient", stop))
     waves = spice.read_raw(setting["folder"] / "lane.raw")
     spice.check_finished(waves, stop, "lane")
     return waves, stop
@@ -84,7 +87,9 @@ def training_figures(trained):
 
 def model_bench(setting):
     """Characterisation, training and the estimated BER over the sampling phase."""
-    trained = lane_training.train(setting)
+    progress = Progress(setting["folder"])
+    progress.line(f"model bench at {setting['name']}")
+    trained = lane_training.train(setting, progress=progress)
     figures = training_figures(trained)
     figures.update({"ber_target": lane_training.ber.TARGET, "rj_ui_rms": lane_training.RJ_UI,
                     "noise_mv_rms": lane_training.INPUT_NOISE_MV,
@@ -94,8 +99,10 @@ def model_bench(setting):
         print(f"model: the logic ended training with {trained.found.failure}", file=sys.stderr)
         figures["phase_range_ui"] = 0.0
     else:
+        progress.line("phase sweeps: frozen taps, then retrained at each phase")
         frozen = lane_training.phase_sweep(trained)
         retrained = lane_training.phase_sweep(trained, retrain=True)
+        progress.line(f"phase sweeps done in {frozen.cpu_s + retrained.cpu_s:.0f} CPU-s")
         figures["phase_range_ui"] = frozen.range_ui
         figures["phase_range_retrained_ui"] = retrained.range_ui
         for label, result in (("first", 0), ("last", 1)):
@@ -112,33 +119,44 @@ def model_bench(setting):
             if phase.offset == 0 and estimate is not None:
                 figures["nominal_log10_ber"] = estimate
     figures["cpu_s"] = lane_training.cpu_seconds()
+    progress.line(f"model bench done in {figures['cpu_s']:.0f} CPU-s")
     print_figures(figures)
 
 
 def lane_bench(setting):
     """The whole transistor lane with the logic's trims and taps, decoded by the RTL."""
     vdd = setting["vdd"]
-    trained = lane_training.train(setting)
+    progress = Progress(setting["folder"])
+    progress.line(f"lane bench at {setting['name']}")
+    trained = lane_training.train(setting, progress=progress)
     if not trained.found.ok or trained.found.taps is None:
+        progress.line("stopped: training failed")
         raise SystemExit(f"lane: the logic ended training with {trained.found.failure}")
     taps_q = np.array(trained.found.taps)
 
     # transistor lane, after every characterisation run
     characterisation_cpu = lane_training.cpu_seconds()
     bits = prbs.prbs7(LANE_SYMBOLS)
-    waves, stop = lane_run(setting, trained, bits)
+    waves, stop = lane_run(setting, trained, bits, progress)
     lane_cpu = lane_training.cpu_seconds() - characterisation_cpu
+    progress.line(f"transient done in {lane_cpu:.0f} CPU-s, {lane_cpu / bits.size:.2f} a bit")
+
+    # decoding
+    progress.line("decoding: words to codes, then the RTL decoder in Icarus")
     words, marginal, edges = lane_measure.sample_words(
         waves["time"], waves["v(clk1)"], [waves[f"v(w16_{bit})"] for bit in range(48)], vdd, WORD_DELAY)
     codes = lane_measure.words_to_codes(words[edges >= SETTLE])
     try:
         decided, _, rtl_run = rtl_decoder.decode_in_context(codes, taps_q, folder=setting["folder"])
     except (rtl_decoder.RtlError, ValueError) as fault:
+        progress.line("stopped: RTL decoding failed")
         raise SystemExit(f"lane: RTL decoding failed: {fault}") from None
     # a lane that does not align still reports its error count at the best lag
     errors, compared, lag = measure_errors.measure_errors(decided, window=0, max_error_rate=1.0)
+    progress.line(f"decoding done in {rtl_run.cpu_s:.0f} CPU-s, {errors} errors in {compared} bits")
 
     # eyes at the track-and-hold output, transistors against the model's table
+    progress.line("eyes: track-and-hold output, transistors against the model's table")
     try:
         eyes = phase_pulse.eye_agreement(
             waves, prbs.symbols(bits), front_end.DATA_START, trained.phases.table, vdd,
@@ -147,7 +165,9 @@ def lane_bench(setting):
         held = eye.held_values(waves, times, slices, hold_prefix="xlane.xfront.")
         residual = phase_pulse.held_residual(times, held, prbs.symbols(bits), front_end.DATA_START)
     except (phase_pulse.PhasePulseError, eye.EyeError, spice.SpiceError, ValueError) as fault:
+        progress.line("stopped: eye measurement failed")
         raise SystemExit(f"lane: eye measurement failed: {fault}") from None
+    progress.line(f"eyes done, {1e3 * eyes.transistor.height:.1f} mV transistor eye height")
 
     swing = lane_measure.open_circuit_swing(waves["time"], waves["v(drvp)"], waves["v(drvn)"])
     energy = lane_measure.energy_per_bit(waves["time"], -waves["i(vdd)"], vdd, 2e-9, stop, 1 / UI)
@@ -160,6 +180,7 @@ def lane_bench(setting):
         return ((positive + negative) / 2)[steady].mean()
 
     bench_cpu = lane_training.cpu_seconds()
+    progress.line(f"lane bench done in {bench_cpu:.0f} CPU-s")
 
     figures = {
         "symbol_rate_gbd": 1e-9 / UI,

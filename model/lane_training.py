@@ -10,6 +10,7 @@ import numpy as np
 
 from model import ber, characterise, front_end, link, logic_run, mismatch, phase_pulse, prbs, spice
 from model.characterise import cpu_seconds
+from model.progress import Silent
 
 # ------------------------------------------------------------------------------
 # Stated conditions of the estimate
@@ -84,8 +85,9 @@ class Trained:
         return float(self.operating.outputs[codes.index(int(self.found.ctle_trim))])
 
 
-def train(setting, seed=mismatch.NAMED_SEED):
+def train(setting, seed=mismatch.NAMED_SEED, progress=None):
     """Characterise the lane's blocks at the corner and a mismatch seed, and train the logic."""
+    progress = progress or Silent()
     draw = mismatch.draw(seed)
     folder = Path(setting["folder"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -93,6 +95,7 @@ def train(setting, seed=mismatch.NAMED_SEED):
 
     # front end: bias, phase and pulse at every phase
     marks = cpu_seconds()
+    progress.line("front end: bias point, phase scan and pulse fit")
     start_state, ladder, pad_common = front_end.idle_bias_point(setting)
     front = front_end.characterise(setting, pad_common, start_state, draw)
     symbols = prbs.symbols(front.fit_bits)
@@ -101,13 +104,18 @@ def train(setting, seed=mismatch.NAMED_SEED):
     residual = phase_pulse.held_residual(phases.times, phases.held, symbols, front_end.FIT_START,
                                          span=RESIDUAL_SPAN)
     cpu["front_end"], marks = cpu_seconds() - marks, cpu_seconds()
+    progress.line(f"front end done in {cpu['front_end']:.0f} CPU-s")
 
     # comparators and CTLE on transistors
+    progress.line("thresholds: CTLE trim codes, then every comparator in one ngspice session "
+                  "(named_seed_thresholds_searches.txt)")
     comparators = characterise.characterise(setting, seed, name="named_seed")
     operating = comparators.operating
     cpu["thresholds"], marks = cpu_seconds() - marks, cpu_seconds()
+    progress.line(f"thresholds done in {cpu['thresholds']:.0f} CPU-s, {comparators.conversions} conversions")
 
     # the logic on the characterised link
+    progress.line("training: lane_logic on the characterised link in Icarus")
     noise_v = hold_noise(setting)
     table = logic_run.Table(thresholds=comparators.thresholds, taps=list(operating.taps),
                             ctle_codes=list(operating.codes), ctle_outputs=list(operating.outputs),
@@ -115,6 +123,7 @@ def train(setting, seed=mismatch.NAMED_SEED):
                             noise=noise_v)
     found = logic_run.train(table, folder / "logic")
     cpu["logic"] = cpu_seconds() - marks
+    progress.line(f"training done in {cpu['logic']:.0f} CPU-s, {found.cycles} cycles, failure {found.failure}")
 
     return Trained(draw=draw, start_state=start_state, ladder=ladder, pad_common=pad_common,
                    front=front, operating=operating, comparators=comparators, phases=phases,

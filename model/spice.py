@@ -2,10 +2,12 @@
 # spice.py    ngspice runs and binary raw files
 # ==============================================================================
 
+import codecs
 import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -68,8 +70,12 @@ def write_spiceinit(folder):
     os.replace(fresh, path)
 
 
-def run(deck_text, folder, name, timeout_s=3600):
-    """Run one batch deck in folder; return the log text or raise."""
+def run(deck_text, folder, name, timeout_s=3600, progress=None):
+    """Run one batch deck in folder; return the log text or raise.
+
+    progress, when given, is called with the simulated time and the run's CPU seconds at
+    every progress line that ngspice prints.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -79,21 +85,118 @@ def run(deck_text, folder, name, timeout_s=3600):
     executable = shutil.which("ngspice")
     if executable is None:
         raise SpiceError("ngspice is not on the PATH")
+    process = subprocess.Popen([executable, "-b", deck.name], cwd=folder,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    reader = OutputReader(process, progress)
+    thread = threading.Thread(target=reader.read, daemon=True)
+    thread.start()
     try:
-        done = subprocess.run([executable, "-b", deck.name], cwd=folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, errors="replace", timeout=timeout_s)
+        returncode = process.wait(timeout=timeout_s)
     except subprocess.TimeoutExpired as exc:
+        process.kill()
+        process.wait()
         raise SpiceError(f"{name}: ngspice timed out after {timeout_s} s") from exc
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exit {done.returncode}, see {log}")
+    finally:
+        thread.join()
+    output = reader.text()
+    log.write_text(output)
+    if reader.failure is not None:
+        raise SpiceError(f"{name}: {reader.failure} (see {log})")
+    if returncode != 0:
+        raise SpiceError(f"{name}: ngspice exit {returncode}, see {log}")
     for pattern in FATAL_PATTERNS:
-        hit = re.search(pattern, done.stdout, re.IGNORECASE | re.MULTILINE)
+        hit = re.search(pattern, output, re.IGNORECASE | re.MULTILINE)
         if hit:
-            line = done.stdout[hit.start():].splitlines()[0]
+            line = output[hit.start():].splitlines()[0]
             raise SpiceError(f"{name}: {line.strip()} (see {log})")
-    return done.stdout
+    return output
+
+
+# ------------------------------------------------------------------------------
+# Progress of a batch run
+# ------------------------------------------------------------------------------
+
+# ngspice -b ends each of these with a carriage return, not a new line
+REFERENCE = re.compile(r"^\s*Reference value\s*:(.*)$")
+SEGMENT_END = re.compile(r"[\r\n]")
+
+
+def reference_time(segment):
+    """Simulated time of one of ngspice's progress segments, or None for other output."""
+    hit = REFERENCE.match(segment)
+    if hit is None:
+        return None
+    try:
+        value = float(hit.group(1))
+    except ValueError:
+        raise SpiceError(f"unreadable progress line {segment.strip()!r}") from None
+    if not np.isfinite(value) or value < 0:
+        raise SpiceError(f"progress line {segment.strip()!r} gives no simulated time")
+    return value
+
+
+class ProgressReader:
+    """Simulated times in output that arrives in pieces, a segment split across pieces included."""
+
+    def __init__(self):
+        self.pending = ""
+
+    def feed(self, text):
+        segments = SEGMENT_END.split(self.pending + text)
+        self.pending = segments.pop()
+        times = (reference_time(segment) for segment in segments)
+        return [time for time in times if time is not None]
+
+    def close(self):
+        segment, self.pending = self.pending, ""
+        time = reference_time(segment)
+        return [] if time is None else [time]
+
+
+def process_cpu_seconds(pid):
+    """User and system CPU of a running process, from /proc; None once it has gone."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class OutputReader:
+    """Collects a run's output, and hands its simulated time to a progress callback."""
+
+    def __init__(self, process, progress=None):
+        self.process = process
+        self.progress = progress
+        self.pieces = []
+        self.times = ProgressReader()
+        self.failure = None
+
+    def read(self):
+        decoder = codecs.getincrementaldecoder("utf-8")(errors="replace")
+        while True:
+            chunk = self.process.stdout.read1(65536)
+            text = decoder.decode(chunk, final=not chunk)
+            self.pieces.append(text)
+            self.report(text, last=not chunk)
+            if not chunk:
+                return
+
+    def report(self, text, last):
+        if self.progress is None or self.failure is not None:
+            return
+        try:
+            times = self.times.feed(text) + (self.times.close() if last else [])
+            if times:
+                self.progress(times[-1], process_cpu_seconds(self.process.pid))
+        except Exception as failure:
+            # a progress report that fails ends and voids the run rather than going unseen
+            self.failure = str(failure)
+            self.process.kill()
+
+    def text(self):
+        """The output as text mode reads it, each carriage return a new line."""
+        return "".join(self.pieces).replace("\r\n", "\n").replace("\r", "\n")
 
 
 def measures(log_text, names):
