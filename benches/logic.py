@@ -17,6 +17,7 @@ SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in (
     "channel_estimator", "training_sequencer", "register_block", "lane_logic")]
 DECODER_SOURCES = sorted((ROOT / "rtl").glob("viterbi_*.sv"))
 COMPARATOR_FAILURE = "comparator_range"
+TRACED_CASES = ("mission",)
 
 
 def cpu_seconds():
@@ -42,11 +43,13 @@ def read_result(path):
     return result
 
 
-def run_test(runner, folder, case_path, result_path, name):
+def run_test(runner, folder, case_path, result_path, name, trace_path=None):
     """One case of logic_tb on the lane_logic built in folder."""
+    extra_env = {"LOGIC_CASE": str(case_path), "LOGIC_RESULT": str(result_path)}
+    if trace_path is not None:
+        extra_env["LOGIC_TRACE"] = str(trace_path)
     runner.test(test_module="logic_tb", hdl_toplevel="lane_logic",
-                build_dir=str(folder / "sim_build"), test_dir=str(folder),
-                extra_env={"LOGIC_CASE": str(case_path), "LOGIC_RESULT": str(result_path)},
+                build_dir=str(folder / "sim_build"), test_dir=str(folder), extra_env=extra_env,
                 results_xml=str(folder / f"{name}.xml"), seed=1,
                 log_file=str(folder / f"{name}.log"))
 
@@ -76,9 +79,10 @@ def main():
         name = path.stem.removeprefix("logic_")
         result_path = folder / f"{name}.json"
         result_path.unlink(missing_ok=True)
+        trace_path = folder / f"{name}_trace.csv" if name in TRACED_CASES else None
         before, wall = cpu_seconds(), time.time()
         try:
-            run_test(runner, folder, path, result_path, name)
+            run_test(runner, folder, path, result_path, name, trace_path)
         except (Exception, SystemExit) as problem:
             print(f"{name}: simulation failed: {problem}", file=sys.stderr)
         result = read_result(result_path)

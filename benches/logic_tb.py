@@ -14,7 +14,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
 import logic_link
-from model import prbs
+from model import prbs, training_trace
 
 WORD_PERIOD_PS = 1000
 RESET_WORDS    = 8
@@ -42,6 +42,11 @@ def resolved(value, name):
     return int(text, 2)
 
 
+def resolved_signed(value, name):
+    text = str(value)
+    return resolved(value, name) - (int(text[0]) << len(text))
+
+
 class Bench:
     def __init__(self, dut, case):
         self.dut = dut
@@ -56,6 +61,8 @@ class Bench:
         self.decoded_errors = None
         self.delay = None
         self.fed = collections.deque(maxlen=HISTORY_WORDS)
+        self.trace = training_trace.Recorder() if os.environ.get("LOGIC_TRACE") else None
+        self.unknown_trace = 0
 
     def check(self, name, passed, detail):
         self.checks[name] = {"pass": bool(passed), "detail": str(detail)}
@@ -63,6 +70,19 @@ class Bench:
 
     def read(self, name):
         return resolved(getattr(self.dut, name).value, name)
+
+    def record_trace(self, cycle):
+        """Trim codes and the estimator's taps at one logic cycle, when the case is traced."""
+        if self.trace is None:
+            return
+        try:
+            taps = [resolved_signed(self.dut.estimator.tap[index].value, f"tap {index}")
+                    for index in range(training_trace.TAPS)]
+            self.trace.sample(cycle, self.read("train_state"),
+                              logic_link.sign_magnitude(self.read("ctle_trim"), logic_link.CTLE_TRIM_BITS),
+                              logic_link.signed_trims(self.read("comparator_trim")), taps)
+        except ValueError:
+            self.unknown_trace += 1
 
     # ------------------------------------------------------------------------------
     # Far end and front end
@@ -159,6 +179,7 @@ async def wait_for_end(bench, limit):
     dut = bench.dut
     for cycle in range(limit):
         await FallingEdge(dut.clk_logic)
+        bench.record_trace(cycle + 1)
         if bench.read("train_done") or bench.read("train_failed"):
             return cycle + 1
         if bench.case.stop == "calibration" and bench.read("train_state") == STATE_ALIGN:
@@ -363,6 +384,14 @@ async def logic_case(dut):
 
     bench.check("controls_known", bench.unknown_controls == 0,
                 f"{bench.unknown_controls} words read an unknown analog control")
+    if bench.trace is not None:
+        try:
+            bench.trace.write(os.environ["LOGIC_TRACE"])
+            written = f"{len(bench.trace.rows)} rows"
+        except (OSError, training_trace.TraceError) as problem:
+            written = f"not written: {problem}"
+        bench.check("trace", bench.unknown_trace == 0 and "rows" in written,
+                    f"{written}, {bench.unknown_trace} cycles read unknown values")
 
     result = {
         "case": case.name,
