@@ -200,6 +200,20 @@ Training runs through the states in the following table. Each state has a time-o
      - FAILED
      - the far end is asked for idle again
 
+The trim codes and taps of one training run are shown in Figure 1. The run is the mission case
+of the logic bench, in which ``lane_logic`` trains on the link model in Icarus
+(``signoff sim signoff/lane.toml logic --corner tt`` at commit 70db234). The logic testbench
+writes ``mission_trace.csv`` to its run folder, and ``doc/figures/plot_training.py`` draws the
+figure from it. The comparator searches end at cycle 957, the CTLE search at cycle 1,044 and
+alignment at cycle 2,154. LMS ends at cycle 5,321 with h0 to h3 at 94.4, 15.1, -1.6 and 0.4
+taps_q LSBs, which the register holds as 94, 15, -2 and 0.
+
+.. figure:: figures/training_trace.png
+   :width: 90%
+
+   Figure 1. Trim codes and taps against clk_logic cycles, mission case of the logic bench
+   (link model)
+
 The failure codes are listed in the following table.
 
 .. list-table::
