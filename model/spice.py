@@ -98,6 +98,7 @@ def run(deck_text, folder, name, timeout_s=3600, progress=None):
         raise SpiceError(f"{name}: ngspice timed out after {timeout_s} s") from exc
     finally:
         thread.join()
+        process.stdout.close()
     output = reader.text()
     log.write_text(output)
     if reader.failure is not None:

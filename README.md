@@ -90,8 +90,11 @@ make lane          # signoff sim signoff/lane.toml lane --corner tt
 
 `make lane` characterises the front end and the comparators at the named mismatch seed, trains
 `lane_logic` on the link model built from them, runs the whole transistor lane with the trims
-and taps that the logic found, and prints every lane figure. `make bench BENCH=model` runs the
-model bench, which estimates the BER over the sampling phase after the same training.
+and taps that the logic found, and prints every lane figure. It starts with the time that a
+measured run took, and while signoff runs it shows the bench's steps from `progress.txt` in the
+run folder, each with its wall time and CPU seconds, the transient every 5% of its simulated
+time. `make bench BENCH=model` runs the model bench, which estimates the BER over the sampling
+phase after the same training and writes the same file.
 
 `make ci` is the test command. It runs the unit tests (`python3 -m pytest -q tests`), then
 `signoff run signoff/lane.toml` whole, then prints `signoff/pending` and the wall time and
@@ -105,6 +108,7 @@ against transistors).
 ## 4. Open items
 
 The logic's OpenROAD flow and its eight rows, the layout fault, the doubled-wire margin study,
-the BER-against-SNR comparison and the plots other than the channel loss are not built. The
-lane, model and offset benches miss the plan's CPU budgets, and lane_logic its size budget.
+the BER-against-SNR comparison and the plots other than the channel loss and the training
+trace are not built. The lane, model and offset benches miss the plan's CPU budgets, and
+lane_logic its size budget.
 Every row and part that is not met or not built stands in `signoff/pending`, which CI prints.
