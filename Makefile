@@ -59,13 +59,13 @@ pending:
 # ------------------------------------------------------------------------------
 # The lane bench writes its steps to progress.txt in its run folder, which is shown
 # here every few seconds. signoff's own output is held back until it returns.
-LANE_CPU_MIN  := 34
-LANE_WALL_MIN := 35
-LANE_MEASURED := the lane bench at tt in the CI run of e73b9dd, 2,052 CPU-s
+LANE_CPU_MIN  := 46
+LANE_WALL_MIN := 48
+LANE_MEASURED := make lane at tt of d9e4d28, 2,764 CPU-s and 2,891 s wall, 8 cores shared with other runs
 LANE_DIR      := build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 
 lane: $(SETUP)
-	@echo "==== lane at $(CORNER): about $(LANE_CPU_MIN) CPU-minutes, $(LANE_WALL_MIN) minutes wall on a free core ($(LANE_MEASURED))"
+	@echo "==== lane at $(CORNER): about $(LANE_CPU_MIN) CPU-minutes and $(LANE_WALL_MIN) minutes wall ($(LANE_MEASURED))"
 	@rm -f $(LANE_DIR)/progress.txt build/lane_signoff.txt; \
 	signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane_signoff.txt 2>&1 & pid=$$!; \
 	shown=0; running=1; \
