@@ -17,14 +17,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import characterise, lane_training, logic_run, mismatch, spice  # noqa: E402
+from model import characterise, lane_training, logic_run, mismatch, operating_point, spice, trim_line  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
 SEEDS   = (mismatch.NAMED_SEED,) + mismatch.OFFSET_SEEDS
 WORKERS = 2                 # seeds simulated at once, one ngspice session each
-EVERY   = characterise.EVERY
+EVERY   = trim_line.EVERY
 
 
 # ------------------------------------------------------------------------------
@@ -72,7 +72,7 @@ def logic_calibration(table, folder, noise_v):
 
 def code_table(codes):
     """{(slice, comparator): code} from codes[slice][comparator - 1]."""
-    if len(codes) != characterise.SLICES or any(len(row) != characterise.COMPARATORS for row in codes):
+    if len(codes) != trim_line.SLICES or any(len(row) != trim_line.COMPARATORS for row in codes):
         raise ValueError("trim codes come as four rows of seven")
     return {(index, comparator): int(codes[index][comparator - 1]) for index, comparator in EVERY}
 
@@ -182,8 +182,8 @@ def main():
 
     # start state of every session, from a lane without mismatch
     before = characterise.cpu_seconds()
-    operating = characterise.operating_point(setting, mismatch.zero(), "start_ctle", codes=[0])
-    state = characterise.start_state(setting, operating, "start")
+    operating = operating_point.operating_point(setting, mismatch.zero(), "start_ctle", codes=[0])
+    state = operating_point.start_state(setting, operating, "start")
     print(f"start_cpu_s = {characterise.cpu_seconds() - before:.6g}", flush=True)
 
     # seeds as separate processes, each with its own ngspice

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import lane_measure, link, mismatch, prbs, spice
-from model.characterise import trim_bits
+from model.trim_line import trim_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import ber, characterise, front_end, link, logic_run, mismatch, phase_pulse, prbs, spice
+from model import (ber, characterise, front_end, link, logic_run, mismatch, operating_point, phase_pulse, prbs,
+                   spice, trim_line)
 from model.characterise import cpu_seconds
 
 # ------------------------------------------------------------------------------
@@ -49,7 +50,7 @@ class Trained:
     ladder: np.ndarray              # ladder thresholds at the bias point, V
     pad_common: float
     front: front_end.Characterisation
-    operating: characterise.OperatingPoint
+    operating: operating_point.OperatingPoint
     comparators: characterise.Characterisation
     phases: phase_pulse.PhasePulse
     residual: phase_pulse.Residual
@@ -74,7 +75,7 @@ class Trained:
         for index in range(front_end.SLICES):
             for comparator in range(1, front_end.COMPARATORS + 1):
                 code = int(self.found.comparator_trims[index][comparator - 1])
-                values[index, comparator - 1] = characterise.threshold_at(
+                values[index, comparator - 1] = trim_line.threshold_at(
                     self.comparators.thresholds[(index, comparator)], code)
         return values
 

@@ -51,7 +51,7 @@ class Table:
 
     Thresholds and CTLE outputs are piecewise linear between the codes given and
     straight lines beyond the end ones. A positive code raises the threshold or
-    the held value, as model.characterise.trim_bits sets the sign bit.
+    the held value, as model.trim_line.trim_bits sets the sign bit.
     """
     thresholds: dict
     taps: list

@@ -5,12 +5,12 @@
 import numpy as np
 import pytest
 
-from model import characterise, mismatch
+from model import characterise, mismatch, operating_point, shared_spice, threshold_search, trim_line
 from model.spice import SpiceError
 
 VDD = 0.7
 TAPS = np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09])
-RES = characterise.RAW_RESOLUTION
+RES = threshold_search.RAW_RESOLUTION
 
 
 def synthetic(threshold, step=0.0):
@@ -19,7 +19,7 @@ def synthetic(threshold, step=0.0):
 
 
 def search(comparator, start, step=4e-3, code=0, resolution=0.5e-3):
-    found = characterise.ThresholdSearch(start, step, resolution)
+    found = threshold_search.ThresholdSearch(start, step, resolution)
     while not found.done:
         level = found.next_level()
         found.update(level, comparator(level, code))
@@ -31,16 +31,16 @@ def search(comparator, start, step=4e-3, code=0, resolution=0.5e-3):
 # ------------------------------------------------------------------------------
 
 def test_trim_bits_sign_magnitude():
-    assert characterise.trim_bits(0, 6) == [0, 0, 0, 0, 0, 0]
-    assert characterise.trim_bits(8, 6) == [0, 0, 0, 1, 0, 1]
-    assert characterise.trim_bits(-8, 6) == [0, 0, 0, 1, 0, 0]
-    assert characterise.trim_bits(31, 6) == [1, 1, 1, 1, 1, 1]
-    assert characterise.trim_bits(-15, 5) == [1, 1, 1, 1, 0]
+    assert trim_line.trim_bits(0, 6) == [0, 0, 0, 0, 0, 0]
+    assert trim_line.trim_bits(8, 6) == [0, 0, 0, 1, 0, 1]
+    assert trim_line.trim_bits(-8, 6) == [0, 0, 0, 1, 0, 0]
+    assert trim_line.trim_bits(31, 6) == [1, 1, 1, 1, 1, 1]
+    assert trim_line.trim_bits(-15, 5) == [1, 1, 1, 1, 0]
     for bad in (32, -32, 1.0, True):
         with pytest.raises(ValueError):
-            characterise.trim_bits(bad, 6)
+            trim_line.trim_bits(bad, 6)
     with pytest.raises(ValueError):
-        characterise.trim_bits(16, 5)
+        trim_line.trim_bits(16, 5)
 
 
 # ------------------------------------------------------------------------------
@@ -48,14 +48,14 @@ def test_trim_bits_sign_magnitude():
 # ------------------------------------------------------------------------------
 
 def test_decision_reads_both_outputs():
-    assert characterise.decision(0.69, 0.01, VDD) == 1
-    assert characterise.decision(0.01, 0.69, VDD) == 0
+    assert threshold_search.decision(0.69, 0.01, VDD) == 1
+    assert threshold_search.decision(0.01, 0.69, VDD) == 0
 
 
 def test_garbled_decision_fails():
     for q, qb in ((0.0, 0.0), (0.7, 0.7), (0.35, 0.35), (np.nan, 0.0), (0.6, 0.3)):
         with pytest.raises(SpiceError):
-            characterise.decision(q, qb, VDD)
+            threshold_search.decision(q, qb, VDD)
 
 
 # ------------------------------------------------------------------------------
@@ -74,7 +74,7 @@ def test_search_finds_known_threshold(threshold):
 def test_raw_search_is_short():
     # |offset| below the first step: two conversions to bracket, two to halve 8 mV to 2 mV
     for offset in (-0.0071, -0.0012, 0.0033, 0.0079):
-        found = search(synthetic(0.03 + offset), 0.03, characterise.RAW_STEP, resolution=RES)
+        found = search(synthetic(0.03 + offset), 0.03, threshold_search.RAW_STEP, resolution=RES)
         assert len(found.levels) == 4
         assert found.threshold == pytest.approx(0.03 + offset, abs=RES / 2)
 
@@ -91,20 +91,20 @@ def test_search_outside_limit_fails():
 
 
 def test_search_stops_after_its_conversions():
-    found = characterise.ThresholdSearch(0.0, 1e-3, resolution=1e-9, conversions=5)
+    found = threshold_search.ThresholdSearch(0.0, 1e-3, resolution=1e-9, conversions=5)
     with pytest.raises(SpiceError):
         while not found.done:
             found.update(found.next_level(), synthetic(0.0123)(found.next_level()))
 
 
 def test_threshold_from_decisions():
-    threshold, width = characterise.threshold_from_decisions(
+    threshold, width = threshold_search.threshold_from_decisions(
         [0.0, -0.004, -0.012, -0.008, -0.010, -0.009], [1, 1, 0, 1, 0, 0])
     assert threshold == pytest.approx(-0.0085)
     assert width == pytest.approx(0.001)
     # a comparator read the other way round is not monotonic
     with pytest.raises(SpiceError):
-        characterise.threshold_from_decisions([0.0, -0.004, -0.012], [0, 0, 1])
+        threshold_search.threshold_from_decisions([0.0, -0.004, -0.012], [0, 0, 1])
 
 
 @pytest.mark.parametrize("levels, decisions", [
@@ -116,7 +116,7 @@ def test_threshold_from_decisions():
 ])
 def test_garbled_decisions_fail(levels, decisions):
     with pytest.raises(SpiceError):
-        characterise.threshold_from_decisions(levels, decisions)
+        threshold_search.threshold_from_decisions(levels, decisions)
 
 
 # ------------------------------------------------------------------------------
@@ -128,16 +128,16 @@ LINE = [(0, -0.020), (6, 0.004), (8, 0.0125)]
 
 def test_threshold_between_measured_codes():
     for points in (LINE, LINE[::-1], [LINE[1], LINE[0], LINE[2]]):
-        assert characterise.threshold_at(points, 0) == pytest.approx(-0.020)
-        assert characterise.threshold_at(points, 3) == pytest.approx(-0.008)
-        assert characterise.threshold_at(points, 7) == pytest.approx(0.00825)
+        assert trim_line.threshold_at(points, 0) == pytest.approx(-0.020)
+        assert trim_line.threshold_at(points, 3) == pytest.approx(-0.008)
+        assert trim_line.threshold_at(points, 7) == pytest.approx(0.00825)
 
 
 def test_threshold_beyond_measured_codes():
     # straight on along the last two codes of each end, never from the overall fit
-    assert characterise.threshold_at(LINE, 10) == pytest.approx(0.0125 + 2 * 0.00425)
-    assert characterise.threshold_at(LINE, -4) == pytest.approx(-0.020 - 4 * 0.004)
-    assert characterise.threshold_at([(0, 0.01), (-5, -0.005)], -31) == pytest.approx(0.01 - 31 * 0.003)
+    assert trim_line.threshold_at(LINE, 10) == pytest.approx(0.0125 + 2 * 0.00425)
+    assert trim_line.threshold_at(LINE, -4) == pytest.approx(-0.020 - 4 * 0.004)
+    assert trim_line.threshold_at([(0, 0.01), (-5, -0.005)], -31) == pytest.approx(0.01 - 31 * 0.003)
 
 
 @pytest.mark.parametrize("points, code", [
@@ -151,19 +151,19 @@ def test_threshold_beyond_measured_codes():
 ])
 def test_garbled_trim_line_fails(points, code):
     with pytest.raises((SpiceError, ValueError)):
-        characterise.threshold_at(points, code)
+        trim_line.threshold_at(points, code)
 
 
 def test_null_code_known_answer():
     line = [(0, -0.020), (4, -0.008)]
-    assert characterise.null_code(line, 0.0) == pytest.approx(20 / 3)
-    assert characterise.null_code(line[::-1], 0.0) == pytest.approx(20 / 3)
+    assert trim_line.null_code(line, 0.0) == pytest.approx(20 / 3)
+    assert trim_line.null_code(line[::-1], 0.0) == pytest.approx(20 / 3)
     # a trim that works the wrong way round nulls on the other side
     swapped = [(0, -0.020), (4, -0.032)]
-    assert characterise.null_code(swapped, 0.0) == pytest.approx(-20 / 3)
+    assert trim_line.null_code(swapped, 0.0) == pytest.approx(-20 / 3)
     # a tap out of reach gives the end of the range
-    assert characterise.null_code(line, 0.5) == 31
-    assert characterise.null_code(line, -0.5) == -31
+    assert trim_line.null_code(line, 0.5) == 31
+    assert trim_line.null_code(line, -0.5) == -31
 
 
 # ------------------------------------------------------------------------------
@@ -178,7 +178,7 @@ def trimmed_thresholds(offset, step, codes):
 
 def test_trim_step_known_answer():
     codes = [0, 8, -8, 31, -31]
-    fit = characterise.fit_trim(codes, trimmed_thresholds(0.011, 2.1e-3, codes))
+    fit = trim_line.fit_trim(codes, trimmed_thresholds(0.011, 2.1e-3, codes))
     # a factor of 2 in the step or a swapped sign is far outside these bounds
     assert fit.step == pytest.approx(2.1e-3, rel=0.02)
     assert fit.intercept == pytest.approx(0.011, abs=0.5e-3)
@@ -188,7 +188,7 @@ def test_trim_step_known_answer():
 
 def test_swapped_trim_sign_is_seen():
     codes = [0, 8, -8, 31, -31]
-    fit = characterise.fit_trim(codes, trimmed_thresholds(0.011, -2.1e-3, codes))
+    fit = trim_line.fit_trim(codes, trimmed_thresholds(0.011, -2.1e-3, codes))
     assert fit.step == pytest.approx(-2.1e-3, rel=0.02)
     assert fit.full_range < 0
     assert not fit.monotonic
@@ -197,8 +197,8 @@ def test_swapped_trim_sign_is_seen():
 def test_fit_does_not_depend_on_order():
     codes = [-31, -8, 0, 8, 31]
     thresholds = [0.011 + 0.002 * code for code in codes]
-    forward = characterise.fit_trim(codes, thresholds)
-    backward = characterise.fit_trim(codes[::-1], thresholds[::-1])
+    forward = trim_line.fit_trim(codes, thresholds)
+    backward = trim_line.fit_trim(codes[::-1], thresholds[::-1])
     assert forward == backward
     assert forward.full_range == pytest.approx(0.124)
 
@@ -206,7 +206,7 @@ def test_fit_does_not_depend_on_order():
 def test_non_monotonic_trim_is_seen():
     codes = [-31, -8, 0, 8, 31]
     thresholds = [-0.05, -0.006, 0.0, -0.001, 0.06]
-    assert not characterise.fit_trim(codes, thresholds).monotonic
+    assert not trim_line.fit_trim(codes, thresholds).monotonic
 
 
 @pytest.mark.parametrize("codes, thresholds", [
@@ -219,7 +219,7 @@ def test_non_monotonic_trim_is_seen():
 ])
 def test_garbled_trim_fails(codes, thresholds):
     with pytest.raises(SpiceError):
-        characterise.fit_trim(codes, thresholds)
+        trim_line.fit_trim(codes, thresholds)
 
 
 # ------------------------------------------------------------------------------
@@ -228,14 +228,14 @@ def test_garbled_trim_fails(codes, thresholds):
 
 def test_worst_in_both_orders():
     values = [0.003, -0.0151, 0.0149, 0.0]
-    assert characterise.worst(values) == (1, -0.0151)
-    assert characterise.worst(values[::-1]) == (2, -0.0151)
+    assert trim_line.worst(values) == (1, -0.0151)
+    assert trim_line.worst(values[::-1]) == (2, -0.0151)
 
 
 def test_worst_of_nothing_fails():
     for values in ([], [0.001, np.nan]):
         with pytest.raises(SpiceError):
-            characterise.worst(values)
+            trim_line.worst(values)
 
 
 # ------------------------------------------------------------------------------
@@ -254,24 +254,24 @@ def pulse(text, time):
 
 
 def test_phases_are_periodic_from_the_start():
-    time = np.arange(0, 3 * characterise.PERIOD, 0.5e-12)
+    time = np.arange(0, 3 * operating_point.PERIOD, 0.5e-12)
     for phase in range(4):
-        text = characterise.clock_source(phase, VDD)
+        text = operating_point.clock_source(phase, VDD)
         wave = pulse(text, time)
-        later = pulse(text, time + 5 * characterise.PERIOD)
+        later = pulse(text, time + 5 * operating_point.PERIOD)
         assert np.allclose(wave, later)
         # crosses vdd/2 rising at FIRST_RISE + phase UI, high for two UI
-        rising = characterise.FIRST_RISE + phase * characterise.UI
+        rising = operating_point.FIRST_RISE + phase * operating_point.UI
         for moment, level in ((rising - 1e-12, 0), (rising + 1e-12, 1), (rising + 120e-12, 1),
                               (rising + 130e-12, 0)):
-            value = pulse(text, [moment % characterise.PERIOD])[0]
+            value = pulse(text, [moment % operating_point.PERIOD])[0]
             assert (value > VDD / 2) == bool(level), (phase, moment)
 
 
 def test_phase_with_an_edge_at_the_start_fails(monkeypatch):
-    monkeypatch.setattr(characterise, "FIRST_RISE", 2e-12)
+    monkeypatch.setattr(operating_point, "FIRST_RISE", 2e-12)
     with pytest.raises(ValueError):
-        characterise.clock_source(0, VDD)
+        operating_point.clock_source(0, VDD)
 
 
 # ------------------------------------------------------------------------------
@@ -281,10 +281,10 @@ def test_phase_with_an_edge_at_the_start_fails(monkeypatch):
 def test_stop_precedes_the_next_track_window():
     for index in range(4):
         for conversion in range(3):
-            moment = characterise.stop_time(index, conversion)
-            next_rise = characterise.FIRST_RISE + index * characterise.UI + (conversion + 1) * characterise.PERIOD
-            fire = next_rise - characterise.PERIOD + 2 * characterise.UI
-            assert fire + 80e-12 < moment <= next_rise - characterise.EDGE / 2
+            moment = operating_point.stop_time(index, conversion)
+            next_rise = operating_point.FIRST_RISE + index * operating_point.UI + (conversion + 1) * operating_point.PERIOD
+            fire = next_rise - operating_point.PERIOD + 2 * operating_point.UI
+            assert fire + 80e-12 < moment <= next_rise - operating_point.EDGE / 2
 
 
 def setting_for(tmp_path):
@@ -294,10 +294,10 @@ def setting_for(tmp_path):
 
 def test_threshold_deck_has_each_comparators_own_trim(tmp_path):
     lane = mismatch.draw(mismatch.NAMED_SEED)
-    trims = {key: 0 for key in characterise.EVERY}
+    trims = {key: 0 for key in trim_line.EVERY}
     trims[(2, 3)] = 9
     trims[(1, 7)] = -4
-    deck = characterise.threshold_deck(setting_for(tmp_path), lane, 0.35, [0.0, 0.01, -0.01, 0.02], trims)
+    deck = operating_point.threshold_deck(setting_for(tmp_path), lane, 0.35, [0.0, 0.01, -0.01, 0.02], trims)
     lines = deck.splitlines()
     assert deck.startswith("* comparator thresholds")
     assert deck.rstrip().endswith(".end")
@@ -316,9 +316,9 @@ def test_threshold_deck_has_each_comparators_own_trim(tmp_path):
 
 
 def test_threshold_deck_starts_from_the_given_state(tmp_path):
-    trims = {key: 0 for key in characterise.EVERY}
+    trims = {key: 0 for key in trim_line.EVERY}
     state = {"calp": 0.35, "xladder.sp21": 0.6051, "xslice0.holdp": 0.31}
-    deck = characterise.threshold_deck(setting_for(tmp_path), mismatch.zero(), 0.35, [0.02] * 4, trims, state)
+    deck = operating_point.threshold_deck(setting_for(tmp_path), mismatch.zero(), 0.35, [0.02] * 4, trims, state)
     start = " ".join(line for line in deck.splitlines() if line.startswith(".ic"))
     assert "v(calp)=0.35 " in start and "v(xladder.sp21)=0.6051" in start
     # a state's hold node stands, and the other hold nodes start at their input
@@ -329,19 +329,19 @@ def test_threshold_deck_starts_from_the_given_state(tmp_path):
 def test_state_from_raw_takes_the_last_node_voltages():
     vectors = {"time": np.array([0.0, 1e-12]), "v(xslice0.xcomp1.dl)": np.array([0.1, 0.2]),
                "v(n.xclock0.n1n#di)": np.array([0.3, 0.4]), "i(vsupply)": np.array([1e-3, 2e-3])}
-    assert characterise.state_from_raw(vectors) == {"xslice0.xcomp1.dl": 0.2}
+    assert operating_point.state_from_raw(vectors) == {"xslice0.xcomp1.dl": 0.2}
     with pytest.raises(SpiceError):
-        characterise.state_from_raw({"time": np.array([0.0])})
+        operating_point.state_from_raw({"time": np.array([0.0])})
 
 
 def test_first_guess_puts_reference_gates_at_their_taps():
     ladder = {f"ref{side}_{k}": 0.35 + (1 if side == "p" else -1) * TAPS[k - 1] / 2
               for k in range(1, 8) for side in "pn"}
     ladder.update({"calp": 0.35, "caln": 0.35, "xladder.mid": 0.35})
-    operating = characterise.OperatingPoint(pad_common=0.45, codes=[0], outputs=np.zeros(1),
+    operating = operating_point.OperatingPoint(pad_common=0.45, codes=[0], outputs=np.zeros(1),
                                             common=np.full(1, 0.35), taps=TAPS, tap_common=0.35,
                                             ladder=ladder)
-    state = characterise.first_guess(operating)
+    state = operating_point.first_guess(operating)
     assert state["xslice3.xcomp1.rpi"] == pytest.approx(0.305)
     assert state["xslice3.xcomp1.rni"] == pytest.approx(0.395)
     assert state["xladder.mid"] == 0.35
@@ -364,7 +364,7 @@ class SyntheticSlices:
         self.common = common_mode
         self.inputs = {(index, side): common_mode + sign * levels[index] / 2
                        for index in range(4) for side, sign in (("p", 1), ("n", -1))}
-        self.bits = {key: characterise.trim_bits(trims[key], 6) for key in characterise.EVERY}
+        self.bits = {key: trim_line.trim_bits(trims[key], 6) for key in trim_line.EVERY}
         self.acting = dict(trims)
         self.pending = {}
         self.now = 0.0
@@ -389,8 +389,8 @@ class SyntheticSlices:
     def run_to(self, stop, start_command=None):
         for index in range(4):
             for conversion in range(-1, 400):
-                fire = (characterise.FIRST_RISE + index * characterise.UI
-                        + conversion * characterise.PERIOD + 2 * characterise.UI)
+                fire = (operating_point.FIRST_RISE + index * operating_point.UI
+                        + conversion * operating_point.PERIOD + 2 * operating_point.UI)
                 if self.now < fire <= stop:
                     for comparator in range(1, 8):
                         key = (index, comparator)
@@ -422,7 +422,7 @@ def growing(step, outer=1.0):
 def drive_plan(plan, thresholds, line, **options):
     levels = [0.0] * 4
     fake = SyntheticSlices(thresholds, line, 0.35, levels, plan.trims, **options)
-    conversions = characterise.drive(fake, VDD, 0.35, plan, levels, 1.0)
+    conversions = threshold_search.drive(fake, VDD, 0.35, plan, levels, 1.0)
     return fake, conversions
 
 
@@ -439,7 +439,7 @@ def best_code(threshold, line, comparator):
 def test_characterisation_measures_the_codes_around_each_null(step, outer):
     thresholds = offsets()
     line = growing(step, outer)
-    plan = characterise.CharacterisationPlan(TAPS)
+    plan = threshold_search.CharacterisationPlan(TAPS)
     _, conversions = drive_plan(plan, thresholds, line)
     assert not plan.failed
     measured = plan.thresholds()
@@ -450,21 +450,21 @@ def test_characterisation_measures_the_codes_around_each_null(step, outer):
         assert 0 in codes and len(codes) >= 2
         for code, value in points:
             expected = thresholds[index, comparator - 1] + line(code, comparator)
-            resolution = RES if code == 0 else characterise.LINE_RESOLUTION
+            resolution = RES if code == 0 else threshold_search.LINE_RESOLUTION
             assert abs(value - expected) <= resolution / 2 + 1e-12
         # the best code is measured, or one beside it where the null nearly meets a code
         best = best_code(thresholds[index, comparator - 1], line, comparator)
         assert min(abs(code - best) for code in codes) <= 1, (index, comparator, codes, best)
         hits += best in codes
-        assert len(points) <= 1 + characterise.FURTHER_CODES
+        assert len(points) <= 1 + threshold_search.FURTHER_CODES
     assert hits >= 26
     assert conversions < 7 * 14
 
 
 def test_learned_step_follows_the_measured_lines():
-    plan = characterise.CharacterisationPlan(TAPS)
-    assert plan.step(4) == pytest.approx(characterise.NOMINAL_TRIM_STEP)
-    assert plan.step(1) == pytest.approx(2 * characterise.NOMINAL_TRIM_STEP)
+    plan = threshold_search.CharacterisationPlan(TAPS)
+    assert plan.step(4) == pytest.approx(threshold_search.NOMINAL_TRIM_STEP)
+    assert plan.step(1) == pytest.approx(2 * threshold_search.NOMINAL_TRIM_STEP)
     assert plan.step(6) == pytest.approx(plan.step(2))
     # comparator 4 of two slices and comparator 7 of a third, all at 3 mV a code times shape
     plan.known[(0, 4)] = {0: 0.004, -2: -0.002}
@@ -479,7 +479,7 @@ def test_learned_step_follows_the_measured_lines():
 def test_characterisation_follows_a_swapped_trim():
     thresholds = offsets(seed=5)
     line = growing(-2.3e-3, 1.8)
-    plan = characterise.CharacterisationPlan(TAPS)
+    plan = threshold_search.CharacterisationPlan(TAPS)
     drive_plan(plan, thresholds, line)
     assert not plan.failed
     for (index, comparator), points in plan.thresholds().items():
@@ -495,22 +495,22 @@ def test_characterisation_follows_a_swapped_trim():
 def test_slow_trim_needs_its_settle(monkeypatch):
     thresholds = np.tile(TAPS, (4, 1)) + np.array([[0.0307], [-0.0293], [0.0251], [-0.0249]])
     line = growing(2.3e-3, 1.8)
-    plan = characterise.CharacterisationPlan(TAPS, comparators=(1,), further=1)
+    plan = threshold_search.CharacterisationPlan(TAPS, comparators=(1,), further=1)
     drive_plan(plan, thresholds, line, slow=True)
     for (index, comparator), points in plan.thresholds().items():
         for code, value in points:
             assert value == pytest.approx(thresholds[index, 0] + line(code, 1), abs=RES / 2)
     # without it the first conversion after a change reads the old code
-    monkeypatch.setattr(characterise, "TRIM_SETTLE", 0)
-    plan = characterise.CharacterisationPlan(TAPS, comparators=(1,), further=1)
+    monkeypatch.setattr(threshold_search, "TRIM_SETTLE", 0)
+    plan = threshold_search.CharacterisationPlan(TAPS, comparators=(1,), further=1)
     drive_plan(plan, thresholds, line, slow=True)
     errors = [abs(value - thresholds[index, 0] - line(code, 1))
               for (index, _), points in plan.thresholds().items() for code, value in points]
-    assert max(errors) > characterise.LINE_RESOLUTION or plan.failed
+    assert max(errors) > threshold_search.LINE_RESOLUTION or plan.failed
 
 
 def test_swapped_input_fails_every_search():
-    plan = characterise.CharacterisationPlan(TAPS, comparators=(5,))
+    plan = threshold_search.CharacterisationPlan(TAPS, comparators=(5,))
     drive_plan(plan, np.tile(TAPS, (4, 1)), growing(3e-3), inverted=True)
     assert len(plan.failed) == 4
     assert all("no threshold" in item.error for item in plan.failed)
@@ -522,11 +522,11 @@ def test_swapped_input_fails_every_search():
 def test_failed_search_leaves_the_others(tmp_path):
     thresholds = np.tile(TAPS, (4, 1))
     thresholds[2, 0] = 0.5
-    plan = characterise.CharacterisationPlan(TAPS, further=1)
+    plan = threshold_search.CharacterisationPlan(TAPS, further=1)
     levels = [0.0] * 4
     fake = SyntheticSlices(thresholds, growing(3e-3), 0.35, levels, plan.trims)
     progress = tmp_path / "searches.txt"
-    characterise.drive(fake, VDD, 0.35, plan, levels, 1.0, progress)
+    threshold_search.drive(fake, VDD, 0.35, plan, levels, 1.0, progress)
     assert [(item.slice, item.comparator) for item in plan.failed] == [(2, 1)]
     assert len(plan.thresholds()) == 27
     # the failed search was tried twice
@@ -537,11 +537,11 @@ def test_failed_search_leaves_the_others(tmp_path):
 def test_trimmed_plan_brackets_each_threshold():
     thresholds = offsets(seed=11)
     line = growing(3.1e-3)
-    codes = {key: int(np.random.default_rng(key[0] * 7 + key[1]).integers(-9, 10)) for key in characterise.EVERY}
-    truth = {key: thresholds[key[0], key[1] - 1] + line(codes[key]) for key in characterise.EVERY}
+    codes = {key: int(np.random.default_rng(key[0] * 7 + key[1]).integers(-9, 10)) for key in trim_line.EVERY}
+    truth = {key: thresholds[key[0], key[1] - 1] + line(codes[key]) for key in trim_line.EVERY}
     # predictions up to 2 mV off either way
     predicted = {key: value + (-1) ** key[1] * 0.002 * (key[0] / 3) for key, value in truth.items()}
-    plan = characterise.TrimmedPlan(codes, predicted)
+    plan = threshold_search.TrimmedPlan(codes, predicted)
     fake, conversions = drive_plan(plan, thresholds, line)
     assert not plan.failed and len(plan.found) == 28
     trimmed = characterise.Trimmed(codes=codes, brackets=plan.found, taps=TAPS, conversions=conversions,
@@ -549,25 +549,25 @@ def test_trimmed_plan_brackets_each_threshold():
     offsets_found, bounds = trimmed.offsets(), trimmed.bounds()
     for key, (low, high) in plan.found.items():
         assert low < truth[key] < high
-        assert high - low <= characterise.TRIMMED_RESOLUTION * (1 + 1e-9)
+        assert high - low <= threshold_search.TRIMMED_RESOLUTION * (1 + 1e-9)
         offset = truth[key] - TAPS[key[1] - 1]
-        assert offsets_found[key] == pytest.approx(offset, abs=characterise.TRIMMED_RESOLUTION / 2)
-        assert abs(offset) <= bounds[key] <= abs(offset) + characterise.TRIMMED_RESOLUTION
+        assert offsets_found[key] == pytest.approx(offset, abs=threshold_search.TRIMMED_RESOLUTION / 2)
+        assert abs(offset) <= bounds[key] <= abs(offset) + threshold_search.TRIMMED_RESOLUTION
     # a prediction within half a resolution takes two conversions
-    exact = characterise.TrimmedPlan(codes, truth)
+    exact = threshold_search.TrimmedPlan(codes, truth)
     _, quick = drive_plan(exact, thresholds, line)
-    assert quick <= characterise.START_DISCARD + characterise.TRIM_SETTLE + 7 * 2 + 1
+    assert quick <= threshold_search.START_DISCARD + threshold_search.TRIM_SETTLE + 7 * 2 + 1
 
 
 def test_trimmed_plan_needs_every_comparator():
-    codes = {key: 0 for key in characterise.EVERY}
-    predicted = dict.fromkeys(characterise.EVERY, 0.0)
+    codes = {key: 0 for key in trim_line.EVERY}
+    predicted = dict.fromkeys(trim_line.EVERY, 0.0)
     del predicted[(3, 7)]
     with pytest.raises(ValueError):
-        characterise.TrimmedPlan(codes, predicted)
+        threshold_search.TrimmedPlan(codes, predicted)
     codes[(0, 1)] = 40
     with pytest.raises(ValueError):
-        characterise.TrimmedPlan(codes, dict.fromkeys(characterise.EVERY, 0.0))
+        threshold_search.TrimmedPlan(codes, dict.fromkeys(trim_line.EVERY, 0.0))
 
 
 def test_trimmed_bounds_in_both_orders():
@@ -589,8 +589,8 @@ RC = "* rc step\nv1 a 0 0\nr1 a b 1k\nc1 b 0 10f\n.save v(b)\n.end\n"
 
 def test_shared_session_pauses_and_takes_new_values(tmp_path):
     for run in range(2):
-        session = characterise.shared_session(tmp_path / f"rc_{run}.log")
-        assert session is characterise.shared_session(tmp_path / f"rc_{run}.log")
+        session = shared_spice.shared_session(tmp_path / f"rc_{run}.log")
+        assert session is shared_spice.shared_session(tmp_path / f"rc_{run}.log")
         session.load(RC)
         session.run_to(100e-12, "tran 0.1p 1n 0 0.5p")
         assert session.last("v(b)") == pytest.approx(0.0, abs=1e-9)
@@ -618,8 +618,8 @@ def test_shared_session_pauses_and_takes_new_values(tmp_path):
 
 def test_threshold_table_round_trip(tmp_path):
     table = {(0, 1): [(0, -0.08575), (4, -0.0751)], (3, 7): [(-31, 0.0125)], (2, 4): [(16, -0.0001)]}
-    characterise.write_thresholds(tmp_path / "table.csv", table)
-    read = characterise.read_thresholds(tmp_path / "table.csv")
+    trim_line.write_thresholds(tmp_path / "table.csv", table)
+    read = trim_line.read_thresholds(tmp_path / "table.csv")
     assert read.keys() == table.keys()
     for key, points in table.items():
         assert [code for code, _ in read[key]] == [code for code, _ in sorted(points)]
@@ -642,12 +642,12 @@ def test_garbled_threshold_table_fails(tmp_path, text):
     path = tmp_path / "table.csv"
     path.write_text(text)
     with pytest.raises((SpiceError, ValueError)):
-        characterise.read_thresholds(path)
+        trim_line.read_thresholds(path)
 
 
 def test_missing_threshold_table_fails(tmp_path):
     with pytest.raises(SpiceError):
-        characterise.read_thresholds(tmp_path / "none.csv")
+        trim_line.read_thresholds(tmp_path / "none.csv")
 
 
 # ------------------------------------------------------------------------------
@@ -662,7 +662,7 @@ LADDER_LOG = "\n".join(
 
 
 def test_ladder_state_known_answer():
-    state = characterise.ladder_state(LADDER_LOG)
+    state = operating_point.ladder_state(LADDER_LOG)
     assert state["refp_1"] == pytest.approx(0.305)
     assert state["refn_1"] == pytest.approx(0.395)
     assert state["xladder.sp21"] == pytest.approx(0.6051)
@@ -678,4 +678,4 @@ def test_ladder_state_known_answer():
 ])
 def test_garbled_ladder_state_fails(log):
     with pytest.raises(SpiceError):
-        characterise.ladder_state(log)
+        operating_point.ladder_state(log)

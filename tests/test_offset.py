@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import characterise
+from model import characterise, trim_line
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches/offset.py")
@@ -16,7 +16,7 @@ offset = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(offset)
 
 TAPS = np.array([-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09])
-EVERY = characterise.EVERY
+EVERY = trim_line.EVERY
 
 
 def table(raw, step, ctle_outputs=None):

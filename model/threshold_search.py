@@ -1,0 +1,404 @@
+# ==============================================================================
+# threshold_search.py    threshold searches in one paused transient
+# ==============================================================================
+
+import dataclasses
+import math
+from collections import deque
+
+import numpy as np
+
+from model.operating_point import (FIRST_RISE, MAX_STEP, PERIOD, STEP, output_vectors, stop_time,
+                                   threshold_deck, trim_net)
+from model.shared_spice import shared_session
+from model.spice import SpiceError
+from model.trim_line import (COMPARATORS, COMPARATOR_TRIM_BITS, EVERY, LARGEST_TRIM, SLICES, null_code,
+                             threshold_at, trim_bits)
+
+# ------------------------------------------------------------------------------
+# Search settings
+# ------------------------------------------------------------------------------
+START_DISCARD      = 1             # conversions of a session before the first search
+TRIM_SETTLE        = 1             # conversions after a comparator's trim change
+
+SEARCH_LIMIT       = 0.25          # furthest level from the start of a search
+SEARCH_CONVERSIONS = 24            # most conversions one search may take
+
+# Resolution of each kind of search. The code-0 threshold gives the raw offset and
+# one end of the trim line, the further codes give the line where the trim lands,
+# and the trimmed thresholds are read as a bracket checked against the table. A
+# trimmed offset is taken at the bracket edge farther from its tap, so a 1 mV
+# bracket can overstate it by 1 mV against the 10 mV limit and never understate it.
+RAW_STEP           = 8e-3
+RAW_RESOLUTION     = 2e-3
+LINE_STEP          = 2e-3
+LINE_RESOLUTION    = 1e-3
+TRIMMED_RESOLUTION = 1e-3
+FURTHER_CODES      = 3             # most codes measured beside code 0
+NULL_MARGIN        = 0.25          # a null this near a measured code needs no neighbour
+
+NOMINAL_TRIM_STEP    = 2.3e-3      # comparator 4, per LSB near code 0 at tt
+
+
+# ------------------------------------------------------------------------------
+# Decisions and the threshold search
+# ------------------------------------------------------------------------------
+
+def decision(q, qb, vdd):
+    """1 when the comparator reads high; a pair of outputs that is not one high and one low fails."""
+    if vdd <= 0 or not np.isfinite(q) or not np.isfinite(qb):
+        raise SpiceError(f"comparator outputs unreadable (q {q}, qb {qb})")
+    if q > 0.75 * vdd and qb < 0.25 * vdd:
+        return 1
+    if q < 0.25 * vdd and qb > 0.75 * vdd:
+        return 0
+    raise SpiceError(f"comparator output unresolved (q {q:.3f} V, qb {qb:.3f} V)")
+
+
+def threshold_from_decisions(levels, decisions):
+    """Threshold and its bracket width from levels and the decisions taken at them.
+
+    The threshold lies between the highest level read low and the lowest level read high.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size == 0:
+        raise SpiceError("levels and decisions missing or of unequal length")
+    if not np.all(np.isfinite(levels)):
+        raise SpiceError("a search level is not finite")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise SpiceError("a decision is neither 0 nor 1")
+    low = levels[decisions == 0]
+    high = levels[decisions == 1]
+    if low.size == 0 or high.size == 0:
+        raise SpiceError("the threshold was never bracketed")
+    if low.max() >= high.min():
+        raise SpiceError(f"decisions are not monotonic: low at {low.max():.6g} V, high at {high.min():.6g} V")
+    return (low.max() + high.min()) / 2, high.min() - low.max()
+
+
+class ThresholdSearch:
+    """Bracket and bisect one comparator's threshold, one conversion a step.
+
+    The first level is start. While every decision falls on one side the level moves away
+    from start by step, 2 step, 4 step and so on. Once bracketed, the bracket is halved until
+    it is at most resolution wide.
+    """
+
+    def __init__(self, start, step, resolution, limit=SEARCH_LIMIT, conversions=SEARCH_CONVERSIONS):
+        if not (np.isfinite(start) and step > 0 and resolution > 0 and limit > 0 and conversions > 0):
+            raise ValueError("a search needs a finite start and positive step, resolution and limits")
+        self.start = float(start)
+        self.step = float(step)
+        self.resolution = float(resolution)
+        self.limit = float(limit)
+        self.conversions = int(conversions)
+        self.levels = []
+        self.decisions = []
+        self.low = None
+        self.high = None
+        self._next = self.start
+
+    @property
+    def done(self):
+        # bracket widths are binary fractions of step, so a rounding error must not cost a step
+        return (self.low is not None and self.high is not None
+                and self.high - self.low <= self.resolution * (1 + 1e-9))
+
+    @property
+    def threshold(self):
+        return threshold_from_decisions(self.levels, self.decisions)[0]
+
+    def next_level(self):
+        if self.done:
+            raise RuntimeError("search already finished")
+        return self._next
+
+    def update(self, level, decided):
+        if decided not in (0, 1):
+            raise SpiceError(f"decision {decided!r} is neither 0 nor 1")
+        self.levels.append(float(level))
+        self.decisions.append(int(decided))
+        if decided:
+            self.high = level if self.high is None else min(self.high, level)
+        else:
+            self.low = level if self.low is None else max(self.low, level)
+        if self.low is not None and self.high is not None and self.low >= self.high:
+            raise SpiceError(f"decisions are not monotonic: low at {self.low:.6g} V, high at {self.high:.6g} V")
+        if self.done:
+            return
+        if len(self.levels) >= self.conversions:
+            raise SpiceError(f"search from {self.start:.6g} V unfinished after {self.conversions} conversions")
+        if self.low is not None and self.high is not None:
+            self._next = (self.low + self.high) / 2
+            return
+        reach = self.step * 2 ** (len(self.levels) - 1)
+        self._next = self.high - reach if self.low is None else self.low + reach
+        if abs(self._next - self.start) > self.limit:
+            raise SpiceError(f"no threshold within {self.limit:.3g} V of {self.start:.6g} V")
+
+
+# ------------------------------------------------------------------------------
+# Session: every search of a plan in one paused transient
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Search:
+    slice: int
+    comparator: int      # 1 to 7
+    code: int            # the comparator's trim code during the search
+    search: ThresholdSearch
+    error: str = ""      # why the search ended without a threshold
+
+    @property
+    def ended(self):
+        return bool(self.error) or self.search.done
+
+    def history(self):
+        steps = " ".join(f"{1e3 * level:.3f}:{decided}"
+                         for level, decided in zip(self.search.levels, self.search.decisions))
+        result = self.error or f"threshold {1e3 * self.search.threshold:.3f} mV"
+        return f"slice {self.slice} comparator {self.comparator} code {self.code}: {result} ({steps})"
+
+
+class SlicePlan:
+    """Searches queued by slice. A failed search goes once more to the end of its queue,
+    because a decision can flip near the threshold when the kick pattern changes."""
+
+    def retry(self, finished, item):
+        key = (finished.slice, finished.comparator, finished.code)
+        if key in self.retried:
+            return False
+        self.retried.add(key)
+        self.queues[finished.slice].append(item)
+        return True
+
+
+class CharacterisationPlan(SlicePlan):
+    """Every comparator at code 0, then at further codes near the one that nulls its offset.
+
+    Further codes are added until both codes beside the null are measured, because the
+    trim line has steps of up to twice its mean at the carries of the magnitude bits, and
+    a code interpolated across them was 2 mV off. A comparator's trim
+    moves to its next code as soon as its last search ends, so that it has settled by the
+    time the slice comes back to it.
+    """
+
+    def __init__(self, taps, comparators=tuple(range(1, COMPARATORS + 1)), further=FURTHER_CODES,
+                 nominal_step=NOMINAL_TRIM_STEP):
+        self.taps = np.asarray(taps, dtype=float)
+        if self.taps.shape != (COMPARATORS,) or not np.all(np.isfinite(self.taps)):
+            raise ValueError("a plan needs seven finite ladder thresholds")
+        self.comparators = tuple(comparators)
+        self.further = further
+        self.nominal_step = nominal_step
+        self.trims = {key: 0 for key in EVERY}
+        self.known = {}
+        self.failed = []
+        self.retried = set()
+        self.queues = [deque((comparator, 0) for comparator in self.comparators) for _ in range(SLICES)]
+
+    def shape(self, comparator):
+        # The pairs of an outer comparator sit unbalanced by its tap at the threshold, and
+        # their lower gm makes its trim step larger, by 1.6 to 1.9 times at tt.
+        return 1 + (self.taps[comparator - 1] / np.max(np.abs(self.taps))) ** 2
+
+    def step(self, comparator):
+        """Expected trim step of a comparator: the median of the steps measured so far, each
+        scaled by shape, or the nominal step before any."""
+        scales = []
+        for (_, other), points in self.known.items():
+            if 0 in points and len(points) > 1:
+                code = min((code for code in points if code), key=abs)
+                scales.append((points[code] - points[0]) / code / self.shape(other))
+        scale = float(np.median(scales)) if scales else self.nominal_step
+        return scale * self.shape(comparator)
+
+    def next_search(self, index):
+        if not self.queues[index]:
+            return None
+        comparator, code = self.queues[index].popleft()
+        start, step, resolution = self.search_settings(index, comparator, code)
+        return Search(index, comparator, code, ThresholdSearch(start, step, resolution))
+
+    def search_settings(self, index, comparator, code):
+        points = self.known.get((index, comparator), {})
+        if not points:
+            return self.taps[comparator - 1], RAW_STEP, RAW_RESOLUTION
+        if len(points) == 1:
+            known_code, known = next(iter(points.items()))
+            return known + (code - known_code) * self.step(comparator), LINE_STEP, LINE_RESOLUTION
+        return threshold_at(list(points.items()), code), LINE_RESOLUTION, LINE_RESOLUTION
+
+    def record(self, finished):
+        key = (finished.slice, finished.comparator)
+        if finished.error:
+            if self.retry(finished, (finished.comparator, finished.code)):
+                return
+            self.failed.append(finished)
+            return
+        self.known.setdefault(key, {})[finished.code] = finished.search.threshold
+        code = self.next_code(*key)
+        if code is not None:
+            self.trims[key] = code
+            self.queues[finished.slice].append((finished.comparator, code))
+
+    def next_code(self, index, comparator):
+        points = self.known[(index, comparator)]
+        tap = self.taps[comparator - 1]
+        if len(points) - 1 >= self.further:
+            return None
+        if len(points) == 1:
+            known_code, known = next(iter(points.items()))
+            code = int(np.clip(round(known_code + (tap - known) / self.step(comparator)),
+                               -LARGEST_TRIM, LARGEST_TRIM))
+            if code == known_code:
+                code += 1 if tap >= known else -1
+            return code if abs(code) <= LARGEST_TRIM else None
+        # done once both codes beside the null are measured, or one lies on it
+        target = null_code(list(points.items()), tap)
+        below = [code for code in points if code <= target]
+        above = [code for code in points if code >= target]
+        if below and above and min(above) - max(below) <= 1:
+            return None
+        if min(abs(code - target) for code in points) <= NULL_MARGIN:
+            return None
+        nearest = int(np.clip(math.floor(target), -LARGEST_TRIM, LARGEST_TRIM))
+        candidates = {nearest, min(nearest + 1, LARGEST_TRIM)}
+        missing = sorted((code for code in candidates if code not in points),
+                         key=lambda code: (abs(code - target), code))
+        return missing[0] if missing else None
+
+    def thresholds(self):
+        return {key: sorted(points.items()) for key, points in sorted(self.known.items())}
+
+    def conversions_bound(self):
+        return START_DISCARD + 8 + (1 + self.further) * len(self.comparators) * SEARCH_CONVERSIONS
+
+
+class TrimmedPlan(SlicePlan):
+    """Each comparator at its given code, starting from a bracket of one resolution around the
+    threshold that the table predicts there."""
+
+    def __init__(self, codes, predicted, resolution=TRIMMED_RESOLUTION):
+        missing = [key for key in EVERY if key not in codes or key not in predicted]
+        if missing:
+            raise ValueError(f"no code or predicted threshold for {missing}")
+        self.trims = {key: int(codes[key]) for key in EVERY}
+        for code in self.trims.values():
+            trim_bits(code, COMPARATOR_TRIM_BITS)
+        self.predicted = {key: float(predicted[key]) for key in EVERY}
+        self.resolution = resolution
+        self.found = {}
+        self.failed = []
+        self.retried = set()
+        self.queues = [deque(range(1, COMPARATORS + 1)) for _ in range(SLICES)]
+
+    def next_search(self, index):
+        if not self.queues[index]:
+            return None
+        comparator = self.queues[index].popleft()
+        key = (index, comparator)
+        search = ThresholdSearch(self.predicted[key] - self.resolution / 2, self.resolution, self.resolution)
+        return Search(index, comparator, self.trims[key], search)
+
+    def record(self, finished):
+        if finished.error:
+            if self.retry(finished, finished.comparator):
+                return
+            self.failed.append(finished)
+            return
+        self.found[(finished.slice, finished.comparator)] = (finished.search.low, finished.search.high)
+
+    def conversions_bound(self):
+        return START_DISCARD + TRIM_SETTLE + 8 + COMPARATORS * SEARCH_CONVERSIONS
+
+
+def run_plan(setting, lane, common_mode, plan, state, name):
+    """Run every search of a plan in one transient; returns the conversions simulated."""
+    vdd = setting["vdd"]
+    levels = [0.0] * SLICES
+    stop = FIRST_RISE + (plan.conversions_bound() + 2) * PERIOD
+    setting["folder"].mkdir(parents=True, exist_ok=True)
+    deck = threshold_deck(setting, lane, common_mode, levels, plan.trims, state)
+    (setting["folder"] / f"{name}.sp").write_text(deck)
+
+    session = shared_session(setting["folder"] / f"{name}.log")
+    progress = setting["folder"] / f"{name}_searches.txt"
+    progress.write_text("")
+    try:
+        session.load(deck)
+        conversions = drive(session, vdd, common_mode, plan, levels, stop, progress)
+        return conversions, session.points()
+    finally:
+        session.write_log()
+        session.remove()
+
+
+def drive(session, vdd, common_mode, plan, levels, stop, progress=None):
+    """Pause before every track window, read the slice's decision and set its next level.
+
+    Each slice runs its own searches one after another. A trim change is made at the
+    slice's own pause, while its comparators are reset, and its first TRIM_SETTLE
+    conversions are not used.
+    """
+    applied = [(level, None) for level in levels]
+    active = [None] * SLICES
+    trims = dict(plan.trims)
+    changed = {key: (0 if code else -TRIM_SETTLE) for key, code in trims.items()}
+    conversion = 0
+    started = False
+
+    while True:
+        for index in range(SLICES):
+            moment = stop_time(index, conversion)
+            if moment >= stop:
+                raise SpiceError(f"plan needs more than {stop:.4g} s of transient")
+            session.run_to(moment, None if started else f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}")
+            started = True
+
+            # decision of this conversion
+            level, owner = applied[index]
+            if owner is not None:
+                q, qb = (session.last(vector) for vector in output_vectors(index, owner.comparator))
+                # A search that fails ends alone, and the slice goes on with its next one.
+                try:
+                    owner.search.update(level, decision(q, qb, vdd))
+                except SpiceError as failure:
+                    owner.error = str(failure)
+                if owner.ended:
+                    plan.record(owner)
+                    if progress:
+                        with open(progress, "a") as record:
+                            record.write(owner.history() + "\n")
+
+            # trims of this slice
+            for comparator in range(1, COMPARATORS + 1):
+                key = (index, comparator)
+                if plan.trims[key] != trims[key]:
+                    old = trim_bits(trims[key], COMPARATOR_TRIM_BITS)
+                    new = trim_bits(plan.trims[key], COMPARATOR_TRIM_BITS)
+                    for bit in range(COMPARATOR_TRIM_BITS):
+                        if old[bit] != new[bit]:
+                            session.command(f"alter v{trim_net(index, comparator, bit)} dc = {new[bit] * vdd:.6g}")
+                    trims[key] = plan.trims[key]
+                    changed[key] = conversion + 1
+
+            # input of the next conversion
+            if active[index] is None or active[index].ended:
+                active[index] = plan.next_search(index)
+            following = level, None
+            search = active[index]
+            if (search is not None and conversion + 1 >= START_DISCARD
+                    and conversion + 1 >= changed[(index, search.comparator)] + TRIM_SETTLE):
+                following = search.search.next_level(), search
+            if following[0] != level:
+                for side, sign in (("p", 1), ("n", -1)):
+                    session.command(f"alter vin_{index}{side} dc = {common_mode + sign * following[0] / 2:.9g}")
+            applied[index] = following
+        conversion += 1
+
+        if all(search is None for search in active) and all(owner is None for _, owner in applied):
+            return conversion
+
+
