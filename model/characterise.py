@@ -66,7 +66,7 @@ def characterise(setting, seed, state=None, name=None):
     operating = operating_point(setting, lane, f"{name}_ctle_trim")
     if state is None:
         state = start_state(setting, operating, f"{name}_start")
-    plan = CharacterisationPlan(operating.taps)
+    plan = CharacterisationPlan(operating.taps, lane)
     conversions, _ = run_plan(setting, lane, operating.output_common, plan, state, f"{name}_thresholds")
     if plan.failed:
         raise SpiceError("threshold searches failed:\n" + "\n".join(item.history() for item in plan.failed))

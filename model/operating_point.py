@@ -28,8 +28,6 @@ BIAS_CURRENT       = 50e-6
 SPAN               = 2             # ladder span register default
 SOURCE_RESISTANCE  = 87            # CTLE load resistor of each side, times rscale
 INPUT_ROUTE_UM     = 80
-CODE_ROUTE_UM      = 40
-RETIMER_PIN        = 0.3e-15       # first-rank transmission gate on each code bit
 START_LEVEL        = 15e-3         # input of every slice in the start runs, between taps 4 and 5
 
 # The reference gates of the 28 comparators sit behind 13 kohm. Started from 0 V they
@@ -213,7 +211,8 @@ def ic_lines(state, width=6):
 
 
 def threshold_deck(setting, lane, common_mode, first_levels, trims, state=None, saves=None):
-    """Four loaded slices with their own input sources and every comparator's own trim.
+    """Four slices, each loaded up to the encoder's first rank, with their own input sources
+    and every comparator's own trim.
 
     trims holds the code of each (slice, comparator); state holds node voltages at t = 0.
     """
@@ -255,10 +254,7 @@ def threshold_deck(setting, lane, common_mode, first_levels, trims, state=None, 
                               for bit in range(COMPARATOR_TRIM_BITS))
         parameters = mismatch.parameter_text(mismatch.slice_parameters(lane, index))
         lines.append(f"Xslice{index} in_{index}p in_{index}n ckb_{index} 0 calp caln {refs} {trim_ports} "
-                     f"code{index}_0 code{index}_1 code{index}_2 supply 0 slice {parameters}")
-        for bit in range(3):
-            lines += [f"Cw_code{index}_{bit} code{index}_{bit} 0 {{0.2f*{CODE_ROUTE_UM}*wire*cscale}}",
-                      f"Cretimer{index}_{bit} code{index}_{bit} 0 {{{RETIMER_PIN * 1e15:.3g}f*cscale}}"]
+                     f"supply 0 threshold_slice {parameters}")
 
     lines += ic_lines(start)
     if saves is None:
@@ -267,7 +263,7 @@ def threshold_deck(setting, lane, common_mode, first_levels, trims, state=None, 
         lines.append(".save " + " ".join(saves))
     lines.append(".options klu")
     return _deck(setting, "comparator thresholds through the track switch", "\n".join(lines),
-                 ["slice.sp"])
+                 ["threshold_slice.sp"])
 
 
 def output_vectors(index, comparator):

@@ -12,8 +12,7 @@ from model.operating_point import (FIRST_RISE, MAX_STEP, PERIOD, STEP, output_ve
                                    threshold_deck, trim_net)
 from model.shared_spice import shared_session
 from model.spice import SpiceError
-from model.trim_line import (COMPARATORS, COMPARATOR_TRIM_BITS, EVERY, LARGEST_TRIM, SLICES, null_code,
-                             threshold_at, trim_bits)
+from model.trim_line import (COMPARATORS, COMPARATOR_TRIM_BITS, EVERY, LARGEST_TRIM, SLICES, null_code, trim_bits)
 
 # ------------------------------------------------------------------------------
 # Search settings
@@ -29,13 +28,18 @@ SEARCH_CONVERSIONS = 24            # most conversions one search may take
 # and the trimmed thresholds are read as a bracket checked against the table. A
 # trimmed offset is taken at the bracket edge farther from its tap, so a 1 mV
 # bracket can overstate it by 1 mV against the 10 mV limit and never understate it.
-RAW_STEP           = 8e-3
 RAW_RESOLUTION     = 2e-3
-LINE_STEP          = 2e-3
 LINE_RESOLUTION    = 1e-3
 TRIMMED_RESOLUTION = 1e-3
 FURTHER_CODES      = 3             # most codes measured beside code 0
 NULL_MARGIN        = 0.25          # a null this near a measured code needs no neighbour
+
+# Spreads that hold the fitted predictions near their priors while few thresholds are known
+RAW_SPREAD         = 5e-3          # systematic offset of a position
+GAIN_SPREAD        = 0.5           # threshold per volt of delvtrand, and its change with the tap
+WEIGHT_SPREAD      = 0.3           # share of each magnitude bit's nominal weight
+SCALE_SPREAD       = 0.5           # share of a position's shape in its trim scale
+LINE_FIT_TURNS     = 3             # turns between the bit weights and the position scales
 
 NOMINAL_TRIM_STEP    = 2.3e-3      # comparator 4, per LSB near code 0 at tt
 
@@ -174,6 +178,35 @@ class SlicePlan:
         return True
 
 
+# ------------------------------------------------------------------------------
+# Predictions
+# ------------------------------------------------------------------------------
+
+def ridge(rows, values, weights, prior, spread):
+    """Least-squares fit of values against rows, each weighted, drawn toward prior by the
+    given spread of each coefficient; with no rows it returns the prior."""
+    prior = np.asarray(prior, dtype=float)
+    spread = np.asarray(spread, dtype=float)
+    if prior.ndim != 1 or prior.shape != spread.shape or not np.all(spread > 0):
+        raise ValueError("a fit needs one prior and one positive spread per coefficient")
+    rows = np.asarray(rows, dtype=float).reshape(-1, prior.size)
+    values = np.asarray(values, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if values.shape != (rows.shape[0],) or weights.shape != values.shape:
+        raise ValueError("rows, values and weights of a fit differ in length")
+    if not (np.all(np.isfinite(rows)) and np.all(np.isfinite(values)) and np.all(weights > 0)):
+        raise ValueError("a fit row or value is not finite")
+    normal = (rows.T * weights ** 2) @ rows + np.diag(spread ** -2.0)
+    right = (rows.T * weights ** 2) @ values + prior / spread ** 2
+    return np.linalg.solve(normal, right)
+
+
+def magnitude_bits(code):
+    """Signed magnitude bits of a trim code, LSB first (sign times each bit)."""
+    bits = trim_bits(code, COMPARATOR_TRIM_BITS)[:-1]
+    return np.sign(code) * np.array(bits, dtype=float)
+
+
 class CharacterisationPlan(SlicePlan):
     """Every comparator at code 0, then at further codes near the one that nulls its offset.
 
@@ -182,13 +215,26 @@ class CharacterisationPlan(SlicePlan):
     a code interpolated across them was 2 mV off. A comparator's trim
     moves to its next code as soon as its last search ends, so that it has settled by the
     time the slice comes back to it.
+
+    Every search starts from a bracket of one resolution around a predicted threshold and
+    widens only when that bracket misses. The code-0 threshold is predicted from the tap,
+    the stated delvtrand of the comparator's two pairs and the systematic offset of its
+    position, and a further code from the trim weight of each magnitude bit, both fitted
+    to the thresholds this plan has already found. Each slice starts at its own comparator,
+    so that every position is seen early.
     """
 
-    def __init__(self, taps, comparators=tuple(range(1, COMPARATORS + 1)), further=FURTHER_CODES,
+    def __init__(self, taps, lane=None, comparators=tuple(range(1, COMPARATORS + 1)), further=FURTHER_CODES,
                  nominal_step=NOMINAL_TRIM_STEP):
         self.taps = np.asarray(taps, dtype=float)
         if self.taps.shape != (COMPARATORS,) or not np.all(np.isfinite(self.taps)):
             raise ValueError("a plan needs seven finite ladder thresholds")
+        self.signal = np.zeros((SLICES, COMPARATORS)) if lane is None else np.asarray(lane.signal, dtype=float)
+        self.reference = (np.zeros((SLICES, COMPARATORS)) if lane is None
+                          else np.asarray(lane.reference, dtype=float))
+        for values in (self.signal, self.reference):
+            if values.shape != (SLICES, COMPARATORS) or not np.all(np.isfinite(values)):
+                raise ValueError("a plan needs a finite delvtrand for each pair of the four slices")
         self.comparators = tuple(comparators)
         self.further = further
         self.nominal_step = nominal_step
@@ -196,7 +242,11 @@ class CharacterisationPlan(SlicePlan):
         self.known = {}
         self.failed = []
         self.retried = set()
-        self.queues = [deque((comparator, 0) for comparator in self.comparators) for _ in range(SLICES)]
+        self.queues = []
+        for index in range(SLICES):
+            turn = (2 * index) % len(self.comparators)
+            order = self.comparators[turn:] + self.comparators[:turn]
+            self.queues.append(deque((comparator, 0) for comparator in order))
 
     def shape(self, comparator):
         # The pairs of an outer comparator sit unbalanced by its tap at the threshold, and
@@ -214,6 +264,88 @@ class CharacterisationPlan(SlicePlan):
         scale = float(np.median(scales)) if scales else self.nominal_step
         return scale * self.shape(comparator)
 
+    # code-0 thresholds
+    def raw_terms(self, index, comparator):
+        """Fit row of a code-0 threshold less its tap: the position's own offset, then each
+        pair's delvtrand alone and times the tap's share of the largest tap."""
+        share = self.taps[comparator - 1] / np.max(np.abs(self.taps))
+        signal = self.signal[index, comparator - 1]
+        reference = self.reference[index, comparator - 1]
+        row = np.zeros(COMPARATORS + 4)
+        row[comparator - 1] = 1.0
+        row[COMPARATORS:] = signal, signal * share, reference, reference * share
+        return row
+
+    def raw_fit(self):
+        rows, values = [], []
+        for (index, comparator), points in self.known.items():
+            if 0 in points:
+                rows.append(self.raw_terms(index, comparator))
+                values.append(points[0] - self.taps[comparator - 1])
+        # Both pairs' positive devices sit on the same integration node, so a higher
+        # delvtrand on either of them lowers the threshold by about as much.
+        prior = [0.0] * COMPARATORS + [-1.0, 0.0, -1.0, 0.0]
+        spread = [RAW_SPREAD] * COMPARATORS + [GAIN_SPREAD] * 4
+        return ridge(rows, values, np.full(len(values), 1 / RAW_RESOLUTION), prior, spread)
+
+    def predicted_raw(self, index, comparator):
+        return float(self.taps[comparator - 1] + self.raw_terms(index, comparator) @ self.raw_fit())
+
+    # trim lines
+    def line_fit(self):
+        """Threshold change of each magnitude bit for a comparator of scale 1, and the scale
+        of each position (its shape to start with), fitted in turn to the measured lines."""
+        changes = []
+        for (_, comparator), points in self.known.items():
+            if 0 in points:
+                changes += [(comparator, magnitude_bits(code), value - points[0])
+                            for code, value in points.items() if code]
+        unit = self.step(4) / self.shape(4)
+        prior = unit * 2.0 ** np.arange(COMPARATOR_TRIM_BITS - 1)
+        scales = {comparator: self.shape(comparator) for comparator in range(1, COMPARATORS + 1)}
+        weights = prior
+        for _ in range(LINE_FIT_TURNS):
+            rows = [scales[comparator] * bits for comparator, bits, _ in changes]
+            values = [change for _, _, change in changes]
+            weights = ridge(rows, values, np.full(len(values), 1 / LINE_RESOLUTION), prior,
+                            WEIGHT_SPREAD * np.abs(prior))
+            for comparator in {comparator for comparator, _, _ in changes}:
+                mine = [(bits @ weights, change) for other, bits, change in changes if other == comparator]
+                rows, values = zip(*mine)
+                shape = self.shape(comparator)
+                scales[comparator] = float(ridge(rows, values, np.full(len(values), 1 / LINE_RESOLUTION),
+                                                 [shape], [SCALE_SPREAD * shape])[0])
+        return weights, scales
+
+    def predicted_line(self, index, comparator, code, fit=None):
+        """Threshold at a code from the comparator's own measured codes and the line fit.
+
+        The nearest measured code is the base. Beyond code 0 the comparator's own scale
+        comes from its base, weighed against the 2 mV that its code-0 threshold may be off.
+        """
+        points = self.known.get((index, comparator), {})
+        if 0 not in points:
+            raise SpiceError(f"slice {index} comparator {comparator} has no code-0 threshold")
+        weights, scales = self.line_fit() if fit is None else fit
+        scale = scales[comparator]
+        base = min(points, key=lambda known: (abs(known - code), abs(known)))
+        model = scale * (magnitude_bits(code) @ weights)
+        if base == 0:
+            return float(points[0] + model)
+        below = scale * (magnitude_bits(base) @ weights)
+        change = points[base] - points[0]
+        trust = min(1.0, abs(change) / (4 * RAW_RESOLUTION)) if below * change > 0 else 0.0
+        own = 1 + trust * (float(np.clip(change / below, 0.5, 2.0)) - 1) if below else 1.0
+        return float(points[base] + own * (model - below))
+
+    def first_code(self, index, comparator):
+        """Code whose predicted threshold lies nearest the tap, never code 0."""
+        tap = self.taps[comparator - 1]
+        fit = self.line_fit()
+        codes = [code for code in range(-LARGEST_TRIM, LARGEST_TRIM + 1) if code]
+        return min(codes, key=lambda code: (abs(self.predicted_line(index, comparator, code, fit) - tap),
+                                            abs(code)))
+
     def next_search(self, index):
         if not self.queues[index]:
             return None
@@ -224,11 +356,10 @@ class CharacterisationPlan(SlicePlan):
     def search_settings(self, index, comparator, code):
         points = self.known.get((index, comparator), {})
         if not points:
-            return self.taps[comparator - 1], RAW_STEP, RAW_RESOLUTION
-        if len(points) == 1:
-            known_code, known = next(iter(points.items()))
-            return known + (code - known_code) * self.step(comparator), LINE_STEP, LINE_RESOLUTION
-        return threshold_at(list(points.items()), code), LINE_RESOLUTION, LINE_RESOLUTION
+            predicted = self.predicted_raw(index, comparator)
+            return predicted - RAW_RESOLUTION / 2, RAW_RESOLUTION, RAW_RESOLUTION
+        predicted = self.predicted_line(index, comparator, code)
+        return predicted - LINE_RESOLUTION / 2, LINE_RESOLUTION, LINE_RESOLUTION
 
     def record(self, finished):
         key = (finished.slice, finished.comparator)
@@ -249,12 +380,7 @@ class CharacterisationPlan(SlicePlan):
         if len(points) - 1 >= self.further:
             return None
         if len(points) == 1:
-            known_code, known = next(iter(points.items()))
-            code = int(np.clip(round(known_code + (tap - known) / self.step(comparator)),
-                               -LARGEST_TRIM, LARGEST_TRIM))
-            if code == known_code:
-                code += 1 if tap >= known else -1
-            return code if abs(code) <= LARGEST_TRIM else None
+            return self.first_code(index, comparator)
         # done once both codes beside the null are measured, or one lies on it
         target = null_code(list(points.items()), tap)
         below = [code for code in points if code <= target]

@@ -71,12 +71,23 @@ def test_search_finds_known_threshold(threshold):
     assert len(found.levels) <= 13
 
 
-def test_raw_search_is_short():
-    # |offset| below the first step: two conversions to bracket, two to halve 8 mV to 2 mV
-    for offset in (-0.0071, -0.0012, 0.0033, 0.0079):
-        found = search(synthetic(0.03 + offset), 0.03, threshold_search.RAW_STEP, resolution=RES)
-        assert len(found.levels) == 4
-        assert found.threshold == pytest.approx(0.03 + offset, abs=RES / 2)
+def test_predicted_bracket_takes_two_conversions():
+    # a start half a resolution below a prediction within half a resolution of the threshold
+    for error in (-0.0009, -0.0002, 0.0004, 0.00099):
+        predicted = 0.03 + error
+        found = search(synthetic(0.03), predicted - RES / 2, RES, resolution=RES)
+        assert len(found.levels) == 2
+        assert found.low <= 0.03 < found.high
+        assert found.threshold == pytest.approx(predicted, abs=1e-12)
+
+
+@pytest.mark.parametrize("error, conversions", [(-0.0025, 4), (0.0045, 4), (-0.019, 8)])
+def test_predicted_bracket_widens_on_a_miss(error, conversions):
+    predicted = 0.03 + error
+    found = search(synthetic(0.03), predicted - RES / 2, RES, resolution=RES)
+    assert found.high - found.low <= RES * (1 + 1e-9)
+    assert found.low <= 0.03 < found.high
+    assert len(found.levels) == conversions
 
 
 def test_search_start_beside_threshold_is_short():
@@ -435,11 +446,24 @@ def best_code(threshold, line, comparator):
     return min(range(-31, 32), key=lambda code: abs(threshold + line(code, comparator) - tap))
 
 
+SYSTEMATIC = np.array([1.5, -0.5, 0.8, -1.2, 0.3, 2.0, -0.7]) * 1e-3
+
+
+def explained(seed=3):
+    """A lane and code-0 thresholds that its delvtrand and a systematic offset of each
+    position explain, with gains unequal to 1 and growing with the tap."""
+    lane = mismatch.draw(seed)
+    share = TAPS / np.max(np.abs(TAPS))
+    thresholds = (TAPS + SYSTEMATIC - (0.95 + 0.2 * share) * lane.signal
+                  - (1.05 - 0.1 * share) * lane.reference)
+    return lane, thresholds
+
+
 @pytest.mark.parametrize("step, outer", [(2.3e-3, 1.8), (3.5e-3, 1.0), (1.6e-3, 2.5)])
 def test_characterisation_measures_the_codes_around_each_null(step, outer):
-    thresholds = offsets()
+    lane, thresholds = explained()
     line = growing(step, outer)
-    plan = threshold_search.CharacterisationPlan(TAPS)
+    plan = threshold_search.CharacterisationPlan(TAPS, lane)
     _, conversions = drive_plan(plan, thresholds, line)
     assert not plan.failed
     measured = plan.thresholds()
@@ -458,7 +482,113 @@ def test_characterisation_measures_the_codes_around_each_null(step, outer):
         hits += best in codes
         assert len(points) <= 1 + threshold_search.FURTHER_CODES
     assert hits >= 26
-    assert conversions < 7 * 14
+    assert conversions <= 80
+    # without the lane's delvtrand every code-0 search starts far from its threshold
+    blind = threshold_search.CharacterisationPlan(TAPS)
+    assert drive_plan(blind, thresholds, line)[1] > conversions + 20
+
+
+def test_raw_prediction_before_any_threshold():
+    lane = mismatch.draw(7001)
+    plan = threshold_search.CharacterisationPlan(TAPS, lane)
+    for index, comparator in ((0, 1), (2, 4), (3, 7)):
+        expected = TAPS[comparator - 1] - lane.signal[index, comparator - 1] - lane.reference[index, comparator - 1]
+        assert plan.predicted_raw(index, comparator) == pytest.approx(expected, abs=1e-12)
+
+
+def test_raw_prediction_learns_positions_and_gains():
+    lane, thresholds = explained(seed=7001)
+    plan = threshold_search.CharacterisationPlan(TAPS, lane)
+    # two slices known, the other two predicted
+    for index in (0, 1):
+        for comparator in range(1, 8):
+            plan.known[(index, comparator)] = {0: thresholds[index, comparator - 1]}
+    errors = [plan.predicted_raw(index, comparator) - thresholds[index, comparator - 1]
+              for index in (2, 3) for comparator in range(1, 8)]
+    assert np.max(np.abs(errors)) < RES / 2
+    # a plan that is told no delvtrand misses by the offsets themselves
+    blind = threshold_search.CharacterisationPlan(TAPS)
+    blind.known = dict(plan.known)
+    misses = [blind.predicted_raw(index, comparator) - thresholds[index, comparator - 1]
+              for index in (2, 3) for comparator in range(1, 8)]
+    assert np.max(np.abs(misses)) > 10e-3
+
+
+def test_first_search_starts_half_a_resolution_below_its_prediction():
+    lane = mismatch.draw(7001)
+    plan = threshold_search.CharacterisationPlan(TAPS, lane)
+    search = plan.next_search(1)
+    predicted = plan.predicted_raw(1, search.comparator)
+    assert search.code == 0 and search.comparator == 3
+    assert search.search.next_level() == pytest.approx(predicted - RES / 2)
+    assert search.search.resolution == RES
+
+
+def test_line_prediction_known_answer():
+    plan = threshold_search.CharacterisationPlan(TAPS)
+    unit = threshold_search.NOMINAL_TRIM_STEP
+    plan.known[(0, 4)] = {0: 0.004}
+    # nominal weights are binary multiples of the nominal step before any line is measured
+    assert plan.predicted_line(0, 4, 5) == pytest.approx(0.004 + 5 * unit)
+    assert plan.predicted_line(0, 4, -3) == pytest.approx(0.004 - 3 * unit)
+    plan.known[(1, 1)] = {0: -0.1}
+    assert plan.predicted_line(1, 1, 2) == pytest.approx(-0.1 + 2 * 2 * unit)
+    # a measured code is the base of its neighbours, at the comparator's own scale
+    plan.known[(0, 4)][4] = 0.004 + 4 * 1.5 * unit
+    fit = unit * 2.0 ** np.arange(5), {comparator: plan.shape(comparator) for comparator in range(1, 8)}
+    assert plan.predicted_line(0, 4, 5, fit) == pytest.approx(0.004 + 6 * unit + 1.5 * unit)
+    assert plan.predicted_line(0, 4, 3, fit) == pytest.approx(0.004 + 6 * unit - 1.5 * unit)
+
+
+def test_bit_weights_follow_a_carry():
+    # a step at the carry from 3 to 4 of twice the others, seen on three comparators
+    weights = np.array([2.0, 4.0, 12.0, 16.0, 32.0]) * 1e-3
+    plan = threshold_search.CharacterisationPlan(TAPS)
+    for index, comparator in ((0, 4), (1, 2), (2, 6)):
+        shape = plan.shape(comparator)
+        plan.known[(index, comparator)] = {0: TAPS[comparator - 1]}
+        for code in (-4, -3, 3, 4, 5):
+            plan.known[(index, comparator)][code] = (TAPS[comparator - 1]
+                                                     + shape * threshold_search.magnitude_bits(code) @ weights)
+    assert np.allclose(plan.line_fit()[0][:3], weights[:3], rtol=0.05)
+    plan.known[(3, 4)] = {0: 0.0, 3: 6e-3}
+    assert plan.predicted_line(3, 4, 4) == pytest.approx(12e-3, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("signal", [np.full((4, 7), np.nan), np.zeros((4, 6)), np.zeros(28)])
+def test_garbled_delvtrand_fails(signal):
+    lane = mismatch.Draw(seed=1, signal=signal, reference=np.zeros((4, 7)), ctle=0.0)
+    with pytest.raises(ValueError):
+        threshold_search.CharacterisationPlan(TAPS, lane)
+
+
+def test_garbled_fit_input_fails():
+    plan = threshold_search.CharacterisationPlan(TAPS)
+    plan.known[(0, 2)] = {0: np.nan}
+    with pytest.raises(ValueError):
+        plan.predicted_raw(1, 2)
+    with pytest.raises(ValueError):
+        threshold_search.ridge([[1.0, 2.0]], [1.0], [1.0], [0.0], [1.0])
+    with pytest.raises(ValueError):
+        threshold_search.ridge([[1.0]], [1.0], [1.0], [0.0], [0.0])
+    with pytest.raises(SpiceError):
+        plan.predicted_line(2, 5, 3)
+
+
+def test_unexplained_offset_widens_its_search():
+    lane, thresholds = explained()
+    thresholds[2, 4] += 0.021
+    line = growing(2.3e-3, 1.8)
+    plan = threshold_search.CharacterisationPlan(TAPS, lane)
+    records = []
+    record = plan.record
+    plan.record = lambda finished: (records.append(finished), record(finished))
+    drive_plan(plan, thresholds, line)
+    assert not plan.failed
+    found = next(item for item in records if (item.slice, item.comparator, item.code) == (2, 5, 0))
+    assert len(found.search.levels) > 4
+    assert found.search.low <= thresholds[2, 4] < found.search.high
+    assert found.search.high - found.search.low <= RES * (1 + 1e-9)
 
 
 def test_learned_step_follows_the_measured_lines():
