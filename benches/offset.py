@@ -91,6 +91,10 @@ class SeedResult:
     bounds: dict                # (slice, comparator): trimmed bracket edge farther from the tap, V
     conversions: int            # both sessions
     cpu_seconds: float
+    threshold_conversions: int = 0
+    threshold_cpu_seconds: float = 0.0      # operating point and threshold session
+    trimmed_conversions: int = 0
+    trimmed_cpu_seconds: float = 0.0
 
 
 def run_seed(setting, seed, state):
@@ -104,7 +108,9 @@ def run_seed(setting, seed, state):
     return SeedResult(seed=seed, raw=table.raw_offsets(), codes=codes, ctle_code=ctle_code,
                       offsets=trimmed.offsets(), bounds=trimmed.bounds(),
                       conversions=table.conversions + trimmed.conversions,
-                      cpu_seconds=characterise.cpu_seconds() - before)
+                      cpu_seconds=characterise.cpu_seconds() - before,
+                      threshold_conversions=table.conversions, threshold_cpu_seconds=table.cpu_seconds,
+                      trimmed_conversions=trimmed.conversions, trimmed_cpu_seconds=trimmed.cpu_seconds)
 
 
 # ------------------------------------------------------------------------------
@@ -151,7 +157,11 @@ def figures(results):
                        f"{label}_largest_code": int(np.max(np.abs(codes))),
                        f"{label}_ctle_code": result.ctle_code,
                        f"{label}_conversions": result.conversions,
-                       f"{label}_cpu_s": result.cpu_seconds})
+                       f"{label}_cpu_s": result.cpu_seconds,
+                       f"{label}_threshold_conversions": result.threshold_conversions,
+                       f"{label}_threshold_cpu_s": result.threshold_cpu_seconds,
+                       f"{label}_trimmed_conversions": result.trimmed_conversions,
+                       f"{label}_trimmed_cpu_s": result.trimmed_cpu_seconds})
     values.update({"trimmed_worst_mv": 1e3 * trimmed_worst[0], "trimmed_worst_seed": trimmed_worst[1],
                    "trimmed_worst_slice": trimmed_worst[2], "trimmed_worst_comparator": trimmed_worst[3],
                    "raw_worst_mv": 1e3 * raw_worst[0], "raw_worst_seed": raw_worst[1],

@@ -76,7 +76,8 @@ def result(seed, worst_key, worst, raw_key, raw_worst):
     raw[raw_key] = raw_worst
     codes = {key: 3 for key in EVERY}
     return offset.SeedResult(seed=seed, raw=raw, codes=codes, ctle_code=-2, offsets=offsets, bounds=bounds,
-                             conversions=100, cpu_seconds=500.0)
+                             conversions=100, cpu_seconds=500.0, threshold_conversions=70,
+                             threshold_cpu_seconds=380.0, trimmed_conversions=30, trimmed_cpu_seconds=120.0)
 
 
 def test_figures_pick_the_worst_in_both_orders():
@@ -93,6 +94,9 @@ def test_figures_pick_the_worst_in_both_orders():
         assert values["seed_7002_trimmed_worst_mv"] == pytest.approx(4.0)
         assert values["seed_7005_raw_worst_mv"] == pytest.approx(25.1)
         assert values["seed_7005_cpu_s"] == 500.0
+        assert values["seed_7005_threshold_conversions"] == 70
+        assert values["seed_7005_threshold_cpu_s"] == 380.0
+        assert values["seed_7005_trimmed_cpu_s"] == 120.0
 
 
 def test_figures_reject_missing_or_garbled_results():
