@@ -216,7 +216,7 @@ class CharacterisationPlan(SlicePlan):
     moves to its next code as soon as its last search ends, so that it has settled by the
     time the slice comes back to it.
 
-    Every search starts from a bracket of one resolution around a predicted threshold and
+    Every search starts from a bracket of one resolution beside a predicted threshold and
     widens only when that bracket misses. The code-0 threshold is predicted from the tap,
     the stated delvtrand of the comparator's two pairs and the systematic offset of its
     position, and a further code from the trim weight of each magnitude bit, both fitted
@@ -354,12 +354,12 @@ class CharacterisationPlan(SlicePlan):
         return Search(index, comparator, code, ThresholdSearch(start, step, resolution))
 
     def search_settings(self, index, comparator, code):
+        # The first level is the prediction itself and the second one resolution beyond it,
+        # so a prediction up to one resolution off still ends in two conversions.
         points = self.known.get((index, comparator), {})
         if not points:
-            predicted = self.predicted_raw(index, comparator)
-            return predicted - RAW_RESOLUTION / 2, RAW_RESOLUTION, RAW_RESOLUTION
-        predicted = self.predicted_line(index, comparator, code)
-        return predicted - LINE_RESOLUTION / 2, LINE_RESOLUTION, LINE_RESOLUTION
+            return self.predicted_raw(index, comparator), RAW_RESOLUTION, RAW_RESOLUTION
+        return self.predicted_line(index, comparator, code), LINE_RESOLUTION, LINE_RESOLUTION
 
     def record(self, finished):
         key = (finished.slice, finished.comparator)

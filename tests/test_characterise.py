@@ -72,19 +72,19 @@ def test_search_finds_known_threshold(threshold):
 
 
 def test_predicted_bracket_takes_two_conversions():
-    # a start half a resolution below a prediction within half a resolution of the threshold
-    for error in (-0.0009, -0.0002, 0.0004, 0.00099):
+    # a start at a prediction within one resolution of the threshold
+    for error in (-0.0019, -0.0002, 0.0004, 0.00199):
         predicted = 0.03 + error
-        found = search(synthetic(0.03), predicted - RES / 2, RES, resolution=RES)
+        found = search(synthetic(0.03), predicted, RES, resolution=RES)
         assert len(found.levels) == 2
         assert found.low <= 0.03 < found.high
-        assert found.threshold == pytest.approx(predicted, abs=1e-12)
+        assert found.high - found.low == pytest.approx(RES)
 
 
-@pytest.mark.parametrize("error, conversions", [(-0.0025, 4), (0.0045, 4), (-0.019, 8)])
+@pytest.mark.parametrize("error, conversions", [(-0.0025, 4), (0.0045, 4), (-0.0121, 6), (-0.019, 8)])
 def test_predicted_bracket_widens_on_a_miss(error, conversions):
     predicted = 0.03 + error
-    found = search(synthetic(0.03), predicted - RES / 2, RES, resolution=RES)
+    found = search(synthetic(0.03), predicted, RES, resolution=RES)
     assert found.high - found.low <= RES * (1 + 1e-9)
     assert found.low <= 0.03 < found.high
     assert len(found.levels) == conversions
@@ -485,7 +485,7 @@ def test_characterisation_measures_the_codes_around_each_null(step, outer):
     assert conversions <= 80
     # without the lane's delvtrand every code-0 search starts far from its threshold
     blind = threshold_search.CharacterisationPlan(TAPS)
-    assert drive_plan(blind, thresholds, line)[1] > conversions + 20
+    assert drive_plan(blind, thresholds, line)[1] > conversions + 15
 
 
 def test_raw_prediction_before_any_threshold():
@@ -514,14 +514,14 @@ def test_raw_prediction_learns_positions_and_gains():
     assert np.max(np.abs(misses)) > 10e-3
 
 
-def test_first_search_starts_half_a_resolution_below_its_prediction():
+def test_first_search_starts_at_its_prediction():
     lane = mismatch.draw(7001)
     plan = threshold_search.CharacterisationPlan(TAPS, lane)
     search = plan.next_search(1)
     predicted = plan.predicted_raw(1, search.comparator)
     assert search.code == 0 and search.comparator == 3
-    assert search.search.next_level() == pytest.approx(predicted - RES / 2)
-    assert search.search.resolution == RES
+    assert search.search.next_level() == pytest.approx(predicted)
+    assert search.search.step == search.search.resolution == RES
 
 
 def test_line_prediction_known_answer():
