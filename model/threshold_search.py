@@ -39,7 +39,6 @@ RAW_SPREAD         = 5e-3          # systematic offset of a position
 GAIN_SPREAD        = 0.5           # threshold per volt of delvtrand, and its change with the tap
 WEIGHT_SPREAD      = 0.3           # share of each magnitude bit's nominal weight
 SCALE_SPREAD       = 0.5           # share of a position's shape in its trim scale
-LEAN_SPREAD        = 2.0           # change of trim scale with the outward offset
 LINE_FIT_TURNS     = 3             # turns between the bit weights and the position scales
 
 NOMINAL_TRIM_STEP    = 2.3e-3      # comparator 4, per LSB near code 0 at tt
@@ -293,42 +292,30 @@ class CharacterisationPlan(SlicePlan):
         return float(self.taps[comparator - 1] + self.raw_terms(index, comparator) @ self.raw_fit())
 
     # trim lines
-    def lean(self, comparator, raw):
-        """Outward share of a code-0 threshold's offset from its tap, against the largest tap."""
-        tap = self.taps[comparator - 1]
-        return float(np.sign(tap) * (raw - tap) / np.max(np.abs(self.taps)))
-
     def line_fit(self):
-        """Threshold change of each magnitude bit for a comparator of scale 1, the scale of
-        each position (its shape to start with) and the change of scale with the outward
-        offset, fitted in turn to the measured lines."""
+        """Threshold change of each magnitude bit for a comparator of scale 1, and the scale
+        of each position (its shape to start with), fitted in turn to the measured lines."""
         changes = []
         for (_, comparator), points in self.known.items():
             if 0 in points:
-                outward = self.lean(comparator, points[0])
-                changes += [(comparator, outward, magnitude_bits(code), value - points[0])
+                changes += [(comparator, magnitude_bits(code), value - points[0])
                             for code, value in points.items() if code]
         unit = self.step(4) / self.shape(4)
         prior = unit * 2.0 ** np.arange(COMPARATOR_TRIM_BITS - 1)
         scales = {comparator: self.shape(comparator) for comparator in range(1, COMPARATORS + 1)}
-        weights, lean = prior, 0.0
-        values = [change for _, _, _, change in changes]
+        weights = prior
         for _ in range(LINE_FIT_TURNS):
-            rows = [scales[comparator] * (1 + lean * outward) * bits for comparator, outward, bits, _ in changes]
+            rows = [scales[comparator] * bits for comparator, bits, _ in changes]
+            values = [change for _, _, change in changes]
             weights = ridge(rows, values, np.full(len(values), 1 / LINE_RESOLUTION), prior,
                             WEIGHT_SPREAD * np.abs(prior))
-            for comparator in {comparator for comparator, _, _, _ in changes}:
-                mine = [((1 + lean * outward) * (bits @ weights), change)
-                        for other, outward, bits, change in changes if other == comparator]
-                rows, mine_values = zip(*mine)
+            for comparator in {comparator for comparator, _, _ in changes}:
+                mine = [(bits @ weights, change) for other, bits, change in changes if other == comparator]
+                rows, values = zip(*mine)
                 shape = self.shape(comparator)
-                scales[comparator] = float(ridge(rows, mine_values, np.full(len(mine), 1 / LINE_RESOLUTION),
+                scales[comparator] = float(ridge(rows, values, np.full(len(values), 1 / LINE_RESOLUTION),
                                                  [shape], [SCALE_SPREAD * shape])[0])
-            if changes:
-                rows = [scales[comparator] * (bits @ weights) * outward for comparator, outward, bits, _ in changes]
-                rest = [change - scales[comparator] * (bits @ weights) for comparator, _, bits, change in changes]
-                lean = float(ridge(rows, rest, np.full(len(rest), 1 / LINE_RESOLUTION), [0.0], [LEAN_SPREAD])[0])
-        return weights, scales, lean
+        return weights, scales
 
     def predicted_line(self, index, comparator, code, fit=None):
         """Threshold at a code from the comparator's own measured codes and the line fit.
@@ -339,8 +326,8 @@ class CharacterisationPlan(SlicePlan):
         points = self.known.get((index, comparator), {})
         if 0 not in points:
             raise SpiceError(f"slice {index} comparator {comparator} has no code-0 threshold")
-        weights, scales, lean = self.line_fit() if fit is None else fit
-        scale = scales[comparator] * (1 + lean * self.lean(comparator, points[0]))
+        weights, scales = self.line_fit() if fit is None else fit
+        scale = scales[comparator]
         base = min(points, key=lambda known: (abs(known - code), abs(known)))
         model = scale * (magnitude_bits(code) @ weights)
         if base == 0:

@@ -535,7 +535,7 @@ def test_line_prediction_known_answer():
     assert plan.predicted_line(1, 1, 2) == pytest.approx(-0.1 + 2 * 2 * unit)
     # a measured code is the base of its neighbours, at the comparator's own scale
     plan.known[(0, 4)][4] = 0.004 + 4 * 1.5 * unit
-    fit = unit * 2.0 ** np.arange(5), {comparator: plan.shape(comparator) for comparator in range(1, 8)}, 0.0
+    fit = unit * 2.0 ** np.arange(5), {comparator: plan.shape(comparator) for comparator in range(1, 8)}
     assert plan.predicted_line(0, 4, 5, fit) == pytest.approx(0.004 + 6 * unit + 1.5 * unit)
     assert plan.predicted_line(0, 4, 3, fit) == pytest.approx(0.004 + 6 * unit - 1.5 * unit)
 
@@ -553,25 +553,6 @@ def test_bit_weights_follow_a_carry():
     assert np.allclose(plan.line_fit()[0][:3], weights[:3], rtol=0.05)
     plan.known[(3, 4)] = {0: 0.0, 3: 6e-3}
     assert plan.predicted_line(3, 4, 4) == pytest.approx(12e-3, abs=0.2e-3)
-
-
-@pytest.mark.parametrize("lean", [1.5, -1.5])
-def test_line_fit_learns_the_scale_change_with_outward_offset(lean):
-    weights = threshold_search.NOMINAL_TRIM_STEP * 2.0 ** np.arange(5)
-    plan = threshold_search.CharacterisationPlan(TAPS)
-    raws = (-0.02, 0.015, 0.025, -0.01)
-    for index, raw in enumerate(raws):
-        for comparator in (1, 2, 6, 7):
-            code0 = TAPS[comparator - 1] + raw
-            scale = plan.shape(comparator) * (1 + lean * plan.lean(comparator, code0))
-            plan.known[(index, comparator)] = {0: code0}
-            for code in (-5, -2, 3, 6):
-                plan.known[(index, comparator)][code] = code0 + scale * threshold_search.magnitude_bits(code) @ weights
-    assert plan.line_fit()[2] == pytest.approx(lean, abs=0.2)
-    # the outer comparator leaning out by 20 mV, predicted from code 0 alone
-    plan.known[(3, 7)] = {0: 0.11}
-    expected = 0.11 + plan.shape(7) * (1 + lean * 0.02 / 0.09) * 5 * threshold_search.NOMINAL_TRIM_STEP
-    assert plan.predicted_line(3, 7, 5) == pytest.approx(expected, abs=0.5e-3)
 
 
 @pytest.mark.parametrize("signal", [np.full((4, 7), np.nan), np.zeros((4, 6)), np.zeros(28)])
