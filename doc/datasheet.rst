@@ -306,9 +306,12 @@ pair, 40 mV over the square root of the fin count). Two front-end runs on transi
 the sampling phase and fit the held-value pulse. The same pulse-fit run, read at 32 bins of the
 last UI of each track window, gives the pulse at every phase of a UI, mapped to held values
 with a gain and offset fitted at the switch opening. A shared ngspice session then finds every
-comparator's threshold through the track switch, with four loaded slices searching at once and
-the input at the CTLE output common mode, at code 0 and at the codes either side of the one
-that nulls its offset. The CTLE output is taken at every trim code with the far end idle.
+comparator's threshold through the track switch, with four slices searching at once and the
+input at the CTLE output common mode, at code 0 and at the codes either side of the one that
+nulls its offset. Each slice in that session is loaded up to the encoder's first rank
+(``benches/lib/threshold_slice.sp``), and each search starts at a threshold predicted from the
+tap, the delvtrand of the comparator's two pairs and the thresholds already found in the same
+session. The CTLE output is taken at every trim code with the far end idle.
 lane_logic then runs under cocotb on the link model built from these tables, as the logic bench
 runs it, and its trims, alignment and taps are used by the estimate and, as static levels and
 decoder taps, by the transistor lane.

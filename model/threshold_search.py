@@ -12,7 +12,7 @@ from model.operating_point import (FIRST_RISE, MAX_STEP, PERIOD, STEP, output_ve
                                    threshold_deck, trim_net)
 from model.shared_spice import shared_session
 from model.spice import SpiceError
-from model.trim_line import (COMPARATORS, COMPARATOR_TRIM_BITS, EVERY, LARGEST_TRIM, SLICES, null_code, trim_bits)
+from model.trim_line import COMPARATORS, COMPARATOR_TRIM_BITS, EVERY, LARGEST_TRIM, SLICES, null_code, trim_bits
 
 # ------------------------------------------------------------------------------
 # Search settings
