@@ -417,3 +417,92 @@ of it. Both still peak above 6 dB.
    from one symbol to the next. The width agreement is therefore met by a wide margin almost
    regardless of the front end, and the height agreement and the phase range carry the real
    comparison of model and transistors.
+
+6.10 Threshold searches from predicted brackets
+   Every search now starts at a predicted threshold, and its second level lies one resolution
+   beyond it on the side that the first decision shows. A prediction within one resolution
+   therefore ends in two conversions, and a miss widens in doubling steps before the bracket
+   is halved. A code-0 threshold is predicted from the tap, the delvtrand of the comparator's
+   two pairs and the systematic offset of its position, with a least-squares fit, held near
+   its priors, to the code-0 thresholds already found in the same session. Both pairs'
+   positive devices sit on one integration node, so either delvtrand lowers the threshold. A
+   fit to the code-0 thresholds of the old runs below gave gains of 0.93 to 0.98 at the three
+   corners, changing by about 0.2 from the inner to the outer taps, within 0.6 to 0.8 mV rms. A
+   further code is predicted from a fitted threshold change of each magnitude bit, a scale for
+   each position that starts at its shape, and the comparator's own nearest measured code. Each
+   slice starts at its own comparator (1, 3, 5 and 7), so that every position is seen early.
+   The resolutions and the rule of section 6.6 are unchanged. The session runs on
+   ``benches/lib/threshold_slice.sp``, a slice that ends at the encoder's first rank, which cut
+   a 6-conversion threshold run at tt from 56.1 to 50.5 CPU-s.
+
+   The present searches (main at dfdda29) and the new ones (189af48) were run for seed 7001 at
+   each corner on the schematic, outside CI, one process a corner on a machine shared with four
+   other workers. CPU time a conversion (8.5 to 10.5 s) is therefore above the 6 to 8 s of
+   section 6.5, and two runs of 189af48 at tt gave 581 and 612 CPU-s. The threshold sessions
+   are compared in the following table, where CPU seconds cover the seed's CTLE trim table and
+   its threshold session.
+
+   ========  ======================  ======================
+   Corner    Conversions, old / new  CPU-s, old / new
+   ========  ======================  ======================
+   tt        89 / 67                 938 / 612
+   ss_hot    86 / 61                 829 / 529
+   ff_cold   89 / 71                 930 / 672
+   ========  ======================  ======================
+
+   Two thresholds agree within their brackets when their brackets overlap, that is when they
+   differ by at most 2 mV at code 0 and 1 mV on the trim line. The agreement at the codes that
+   both tables hold, and the codes that the logic's calibration then picks, are given in the
+   following table.
+
+   ========  ===================  ===================  =======================  ===========
+   Corner    Code 0: largest,     Trim line: codes,    Comparator codes         CTLE code
+             outside brackets     largest, outside     picked                   old / new
+   ========  ===================  ===================  =======================  ===========
+   tt        2.47 mV, 2 of 28     44, 0.98 mV, none    5 of 28 one code apart   -2 / -2
+   ss_hot    2.25 mV, 1 of 28     44, 1.35 mV, 2       2 of 28 one code apart   -2 / -3
+   ff_cold   2.47 mV, 1 of 28     40, 0.76 mV, none    2 of 28 one code apart   -2 / -2
+   ========  ===================  ===================  =======================  ===========
+
+   The code-0 thresholds outside their brackets miss by at most 0.47 mV more than the brackets
+   allow, and section 6.11 shows that the schedule alone moves them by that much. The worst
+   trimmed offset went from 3.50 to 5.58 mV at tt, from 4.49 to 5.64 mV at ss_hot and from
+   4.57 to 4.50 mV at ff_cold. At tt it comes from slice 2, comparator 7, whose code-3
+   threshold lies 0.05 mV above its tap in the old table and 0.33 mV in the new one. The
+   calibration picked code 3 from the old table and code 2 from the new one, which left
+   -5.08 mV where code 3 reads +0.05 mV in the trimmed session.
+
+6.11 Thresholds that depend on the search schedule
+   A comparator's threshold at a given code moves by up to about 2.5 mV with the schedule of
+   its session. At tt, slice 3, comparator 7 read 93.47 mV at code 0 as the first search of
+   its slice with every trim of the slice at 0, 92.47 mV in a session that held every trim at
+   0 throughout (1 mV brackets, 23 conversions, 225 CPU-s), and 91.0 and 91.47 mV in the old
+   and new trimmed sessions, where its neighbours sat at their own codes. The trims of the
+   other comparators change the kick that each one puts on the shared hold node, and the
+   levels of the conversions before a decision leave their own part. The offset figures are
+   not affected, because the trimmed session measures every comparator with each of its
+   neighbours at its own trimmed code, as the lane runs. The table that the logic calibrates
+   against carries the spread, so a code whose threshold sits within a fraction of a mV of the
+   tap can be picked or passed over from one run to the next.
+
+6.12 Threshold budget not met
+   The plan's 150 CPU-s for one seed's thresholds at a corner is not met. Every comparator
+   needs three searches (code 0 and both codes beside its null, or one on it) of at least two
+   conversions each, and a slice searches one comparator at a time, so a session takes at
+   least 43 conversions, about 300 CPU-s at 7 CPU-s a conversion. The attempts at tt are
+   given in the following table, each a whole offset bench run of seed 7001 on the schematic,
+   outside CI, with the machine shared as in section 6.10.
+
+   =========================================================  ===========  ==========
+   Attempt                                                    Conversions  CPU-s
+   =========================================================  ===========  ==========
+   1. Predicted brackets, threshold_slice deck (189af48)      67           612 and 581
+   2. Trim scale also fitted to the outward offset (ac7455d)  67           570
+   3. ATTEMPT3                                                A3CONV       A3CPU
+   =========================================================  ===========  ==========
+
+   The second attempt was dropped again (6f82796). With ngspice's device bypass the
+   6-conversion run took 52.6 CPU-s against 50.5 without it, because the BSIM-CMG devices are
+   evaluated at every iteration either way. About a third of the conversions of attempt 1 are
+   misses, mostly at the first further code, whose prediction rests on a code-0 threshold known
+   to 2 mV and on a trim scale that varies by about 10% rms from one comparator to the next.

@@ -31,7 +31,8 @@ SEARCH_CONVERSIONS = 24            # most conversions one search may take
 RAW_RESOLUTION     = 2e-3
 LINE_RESOLUTION    = 1e-3
 TRIMMED_RESOLUTION = 1e-3
-FURTHER_CODES      = 3             # most codes measured beside code 0
+FURTHER_CODES      = 4             # most codes measured beside code 0
+SHAPE_GAIN         = 0.7           # trim scale of an outer comparator less 1, against comparator 4
 NULL_MARGIN        = 0.25          # a null this near a measured code needs no neighbour
 
 # Spreads that hold the fitted predictions near their priors while few thresholds are known
@@ -242,16 +243,18 @@ class CharacterisationPlan(SlicePlan):
         self.known = {}
         self.failed = []
         self.retried = set()
+        # inner comparators first, whose trim scale the shape gets nearest
+        inward = sorted(self.comparators, key=lambda comparator: (abs(comparator - 4), comparator))
         self.queues = []
         for index in range(SLICES):
-            turn = (2 * index) % len(self.comparators)
-            order = self.comparators[turn:] + self.comparators[:turn]
+            turn = (2 * index) % len(inward)
+            order = inward[turn:] + inward[:turn]
             self.queues.append(deque((comparator, 0) for comparator in order))
 
     def shape(self, comparator):
         # The pairs of an outer comparator sit unbalanced by its tap at the threshold, and
         # their lower gm makes its trim step larger, by 1.6 to 1.9 times at tt.
-        return 1 + (self.taps[comparator - 1] / np.max(np.abs(self.taps))) ** 2
+        return 1 + SHAPE_GAIN * (self.taps[comparator - 1] / np.max(np.abs(self.taps))) ** 2
 
     def step(self, comparator):
         """Expected trim step of a comparator: the median of the steps measured so far, each

@@ -519,7 +519,11 @@ def test_first_search_starts_at_its_prediction():
     plan = threshold_search.CharacterisationPlan(TAPS, lane)
     search = plan.next_search(1)
     predicted = plan.predicted_raw(1, search.comparator)
-    assert search.code == 0 and search.comparator == 3
+    assert search.code == 0 and search.comparator == 5
+    # inner comparators first, each slice from its own
+    fresh = threshold_search.CharacterisationPlan(TAPS, lane)
+    assert [fresh.next_search(index).comparator for index in range(4)] == [4, 5, 6, 7]
+    assert [comparator for comparator, _ in fresh.queues[0]] == [3, 5, 2, 6, 1, 7]
     assert search.search.next_level() == pytest.approx(predicted)
     assert search.search.step == search.search.resolution == RES
 
@@ -532,7 +536,7 @@ def test_line_prediction_known_answer():
     assert plan.predicted_line(0, 4, 5) == pytest.approx(0.004 + 5 * unit)
     assert plan.predicted_line(0, 4, -3) == pytest.approx(0.004 - 3 * unit)
     plan.known[(1, 1)] = {0: -0.1}
-    assert plan.predicted_line(1, 1, 2) == pytest.approx(-0.1 + 2 * 2 * unit)
+    assert plan.predicted_line(1, 1, 2) == pytest.approx(-0.1 + 1.7 * 2 * unit)
     # a measured code is the base of its neighbours, at the comparator's own scale
     plan.known[(0, 4)][4] = 0.004 + 4 * 1.5 * unit
     fit = unit * 2.0 ** np.arange(5), {comparator: plan.shape(comparator) for comparator in range(1, 8)}
@@ -594,16 +598,16 @@ def test_unexplained_offset_widens_its_search():
 def test_learned_step_follows_the_measured_lines():
     plan = threshold_search.CharacterisationPlan(TAPS)
     assert plan.step(4) == pytest.approx(threshold_search.NOMINAL_TRIM_STEP)
-    assert plan.step(1) == pytest.approx(2 * threshold_search.NOMINAL_TRIM_STEP)
+    assert plan.step(1) == pytest.approx(1.7 * threshold_search.NOMINAL_TRIM_STEP)
     assert plan.step(6) == pytest.approx(plan.step(2))
     # comparator 4 of two slices and comparator 7 of a third, all at 3 mV a code times shape
     plan.known[(0, 4)] = {0: 0.004, -2: -0.002}
     plan.known[(1, 4)] = {0: -0.003, 1: 0.0, 5: 0.02}
-    plan.known[(2, 7)] = {0: 0.1, -4: 0.1 - 4 * 0.006}
+    plan.known[(2, 7)] = {0: 0.1, -4: 0.1 - 4 * 0.003 * 1.7}
     plan.known[(3, 3)] = {0: -0.02}
     assert plan.step(4) == pytest.approx(3e-3)
-    assert plan.step(7) == pytest.approx(6e-3)
-    assert plan.step(5) == pytest.approx(3e-3 * (1 + 1 / 9))
+    assert plan.step(7) == pytest.approx(3e-3 * 1.7)
+    assert plan.step(5) == pytest.approx(3e-3 * (1 + 0.7 / 9))
 
 
 def test_characterisation_follows_a_swapped_trim():
