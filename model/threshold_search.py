@@ -213,9 +213,9 @@ class CharacterisationPlan(SlicePlan):
 
     Further codes are added until both codes beside the null are measured, because the
     trim line has steps of up to twice its mean at the carries of the magnitude bits, and
-    a code interpolated across them was 2 mV off. A comparator's trim
-    moves to its next code as soon as its last search ends, so that it has settled by the
-    time the slice comes back to it.
+    a code interpolated across them was 2 mV off. Once a slice's code-0 searches have
+    ended, a comparator's trim moves to its next code as soon as its last search ends, so
+    that it has settled by the time the slice comes back to it.
 
     Every search starts from a bracket of one resolution beside a predicted threshold and
     widens only when that bracket misses. The code-0 threshold is predicted from the tap,
@@ -240,6 +240,7 @@ class CharacterisationPlan(SlicePlan):
         self.further = further
         self.nominal_step = nominal_step
         self.trims = {key: 0 for key in EVERY}
+        self.held = {}
         self.known = {}
         self.failed = []
         self.retried = set()
@@ -350,9 +351,15 @@ class CharacterisationPlan(SlicePlan):
                                             abs(code)))
 
     def next_search(self, index):
-        if not self.queues[index]:
+        queue = self.queues[index]
+        if not queue:
             return None
-        comparator, code = self.queues[index].popleft()
+        # a retried code-0 search goes ahead of the further codes that wait for it
+        item = next((item for item in queue if item[1] == 0), queue[0])
+        queue.remove(item)
+        comparator, code = item
+        if self.trims[(index, comparator)] != code:
+            raise RuntimeError(f"slice {index} comparator {comparator} is not at code {code} for its search")
         start, step, resolution = self.search_settings(index, comparator, code)
         return Search(index, comparator, code, ThresholdSearch(start, step, resolution))
 
@@ -367,15 +374,20 @@ class CharacterisationPlan(SlicePlan):
     def record(self, finished):
         key = (finished.slice, finished.comparator)
         if finished.error:
-            if self.retry(finished, (finished.comparator, finished.code)):
-                return
-            self.failed.append(finished)
-            return
-        self.known.setdefault(key, {})[finished.code] = finished.search.threshold
-        code = self.next_code(*key)
-        if code is not None:
-            self.trims[key] = code
-            self.queues[finished.slice].append((finished.comparator, code))
+            if not self.retry(finished, (finished.comparator, finished.code)):
+                self.failed.append(finished)
+        else:
+            self.known.setdefault(key, {})[finished.code] = finished.search.threshold
+            code = self.next_code(*key)
+            if code is not None:
+                self.held[key] = code
+                self.queues[finished.slice].append((finished.comparator, code))
+
+        # A neighbour's trim moves a threshold by up to 3 mV, so every code-0 search of a
+        # slice runs with the whole slice at code 0, and the further codes wait for them.
+        if not any(queued == 0 for _, queued in self.queues[finished.slice]):
+            for held in [held for held in self.held if held[0] == finished.slice]:
+                self.trims[held] = self.held.pop(held)
 
     def next_code(self, index, comparator):
         points = self.known[(index, comparator)]

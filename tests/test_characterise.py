@@ -595,6 +595,36 @@ def test_unexplained_offset_widens_its_search():
     assert found.search.high - found.search.low <= RES * (1 + 1e-9)
 
 
+def test_further_codes_wait_for_the_slices_code_0_searches():
+    plan = threshold_search.CharacterisationPlan(TAPS, mismatch.draw(7001))
+    order = [comparator for comparator, _ in plan.queues[1]]
+    for position, comparator in enumerate(order):
+        search = plan.next_search(1)
+        assert (search.comparator, search.code) == (comparator, 0)
+        search.search.update(TAPS[comparator - 1] + 0.0125, 1)
+        search.search.update(TAPS[comparator - 1] + 0.0105, 0)
+        plan.record(search)
+        held = all(plan.trims[(1, other)] == 0 for other in range(1, 8))
+        assert held == (position < 6)
+    assert all(plan.trims[(1, comparator)] < 0 for comparator in range(1, 8))
+    assert all(plan.trims[(0, comparator)] == 0 for comparator in range(1, 8))
+    assert all(code for _, code in plan.queues[1])
+
+
+def test_failed_last_code_0_search_still_releases_the_trims():
+    thresholds = np.tile(TAPS, (4, 1))
+    thresholds[2, 6] = 0.5
+    line = growing(3e-3)
+    plan = threshold_search.CharacterisationPlan(TAPS)
+    fake, _ = drive_plan(plan, thresholds, line)
+    assert [(item.slice, item.comparator) for item in plan.failed] == [(2, 7)]
+    assert not plan.held
+    for (index, comparator), points in plan.thresholds().items():
+        for code, value in points:
+            resolution = RES if code == 0 else threshold_search.LINE_RESOLUTION
+            assert abs(value - thresholds[index, comparator - 1] - line(code, comparator)) <= resolution / 2 + 1e-12
+
+
 def test_learned_step_follows_the_measured_lines():
     plan = threshold_search.CharacterisationPlan(TAPS)
     assert plan.step(4) == pytest.approx(threshold_search.NOMINAL_TRIM_STEP)
