@@ -429,25 +429,30 @@ of it. Both still peak above 6 dB.
    fit to the code-0 thresholds of the old runs below gave gains of 0.93 to 0.98 at the three
    corners, changing by about 0.2 from the inner to the outer taps, within 0.6 to 0.8 mV rms. A
    further code is predicted from a fitted threshold change of each magnitude bit, a scale for
-   each position that starts at its shape, and the comparator's own nearest measured code. Each
-   slice starts at its own comparator (1, 3, 5 and 7), so that every position is seen early.
-   The resolutions and the rule of section 6.6 are unchanged. The session runs on
-   ``benches/lib/threshold_slice.sp``, a slice that ends at the encoder's first rank, which cut
-   a 6-conversion threshold run at tt from 56.1 to 50.5 CPU-s.
+   each position that starts at its shape, and the comparator's own nearest measured code.
+   The slices take the comparators in the order 4, 3, 5, 2, 6, 1, 7, each starting at its own
+   place in it (4, 5, 6 and 7), so that every position is seen early and the inner ones, whose
+   trim scale the shape gets nearest, come first. The resolutions and the rule of section 6.6
+   are unchanged, and up to four further codes are allowed, because with three the old
+   searches left the rule unmet at one comparator at ss_hot and three at ff_cold. The session
+   runs on ``benches/lib/threshold_slice.sp``, a slice that ends at the encoder's first rank,
+   which cut a 6-conversion threshold run at tt from 56.1 to 50.5 CPU-s.
 
-   The present searches (main at dfdda29) and the new ones (189af48) were run for seed 7001 at
-   each corner on the schematic, outside CI, one process a corner on a machine shared with four
-   other workers. CPU time a conversion (8.5 to 10.5 s) is therefore above the 6 to 8 s of
-   section 6.5, and two runs of 189af48 at tt gave 581 and 612 CPU-s. The threshold sessions
-   are compared in the following table, where CPU seconds cover the seed's CTLE trim table and
-   its threshold session.
+   The present searches (main at dfdda29) and the new ones (6b93de4) were run for seed 7001 at
+   each corner with ``benches/offset.py --seeds 7001 --workers 1`` on the schematic, outside
+   CI, one process a corner on a machine shared with four other workers. CPU time a conversion
+   (7.4 to 10.5 s) is therefore above the 6 to 8 s of section 6.5, and two runs of the same
+   code (189af48) at tt gave 581 and 612 CPU-s. The old sessions' figures come from a rerun of
+   their characterisation alone, which gave the same tables. The threshold sessions are
+   compared in the following table, where CPU seconds cover the seed's CTLE trim table and its
+   threshold session.
 
    ========  ======================  ======================
    Corner    Conversions, old / new  CPU-s, old / new
    ========  ======================  ======================
-   tt        89 / 67                 938 / 612
-   ss_hot    86 / 61                 829 / 529
-   ff_cold   89 / 71                 930 / 672
+   tt        89 / 59                 938 / 452
+   ss_hot    86 / 56                 829 / 412
+   ff_cold   89 / 67                 930 / 574
    ========  ======================  ======================
 
    Two thresholds agree within their brackets when their brackets overlap, that is when they
@@ -455,54 +460,62 @@ of it. Both still peak above 6 dB.
    both tables hold, and the codes that the logic's calibration then picks, are given in the
    following table.
 
-   ========  ===================  ===================  =======================  ===========
-   Corner    Code 0: largest,     Trim line: codes,    Comparator codes         CTLE code
-             outside brackets     largest, outside     picked                   old / new
-   ========  ===================  ===================  =======================  ===========
-   tt        2.47 mV, 2 of 28     44, 0.98 mV, none    5 of 28 one code apart   -2 / -2
-   ss_hot    2.25 mV, 1 of 28     44, 1.35 mV, 2       2 of 28 one code apart   -2 / -3
-   ff_cold   2.47 mV, 1 of 28     40, 0.76 mV, none    2 of 28 one code apart   -2 / -2
-   ========  ===================  ===================  =======================  ===========
+   ========  ==================  ==================  ====================  ===========
+   Corner    Code 0: largest,    Trim line: codes,   Comparator codes      CTLE code
+             outside brackets    largest, outside    picked, differing     old / new
+   ========  ==================  ==================  ====================  ===========
+   tt        2.47 mV, 2 of 28    38, 0.96 mV, none   3 of 28, by one code  -2 / -3
+   ss_hot    1.67 mV, none       43, 1.11 mV, 1      2 of 28, by one code  -2 / -2
+   ff_cold   2.29 mV, 4 of 28    40, 0.86 mV, none   4 of 28, by one code  -2 / -2
+   ========  ==================  ==================  ====================  ===========
 
-   The code-0 thresholds outside their brackets miss by at most 0.47 mV more than the brackets
-   allow, and section 6.11 shows that the schedule alone moves them by that much. The worst
-   trimmed offset went from 3.50 to 5.58 mV at tt, from 4.49 to 5.64 mV at ss_hot and from
-   4.57 to 4.50 mV at ff_cold. At tt it comes from slice 2, comparator 7, whose code-3
-   threshold lies 0.05 mV above its tap in the old table and 0.33 mV in the new one. The
-   calibration picked code 3 from the old table and code 2 from the new one, which left
-   -5.08 mV where code 3 reads +0.05 mV in the trimmed session.
+   The code-0 thresholds outside their brackets are those that the old searches took with
+   trimmed neighbours (section 6.11). Against a session with every trim at 0 and 1 mV brackets
+   at each corner (23, 25 and 21 conversions), the new code-0 thresholds lie within the brackets at 83 of 84 comparators
+   (the worst is 1.60 mV at tt against 1.5 mV allowed), and the old ones miss at 8. The worst
+   trimmed offset went from 3.50 to 3.93 mV at tt, from 4.49 to 5.04 mV at ss_hot and from
+   4.57 to 4.66 mV at ff_cold. The trimmed sessions took 21, 17 and 23 conversions (165, 130
+   and 181 CPU-s), and the offset bench for this one seed 666, 591 and 805 CPU-s against 1,169,
+   1,090 and 1,255 before.
 
 6.11 Thresholds that depend on the search schedule
-   A comparator's threshold at a given code moves by up to about 2.5 mV with the schedule of
-   its session. At tt, slice 3, comparator 7 read 93.47 mV at code 0 as the first search of
-   its slice with every trim of the slice at 0, 92.47 mV in a session that held every trim at
-   0 throughout (1 mV brackets, 23 conversions, 225 CPU-s), and 91.0 and 91.47 mV in the old
-   and new trimmed sessions, where its neighbours sat at their own codes. The trims of the
-   other comparators change the kick that each one puts on the shared hold node, and the
-   levels of the conversions before a decision leave their own part. The offset figures are
-   not affected, because the trimmed session measures every comparator with each of its
-   neighbours at its own trimmed code, as the lane runs. The table that the logic calibrates
-   against carries the spread, so a code whose threshold sits within a fraction of a mV of the
-   tap can be picked or passed over from one run to the next.
+   A comparator's threshold at a given code moved by up to 3.5 mV with the schedule of its
+   session. The likely cause is the trims of the other comparators in its slice, which change
+   the kick that each one puts on the shared hold node. At tt, slice 3, comparator 7 read 93.47 mV at code 0 as
+   the first search of its slice, 92.47 mV in a session that held every trim at 0 throughout
+   (1 mV brackets, 23 conversions, 225 CPU-s), and 91.0 and 91.47 mV in two trimmed sessions,
+   where its neighbours sat at their own codes. The old searches took each slice's comparators
+   in turn and moved a comparator's trim as soon as its code-0 search ended, so a comparator
+   late in its slice saw trimmed neighbours at code 0. With the inner comparators first the
+   same happened to the outer ones, and the code-0 thresholds of fc1794a differed from the old
+   ones by up to 3.51 mV (ss_hot, slice 0, comparator 1). Every code-0 search now runs with the whole
+   slice at code 0, and the further codes wait until the slice's code-0 searches have ended,
+   so the raw offset is that of an untrimmed slice. The offset figures were never affected,
+   because the trimmed session measures every comparator with each neighbour at its own
+   trimmed code, as the lane runs.
 
 6.12 Threshold budget not met
    The plan's 150 CPU-s for one seed's thresholds at a corner is not met. Every comparator
    needs three searches (code 0 and both codes beside its null, or one on it) of at least two
    conversions each, and a slice searches one comparator at a time, so a session takes at
-   least 43 conversions, about 300 CPU-s at 7 CPU-s a conversion. The attempts at tt are
-   given in the following table, each a whole offset bench run of seed 7001 on the schematic,
-   outside CI, with the machine shared as in section 6.10.
+   least 43 conversions, about 300 CPU-s at 7 CPU-s a conversion. The attempts are given in
+   the following table, each a whole offset bench run of seed 7001 on the schematic, outside
+   CI, with the machine shared as in section 6.10. Figures are given at tt / ss_hot / ff_cold
+   where three appear.
 
-   =========================================================  ===========  ==========
-   Attempt                                                    Conversions  CPU-s
-   =========================================================  ===========  ==========
-   1. Predicted brackets, threshold_slice deck (189af48)      67           612 and 581
-   2. Trim scale also fitted to the outward offset (ac7455d)  67           570
-   3. ATTEMPT3                                                A3CONV       A3CPU
-   =========================================================  ===========  ==========
+   =================================================================  ============  ===============
+   Attempt                                                            Conversions   CPU-s
+   =================================================================  ============  ===============
+   1. Predicted brackets, threshold_slice deck (189af48)              67 / 61 / 71  612 / 529 / 672
+   2. Trim scale also fitted to the outward offset (ac7455d)          67            570
+   3. Inner comparators first, outer shape 1.7, four codes (fc1794a)  65 / 61 / 63  496 / 470 / 515
+   4. Code-0 searches with the whole slice at code 0 (6b93de4)        59 / 56 / 67  452 / 412 / 574
+   =================================================================  ============  ===============
 
-   The second attempt was dropped again (6f82796). With ngspice's device bypass the
-   6-conversion run took 52.6 CPU-s against 50.5 without it, because the BSIM-CMG devices are
-   evaluated at every iteration either way. About a third of the conversions of attempt 1 are
-   misses, mostly at the first further code, whose prediction rests on a code-0 threshold known
-   to 2 mV and on a trim scale that varies by about 10% rms from one comparator to the next.
+   The second attempt saved nothing and was dropped again (6f82796). With ngspice's device
+   bypass the 6-conversion run took 52.6 CPU-s against 50.5 without it, because the BSIM-CMG
+   devices are evaluated at every iteration either way. In the runs of 6b93de4, 24 to 38% of
+   the levels go beyond the first two of their search. The first further code misses most
+   (3.1 to 3.9 levels a search against 2.1 to 2.8 at code 0), because its prediction rests on
+   a code-0 threshold known to 2 mV and on a trim scale that varies by about 10% rms from one
+   comparator to the next.
