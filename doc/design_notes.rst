@@ -418,7 +418,7 @@ of it. Both still peak above 6 dB.
    regardless of the front end, and the height agreement and the phase range carry the real
    comparison of model and transistors.
 
-6.10 Threshold searches from predicted brackets
+6.11 Threshold searches from predicted brackets
    Every search now starts at a predicted threshold, and its second level lies one resolution
    beyond it on the side that the first decision shows. A prediction within one resolution
    therefore ends in two conversions, and a miss widens in doubling steps before the bracket
@@ -470,7 +470,7 @@ of it. Both still peak above 6 dB.
    ========  ==================  ==================  ====================  ===========
 
    The code-0 thresholds outside their brackets are those that the old searches took with
-   trimmed neighbours (section 6.11). Against a session with every trim at 0 and 1 mV brackets
+   trimmed neighbours (section 6.12). Against a session with every trim at 0 and 1 mV brackets
    at each corner (23, 25 and 21 conversions), the new code-0 thresholds lie within the brackets at 83 of 84 comparators
    (the worst is 1.60 mV at tt against 1.5 mV allowed), and the old ones miss at 8. The worst
    trimmed offset went from 3.50 to 3.93 mV at tt, from 4.49 to 5.04 mV at ss_hot and from
@@ -478,7 +478,7 @@ of it. Both still peak above 6 dB.
    and 181 CPU-s), and the offset bench for this one seed 666, 591 and 805 CPU-s against 1,169,
    1,090 and 1,255 before.
 
-6.11 Thresholds that depend on the search schedule
+6.12 Thresholds that depend on the search schedule
    A comparator's threshold at a given code moved by up to 3.5 mV with the schedule of its
    session. The likely cause is the trims of the other comparators in its slice, which change
    the kick that each one puts on the shared hold node. At tt, slice 3, comparator 7 read 93.47 mV at code 0 as
@@ -494,13 +494,13 @@ of it. Both still peak above 6 dB.
    because the trimmed session measures every comparator with each neighbour at its own
    trimmed code, as the lane runs.
 
-6.12 Threshold budget not met
+6.13 Threshold budget not met
    The plan's 150 CPU-s for one seed's thresholds at a corner is not met. Every comparator
    needs three searches (code 0 and both codes beside its null, or one on it) of at least two
    conversions each, and a slice searches one comparator at a time, so a session takes at
    least 43 conversions, about 300 CPU-s at 7 CPU-s a conversion. The attempts are given in
    the following table, each a whole offset bench run of seed 7001 on the schematic, outside
-   CI, with the machine shared as in section 6.10. Figures are given at tt / ss_hot / ff_cold
+   CI, with the machine shared as in section 6.11. Figures are given at tt / ss_hot / ff_cold
    where three appear.
 
    =================================================================  ============  ===============
