@@ -17,14 +17,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import characterise, lane_training, logic_run, mismatch, spice  # noqa: E402
+from model import characterise, lane_training, logic_run, mismatch, operating_point, spice, trim_line  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
 SEEDS   = (mismatch.NAMED_SEED,) + mismatch.OFFSET_SEEDS
 WORKERS = 2                 # seeds simulated at once, one ngspice session each
-EVERY   = characterise.EVERY
+EVERY   = trim_line.EVERY
 
 
 # ------------------------------------------------------------------------------
@@ -75,7 +75,7 @@ def logic_calibration(table, folder, noise_v):
 
 def code_table(codes):
     """{(slice, comparator): code} from codes[slice][comparator - 1]."""
-    if len(codes) != characterise.SLICES or any(len(row) != characterise.COMPARATORS for row in codes):
+    if len(codes) != trim_line.SLICES or any(len(row) != trim_line.COMPARATORS for row in codes):
         raise ValueError("trim codes come as four rows of seven")
     return {(index, comparator): int(codes[index][comparator - 1]) for index, comparator in EVERY}
 
@@ -94,6 +94,10 @@ class SeedResult:
     bounds: dict                # (slice, comparator): trimmed bracket edge farther from the tap, V
     conversions: int            # both sessions
     cpu_seconds: float
+    threshold_conversions: int = 0
+    threshold_cpu_seconds: float = 0.0      # operating point and threshold session
+    trimmed_conversions: int = 0
+    trimmed_cpu_seconds: float = 0.0
 
 
 def run_seed(setting, seed, state):
@@ -107,7 +111,9 @@ def run_seed(setting, seed, state):
     return SeedResult(seed=seed, raw=table.raw_offsets(), codes=codes, ctle_code=ctle_code,
                       offsets=trimmed.offsets(), bounds=trimmed.bounds(),
                       conversions=table.conversions + trimmed.conversions,
-                      cpu_seconds=characterise.cpu_seconds() - before)
+                      cpu_seconds=characterise.cpu_seconds() - before,
+                      threshold_conversions=table.conversions, threshold_cpu_seconds=table.cpu_seconds,
+                      trimmed_conversions=trimmed.conversions, trimmed_cpu_seconds=trimmed.cpu_seconds)
 
 
 # ------------------------------------------------------------------------------
@@ -154,7 +160,11 @@ def figures(results):
                        f"{label}_largest_code": int(np.max(np.abs(codes))),
                        f"{label}_ctle_code": result.ctle_code,
                        f"{label}_conversions": result.conversions,
-                       f"{label}_cpu_s": result.cpu_seconds})
+                       f"{label}_cpu_s": result.cpu_seconds,
+                       f"{label}_threshold_conversions": result.threshold_conversions,
+                       f"{label}_threshold_cpu_s": result.threshold_cpu_seconds,
+                       f"{label}_trimmed_conversions": result.trimmed_conversions,
+                       f"{label}_trimmed_cpu_s": result.trimmed_cpu_seconds})
     values.update({"trimmed_worst_mv": 1e3 * trimmed_worst[0], "trimmed_worst_seed": trimmed_worst[1],
                    "trimmed_worst_slice": trimmed_worst[2], "trimmed_worst_comparator": trimmed_worst[3],
                    "raw_worst_mv": 1e3 * raw_worst[0], "raw_worst_seed": raw_worst[1],
@@ -189,8 +199,8 @@ def main():
 
     # start state of every session, from a lane without mismatch
     before = characterise.cpu_seconds()
-    operating = characterise.operating_point(setting, mismatch.zero(), "start_ctle", codes=[0])
-    state = characterise.start_state(setting, operating, "start")
+    operating = operating_point.operating_point(setting, mismatch.zero(), "start_ctle", codes=[0])
+    state = operating_point.start_state(setting, operating, "start")
     print(f"start_cpu_s = {characterise.cpu_seconds() - before:.6g}", flush=True)
 
     # seeds as separate processes, each with its own ngspice
