@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from model import characterise, front_end, spice
+from model import front_end, operating_point, spice
 from model.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,7 +43,7 @@ CORNER_ALONE = "* ss_hot\n.temp 105\n.param vdd=0.665\n.param rscale=1.15\n.para
 def writers(run):
     return {
         "front_end": lambda: front_end.deck(run, "lane", "R1 a 0 {wire}"),
-        "characterise": lambda: characterise._deck(run, "thresholds", "R1 a 0 {wire}", ["slice.sp"]),
+        "operating_point": lambda: operating_point._deck(run, "thresholds", "R1 a 0 {wire}", ["threshold_slice.sp"]),
         "slice_timing": lambda: slice_timing.deck(run, 1e-9),
         "ctle_crossed": lambda: ctle_crossed.deck(ctle_crossed.DECK.read_text(), run["header"],
                                                   run["netlist"], 0.85),
@@ -75,19 +75,19 @@ def test_missing_include_absent_or_garbled_parameter_fails(tmp_path):
 # Every deck writer
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("writer", ["front_end", "characterise", "slice_timing", "ctle_crossed"])
+@pytest.mark.parametrize("writer", ["front_end", "operating_point", "slice_timing", "ctle_crossed"])
 def test_deck_ends_with_the_corner_wire(tmp_path, writer):
     run = setting(tmp_path, CORNER_AT_WIRE_2)
     assert spice.deck_parameter(writers(run)[writer](), "wire", tmp_path) == 2.0
 
 
-@pytest.mark.parametrize("writer", ["front_end", "characterise", "slice_timing", "ctle_crossed"])
+@pytest.mark.parametrize("writer", ["front_end", "operating_point", "slice_timing", "ctle_crossed"])
 def test_deck_without_a_wire_in_the_header_keeps_its_own(tmp_path, writer):
     run = setting(tmp_path, CORNER_ALONE)
     assert spice.deck_parameter(writers(run)[writer](), "wire", tmp_path) == 1.0
 
 
-@pytest.mark.parametrize("writer", ["front_end", "characterise", "slice_timing", "ctle_crossed"])
+@pytest.mark.parametrize("writer", ["front_end", "operating_point", "slice_timing", "ctle_crossed"])
 def test_deck_with_a_missing_header_fails(tmp_path, writer):
     run = setting(tmp_path, None)
     with pytest.raises(SpiceError, match="header.spice"):
