@@ -338,15 +338,25 @@ scaled up together until at least 100 occur, and Q^-1 of the error rate is fitte
 line in the inverse of the scale, with a free intercept, and read at a scale of 1. A phase is
 also rejected when 1e6 random symbols at the stated noise, or a de Bruijn sequence of order 16
 (the pulse table's whole span) without noise at each of the four slice alignments, gives an
-error. The taps and alignment stay at what the logic found at the nominal phase. The phase
-range is the run of passing phases around the nominal one, counted in steps of 1/32 UI. The
-bench also prints the range with the taps retrained at every phase.
+error. The taps and alignment stay at what the logic found at the nominal phase. Because the
+Gaussian-tail fit reads low as it extrapolates, a phase passes only when ten times its
+estimate is at most 1e-12, one decade of allowance. The phase range is the run of passing
+phases around the nominal one, counted in steps of 1/32 UI, and the range without the
+allowance is printed beside it. At both ends of the range and at the nominal phase, errors are
+also counted directly at the scale where the fit lies 1.5 decades below its last fitted point,
+and the count over the fit's value is printed as ``count_ratio_first``, ``count_ratio_nominal``
+and ``count_ratio_last``. The bench also prints the range with the taps retrained at every
+phase, and writes ``bathtub.csv`` (every phase with its estimate) to its run folder.
 
 The eye at the track-and-hold output is measured by one function for the transistor lane and
-the model (``model/eye.py``). Only the last UI of each track window is folded. At each of the
-32 bins the post-cursor ISI of the three bits before the main cursor is removed with
-least-squares taps, and the inner opening gives the height at the sampling bin and the width
-where it stays positive. The model's samples come from its pulse table for the same symbols.
+the model (``model/eye.py``). Only the last UI of each track window is folded. The judged eye
+is the plain eye, with every bit's ISI left in, as an oscilloscope shows it. At each of the 32
+bins the samples are split by the symbol that dominates the bin, and the opening is the lowest
+sample of a +1 less the highest sample of a -1. The height is read at the switch opening, which
+is the sampling phase, and the width is the span where the opening is positive. The model's
+samples come from its pulse table for the same symbols. The eye with the post-cursor ISI of
+three bits removed by least-squares taps is printed as a watch figure (``eye_isi_removed_*``).
+The lane bench writes both plain eyes to ``eyes.npz`` in its run folder.
 
 The offset bench characterises the named seed and seeds 7002 to 7005 in the same way, lets
 lane_logic's calibration choose the trims on each seed's link model, and then measures every

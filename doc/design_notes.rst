@@ -502,7 +502,7 @@ of it. Both still peak above 6 dB.
 
    The present searches (main at dfdda29) and the new ones (6b93de4) were run for seed 7001 at
    each corner with ``benches/offset.py --seeds 7001 --workers 1`` on the schematic, outside
-   CI, one process a corner on a machine shared with four other workers. CPU time a conversion
+   CI, one process a corner on a machine shared with four other development runs. CPU time a conversion
    (7.4 to 10.5 s) is therefore above the 6 to 8 s of section 6.5, and two runs of the same
    code (189af48) at tt gave 581 and 612 CPU-s. The old sessions' figures come from a rerun of
    their characterisation alone, which gave the same tables. The threshold sessions are
@@ -581,6 +581,17 @@ of it. Both still peak above 6 dB.
    (3.1 to 3.9 levels a search against 2.1 to 2.8 at code 0), because its prediction rests on
    a code-0 threshold known to 2 mV and on a trim scale that varies by about 10% rms from one
    comparator to the next.
+
+6.14 Trim bursts stopped the threshold session at ff_cold
+   The first CI run after the searches from predicted brackets (commit 5517cc1) lost the
+   lane bench and two offset seeds at ff_cold. Each threshold session stopped with "Timestep
+   too small" at a pause of slice 3, where the slice's first further codes were applied at
+   once, 13 trim bits stepped straight from their voltage sources onto the switch gates.
+   The old schedule moved one comparator's trim at a time. Every trim bit now drives its net
+   through 2 kohm, the output resistance of the register bit that holds it, so a change
+   ramps in a few picoseconds and has settled before the conversion that uses it. The
+   session of seed 7003 at ff_cold, which had stopped at 4.98 ns, then ran to its end (60
+   conversions, offset bench's characterisation alone, outside CI).
 
 7. Doubled wire loads
 ---------------------

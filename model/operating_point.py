@@ -30,6 +30,11 @@ SOURCE_RESISTANCE  = 87            # CTLE load resistor of each side, times rsca
 INPUT_ROUTE_UM     = 80
 START_LEVEL        = 15e-3         # input of every slice in the start runs, between taps 4 and 5
 
+# A slice's first further codes change up to 13 trim bits at one pause. Stepped straight
+# from voltage sources onto the switch gates, that stopped the transient at ff_cold
+# (timestep too small), so every bit drives its net through a register's output resistance.
+TRIM_SOURCE_RESISTANCE = 2000
+
 # The reference gates of the 28 comparators sit behind 13 kohm. Started from 0 V they
 # draw their charge from the ladder, whose common mode then sags about 15 mV and
 # recovers with a time constant near 3 ns. Every session therefore starts from the
@@ -232,15 +237,17 @@ def threshold_deck(setting, lane, common_mode, first_levels, trims, state=None, 
                   f"Cw_refn_{k} refn_{k} 0 {{0.2f*120*wire*cscale}}"]
     lines += ["Cw_calp calp 0 {0.2f*80*wire*cscale}", "Cw_caln caln 0 {0.2f*80*wire*cscale}"]
 
-    # trims
+    # trims, each behind the output resistance of the register bit that drives it
+    start = {node: value for node, value in (state or {}).items() if not node.endswith("_drive")}
     for index, comparator in EVERY:
         for bit, value in enumerate(trim_bits(trims[(index, comparator)], COMPARATOR_TRIM_BITS)):
             net = trim_net(index, comparator, bit)
-            lines.append(f"V{net} {net} 0 {value * vdd:.6g}")
+            lines += [f"V{net} {net}_drive 0 {value * vdd:.6g}",
+                      f"R{net} {net}_drive {net} {TRIM_SOURCE_RESISTANCE}"]
+            start[net] = value * vdd
 
     # slices
     refs = " ".join([f"refp_{k}" for k in range(1, 8)] + [f"refn_{k}" for k in range(1, 8)])
-    start = dict(state or {})
     for index in range(SLICES):
         for side, sign in (("p", 1), ("n", -1)):
             value = common_mode + sign * first_levels[index] / 2

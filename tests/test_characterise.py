@@ -320,21 +320,27 @@ def test_threshold_deck_has_each_comparators_own_trim(tmp_path):
     for net, value in (("trim_2_3_0", "0.7"), ("trim_2_3_3", "0.7"), ("trim_2_3_5", "0.7"),
                        ("trim_2_3_1", "0"), ("trim_1_7_2", "0.7"), ("trim_1_7_5", "0"),
                        ("trim_0_1_5", "0")):
-        assert f"V{net} {net} 0 {value}" in lines
+        assert f"V{net} {net}_drive 0 {value}" in lines
+        assert f"R{net} {net}_drive {net} {operating_point.TRIM_SOURCE_RESISTANCE}" in lines
     assert sum(line.startswith("Vtrim_") for line in lines) == 4 * 7 * 6
+    # each trim net starts at its own bit
+    start = " ".join(line for line in lines if line.startswith(".ic"))
+    assert "v(trim_2_3_3)=0.7 " in start and "v(trim_2_3_1)=0 " in start
     assert "Vin_1p insrc_1p 0 0.355" in lines
     assert "{87*rscale}" in deck
 
 
 def test_threshold_deck_starts_from_the_given_state(tmp_path):
     trims = {key: 0 for key in trim_line.EVERY}
-    state = {"calp": 0.35, "xladder.sp21": 0.6051, "xslice0.holdp": 0.31}
+    state = {"calp": 0.35, "xladder.sp21": 0.6051, "xslice0.holdp": 0.31, "trim_0_1_0_drive": 0.7}
     deck = operating_point.threshold_deck(setting_for(tmp_path), mismatch.zero(), 0.35, [0.02] * 4, trims, state)
     start = " ".join(line for line in deck.splitlines() if line.startswith(".ic"))
     assert "v(calp)=0.35 " in start and "v(xladder.sp21)=0.6051" in start
     # a state's hold node stands, and the other hold nodes start at their input
     assert "v(xslice0.holdp)=0.31 " in start
     assert "v(xslice1.holdp)=0.36 " in start and "v(in_3n)=0.34 " in start
+    # a source node takes no initial condition
+    assert "trim_0_1_0_drive" not in start
 
 
 def test_state_from_raw_takes_the_last_node_voltages():
