@@ -526,3 +526,61 @@ beyond the plan's allowance of 0.05 of h0. The estimate uses the whole pulse, so
 judged with them. At the nominal phase the extrapolated BER lies far below the target (about
 1e-119 at tt), and 1e6 random symbols at the stated noise decode without error at every phase
 of the range.
+
+7. Margins at doubled wire loads
+--------------------------------
+
+No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. Every net's
+stated wire load is multiplied by the parameter wire, which is 1 in the signed-off run, and
+``make margins`` runs each corner bench at wire = 1 and wire = 2 at tt, ss_hot and ff_cold
+(``signoff sim ... --at wire=2``). The full table, with each row's margin and its change, is
+the generated ``doc/margins.rst``, and ``doc/figures/margin_scan.png`` plots it. The figures
+below come from the scan's runs of the short benches at commits 99fa04a and 9996a3e (the
+comparator), on the schematic, outside CI. Values are given as wire = 1 / wire = 2 at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Channel loss at 8 GHz
+     - 14.51 / 14.51 dB
+     - 14.51 / 14.51 dB
+     - 14.51 / 14.51 dB
+     - >= 14 dB
+   * - CTLE peaking
+     - 9.36 / 9.05 dB
+     - 7.79 / 7.43 dB
+     - 9.59 / 9.38 dB
+     - >= 5 dB
+   * - CTLE peaking, passives crossed
+     - 8.53 / 8.32 dB
+     - 6.00 / 5.80 dB
+     - 9.59 / 9.38 dB
+     - >= 5 dB (own row)
+   * - Comparator, 10 mV to SR latch output
+     - 40.1 / 46.0 ps
+     - 54.8 / 64.0 ps
+     - 30.7 / 34.5 ps
+     - <= 80 ps
+   * - First-rank setup margin
+     - 95.0 / 75.1 ps
+     - 65.0 / 32.6 ps
+     - 109.0 / 101.0 ps
+     - >= 20 ps (own row)
+   * - First-rank hold margin
+     - 86.0 / 86.7 ps
+     - 91.5 / 91.6 ps
+     - 81.4 / 82.4 ps
+     - >= 20 ps (own row)
+
+Every row above holds at wire = 2 at every corner. The slow corner's first-rank setup margin
+is the smallest. At wire = 2 it first came to -9.2 ps, and the comparator's SR latch and the
+encoder were widened until it reached 32.6 ps (design notes, section 7.2). The channel carries
+no wire load, so its two figures are equal. The offset, model and lane benches have not been
+run at wire = 2 yet, so their rows are marked as not run in ``doc/margins.rst`` and the study
+stays open in ``signoff/pending``.

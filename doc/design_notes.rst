@@ -582,16 +582,21 @@ of it. Both still peak above 6 dB.
    a code-0 threshold known to 2 mV and on a trim scale that varies by about 10% rms from one
    comparator to the next.
 
-6.14 Trim bursts stopped the threshold session at ff_cold
+6.14 Threshold sessions stopped at ff_cold
    The first CI run after the searches from predicted brackets (commit 5517cc1) lost the
    lane bench and two offset seeds at ff_cold. Each threshold session stopped with "Timestep
    too small" at a pause of slice 3, where the slice's first further codes were applied at
-   once, 13 trim bits stepped straight from their voltage sources onto the switch gates.
-   The old schedule moved one comparator's trim at a time. Every trim bit now drives its net
+   once, 13 trim bits stepped straight from their voltage sources onto the switch gates. The
+   old schedule moved one comparator's trim at a time. Every trim bit now drives its net
    through 2 kohm, the output resistance of the register bit that holds it, so a change
-   ramps in a few picoseconds and has settled before the conversion that uses it. The
-   session of seed 7003 at ff_cold, which had stopped at 4.98 ns, then ran to its end (60
-   conversions, offset bench's characterisation alone, outside CI).
+   ramps in a few picoseconds and has settled before the conversion that uses it. The next CI
+   run (696cf60) still lost the lane's session at ff_cold, at 11.98 ns, where only slice 3's
+   input had been changed. ngspice reported a singular matrix at the internal drain node of
+   the track switch's charge-injection dummy, whose drain and source are both the hold node,
+   on the first step after the pause. Every pause had fallen exactly on the breakpoints of
+   two clock phases (one rising, one falling), so the changed sources and the clock edges
+   met on one step. The pauses now come 2 ps ahead of the edges, and the session of seed
+   7001 at ff_cold ran past 11.98 ns (offset bench's characterisation alone, outside CI).
 
 7. Doubled wire loads
 ---------------------

@@ -236,21 +236,30 @@ decoder unit and the logic's flow, which are not built yet and stand in ``signof
      - Each search starts from a predicted bracket in a deck without the logic behind the
        latches' first gates; bench budgets of 22, 6 and 13 CPU-minutes a corner add up to CI's
        200 CPU-minutes with the flow.
-     - TO FILL
+     - Each search prints its conversions and CPU seconds (``threshold_conversions``,
+       ``thresholds_cpu_s``; the offset bench per seed), design notes 6.11 to 6.13 compare the
+       new searches with the old at every corner, and CI prints each stage's wall time and
+       CPU-minutes. The budgets are still missed and stand in ``signoff/pending``
+       (``threshold_cpu_budget``, ``ci_budget`` and the bench budgets).
    * - U3
      - With three bits of ISI removed the eye stays open over 0.97 to 0.98 UI on model and
        transistors alike, so the width row holds whatever the front end does.
      - medium
      - The binding eye rows compare the plain eye, all ISI left in; the ISI-removed eye is a
        watch figure.
-     - TO FILL
+     - ``lane`` prints ``eye_height_error_pct`` and ``eye_width_error_pct`` of the plain eye
+       at every corner, and the ``eye_isi_removed_*`` watch figures;
+       ``tests/test_eye.py`` works a plain eye by hand; ``doc/figures/eyes_tt.png``.
    * - U4
      - The Gaussian-tail estimate was 1.7 times low one decade and 2.3 times low two decades
        below its last fitted point.
      - medium
      - The phase range is judged with the estimate multiplied by 10, and the ratio to a direct
        count at a countable noise is printed beside it.
-     - TO FILL
+     - ``model`` prints ``phase_range_ui`` judged with the allowance,
+       ``phase_range_without_allowance_ui`` and ``count_ratio_first``, ``_nominal`` and
+       ``_last`` at every corner; ``tests/test_ber.py`` checks the count against a slicer with
+       a Gaussian tail in closed form; ``doc/figures/bathtub.png``.
    * - U5
      - A layout fault patched into the flow's build step either leaves the routed database as it
        was or reruns the whole flow, and a read-back of the router's report misses damage made
@@ -272,4 +281,4 @@ decoder unit and the logic's flow, which are not built yet and stand in ``signof
      - The README said that CI meets 45 minutes and 200 CPU-minutes; it met neither.
      - low
      - The README states the measured CI time and what it misses.
-     - TO FILL
+     - README, section 2, gives the CI run's time by stage against the plan's budgets.
