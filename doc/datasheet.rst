@@ -366,8 +366,9 @@ farther from the tap.
 6. Results
 ----------
 
-The figures in the following table come from one ``.ci/run`` on a clean clone of commit
-e73b9dd with an empty HOME. Analog figures are from the schematic (transistors with estimated
+The figures in the following table come from the bench runs of one ``.ci/run`` on a clean
+clone of commit 9b416d7 with an empty HOME, whose faults were still being simulated when
+the table was written. Analog figures are from the schematic (transistors with estimated
 wire loads), model figures from the link model characterised on the schematic, and logic
 figures from the RTL in Icarus. Values are given at tt / ss_hot / ff_cold where three appear,
 and each bench runs as ``signoff sim signoff/lane.toml BENCH --corner CORNER``. The lane runs
@@ -385,132 +386,137 @@ at the named mismatch seed 7001 with the trims and taps that lane_logic found on
      - 14.51 dB
      - >= 14 dB
      - channel model (ngspice AC)
-     - ``channel``, every corner
-   * - Symbol rate
-     - 16 GBd
-     - >= 16 GBd
-     - transistors
-     - ``lane``, every corner
-   * - Far-end driver swing, open circuit
-     - 450 mVppd
-     - <= 450 mVppd
-     - bench source
-     - ``lane``, every corner
-   * - PRBS7 errors, RTL decoder, named seed with the logic's trims and taps
+     - ``channel`` bench
+   * - PRBS7 errors, RTL decoder
      - 0 in 212 / 0 in 212 / 0 in 212 bits
      - 0 in >= 127 bits
-     - transistors, pad to 1 GHz word; RTL decoder
-     - ``lane``, 288 symbols
-   * - Eye height, model against transistors
-     - 0.84 / 0.04 / 2.53 %
+     - transistors from pad to the 1 GHz word, RTL in Icarus
+     - ``lane`` bench, 288 symbols after 16 UI of idle
+   * - Plain eye height, model against transistors
+     - 0.96 / 1.18 / 1.77 % (transistors 89.9 / 80.0 / 124.2 mV)
      - <= 20 %
-     - transistors and model, track-and-hold output
-     - ``lane``
-   * - Eye width, model against transistors
-     - 0.44 / 0.80 / 0.38 %
+     - transistors and model, track-and-hold output, every bit's ISI left in
+     - ``lane`` bench
+   * - Plain eye width, model against transistors
+     - 0.33 / 2.09 / 0.77 % (transistors 0.858 / 0.860 / 0.910 UI)
      - <= 20 %
-     - transistors and model, track-and-hold output
-     - ``lane``
-   * - Sampling-phase range, estimated BER <= 1e-12
+     - transistors and model
+     - ``lane`` bench
+   * - Eye with three bits of ISI removed, height and width errors
+     - 0.83 / 0.07 / 2.47 %; 0.44 / 0.80 / 0.38 %
+     - watch
+     - transistors and model
+     - ``lane`` bench
+   * - Sampling-phase range, ten times the estimated BER <= 1e-12
      - 0.625 / 0.6875 / 0.6875 UI
      - >= 0.25 UI (stretch 0.35)
-     - model estimate, taps frozen at the nominal phase
-     - ``model``
-   * - Phase range with taps retrained at every phase
-     - 0.8125 / 0.84375 / 0.84375 UI
+     - model estimate, 1.5 mV rms input noise plus kT/C, 0.015 UI rms jitter, taps frozen
+     - ``model`` bench
+   * - The same range without the allowance
+     - 0.625 / 0.6875 / 0.6875 UI
+     - watch
+     - model estimate
+     - ``model`` bench
+   * - Direct count over the estimate, worst of both ends and the nominal phase
+     - 1.77 / 2.88 / 1.35
+     - watch
+     - model, 1.5 decades below the last fitted point
+     - ``model`` bench
+   * - Range with the taps retrained at every phase
+     - 0.8125 / 0.8125 / 0.8125 UI
      - none
      - model estimate
-     - ``model``
-   * - Worst comparator offset after trim
-     - 5.50 / 5.61 / 5.50 mV
-     - <= 10 mV
-     - transistors, 140 comparators of five seeds
-     - ``offset``
-   * - Worst comparator offset before trim
-     - 39 / 37 / 37 mV
-     - reported
-     - transistors
-     - ``offset``
+     - ``model`` bench
    * - Held-value residual to a 20-tap linear fit
-     - 1.18 / 1.40 / 1.00 mV rms
+     - 1.17 / 1.40 / 1.00 mV rms
      - watch
-     - transistors, 53 held values
-     - ``model``
+     - transistors
+     - ``model`` bench
+   * - Worst comparator offset after trim, five seeds
+     - 5.61 / 6.78 / n/a mV
+     - <= 10 mV
+     - transistors, through the track switch, 1 mV bracket
+     - ``offset`` bench, 140 comparators
+   * - Worst comparator offset before trim
+     - 40.5 / 38.4 / n/a mV
+     - reported
+     - transistors, 2 mV bracket
+     - ``offset`` bench
    * - Analog energy, all blocks and clock buffers
-     - 0.438 pJ/bit at tt
+     - 0.443 pJ/bit at tt
      - <= 1 pJ/bit (stretch 0.6)
      - transistors
-     - ``lane`` at tt
+     - ``lane`` bench at tt
    * - CTLE peaking at 8 GHz over DC
      - 9.36 / 7.79 / 9.59 dB
      - >= 5 dB
      - transistors
-     - ``ctle``
-   * - CTLE peaking, rscale = cscale at 0.85 and 1.15, the lower
+     - ``ctle`` bench
+   * - CTLE peaking, passives at 0.85 and 1.15, the lower
      - 8.53 / 6.00 / 9.59 dB
-     - >= 5 dB
+     - >= 5 dB (own row)
      - transistors
-     - ``ctle_crossed``
-   * - CTLE output pole, four loaded slices
-     - 12.8 / 10.4 / 15.4 GHz
-     - plan: > 10 GHz at ss_hot
-     - transistors
-     - ``ctle``
+     - ``ctle_crossed`` bench
    * - Comparator, 10 mV to SR latch output
-     - 38.4 / 53.0 / 29.0 ps
+     - 40.1 / 54.8 / 30.7 ps
      - <= 80 ps
      - transistors
-     - ``comparator``
+     - ``comparator`` bench
    * - First-rank setup margin
-     - 79.7 / 40.3 / 103.2 ps
-     - >= 20 ps
+     - 95.0 / 65.0 / 109.0 ps
+     - >= 20 ps (own row)
      - transistors
-     - ``slice_timing``
+     - ``slice_timing`` bench
    * - First-rank hold margin
-     - 87.4 / 95.9 / 81.9 ps
-     - >= 20 ps
+     - 86.0 / 91.5 / 81.4 ps
+     - >= 20 ps (own row)
      - transistors
-     - ``slice_timing``
-   * - Comparator fire to code at the first rank, 2 mV
-     - 109 / 147 / 85 ps
-     - plan: <= 100 ps at ss_hot
-     - transistors
-     - ``slice_timing``
+     - ``slice_timing`` bench
    * - Hold-node common mode before the fire
      - 0.342 / 0.324 / 0.360 V
      - plan: 0.35 V +- 25 mV
      - transistors
-     - ``lane``
+     - ``lane`` bench
    * - RTL against Python decoder
-     - 0 mismatches in 200,192 symbols
+     - 0 mismatches in 200192 symbols
      - 0 in >= 1e5
-     - RTL, model symbols at 1.7 and 24 mV rms
-     - ``decoder``
-   * - Logic bench failures, calibration failure flagged
-     - 0, 1
-     - 0, >= 1
-     - RTL under cocotb around the link model
-     - ``logic``
-   * - Unknown output bits after reset
-     - 0 of 1,640,360
+     - RTL in Icarus, model symbols
+     - ``decoder`` bench
+   * - Logic around the link model
+     - 0 failed checks, calibration failure flagged (1)
+     - 0 failures, flag set
+     - RTL in Icarus under cocotb
+     - ``logic`` bench
+   * - Unknown outputs after reset
+     - 0 of 1640360 bits
      - 0
-     - RTL
-     - ``reset``
+     - RTL in Icarus
+     - ``reset`` bench
+   * - Threshold session of one seed, conversions and CPU
+     - 59 / 56 / 71; 628 / 570 / 811 CPU-s
+     - plan: 150 CPU-s
+     - ngspice session, four slices
+     - ``model`` bench, named seed
    * - Lane transient CPU per simulated bit
-     - 3.95 / 3.79 / 4.06 CPU-s, the machine shared with every other bench
+     - 5.19 / 4.90 / 5.31 CPU-s
      - plan: 2 CPU-s
-     - ngspice, one thread
-     - ``lane``
-   * - Model bench CPU time
-     - 999 / 955 / 1,193 CPU-s
-     - plan: 480 CPU-s
-     - ngspice, Icarus and the estimate
-     - ``model``
-   * - Offset bench CPU time, five seeds
-     - 4,058 / 4,021 / 4,250 CPU-s
-     - plan: 900 CPU-s
+     - ngspice, one thread, machine shared with the other benches
+     - ``lane`` bench
+   * - Lane bench CPU time, whole bench
+     - 2494 / 2331 / 2689 CPU-s
+     - plan: 1,320 CPU-s
      - ngspice and Icarus
-     - ``offset``
+     - ``lane`` bench
+   * - Model bench CPU time
+     - 1176 / 1112 / 1388 CPU-s
+     - plan: 360 CPU-s
+     - ngspice, Icarus and the estimate
+     - ``model`` bench
+   * - Offset bench CPU time, five seeds
+     - 3814 / 4067 / n/a CPU-s
+     - plan: 780 CPU-s
+     - ngspice and Icarus
+     - ``offset`` bench
 
 The PRBS7 count is the number of bits compared in a noiseless transient, so it proves no low
 error rate. The logic bench's cases are the mission case at the link model's own seed 1 (0 errors in 33,792
@@ -520,12 +526,13 @@ and random far-end data (code 5). The figures that miss a plan budget are listed
 ``signoff/pending`` with their reasons.
 
 The phase range runs from -0.219 to +0.375 UI around the nominal phase at tt (-0.281 to +0.375
-at ss_hot, -0.344 to +0.313 at ff_cold). At its late end the pre-cursor reaches 0.23 / 0.33 /
+at ss_hot, -0.375 to +0.281 at ff_cold). At its late end the pre-cursor reaches 0.23 / 0.33 /
 0.42 of h0, and at its early end the tail beyond h3 reaches 0.11 / 0.15 / 0.08 of h0, both
 beyond the plan's allowance of 0.05 of h0. The estimate uses the whole pulse, so the range is
 judged with them. At the nominal phase the extrapolated BER lies far below the target (about
-1e-119 at tt), and 1e6 random symbols at the stated noise decode without error at every phase
-of the range.
+1e-122 at tt), and 1e6 random symbols at the stated noise decode without error at every phase
+of the range. The decade of allowance moves neither end at any corner, and the direct counts
+came to 0.9 to 2.9 times the estimate 1.5 decades below the last fitted point.
 
 7. Margins at doubled wire loads
 --------------------------------

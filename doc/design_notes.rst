@@ -439,8 +439,8 @@ of it. Both still peak above 6 dB.
 
    The plain eye closes from 0.38 to 0.24 UI before the sampling phase and is open most,
    127 mV, about 0.22 UI after it. Bin by bin the two openings lie within 2.1 mV of each
-   other. doc/figures/eyes_tt.png shows both eyes, drawn by doc/figures/plot_eyes.py from the
-   eyes.npz of that run's folder.
+   other. doc/figures/eyes_tt.png shows both eyes of the
+   lane bench at tt of the CI run of 9b416d7, drawn by doc/figures/plot_eyes.py from its eyes.npz.
 
 6.10 Extrapolated BER low away from the fitted points
    The Gaussian-tail fit with a free intercept reads low as it extrapolates, and more so the
@@ -478,7 +478,8 @@ of it. Both still peak above 6 dB.
    A ratio measured 1.5 decades out does not bound the error at 1e-12, which lies about eight
    decades below the last fitted point, and the allowance is not derived from these ratios.
    The whole bench took 1,475 CPU-s, of which 937 went to the threshold searches.
-   doc/figures/bathtub.png is drawn from the same run by doc/figures/plot_bathtub.py.
+   doc/figures/bathtub.png is drawn by doc/figures/plot_bathtub.py from the model benches of
+   the CI run of 9b416d7 at the three corners.
 
 6.11 Threshold searches from predicted brackets
    Every search now starts at a predicted threshold, and its second level lies one resolution
@@ -596,7 +597,9 @@ of it. Both still peak above 6 dB.
    on the first step after the pause. Every pause had fallen exactly on the breakpoints of
    two clock phases (one rising, one falling), so the changed sources and the clock edges
    met on one step. The pauses now come 2 ps ahead of the edges, and the session of seed
-   7001 at ff_cold ran past 11.98 ns (offset bench's characterisation alone, outside CI).
+   7001 at ff_cold ran to its end (71 conversions, offset bench's characterisation alone,
+   outside CI), and so did the lane and model benches and the first four offset seeds at
+   ff_cold in the CI run of 9b416d7.
 
 7. Doubled wire loads
 ---------------------

@@ -4,9 +4,9 @@
 # ==============================================================================
 # Draws the plain eye at the track-and-hold output, transistors (schematic) beside
 # the model, from the eyes.npz that the lane bench leaves in its run folder. The
-# committed eyes_tt.png comes from the folder build/signoff/lane.sim.lane/spec/lane/tt
-# of `signoff sim signoff/lane.toml lane --corner tt` at commit 2815c94:
-#     doc/figures/plot_eyes.py build/signoff/lane.sim.lane/spec/lane/tt
+# committed eyes_tt.png comes from the lane bench at tt of the CI run of commit 9b416d7
+# (signoff run on a clean clone, run folder build/signoff/lane/spec/lane/tt):
+#     doc/figures/plot_eyes.py build/signoff/lane/spec/lane/tt
 
 import sys
 from pathlib import Path

@@ -22,55 +22,62 @@ Every leaf block is one subcircuit in `circuits/`. The slice and lane levels are
 
 ## 2. Results
 
-The figures below come from one `.ci/run` on a clean clone of commit e73b9dd with an empty
-HOME. The analog figures are from the schematic (transistors with estimated wire loads, no
-layout), and each names its bench and says whether it comes from the transistors or the model.
-A short transient proves no low error rate: the PRBS7 count is the number of bits compared,
-and ngspice's devices are noiseless in transient. The lane, model and offset benches run with
-the named mismatch seed 7001 (`delvtrand` on every input pair), and the lane with the trims and
-decoder taps that `lane_logic` found on the link model characterised at that seed.
+The figures below come from the bench runs of one `.ci/run` on a clean clone of commit
+9b416d7 with an empty HOME, on 8 cores with nothing else running, unless a row names another
+run. Its faults were still being simulated when this table was written, so the run's
+verdict and total time are not given here. The analog figures are from the schematic
+(transistors with estimated wire loads, no layout), and each names its bench and says whether
+it comes from the transistors or the model. A short transient proves no low error rate: the
+PRBS7 count is the number of bits compared, and ngspice's devices are noiseless in transient.
+The lane, model and offset benches run with the named mismatch seed 7001 (`delvtrand` on every
+input pair), and the lane with the trims and decoder taps that `lane_logic` found on the link
+model characterised at that seed.
 
 | Figure | Value (tt / ss_hot / ff_cold) | Limit | Source | Run |
 |---|---|---|---|---|
-| Channel loss at 8 GHz, pads included | 14.51 dB | >= 14 dB | channel model (ngspice AC) | `channel` bench, every corner |
-| Symbol rate | 16 GBd | >= 16 GBd | transistors | `lane` bench, every corner |
-| Far-end driver swing, open circuit | 450 mVppd | <= 450 mVppd | bench source | `lane` bench, every corner |
+| Channel loss at 8 GHz, pads included | 14.51 dB | >= 14 dB | channel model (ngspice AC) | `channel` bench |
 | PRBS7 errors, RTL decoder | 0 in 212 / 0 in 212 / 0 in 212 bits | 0 in >= 127 bits | transistors from pad to the 1 GHz word, RTL in Icarus | `lane` bench, 288 symbols after 16 UI of idle |
-| Eye height, model against transistors | 0.84 / 0.04 / 2.53 % (transistors 159.8 / 146.2 / 143.4 mV) | <= 20 % | transistors and model, track-and-hold output | `lane` bench |
-| Eye width, model against transistors | 0.44 / 0.80 / 0.38 % (transistors 0.979 / 0.967 / 0.984 UI) | <= 20 % | transistors and model | `lane` bench |
-| Sampling-phase range at an estimated BER <= 1e-12 | 0.625 / 0.6875 / 0.6875 UI | >= 0.25 UI (stretch 0.35) | model estimate, 1.5 mV rms input noise plus kT/C, 0.015 UI rms jitter, taps frozen | `model` bench |
-| The same range with the taps retrained at every phase | 0.8125 / 0.84375 / 0.84375 UI | none | model estimate | `model` bench |
-| Held-value residual to a 20-tap linear fit | 1.18 / 1.40 / 1.00 mV rms | watch | transistors | `model` bench, 53 rows |
-| Worst comparator offset after trim, five seeds | 5.50 / 5.61 / 5.50 mV | <= 10 mV | transistors, through the track switch, 1 mV bracket | `offset` bench, 140 comparators |
-| Worst comparator offset before trim | 39 / 37 / 37 mV | reported | transistors, 2 mV bracket | `offset` bench |
-| Analog energy, all blocks and clock buffers | 0.438 pJ/bit at tt | <= 1 pJ/bit (stretch 0.6) | transistors | `lane` bench at tt |
+| Plain eye height, model against transistors | 0.96 / 1.18 / 1.77 % (transistors 89.9 / 80.0 / 124.2 mV) | <= 20 % | transistors and model, track-and-hold output, every bit's ISI left in | `lane` bench |
+| Plain eye width, model against transistors | 0.33 / 2.09 / 0.77 % (transistors 0.858 / 0.860 / 0.910 UI) | <= 20 % | transistors and model | `lane` bench |
+| Eye with three bits of ISI removed, height and width errors | 0.83 / 0.07 / 2.47 %; 0.44 / 0.80 / 0.38 % | watch | transistors and model | `lane` bench |
+| Sampling-phase range, ten times the estimated BER <= 1e-12 | 0.625 / 0.6875 / 0.6875 UI | >= 0.25 UI (stretch 0.35) | model estimate, 1.5 mV rms input noise plus kT/C, 0.015 UI rms jitter, taps frozen | `model` bench |
+| The same range without the allowance | 0.625 / 0.6875 / 0.6875 UI | watch | model estimate | `model` bench |
+| Direct count over the estimate, worst of both ends and the nominal phase | 1.77 / 2.88 / 1.35 | watch | model, 1.5 decades below the last fitted point | `model` bench |
+| Range with the taps retrained at every phase | 0.8125 / 0.8125 / 0.8125 UI | none | model estimate | `model` bench |
+| Held-value residual to a 20-tap linear fit | 1.17 / 1.40 / 1.00 mV rms | watch | transistors | `model` bench |
+| Worst comparator offset after trim, five seeds | 5.61 / 6.78 / n/a mV | <= 10 mV | transistors, through the track switch, 1 mV bracket | `offset` bench, 140 comparators |
+| Worst comparator offset before trim | 40.5 / 38.4 / n/a mV | reported | transistors, 2 mV bracket | `offset` bench |
+| Analog energy, all blocks and clock buffers | 0.443 pJ/bit at tt | <= 1 pJ/bit (stretch 0.6) | transistors | `lane` bench at tt |
 | CTLE peaking at 8 GHz over DC | 9.36 / 7.79 / 9.59 dB | >= 5 dB | transistors | `ctle` bench |
 | CTLE peaking, passives at 0.85 and 1.15, the lower | 8.53 / 6.00 / 9.59 dB | >= 5 dB (own row) | transistors | `ctle_crossed` bench |
-| CTLE output pole, four loaded slices | 12.8 / 10.4 / 15.4 GHz | plan: > 10 GHz at ss_hot | transistors | `ctle` bench |
-| Comparator, 10 mV to SR latch output | 38.4 / 53.0 / 29.0 ps | <= 80 ps | transistors | `comparator` bench |
-| First-rank setup margin | 79.7 / 40.3 / 103.2 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
-| First-rank hold margin | 87.4 / 95.9 / 81.9 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
+| Comparator, 10 mV to SR latch output | 40.1 / 54.8 / 30.7 ps | <= 80 ps | transistors | `comparator` bench |
+| First-rank setup margin | 95.0 / 65.0 / 109.0 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
+| First-rank hold margin | 86.0 / 91.5 / 81.4 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
 | Hold-node common mode before the fire | 0.342 / 0.324 / 0.360 V | plan: 0.35 V +- 25 mV | transistors | `lane` bench |
-| RTL against Python decoder | 0 mismatches in 200,192 symbols | 0 in >= 1e5 | RTL in Icarus, model symbols | `decoder` bench |
-| Logic around the link model | 0 failed checks, calibration failure flagged | 0 failures, flag set | RTL in Icarus under cocotb | `logic` bench |
-| Unknown outputs after reset | 0 of 1,640,360 bits | 0 | RTL in Icarus | `reset` bench |
-| Lane transient CPU per simulated bit | 3.95 / 3.79 / 4.06 CPU-s | plan: 2 CPU-s | ngspice, one thread, machine shared with the other benches | `lane` bench |
-| Lane bench CPU time, whole bench | 2,052 / 1,956 / 2,140 CPU-s | plan: 900 CPU-s | ngspice and Icarus | `lane` bench |
-| Model bench CPU time | 999 / 955 / 1,193 CPU-s | plan: 480 CPU-s | ngspice, Icarus and the estimate | `model` bench |
-| Offset bench CPU time, five seeds | 4,058 / 4,021 / 4,250 CPU-s | plan: 900 CPU-s | ngspice and Icarus | `offset` bench |
-| Logic size, lane_logic | 280,487 cells | plan: 35,000 | Yosys, worst-case asap7 Liberty | `make cells` at commit df47486, not in CI |
-| CI, unit tests and `signoff run` | 4,989 s wall, 416.3 CPU-min (unit tests 71 s, 1.3 CPU-min) | plan: 45 min, 200 CPU-min | 8 cores | `make ci` stage times |
+| RTL against Python decoder | 0 mismatches in 200192 symbols | 0 in >= 1e5 | RTL in Icarus, model symbols | `decoder` bench |
+| Logic around the link model | 0 failed checks, calibration failure flagged (1) | 0 failures, flag set | RTL in Icarus under cocotb | `logic` bench |
+| Unknown outputs after reset | 0 of 1640360 bits | 0 | RTL in Icarus | `reset` bench |
+| Threshold session of one seed, conversions and CPU | 59 / 56 / 71; 628 / 570 / 811 CPU-s | plan: 150 CPU-s | ngspice session, four slices | `model` bench, named seed |
+| Lane transient CPU per simulated bit | 5.19 / 4.90 / 5.31 CPU-s | plan: 2 CPU-s | ngspice, one thread, machine shared with the other benches | `lane` bench |
+| Lane bench CPU time, whole bench | 2494 / 2331 / 2689 CPU-s | plan: 1,320 CPU-s | ngspice and Icarus | `lane` bench |
+| Model bench CPU time | 1176 / 1112 / 1388 CPU-s | plan: 360 CPU-s | ngspice, Icarus and the estimate | `model` bench |
+| Offset bench CPU time, five seeds | 3814 / 4067 / n/a CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench |
+| Logic size, lane_logic | 280,487 cells | plan: 40,000 beside the decoder units | Yosys, worst-case asap7 Liberty | `make cells` at commit df47486, not in CI |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
-whole `signoff run`, which ended in SIGNOFF OPEN with 27 of 35 specification items met (all
-but the eight flow rows) and all three planted faults caught. The CPU times of the lane, model
-and offset benches and the logic's size miss the plan's budgets (design notes, sections 3.7, 4.2 and 6.5). The lane's
-CPU rates above were taken with every bench of the run sharing the machine; alone, the lane
-transient ran at 2.5 to 2.75 CPU-s a bit in the CI run of b605da9. CI passes the plan's 45
-minutes and 200 CPU-minutes in `signoff run`: the offset bench takes 206 CPU-minutes over the
-three corners, the lane 102, the model 52, and the CTLE fault's model reruns about 45. The
-offset and model benches are long because a conversion of four loaded slices costs 6 to 8
-CPU-s in ngspice, which a coarser step cannot cut without moving the thresholds.
+whole `signoff run`. The eye rows compare the plain eye, every bit's ISI left in, and the
+phase range is judged on ten times the estimated BER, one decade of allowance for the
+extrapolation, where a direct count 1.5 decades below the last fitted point came to 0.9 to
+2.9 times the estimate (design notes, sections 6.9 and 6.10).
+
+CI misses the plan's 200 CPU-minutes. The last complete CI run, of commit e73b9dd, took
+4,989 s wall and 416.3 CPU-minutes on 8 cores. Since then the threshold searches start from
+predicted brackets in a deck that ends at the encoder's first rank, and take 56 to 71
+conversions a seed against 86 to 89, but still 570 to 811 CPU-s in this run against the
+plan's 150 (design notes, sections 6.11 to 6.14). Each lane and model bench also spends about 330 CPU-s
+characterising the front end, and the lane transient 1,410 to 1,500 CPU-s with the three
+corners running at once. The bench CPU times above therefore stay above their budgets, and they are listed in
+`signoff/pending` with the logic's size.
 
 ## 3. Running it
 
@@ -100,16 +107,26 @@ phase after the same training and writes the same file.
 `signoff run signoff/lane.toml` whole, then prints `signoff/pending` and the wall time and
 CPU-minutes of each stage.
 
-Three targets run outside CI. `make cells` synthesises one decoder stage, the decoder at B = 64 and
-128, and lane_logic with Yosys and prints their cell counts. `make crossings` runs the short
+Four targets run outside CI. `make cells` synthesises one decoder stage, the decoder at B = 64
+and 128, and lane_logic with Yosys and prints their cell counts. `make crossings` runs the short
 benches at crossed corners (slow transistors cold, fast transistors hot at low supply, passives
 against transistors). `make margins` runs every corner bench at wire = 1 and 2 at the three
-corners and writes `doc/margins.rst`, its CSV and `doc/figures/margin_scan.png`.
+corners, each run in its own folder under `build/margins/runs` with at most 8 ngspice processes
+at once, and writes `doc/margins.rst`, its CSV and `doc/figures/margin_scan.png`. It prints its
+estimate of the time when it starts. `make bathtub MODEL_RUNS=... RUN=...` draws
+`doc/figures/bathtub.png` from model bench run folders.
+
+The plots in `doc/figures/` are drawn by the scripts beside them from run folders: the channel
+loss (`plot_channel.py`), the plain eyes at tt (`plot_eyes.py`, a lane run's `eyes.npz`), the
+bathtub (`plot_bathtub.py`, the model runs' `bathtub.csv`), the training trace
+(`plot_training.py`, the logic run's `mission_trace.csv`) and the margin scan
+(`plot_margins.py`, the generated `margin_scan.csv`). Each PNG's title names its run.
 
 ## 4. Open items
 
 The logic's OpenROAD flow and its eight rows, the layout fault and the BER-against-SNR
-comparison are not built. The doubled-wire margin study has run the short benches only. The
-lane, model and offset benches miss the plan's CPU budgets, and
-lane_logic its size budget.
-Every row and part that is not met or not built stands in `signoff/pending`, which CI prints.
+comparison are not built. The doubled-wire margin study has run the short benches only, and the
+offset, model and lane benches have not been run at wire = 2. The threshold searches, the
+lane, model and offset benches and CI miss the plan's CPU budgets, and lane_logic its size
+budget. Every row and part that is not met or not built stands in `signoff/pending`, which CI
+prints.
