@@ -433,12 +433,12 @@ at the named mismatch seed 7001 with the trims and taps that lane_logic found on
      - transistors
      - ``model`` bench
    * - Worst comparator offset after trim, five seeds
-     - 5.61 / 6.78 / n/a mV
+     - 5.61 / 6.78 / 5.35 mV
      - <= 10 mV
      - transistors, through the track switch, 1 mV bracket
      - ``offset`` bench, 140 comparators
    * - Worst comparator offset before trim
-     - 40.5 / 38.4 / n/a mV
+     - 40.5 / 38.4 / 41.0 mV
      - reported
      - transistors, 2 mV bracket
      - ``offset`` bench
@@ -513,7 +513,7 @@ at the named mismatch seed 7001 with the trims and taps that lane_logic found on
      - ngspice, Icarus and the estimate
      - ``model`` bench
    * - Offset bench CPU time, five seeds
-     - 3814 / 4067 / n/a CPU-s
+     - 3814 / 4067 / 4584 CPU-s
      - plan: 780 CPU-s
      - ngspice and Icarus
      - ``offset`` bench

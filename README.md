@@ -45,8 +45,8 @@ model characterised at that seed.
 | Direct count over the estimate, worst of both ends and the nominal phase | 1.77 / 2.88 / 1.35 | watch | model, 1.5 decades below the last fitted point | `model` bench |
 | Range with the taps retrained at every phase | 0.8125 / 0.8125 / 0.8125 UI | none | model estimate | `model` bench |
 | Held-value residual to a 20-tap linear fit | 1.17 / 1.40 / 1.00 mV rms | watch | transistors | `model` bench |
-| Worst comparator offset after trim, five seeds | 5.61 / 6.78 / n/a mV | <= 10 mV | transistors, through the track switch, 1 mV bracket | `offset` bench, 140 comparators |
-| Worst comparator offset before trim | 40.5 / 38.4 / n/a mV | reported | transistors, 2 mV bracket | `offset` bench |
+| Worst comparator offset after trim, five seeds | 5.61 / 6.78 / 5.35 mV | <= 10 mV | transistors, through the track switch, 1 mV bracket | `offset` bench, 140 comparators |
+| Worst comparator offset before trim | 40.5 / 38.4 / 41.0 mV | reported | transistors, 2 mV bracket | `offset` bench |
 | Analog energy, all blocks and clock buffers | 0.443 pJ/bit at tt | <= 1 pJ/bit (stretch 0.6) | transistors | `lane` bench at tt |
 | CTLE peaking at 8 GHz over DC | 9.36 / 7.79 / 9.59 dB | >= 5 dB | transistors | `ctle` bench |
 | CTLE peaking, passives at 0.85 and 1.15, the lower | 8.53 / 6.00 / 9.59 dB | >= 5 dB (own row) | transistors | `ctle_crossed` bench |
@@ -61,7 +61,7 @@ model characterised at that seed.
 | Lane transient CPU per simulated bit | 5.19 / 4.90 / 5.31 CPU-s | plan: 2 CPU-s | ngspice, one thread, machine shared with the other benches | `lane` bench |
 | Lane bench CPU time, whole bench | 2494 / 2331 / 2689 CPU-s | plan: 1,320 CPU-s | ngspice and Icarus | `lane` bench |
 | Model bench CPU time | 1176 / 1112 / 1388 CPU-s | plan: 360 CPU-s | ngspice, Icarus and the estimate | `model` bench |
-| Offset bench CPU time, five seeds | 3814 / 4067 / n/a CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench |
+| Offset bench CPU time, five seeds | 3814 / 4067 / 4584 CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench |
 | Logic size, lane_logic | 280,487 cells | plan: 40,000 beside the decoder units | Yosys, worst-case asap7 Liberty | `make cells` at commit df47486, not in CI |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
