@@ -15,16 +15,16 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import link, prbs, training  # noqa: E402
+from model import link, prbs, training, training_trace, trim_line  # noqa: E402
 
-SLICES          = 4
-COMPARATORS     = 7
+SLICES          = training_trace.SLICES
+COMPARATORS     = training_trace.COMPARATORS
 WORD_CODES      = 16
-TRIM_BITS       = 6
-CTLE_TRIM_BITS  = 5
+TRIM_BITS       = trim_line.COMPARATOR_TRIM_BITS
+CTLE_TRIM_BITS  = trim_line.CTLE_TRIM_BITS
 PRE_CURSORS     = 1     # pulse samples ahead of the main cursor
-TRIM_LARGEST    = 31
-CTLE_LARGEST    = 15
+TRIM_LARGEST    = training_trace.TRIM_LARGEST
+CTLE_LARGEST    = training_trace.CTLE_LARGEST
 
 FAILURE_CODES = {
     "none":                0,

@@ -8,11 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-SLICES          = 4
-COMPARATORS     = 7
+from model import mismatch, trim_line
+
+SLICES          = mismatch.SLICES
+COMPARATORS     = mismatch.COMPARATORS
 TAPS            = 4
-TRIM_LARGEST    = 31
-CTLE_LARGEST    = 15
+TRIM_LARGEST    = trim_line.LARGEST_TRIM
+CTLE_LARGEST    = 2 ** (trim_line.CTLE_TRIM_BITS - 1) - 1
 STATE_LARGEST   = 7
 TAP_EVERY       = 32        # cycles between rows while no trim moves
 TAP_SCALE       = 256       # estimator tap LSBs to one taps_q LSB (16 h)
