@@ -476,14 +476,31 @@ def run_plan(setting, lane, common_mode, plan, state, name):
         session.remove()
 
 
+def settled(q, qb, vdd):
+    """True when the comparator's outputs already sit one high and one low."""
+    try:
+        decision(q, qb, vdd)
+    except SpiceError:
+        return False
+    return True
+
+
 def drive(session, vdd, common_mode, plan, levels, stop, progress=None):
     """Pause before every track window, read the slice's decision and set its next level.
 
     Each slice runs its own searches one after another. A trim change is made at the
     slice's own pause, while its comparators are reset, and its first TRIM_SETTLE
     conversions are not used.
+
+    A decision still settling at the slice's own pause, two UI after the fire, is read
+    once more at the next slice's pause, one UI later. The SR latch still holds it then,
+    and the encoder's first rank captures it only three UI after the fire, just after that
+    pause. The slice keeps its level for one conversion meanwhile, and that conversion is
+    not read. Near its threshold at ss_hot with doubled wire loads, a comparator's falling
+    output was still at 0.2 to 0.45 V at its own pause (design notes, section 7.3).
     """
     applied = [(level, None) for level in levels]
+    late = [None] * SLICES          # (level, search) whose decision is read at the next pause
     active = [None] * SLICES
     trims = dict(plan.trims)
     changed = {key: (0 if code else -TRIM_SETTLE) for key, code in trims.items()}
@@ -498,20 +515,24 @@ def drive(session, vdd, common_mode, plan, levels, stop, progress=None):
             session.run_to(moment, None if started else f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}")
             started = True
 
+            # the previous slice's decision that was still settling at its own pause
+            previous = (index - 1) % SLICES
+            if late[previous] is not None:
+                level, owner = late[previous]
+                late[previous] = None
+                q, qb = (session.last(vector) for vector in output_vectors(previous, owner.comparator))
+                _decide(plan, owner, level, q, qb, vdd, progress)
+
             # decision of this conversion
             level, owner = applied[index]
+            deferred = False
             if owner is not None:
                 q, qb = (session.last(vector) for vector in output_vectors(index, owner.comparator))
-                # A search that fails ends alone, and the slice goes on with its next one.
-                try:
-                    owner.search.update(level, decision(q, qb, vdd))
-                except SpiceError as failure:
-                    owner.error = str(failure)
-                if owner.ended:
-                    plan.record(owner)
-                    if progress:
-                        with open(progress, "a") as record:
-                            record.write(owner.history() + "\n")
+                if settled(q, qb, vdd):
+                    _decide(plan, owner, level, q, qb, vdd, progress)
+                else:
+                    late[index] = level, owner
+                    deferred = True
 
             # trims of this slice
             for comparator in range(1, COMPARATORS + 1):
@@ -530,7 +551,7 @@ def drive(session, vdd, common_mode, plan, levels, stop, progress=None):
                 active[index] = plan.next_search(index)
             following = level, None
             search = active[index]
-            if (search is not None and conversion + 1 >= START_DISCARD
+            if (not deferred and search is not None and conversion + 1 >= START_DISCARD
                     and conversion + 1 >= changed[(index, search.comparator)] + TRIM_SETTLE):
                 following = search.search.next_level(), search
             if following[0] != level:
@@ -539,7 +560,22 @@ def drive(session, vdd, common_mode, plan, levels, stop, progress=None):
             applied[index] = following
         conversion += 1
 
-        if all(search is None for search in active) and all(owner is None for _, owner in applied):
+        if (all(search is None for search in active) and all(owner is None for _, owner in applied)
+                and all(item is None for item in late)):
             return conversion
+
+
+def _decide(plan, owner, level, q, qb, vdd, progress):
+    """One decision of a search; a search that fails ends alone, and its slice goes on with
+    its next one."""
+    try:
+        owner.search.update(level, decision(q, qb, vdd))
+    except SpiceError as failure:
+        owner.error = str(failure)
+    if owner.ended:
+        plan.record(owner)
+        if progress:
+            with open(progress, "a") as record:
+                record.write(owner.history() + "\n")
 
 

@@ -65,6 +65,24 @@ def _line_points(points):
     return np.array(codes, dtype=float)[order], values[order]
 
 
+def rising_points(points):
+    """The measured points that make the trim line.
+
+    Code 0 is measured with the whole slice at code 0 and the further codes with the
+    neighbours near their own nulls, and a neighbour's trim moves a threshold by up to 3.5
+    mV (design notes, section 6.12), more than one step of an outer comparator. The trim
+    rises with its code, so where the code-0 point breaks that rise and at least two
+    further codes rise without it, the further codes alone make the line.
+    """
+    codes, values = _line_points(points)
+    if np.all(np.diff(values) > 0):
+        return codes, values
+    further = codes != 0
+    if np.count_nonzero(further) >= 2 and np.all(np.diff(values[further]) > 0):
+        return codes[further], values[further]
+    return codes, values
+
+
 def threshold_at(points, code):
     """Threshold at a trim code from the thresholds measured at other codes.
 
@@ -72,7 +90,7 @@ def threshold_at(points, code):
     along the outermost two codes of that end.
     """
     trim_bits(code, COMPARATOR_TRIM_BITS)
-    codes, values = _line_points(points)
+    codes, values = rising_points(points)
     if code < codes[0]:
         slope = (values[1] - values[0]) / (codes[1] - codes[0])
         return float(values[0] + slope * (code - codes[0]))

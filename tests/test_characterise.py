@@ -58,6 +58,14 @@ def test_garbled_decision_fails():
             threshold_search.decision(q, qb, VDD)
 
 
+def test_settled_outputs():
+    assert threshold_search.settled(0.69, 0.01, VDD)
+    assert threshold_search.settled(0.01, 0.69, VDD)
+    # a falling output still halfway, as met at ss_hot with doubled wire loads
+    for q, qb in ((0.34, 0.64), (0.63, 0.29), (0.7, 0.7), (np.nan, 0.0)):
+        assert not threshold_search.settled(q, qb, VDD)
+
+
 # ------------------------------------------------------------------------------
 # Search and threshold
 # ------------------------------------------------------------------------------
@@ -149,6 +157,22 @@ def test_threshold_beyond_measured_codes():
     assert trim_line.threshold_at(LINE, 10) == pytest.approx(0.0125 + 2 * 0.00425)
     assert trim_line.threshold_at(LINE, -4) == pytest.approx(-0.020 - 4 * 0.004)
     assert trim_line.threshold_at([(0, 0.01), (-5, -0.005)], -31) == pytest.approx(0.01 - 31 * 0.003)
+
+
+def test_code_zero_that_breaks_the_rise_leaves_the_line():
+    # slice 0, comparator 7 of seed 7002 at tt, wire = 2: code 0 read 88.81 mV with the
+    # slice at code 0, codes -3 and 1 read 81.31 and 88.35 mV with the neighbours trimmed
+    points = [(0, 0.08881), (1, 0.08835), (-3, 0.08131)]
+    for order in (points, points[::-1]):
+        step = (0.08835 - 0.08131) / 4
+        assert trim_line.threshold_at(order, 0) == pytest.approx(0.08131 + 3 * step)
+        assert trim_line.threshold_at(order, 2) == pytest.approx(0.08835 + step)
+        assert trim_line.null_code(order, 0.090) == pytest.approx(1 + (0.090 - 0.08835) / step)
+    # code 0 stays where the line rises through it, or where only one further code is known
+    assert trim_line.threshold_at([(0, 0.085), (1, 0.08835), (-3, 0.08131)], 0) == pytest.approx(0.085)
+    assert trim_line.threshold_at([(0, 0.08881), (1, 0.08835)], 0) == pytest.approx(0.08881)
+    # nor is it dropped when the further codes fall as well
+    assert trim_line.threshold_at([(0, 0.08), (1, 0.09), (2, 0.085)], 0) == pytest.approx(0.08)
 
 
 @pytest.mark.parametrize("points, code", [
@@ -373,9 +397,15 @@ class SyntheticSlices:
     input level then applied, and holds the decision until the next fire. A trim change
     acts from the second fire after it when slow is set."""
 
-    def __init__(self, thresholds, line, common_mode, levels, trims, inverted=False, slow=False):
+    def __init__(self, thresholds, line, common_mode, levels, trims, inverted=False, slow=False,
+                 lazy=0.0, stuck=False, context=None):
+        self.context = context or {}  # threshold shift of a comparator while a neighbour is trimmed
         self.inverted = inverted
         self.slow = slow
+        self.lazy = lazy            # overdrive below which outputs still settle 2.5 UI after the fire
+        self.stuck = stuck          # outputs never settle
+        self.fired = np.full(4, -1.0)
+        self.overdrive = np.zeros((4, 7))
         self.thresholds = np.asarray(thresholds)        # [slice, comparator - 1] at code 0
         self.line = line                                # threshold change at a code
         self.common = common_mode
@@ -418,14 +448,24 @@ class SyntheticSlices:
                                 self.acting[key] = self.code(key)
                     level = self.inputs[(index, "p")] - self.inputs[(index, "n")]
                     limits = [self.thresholds[index, k - 1] + self.line(self.acting[(index, k)], k)
+                              + (self.context.get((index, k), 0.0)
+                                 if any(self.acting[(index, j)] for j in range(1, 8) if j != k) else 0.0)
                               for k in range(1, 8)]
                     self.decided[index] = (level > np.array(limits)) != self.inverted
+                    self.fired[index] = fire
+                    self.overdrive[index] = level - np.array(limits)
         self.now = stop
 
     def last(self, name):
         index, output = int(name[8]), name.split(".")[1].rstrip(")")
         comparator = int(output.split("_")[1])
         high = self.decided[index, comparator - 1]
+        if self.stuck:
+            return 0.5 * VDD
+        if (abs(self.overdrive[index, comparator - 1]) < self.lazy
+                and self.now - self.fired[index] < 2.5 * operating_point.UI):
+            # the falling output still halfway
+            return (0.92 if high else 0.5) * VDD if output.startswith("t_") else (0.5 if high else 0.92) * VDD
         return VDD * (high if output.startswith("t_") else 1 - high)
 
 
@@ -677,6 +717,54 @@ def test_slow_trim_needs_its_settle(monkeypatch):
     errors = [abs(value - thresholds[index, 0] - line(code, 1))
               for (index, _), points in plan.thresholds().items() for code, value in points]
     assert max(errors) > threshold_search.LINE_RESOLUTION or plan.failed
+
+
+def test_settling_decisions_are_read_one_ui_later():
+    lane, thresholds = explained()
+    line = growing(2.3e-3, 1.8)
+    quick = threshold_search.CharacterisationPlan(TAPS, lane, further=1)
+    _, conversions = drive_plan(quick, thresholds, line)
+    plan = threshold_search.CharacterisationPlan(TAPS, lane, further=1)
+    _, slower = drive_plan(plan, thresholds, line, lazy=3e-3)
+    assert not plan.failed and len(plan.thresholds()) == 28
+    for (index, comparator), points in plan.thresholds().items():
+        for code, value in points:
+            expected = thresholds[index, comparator - 1] + line(code, comparator)
+            resolution = RES if code == 0 else threshold_search.LINE_RESOLUTION
+            assert abs(value - expected) <= resolution / 2 + 1e-12
+    # every late read costs the slice one conversion
+    assert slower > conversions
+
+
+def test_neighbour_context_leaves_a_rising_line(monkeypatch):
+    # comparator 7 of slice 0 reads 3 mV lower, more than a step, once its neighbours are
+    # trimmed, and its code-0 threshold sits half a step below its tap
+    lane, thresholds = explained()
+    line = growing(2.3e-3)
+    thresholds[0, 6] = TAPS[6] - 0.5 * line(1, 7)
+    context = {(0, 7): -3e-3}
+    truth = lambda code: thresholds[0, 6] + line(code, 7) + context[(0, 7)]
+    best = min(range(-31, 32), key=lambda code: abs(truth(code) - TAPS[6]))
+    plan = threshold_search.CharacterisationPlan(TAPS, lane)
+    drive_plan(plan, thresholds, line, context=context)
+    assert not plan.failed
+    points = plan.thresholds()[(0, 7)]
+    null = trim_line.null_code(points, TAPS[6])
+    assert abs(null - best) <= 1, (points, null, best)
+    assert trim_line.threshold_at(points, best + 1) > TAPS[6] > trim_line.threshold_at(points, best - 1)
+    # with code 0 kept in the line, the plan ends on a line that misses the null
+    monkeypatch.setattr(trim_line, "rising_points", trim_line._line_points)
+    kept = threshold_search.CharacterisationPlan(TAPS, lane)
+    drive_plan(kept, thresholds, line, context=context)
+    points = kept.thresholds()[(0, 7)]
+    assert abs(trim_line.null_code(points, TAPS[6]) - best) > 1
+
+
+def test_outputs_that_never_settle_fail_every_search():
+    plan = threshold_search.CharacterisationPlan(TAPS, comparators=(4,))
+    drive_plan(plan, np.tile(TAPS, (4, 1)), growing(3e-3), stuck=True)
+    assert len(plan.failed) == 4 and not plan.known
+    assert all("unresolved" in item.error for item in plan.failed)
 
 
 def test_swapped_input_fails_every_search():
