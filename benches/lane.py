@@ -73,9 +73,11 @@ def training_figures(trained):
                                                        - trained.operating.taps[None, :])),
         "logic_failure_code": found.failure_code,
         "logic_cycles": found.cycles,
-        "main_cursor_delay": found.main_cursor_delay,
         "threshold_conversions": trained.comparators.conversions,
     }
+    # a training that failed before its alignment found no cursor
+    if found.main_cursor_delay is not None:
+        figures["main_cursor_delay"] = found.main_cursor_delay
     if found.taps is not None:
         figures.update({f"tap_h{index}": tap for index, tap in enumerate(found.taps)})
     figures.update({f"{step}_cpu_s": spent for step, spent in trained.cpu.items()})
