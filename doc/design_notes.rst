@@ -634,3 +634,40 @@ of it. Both still peak above 6 dB.
    54.8 / 30.7 ps at wire = 1 and 46.0 / 64.0 / 34.5 ps at wire = 2, against 38.4 / 53.0 / 29.0
    and 45.4 / 63.9 / 33.4 ps with the 4-fin latch and the 1 fF load. The offset, model and lane
    benches have not been rerun on the larger latch and encoder.
+
+7.3 Threshold sessions at ss_hot with wire = 2
+   In the ``make margins`` run of commit 624c8eb the offset bench at ss_hot with wire = 2
+   failed every seed: 56 to 64 searches of each seed's session ended with "comparator output
+   unresolved". The session read each decision at the slice's own pause, two UI after the
+   fire and just before the next track window, and took a pair of outputs as a decision only
+   with one above 0.75 vdd and the other below 0.25 vdd. Near its threshold, with its outputs
+   carrying twice the route, a comparator's falling output was still at 0.2 to 0.45 V there
+   (of 262 such pairs, 200 already leaned one way by more than vdd/4, the rest less). The SR
+   latch holds its state until the next fire, and the encoder's first rank captures it three
+   UI after the fire, so the lane itself reads these decisions later than the session did. A
+   decision still settling at the slice's own pause is now read once more at the next
+   slice's pause, one UI later, with the same rule, and the slice holds its level for that one
+   conversion, which is not read. A pair still unresolved then fails as before, and a test
+   with outputs that never settle fails every search. Decisions that had settled at the
+   first read are taken as before, so a session in which every decision settled by its own
+   pause gives the same thresholds as before.
+
+7.4 Trim line at an outer comparator with wire = 2
+   The same run lost the offset bench at tt with wire = 2 in seed 7002, and the offset, lane
+   and model benches at ff_cold with wire = 2: the logic's calibration on the link model
+   ended with comparator_range. Slice 0's comparator 7 had read 88.81 mV at code 0, with the
+   whole slice at code 0, and 88.35 and 81.31 mV at codes 1 and -3, with its neighbours near
+   their nulls. At ff_cold, slice 3's comparator 6 read 60.81 and 60.73 mV at codes 0 and 1
+   (seed 7001, in all three benches), and slice 2's comparator 6 58.80 and 58.32 mV (seed
+   7005). These were the only falling lines in the scan's threshold tables. A neighbour's
+   trim moves a threshold by up to 3.5 mV (section 6.12), more than this comparator's 2.5 mV
+   step, so the measured line fell from code 0 to code 1, ran on downward past its last code,
+   and never met the 90 mV tap. The trim rises with its code, so where the code-0 point
+   breaks that rise and at least two further codes rise without it, the further codes alone
+   now make the line, both in the plan that chooses the next code and in the link model. The
+   raw offset still comes from the code-0 point. A test replays the three points above, and a
+   synthetic slice whose comparator reads 3 mV lower once its neighbours are trimmed ends
+   with the null within one code, where keeping code 0 in the line left it more than one code
+   away. The model bench at ff_cold, which prints a phase range of 0 for a lane that cannot
+   train, stopped instead on the cursor delay that a failed calibration never found; it now
+   leaves that figure out.
