@@ -540,11 +540,12 @@ came to 0.9 to 2.9 times the estimate 1.5 decades below the last fitted point.
 No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. Every net's
 stated wire load is multiplied by the parameter wire, which is 1 in the signed-off run, and
 ``make margins`` runs each corner bench at wire = 1 and wire = 2 at tt, ss_hot and ff_cold
-(``signoff sim ... --at wire=2``). The full table, with each row's margin and its change, is
-the generated ``doc/margins.rst``, and ``doc/figures/margin_scan.png`` plots it. The figures
-below come from the scan's runs of the short benches at commits 99fa04a and 9996a3e (the
-comparator), on the schematic, outside CI. Values are given as wire = 1 / wire = 2 at each
-corner.
+(``signoff sim ... --at wire=2``). The full table, with each row's limit, margin and change,
+is the generated ``doc/margins.rst``, and ``doc/figures/margin_scan.png`` plots it. The
+figures below come from the ``make margins`` run of commit eb1308b, 48 runs outside CI:
+the channel, CTLE, comparator, slice timing, offset and lane figures from the schematic, the
+phase range from the link model characterised on the schematic. Values are given as
+wire = 1 / wire = 2 at each corner; the analog energy is judged at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -555,39 +556,74 @@ corner.
      - ff_cold
      - Limit
    * - Channel loss at 8 GHz
-     - 14.51 / 14.51 dB
-     - 14.51 / 14.51 dB
-     - 14.51 / 14.51 dB
-     - >= 14 dB
+     - 14.51 dB / 14.51 dB
+     - 14.51 dB / 14.51 dB
+     - 14.51 dB / 14.51 dB
+     - at least 14 dB
    * - CTLE peaking
-     - 9.36 / 9.05 dB
-     - 7.79 / 7.43 dB
-     - 9.59 / 9.38 dB
-     - >= 5 dB
+     - 9.36 dB / 9.05 dB
+     - 7.79 dB / 7.43 dB
+     - 9.59 dB / 9.38 dB
+     - at least 5 dB
    * - CTLE peaking, passives crossed
-     - 8.53 / 8.32 dB
-     - 6.00 / 5.80 dB
-     - 9.59 / 9.38 dB
-     - >= 5 dB (own row)
+     - 8.53 dB / 8.32 dB
+     - 6.00 dB / 5.80 dB
+     - 9.59 dB / 9.38 dB
+     - at least 5 dB
    * - Comparator, 10 mV to SR latch output
-     - 40.1 / 46.0 ps
-     - 54.8 / 64.0 ps
-     - 30.7 / 34.5 ps
-     - <= 80 ps
+     - 40.1 ps / 46.0 ps
+     - 54.8 ps / 64.0 ps
+     - 30.7 ps / 34.5 ps
+     - at most 80 ps
    * - First-rank setup margin
-     - 95.0 / 75.1 ps
-     - 65.0 / 32.6 ps
-     - 109.0 / 101.0 ps
-     - >= 20 ps (own row)
+     - 95.0 ps / 75.1 ps
+     - 65.0 ps / 32.6 ps
+     - 109.0 ps / 101.0 ps
+     - at least 20 ps
    * - First-rank hold margin
-     - 86.0 / 86.7 ps
-     - 91.5 / 91.6 ps
-     - 81.4 / 82.4 ps
-     - >= 20 ps (own row)
+     - 86.0 ps / 86.7 ps
+     - 91.5 ps / 91.6 ps
+     - 81.4 ps / 82.4 ps
+     - at least 20 ps
+   * - Trimmed offset, worst of five seeds
+     - 5.61 mV / 5.43 mV
+     - 6.78 mV / no figure (bench failed)
+     - 5.35 mV / 4.87 mV
+     - at most 10 mV
+   * - PRBS errors, transistor lane, RTL decoding
+     - 0 bits / 0 bits
+     - 0 bits / no figure (bench failed)
+     - 0 bits / 0 bits
+     - at most 0 bits
+   * - Plain eye height, model against transistors
+     - 0.96 % / 0.56 %
+     - 1.18 % / no figure (bench failed)
+     - 1.77 % / 0.24 %
+     - at most 20 %
+   * - Plain eye width, model against transistors
+     - 0.33 % / 0.23 %
+     - 2.09 % / no figure (bench failed)
+     - 0.77 % / 0.78 %
+     - at most 20 %
+   * - Phase range at BER x 10 < 1e-12
+     - 0.625 UI / 0.625 UI
+     - 0.688 UI / 0.000 UI (missed)
+     - 0.688 UI / 0.562 UI
+     - at least 0.25 UI
+   * - Analog energy per bit
+     - 0.443 pJ/bit / 0.465 pJ/bit
+     - not judged
+     - not judged
+     - at most 1 pJ/bit
 
-Every row above holds at wire = 2 at every corner. The slow corner's first-rank setup margin
-is the smallest. At wire = 2 it first came to -9.2 ps, and the comparator's SR latch and the
-encoder were widened until it reached 32.6 ps (design notes, section 7.2). The channel carries
-no wire load, so its two figures are equal. The offset, model and lane benches have not been
-run at wire = 2 yet, so their rows are marked as not run in ``doc/margins.rst`` and the study
-stays open in ``signoff/pending``.
+Every row holds at wire = 2 at tt and at ff_cold. At ss_hot with wire = 2 the offset, lane
+and model benches fail: the logic's calibration ends with comparator_range, because a
+comparator's trim reaches only about 25 mV there and the named seed and seed 7005 each hold
+a comparator whose offset needs more (design notes, section 7.5). The lane bench gives no
+figure, and the model bench prints a phase range of 0 for a lane that cannot train. These
+rows stand in ``signoff/pending`` under wire2 keys with that reason; a trim with one gated
+switch a side kept 63 mV of range in a block experiment and is not yet in the product. The
+slow corner's first-rank setup margin is the smallest of the timing rows, 32.6 ps at wire =
+2, after the comparator's SR latch and the encoder were widened (design notes, section 7.2).
+The channel carries no wire load, so its two figures are equal.
+

@@ -632,8 +632,9 @@ of it. Both still peak above 6 dB.
    encoder's input from 1.1 to 2.5 fF (tt, mid-rail), so the comparator bench's q load now
    holds 2.5 fF in place of 1 fF. In the make margins runs of commit 9996a3e it gives 40.1 /
    54.8 / 30.7 ps at wire = 1 and 46.0 / 64.0 / 34.5 ps at wire = 2, against 38.4 / 53.0 / 29.0
-   and 45.4 / 63.9 / 33.4 ps with the 4-fin latch and the 1 fF load. The offset, model and lane
-   benches have not been rerun on the larger latch and encoder.
+   and 45.4 / 63.9 / 33.4 ps with the 4-fin latch and the 1 fF load. The make margins run of
+   commit eb1308b gave the same short-bench figures and ran the offset, model and lane
+   benches on the larger latch and encoder (sections 7.3 to 7.5).
 
 7.3 Threshold sessions at ss_hot with wire = 2
    In the ``make margins`` run of commit 624c8eb the offset bench at ss_hot with wire = 2
@@ -671,3 +672,47 @@ of it. Both still peak above 6 dB.
    away. The model bench at ff_cold, which prints a phase range of 0 for a lane that cannot
    train, stopped instead on the cursor delay that a failed calibration never found; it now
    leaves that figure out.
+
+7.5 Comparator trim range at ss_hot with wire = 2
+   With the fixes of sections 7.3 and 7.4, the ``make margins`` run of commit eb1308b met every
+   row at tt and ff_cold with wire = 2, and lost the offset, lane and model benches at ss_hot
+   with wire = 2: the logic's calibration ended with comparator_range in seeds 7001 (the
+   named seed of the lane and model benches) and 7005. In seed 7001, slice 0's comparator 2
+   read -83.84 mV at code 0 against its -57.0 mV tap, and -68.09, -65.12 and -58.76 mV at
+   codes 9, 15 and 31, so even the largest code left it 1.8 mV short of the tap and the search
+   ended at full scale without a toggle, which the plan makes a failure. In seed 7005, slice
+   1's comparator 4 came no nearer than -2.6 mV to its 0 mV tap. The fitted trim step, median
+   over each seed's comparators in the same run, falls from 2.9 to 3.2 mV a code at tt, 3.1 to
+   3.5 at ss_hot and 2.7 to 3.0 at ff_cold with wire = 1 to 1.6 to 1.8 mV at every corner
+   with wire = 2.
+
+   Cause. Each trim bit hangs a capacitor from the integration node, and a clear bit or the
+   unselected side leaves the far plate floating behind two series switches, so the capacitor
+   still loads the node through the wire loads and junctions of both switch nodes (0.3 fF a
+   bit and side at wire = 1, 0.6 fF at wire = 2, against 0.25 to 1.76 fF of trim capacitor).
+   The difference between a set and a clear bit shrinks as those loads grow, most for the
+   large switches of the upper bits. A single comparator, clocked at 4 GHz through the
+   comparator bench's clock driver, with a differential input ramp of 240 mV over 200 cycles
+   from 50 ohm and the threshold read where its decision flips, showed it at ss_hot (an
+   experiment deck outside the repository, not a product bench; the threshold at code 0 is
+   -0.32 mV in every case):
+
+   ======================================  ======  =======  =======  =======
+   Trim, wire                              code 8  code 16  code 31  unit
+   ======================================  ======  =======  =======  =======
+   present, wire = 1                       21.2    35.6     44.0     mV
+   present, wire = 2                       12.8    23.6     24.8     mV
+   one gated switch a side, wire = 1       34.4    56.0     93.1     mV
+   one gated switch a side, wire = 2       23.6    41.6     63.1     mV
+   ======================================  ======  =======  =======  =======
+
+   With wire = 2 the present trim gains only 1.2 mV from code 16 to code 31, so its range
+   ends near 25 mV, and a comparator whose pairs draw more offset than that cannot be
+   trimmed. The variant grounds each capacitor through one switch whose gate is the AND of
+   the bit and its side, made by static gates, so a floating plate carries one node's wire
+   load and one small drain; it keeps a range of 63 mV at wire = 2. Its steps are also larger
+   at wire = 1 (34 mV at code 8 against 21), so carrying it into the product means scaling the
+   capacitors for a step near 3 mV and rerunning the comparator, offset, model and lane
+   benches at every corner and both wire loads. That has not been done, and the rows of the
+   three benches at ss_hot with wire = 2 stay in ``signoff/pending`` under wire2 keys after
+   the three recorded attempts of sections 7.3, 7.4 and this one.

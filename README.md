@@ -79,6 +79,14 @@ characterising the front end, and the lane transient 1,410 to 1,500 CPU-s with t
 corners running at once. The bench CPU times above therefore stay above their budgets, and they are listed in
 `signoff/pending` with the logic's size.
 
+The `make margins` run of commit eb1308b (48 runs outside CI, 122 minutes with 8 ngspice
+processes) ran every corner bench at wire = 1 and wire = 2 and wrote `doc/margins.rst` and
+`doc/figures/margin_scan.png`. Every row holds at wire = 2 at tt and ff_cold. At ss_hot with
+wire = 2 the offset, lane and model benches fail with comparator_range: the comparator's trim
+step falls from about 3 to 1.7 mV a code with wire = 2 and its range at ss_hot to about
+25 mV, short of one comparator of the named seed (design notes, section 7.5, and datasheet,
+section 7).
+
 ## 3. Running it
 
 The project needs the sign-off command `signoff`, installed on this machine, together with
@@ -125,8 +133,9 @@ bathtub (`plot_bathtub.py`, the model runs' `bathtub.csv`), the training trace
 ## 4. Open items
 
 The logic's OpenROAD flow and its eight rows, the layout fault and the BER-against-SNR
-comparison are not built. The doubled-wire margin study has run the short benches only, and the
-offset, model and lane benches have not been run at wire = 2. The threshold searches, the
-lane, model and offset benches and CI miss the plan's CPU budgets, and lane_logic its size
-budget. Every row and part that is not met or not built stands in `signoff/pending`, which CI
-prints.
+comparison are not built. At doubled wire loads every row holds at tt and ff_cold, but at
+ss_hot the offset, lane and model benches fail because the comparator's capacitor trim runs
+out of range (design notes, section 7.5), so those rows stand under wire2 keys. The threshold
+searches, the lane, model and offset benches and CI miss the plan's CPU budgets, and
+lane_logic its size budget. Every row and part that is not met or not built stands in
+`signoff/pending`, which CI prints.
