@@ -367,8 +367,9 @@ farther from the tap.
 ----------
 
 The figures in the following table come from the bench runs of one ``.ci/run`` on a clean
-clone of commit 9b416d7 with an empty HOME, whose faults were still being simulated when
-the table was written. Analog figures are from the schematic (transistors with estimated
+clone of commit 9b416d7 with an empty HOME. The clean-clone ``.ci/run`` of commit 5c61bd3
+printed the same value for every sign-off row of the table and ended in SIGNOFF OPEN, with
+the flow's eight rows pending and 3 of 3 planted faults caught. Analog figures are from the schematic (transistors with estimated
 wire loads), model figures from the link model characterised on the schematic, and logic
 figures from the RTL in Icarus. Values are given at tt / ss_hot / ff_cold where three appear,
 and each bench runs as ``signoff sim signoff/lane.toml BENCH --corner CORNER``. The lane runs
@@ -493,30 +494,30 @@ at the named mismatch seed 7001 with the trims and taps that lane_logic found on
      - RTL in Icarus
      - ``reset`` bench
    * - Threshold session of one seed, conversions and CPU
-     - 59 / 56 / 71; 628 / 570 / 811 CPU-s
+     - 59 / 56 / 71; 574 / 531 / 731 CPU-s
      - plan: 150 CPU-s
      - ngspice session, four slices
-     - ``model`` bench, named seed
+     - ``model`` bench, named seed, CI run of 5c61bd3
    * - Lane transient CPU per simulated bit
-     - 5.19 / 4.90 / 5.31 CPU-s
+     - 4.51 / 4.16 / 4.62 CPU-s
      - plan: 2 CPU-s
      - ngspice, one thread, machine shared with the other benches
-     - ``lane`` bench
+     - ``lane`` bench, CI run of 5c61bd3
    * - Lane bench CPU time, whole bench
-     - 2494 / 2331 / 2689 CPU-s
+     - 2201 / 2053 / 2406 CPU-s
      - plan: 1,320 CPU-s
      - ngspice and Icarus
-     - ``lane`` bench
+     - ``lane`` bench, CI run of 5c61bd3
    * - Model bench CPU time
-     - 1176 / 1112 / 1388 CPU-s
+     - 1043 / 1001 / 1186 CPU-s
      - plan: 360 CPU-s
      - ngspice, Icarus and the estimate
-     - ``model`` bench
+     - ``model`` bench, CI run of 5c61bd3
    * - Offset bench CPU time, five seeds
-     - 3814 / 4067 / 4584 CPU-s
+     - 3406 / 3590 / 4085 CPU-s
      - plan: 780 CPU-s
      - ngspice and Icarus
-     - ``offset`` bench
+     - ``offset`` bench, CI run of 5c61bd3
 
 The PRBS7 count is the number of bits compared in a noiseless transient, so it proves no low
 error rate. The logic bench's cases are the mission case at the link model's own seed 1 (0 errors in 33,792

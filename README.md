@@ -24,8 +24,9 @@ Every leaf block is one subcircuit in `circuits/`. The slice and lane levels are
 
 The figures below come from the bench runs of one `.ci/run` on a clean clone of commit
 9b416d7 with an empty HOME, on 8 cores with nothing else running, unless a row names another
-run. Its faults were still being simulated when this table was written, so the run's
-verdict and total time are not given here. The analog figures are from the schematic
+run. The clean-clone `.ci/run` of commit 5c61bd3 printed the same value for every sign-off
+row of this table; the CPU rows come from that run and name it, and its verdict and time are
+given below. The analog figures are from the schematic
 (transistors with estimated wire loads, no layout), and each names its bench and says whether
 it comes from the transistors or the model. A short transient proves no low error rate: the
 PRBS7 count is the number of bits compared, and ngspice's devices are noiseless in transient.
@@ -57,11 +58,11 @@ model characterised at that seed.
 | RTL against Python decoder | 0 mismatches in 200192 symbols | 0 in >= 1e5 | RTL in Icarus, model symbols | `decoder` bench |
 | Logic around the link model | 0 failed checks, calibration failure flagged (1) | 0 failures, flag set | RTL in Icarus under cocotb | `logic` bench |
 | Unknown outputs after reset | 0 of 1640360 bits | 0 | RTL in Icarus | `reset` bench |
-| Threshold session of one seed, conversions and CPU | 59 / 56 / 71; 628 / 570 / 811 CPU-s | plan: 150 CPU-s | ngspice session, four slices | `model` bench, named seed |
-| Lane transient CPU per simulated bit | 5.19 / 4.90 / 5.31 CPU-s | plan: 2 CPU-s | ngspice, one thread, machine shared with the other benches | `lane` bench |
-| Lane bench CPU time, whole bench | 2494 / 2331 / 2689 CPU-s | plan: 1,320 CPU-s | ngspice and Icarus | `lane` bench |
-| Model bench CPU time | 1176 / 1112 / 1388 CPU-s | plan: 360 CPU-s | ngspice, Icarus and the estimate | `model` bench |
-| Offset bench CPU time, five seeds | 3814 / 4067 / 4584 CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench |
+| Threshold session of one seed, conversions and CPU | 59 / 56 / 71; 574 / 531 / 731 CPU-s | plan: 150 CPU-s | ngspice session, four slices | `model` bench, named seed, CI run of 5c61bd3 |
+| Lane transient CPU per simulated bit | 4.51 / 4.16 / 4.62 CPU-s | plan: 2 CPU-s | ngspice, one thread, machine shared with the other benches | `lane` bench, CI run of 5c61bd3 |
+| Lane bench CPU time, whole bench | 2201 / 2053 / 2406 CPU-s | plan: 1,320 CPU-s | ngspice and Icarus | `lane` bench, CI run of 5c61bd3 |
+| Model bench CPU time | 1043 / 1001 / 1186 CPU-s | plan: 360 CPU-s | ngspice, Icarus and the estimate | `model` bench, CI run of 5c61bd3 |
+| Offset bench CPU time, five seeds | 3406 / 3590 / 4085 CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench, CI run of 5c61bd3 |
 | Logic size, lane_logic | 280,487 cells | plan: 40,000 beside the decoder units | Yosys, worst-case asap7 Liberty | `make cells` at commit df47486, not in CI |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
@@ -70,13 +71,24 @@ phase range is judged on ten times the estimated BER, one decade of allowance fo
 extrapolation, where a direct count 1.5 decades below the last fitted point came to 0.9 to
 2.9 times the estimate (design notes, sections 6.9 and 6.10).
 
-CI misses the plan's 200 CPU-minutes. The last complete CI run, of commit e73b9dd, took
-4,989 s wall and 416.3 CPU-minutes on 8 cores. Since then the threshold searches start from
-predicted brackets in a deck that ends at the encoder's first rank, and take 56 to 71
-conversions a seed against 86 to 89, but still 570 to 811 CPU-s in this run against the
-plan's 150 (design notes, sections 6.11 to 6.14). Each lane and model bench also spends about 330 CPU-s
-characterising the front end, and the lane transient 1,410 to 1,500 CPU-s with the three
-corners running at once. The bench CPU times above therefore stay above their budgets, and they are listed in
+CI misses the plan's 200 CPU-minutes. The last `.ci/run`, on a clean clone of commit 5c61bd3
+with an empty HOME on 8 cores with nothing else running, ended in SIGNOFF OPEN (exit 0: 27 of
+35 spec items met, the other eight the flow's rows, which stand in `signoff/pending`; 3 of 3
+planted faults caught). Its stage timer printed:
+
+| Stage | Wall | CPU | Budget |
+|---|---|---|---|
+| Unit tests | 199 s | 3.5 CPU-minutes | |
+| `signoff run` (spec 3,062 s, faults 2,260 s) | 5,322 s | 420.8 CPU-minutes | |
+| All of CI | 5,530 s (92 minutes) | 424.3 CPU-minutes | 200 CPU-minutes with the flow, 155 before it; below 100 minutes a landing |
+
+It lands below 100 minutes on 8 cores, but at 424 CPU-minutes it would take about 210 minutes
+on 2 cores and misses both CPU budgets. The threshold searches start from predicted brackets
+in a deck that ends at the encoder's first rank, and take 56 to 71 conversions a seed against
+86 to 89, but still 531 to 731 CPU-s in this run against the plan's 150 (design notes,
+sections 6.11 to 6.14). Each lane and model bench also spends 276 to 323 CPU-s characterising
+the front end, and the lane transient 1,199 to 1,332 CPU-s with the three corners running at
+once. The bench CPU times above therefore stay above their budgets, and they are listed in
 `signoff/pending` with the logic's size.
 
 The `make margins` run of commit eb1308b (48 runs outside CI, 122 minutes with 8 ngspice
