@@ -665,9 +665,12 @@ of it. Both still peak above 6 dB.
    step, so the measured line fell from code 0 to code 1, ran on downward past its last code,
    and never met the 90 mV tap. The trim rises with its code, so where the code-0 point
    breaks that rise and at least two further codes rise without it, the further codes alone
-   now make the line, both in the plan that chooses the next code and in the link model. The
-   raw offset still comes from the code-0 point. A test replays the three points above, and a
-   synthetic slice whose comparator reads 3 mV lower once its neighbours are trimmed ends
+   now make the line, both in the plan that chooses the next code and in the thresholds that
+   the lane and model benches take at the logic's codes. The logic's calibration case still
+   carries every measured point, and its link interpolates them all; with the further codes
+   now measured beside the null, its search met the tap in every run of the scan at tt and
+   ff_cold. The raw offset still comes from the code-0 point. A test replays the three points
+   above, and a synthetic slice whose comparator reads 3 mV lower once its neighbours are trimmed ends
    with the null within one code, where keeping code 0 in the line left it more than one code
    away. The model bench at ff_cold, which prints a phase range of 0 for a lane that cannot
    train, stopped instead on the cursor delay that a failed calibration never found; it now
