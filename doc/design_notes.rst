@@ -670,9 +670,9 @@ of it. Both still peak above 6 dB.
    carries every measured point, and its link interpolates them all; with the further codes
    now measured beside the null, its search met the tap in every run of the scan at tt and
    ff_cold. The raw offset still comes from the code-0 point. A test replays the three points
-   above, and a synthetic slice whose comparator reads 3 mV lower once its neighbours are trimmed ends
-   with the null within one code, where keeping code 0 in the line left it more than one code
-   away. The model bench at ff_cold, which prints a phase range of 0 for a lane that cannot
+   above, and a synthetic slice whose comparator reads 3 mV lower once its neighbours are
+   trimmed ends with the null within one code, where keeping code 0 in the line left it more
+   than one code away. The model bench at ff_cold, which prints a phase range of 0 for a lane that cannot
    train, stopped instead on the cursor delay that a failed calibration never found; it now
    leaves that figure out.
 
