@@ -12,24 +12,26 @@ import numpy as np
 # Quantity           Symbol  Format                        Bound
 # flash code         c       3-bit unsigned                0 .. 7
 # sample             r       2c - 7, 4-bit signed          -7 .. 7, odd
-# tap                h_q     16 h rounded, 8-bit signed    -128 .. 127, saturated
-# matched filter     z_q     13-bit signed, unit 1/16      |z_q| <= 3584
-# autocorrelation    s_q     17-bit signed, unit 1/256     |s_q| <= 49152
-# ISI term           isi     18-bit signed, unit 1/256     |isi| <= 98304
-# branch metric      bm      19-bit signed, unit 1/256     |bm| <= 155648
-# path metric        pm      21-bit modulo, unit 1/256     see below
+# tap register       h_q     16 h rounded, 8-bit signed    -128 .. 127, saturated
+# main cursor        h_q0    as decoded, 7-bit unsigned    0 .. 127, saturated
+# post-cursors       h_q1-3  as decoded, 7-bit signed      -64 .. 63, saturated
+# matched filter     z_q     13-bit signed, unit 1/16      |z_q| <= 2233
+# autocorrelation    s_c     11-bit signed, unit 1/8       s_q / 32 rounded half up
+# ISI term           isi     12-bit signed, unit 1/8       |isi| <= 1146
+# branch             bm      13-bit signed, unit 1/8       b = +1: z_q - isi, b = -1: isi
+# path metric        pm      16-bit modulo, unit 1/8       see below
 #
-# Taps are in units of r. The branch metric b*z - b*sum(s_j*b_j) is carried
-# as b*16*z_q - b*sum(s_q_j*b_j), which is exact in units of 1/256.
+# Taps are in units of r. The branch metric b z - b sum(s_j b_j) is carried
+# with z added to every branch, which no difference sees: (1 + b) z - b isi,
+# with z = z_q / 16 and isi in units of 1/8, so the unit of the metric is 1/8.
 #
 # Path metric width. Any state reaches any other in three steps, so the
-# metrics of one step never spread by more than three branch-metric ranges,
-# and the two candidates of a compare differ by at most that plus 2|s_q3|.
-# With legal taps this is 3 * 2 * 155648 + 2 * 16384 = 966656 < 2^20, so
-# 21-bit metrics compared by their wrapped difference decide exactly as
-# unbounded ones, for every block length. Metrics reset at each block
-# without wrap would need 25 bits at B = 64 (105 steps of 155648) and 26 bits
-# at B = 128.
+# metrics of one step never spread by more than three steps' branch ranges
+# (|z_q| + 2 max|isi| each), and the two candidates of a compare differ by
+# at most that plus 2|s_c3|. Over the saturated format this is
+# 3 * (2233 + 2 * 1146) + 2 * 254 = 14083 < 2^15, so 16-bit metrics compared
+# by their wrapped difference decide exactly as unbounded ones, for every
+# block length.
 #
 # metric_bound() gives the bound for a given tap set and metric_ranges() the
 # figures observed on a stream.
@@ -42,9 +44,14 @@ TAP_FRACTION_BITS = 4
 TAP_BITS          = 8
 TAP_MIN           = -(1 << (TAP_BITS - 1))
 TAP_MAX           = (1 << (TAP_BITS - 1)) - 1
+MAIN_MIN          = 0
+MAIN_MAX          = 127
+POST_MIN          = -64
+POST_MAX          = 63
+CORRELATION_SHIFT = 5
 CODE_MAX          = 7
 SAMPLE_MAX        = 7
-METRIC_BITS       = 21
+METRIC_BITS       = 16
 STATES            = 8
 
 BLOCK             = 64
@@ -92,6 +99,14 @@ def quantize_taps(taps):
     return np.clip(scaled, TAP_MIN, TAP_MAX).astype(np.int64)
 
 
+def saturate_taps(taps_q):
+    """Register taps clipped to the decoder's format, h0 to 0..127, h1..h3 to -64..63."""
+    taps_q = check_taps_q(taps_q)
+    low = np.array([MAIN_MIN] + [POST_MIN] * (TAP_COUNT - 1))
+    high = np.array([MAIN_MAX] + [POST_MAX] * (TAP_COUNT - 1))
+    return np.clip(taps_q, low, high).astype(np.int64)
+
+
 def samples(codes):
     """Flash codes to samples r = 2c - 7."""
     return 2 * check_codes(codes) - CODE_MAX
@@ -125,8 +140,15 @@ def matched_filter(codes, taps_q):
     return sum(taps_q[j] * r[j: j + count] for j in range(TAP_COUNT))
 
 
+def correlation(taps_q):
+    """Autocorrelation of the saturated taps in units of 1/8, rounded half up."""
+    s_q = autocorrelation(saturate_taps(taps_q))
+    half = 1 << (CORRELATION_SHIFT - 1)
+    return (s_q + half) >> CORRELATION_SHIFT
+
+
 def isi_table(s_q):
-    """sum s_q(j) b(k-j) for each state, state = 4 u1 + 2 u2 + u3, b = 2u - 1."""
+    """sum s(j) b(k-j) for each state, state = 4 u1 + 2 u2 + u3, b = 2u - 1."""
     table = np.zeros(STATES, dtype=np.int64)
     for state in range(STATES):
         past = [2 * ((state >> shift) & 1) - 1 for shift in (2, 1, 0)]
@@ -147,15 +169,20 @@ def slicer(codes):
 def metric_bound(taps_q=None):
     """Largest compare difference, and the path-metric width that holds it.
 
-    Without taps the bound is taken over every legal tap set.
+    Without taps the bound is taken over the saturated format, with every tap
+    and autocorrelation term at its largest magnitude at once.
     """
     if taps_q is None:
-        taps_q = np.full(TAP_COUNT, TAP_MIN, dtype=np.int64)
-    taps_q = check_taps_q(taps_q)
-    s_q = autocorrelation(taps_q)
-    matched = (1 << TAP_FRACTION_BITS) * SAMPLE_MAX * int(np.abs(taps_q).sum())
-    step_range = 2 * (matched + int(np.abs(s_q).sum()))
-    bound = (TAP_COUNT - 1) * step_range + 2 * abs(int(s_q[-1]))
+        magnitudes = np.array([MAIN_MAX] + [-POST_MIN] * (TAP_COUNT - 1), dtype=np.int64)
+        s_q = np.array([np.dot(magnitudes[: TAP_COUNT - j], magnitudes[j:])
+                        for j in range(1, TAP_COUNT)], dtype=np.int64)
+        s_c = (s_q + (1 << (CORRELATION_SHIFT - 1))) >> CORRELATION_SHIFT
+    else:
+        magnitudes = np.abs(saturate_taps(taps_q))
+        s_c = np.abs(correlation(taps_q))
+    matched = SAMPLE_MAX * int(magnitudes.sum())
+    step_range = matched + 2 * int(s_c.sum())
+    bound = (TAP_COUNT - 1) * step_range + 2 * int(s_c[-1])
     return bound, bound.bit_length() + 1
 
 # ------------------------------------------------------------------------------
@@ -189,8 +216,8 @@ def _forward(metric, isi, start, stop, width, survivors, stats):
                 branch_low = m - isi[low]
                 branch_high = m - isi[high]
             else:
-                branch_low = isi[low] - m
-                branch_high = isi[high] - m
+                branch_low = isi[low]
+                branch_high = isi[high]
             stats[2] = max(stats[2], abs(branch_low), abs(branch_high))
             candidate_low = _wrap(path[low] + branch_low, width)
             candidate_high = _wrap(path[high] + branch_high, width)
@@ -253,9 +280,9 @@ def _decode_whole(metric, isi, width, stats):
 
 
 def _prepare(codes, taps_q, width):
-    taps_q = check_taps_q(taps_q)
-    metric = (1 << TAP_FRACTION_BITS) * matched_filter(codes, taps_q)
-    isi = isi_table(autocorrelation(taps_q))
+    taps_q = saturate_taps(taps_q)
+    metric = matched_filter(codes, taps_q)
+    isi = isi_table(correlation(taps_q))
     if width is None:
         width = 0
     elif not 2 <= int(width) <= 62:

@@ -19,9 +19,9 @@ BLOCK          = 128    # the RTL's default, chosen from the cell count
 CONTEXT_BEFORE = decoder.PRE_RUN
 CONTEXT_AFTER  = decoder.LOOK_AHEAD + decoder.TAP_COUNT - 1
 PAD_CODE       = 3      # r = -1, the smallest level a code can stand for
-SOURCES        = ("rtl/viterbi_step.sv", "rtl/viterbi_stage.sv", "rtl/viterbi_decoder.sv")
+SOURCES        = ("rtl/viterbi_unit.sv", "rtl/viterbi_decoder.sv")
 WORD_CODES     = 32
-DRAIN_CYCLES   = 320
+DRAIN_CYCLES   = 400
 RESET_CYCLES   = 3
 TIMEOUT_S      = 1800
 

@@ -17,7 +17,7 @@ set report  $::env(SYN_REPORT)
 set dont_use  {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*}
 set adder_map $::env(SYN_ADDER_MAP)
 set lcu_map   $flow/platforms/common/lcu_kogge_stone.v
-set abc_flow  $flow/scripts/abc_speed.script
+set abc_flow  $flow/scripts/abc_[expr {[info exists ::env(SYN_ABC)] ? $::env(SYN_ABC) : "speed"}].script
 set period_ps 2000
 
 set lib_args {}
@@ -28,14 +28,14 @@ foreach cell $dont_use { lappend dont_use_args -dont_use $cell }
 # ------------------------------------------------------------------------------
 # Read and map
 # ------------------------------------------------------------------------------
-set sources {rtl/viterbi_step.sv rtl/viterbi_stage.sv rtl/viterbi_decoder.sv}
-# The decoder and lane_logic are read with the stages as black boxes, since
-# every stage is the same netlist and one stage is mapped on its own.
-set options {}
-if {$top eq "viterbi_decoder"} { set options [list -G BLOCK=$block --blackboxed-module viterbi_stage] }
+set sources {rtl/viterbi_unit.sv rtl/viterbi_decoder.sv}
+# The decoder and lane_logic are read with the units as black boxes, since
+# every unit is the same netlist and one unit is mapped on its own.
+set options [list -G BLOCK=$block]
+if {$top eq "viterbi_decoder"} { lappend options --blackboxed-module viterbi_unit }
 if {$top eq "lane_logic"} {
     set sources [lsort [glob rtl/*.sv]]
-    set options [list --blackboxed-module viterbi_stage]
+    set options [list --blackboxed-module viterbi_unit]
 }
 read_slang -D SYNTHESIS --top $top {*}$options {*}$sources
 hierarchy -check -top $top

@@ -1,0 +1,308 @@
+// ==============================================================================
+// viterbi_unit.sv    one hardened decoder unit, one block at a time
+// ==============================================================================
+
+module viterbi_unit #(
+    parameter int BLOCK = 128
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        start,
+    input  logic        first,
+    input  logic [95:0] word,
+    input  logic [27:0] taps,
+    input  logic [32:0] correlation,
+    output logic        bits_valid,
+    output logic [31:0] bits
+);
+
+    localparam int PRE_RUN    = 16;
+    localparam int LOOK_AHEAD = 25;
+    localparam int STEPS      = PRE_RUN + BLOCK + LOOK_AHEAD;
+    localparam int CODES      = STEPS + 3;
+    localparam int WORDS      = BLOCK / 32;
+    localparam int SPAN       = (CODES + PRE_RUN + 31) / 32;
+    localparam int PERIOD     = WORDS * ((CODES + WORDS - 1) / WORDS);
+    localparam int HELD       = CODES - SPAN + 1;
+    localparam int ROWS       = BLOCK + LOOK_AHEAD + 1;
+    localparam int FORWARD    = 2;
+    localparam int BEST       = FORWARD + STEPS;
+    localparam int HAND_OUT   = LOOK_AHEAD + BLOCK + 1;
+    localparam int PHASE_BITS = $clog2(PERIOD);
+
+    // --------------------------------------------------------------------------
+    // Schedule
+    // --------------------------------------------------------------------------
+
+    // The phase is 0 in the start cycle and runs on modulo PERIOD, so a block's
+    // traceback and hand-out fall in the phases of the next block's period.
+    logic [PHASE_BITS-1:0] phase_held, phase;
+    logic                  running, traced, first_block;
+
+    assign phase = start ? '0 : phase_held;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            phase_held <= '0;
+        else
+            phase_held <= (phase == PHASE_BITS'(PERIOD - 1)) ? '0 : phase + 1'b1;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            running     <= 1'b0;
+            traced      <= 1'b0;
+            first_block <= 1'b0;
+        end else if (!enable) begin
+            running     <= 1'b0;
+            traced      <= 1'b0;
+            first_block <= 1'b0;
+        end else begin
+            if (start) begin
+                running     <= 1'b1;
+                first_block <= first;
+            end else if (phase == PHASE_BITS'(BEST)) begin
+                running <= 1'b0;
+            end
+            if (phase == PHASE_BITS'(BEST))
+                traced <= running;
+            else if (phase == PHASE_BITS'(HAND_OUT + WORDS - 1))
+                traced <= 1'b0;
+        end
+
+    // --------------------------------------------------------------------------
+    // Taps and ISI terms
+    // --------------------------------------------------------------------------
+
+    // Taps and autocorrelation are static while enabled and held here, so the
+    // add-compare-select loop starts from this unit's own registers.
+    logic signed [7:0]  h [4];
+    logic signed [10:0] s [3];
+    logic [7:0][11:0]   isi;
+    logic [15:0]        bias_rising, bias_falling;
+
+    always_ff @(posedge clk) begin
+        h[0] <= $signed({1'b0, taps[6:0]});
+        for (int j = 1; j < 4; j++)
+            h[j] <= 8'($signed(taps[7*j +: 7]));
+        for (int j = 0; j < 3; j++)
+            s[j] <= $signed(correlation[11*j +: 11]);
+        bias_rising  <= -(16'(s[2]) <<< 1);
+        bias_falling <= 16'(s[2]) <<< 1;
+    end
+
+    // isi(p) = s1 b(k-1) + s2 b(k-2) + s3 b(k-3) with b = 2u - 1 from p = 4 u1 + 2 u2 + u3,
+    // and isi(7 - p) = -isi(p)
+    for (genvar p = 4; p < 8; p++) begin : past
+        logic [11:0] sum;
+
+        assign sum = 12'(s[0]) + ((p & 2) != 0 ? 12'(s[1]) : -12'(s[1]))
+                   + ((p & 1) != 0 ? 12'(s[2]) : -12'(s[2]));
+
+        always_ff @(posedge clk) begin
+            isi[p]     <= sum;
+            isi[7 - p] <= -sum;
+        end
+    end
+
+    // --------------------------------------------------------------------------
+    // Code capture
+    // --------------------------------------------------------------------------
+
+    // Code i of the block (symbol B n - 16 + i) lies in word (i + 16) / 32 of
+    // the broadcast, which shows word c of the block in phase c. The register
+    // shifts one code a cycle, so code i is loaded into place i - c and reaches
+    // place 0 in phase i + 1, when trellis step i reads places 0 to 3. A place
+    // at a word boundary is loaded twice, by words c and c + 1.
+    function automatic int loader(int place, int which);
+        int found;
+        found = 0;
+        for (int c = 0; c < SPAN; c++) begin
+            int i;
+            i = place + c;
+            if (i < CODES && (i + PRE_RUN) / 32 == c) begin
+                if (found == which) return c;
+                found++;
+            end
+        end
+        return -1;
+    endfunction
+
+    logic [HELD-1:0][2:0] codes, loaded;
+    logic [SPAN-1:0]      load;
+
+    for (genvar c = 0; c < SPAN; c++) begin : word_phase
+        if (c == 0) begin : at_start
+            assign load[c] = start;
+        end else begin : later
+            assign load[c] = !start && phase_held == PHASE_BITS'(c);
+        end
+    end
+
+    for (genvar place = 0; place < HELD; place++) begin : place_
+        localparam int EARLY = loader(place, 0);
+        localparam int LATE  = loader(place, 1);
+
+        logic [2:0] shifted;
+
+        if (place + 1 < HELD) begin : inner
+            assign shifted = codes[place + 1];
+        end else begin : last
+            assign shifted = '0;
+        end
+
+        if (LATE >= 0) begin : twice
+            assign loaded[place] = load[LATE]  ? word[3 * ((place + LATE + PRE_RUN) % 32) +: 3]
+                                 : load[EARLY] ? word[3 * ((place + EARLY + PRE_RUN) % 32) +: 3]
+                                 : shifted;
+        end else if (EARLY >= 0) begin : once
+            assign loaded[place] = load[EARLY] ? word[3 * ((place + EARLY + PRE_RUN) % 32) +: 3]
+                                 : shifted;
+        end else begin : never
+            assign loaded[place] = shifted;
+        end
+    end
+
+    always_ff @(posedge clk)
+        codes <= loaded;
+
+    // --------------------------------------------------------------------------
+    // Matched filter
+    // --------------------------------------------------------------------------
+
+    // rising[p] = z - isi(p) is the branch of b = +1 from state p, and isi(p)
+    // alone that of b = -1, both in units of 1/8 r^2 (z in 1/16 r h units).
+    logic signed [12:0]     z;
+    logic [7:0][12:0]       rising;
+
+    always_comb begin
+        z = '0;
+        for (int j = 0; j < 4; j++)
+            z = z + 13'(h[j] * $signed({1'b0, codes[j], 1'b1} - 5'sd8));
+    end
+
+    for (genvar p = 0; p < 8; p++) begin : branch
+        always_ff @(posedge clk)
+            rising[p] <= z - 13'($signed(isi[p]));
+    end
+
+    // --------------------------------------------------------------------------
+    // Add, compare, select
+    // --------------------------------------------------------------------------
+
+    // States q and 4 + q share the predecessors 2q (b(k-3) = -1) and 2q + 1.
+    // The high predecessor wins when its candidate is strictly ahead, which the
+    // sign of high - low - 1 + bias gives exactly while differences stay below
+    // 2^15 (metric_bound of the Python decoder).
+    logic [7:0][15:0] metrics, entering, stepped;
+    logic [7:0]       row;
+    logic             equal_start;
+
+    assign equal_start = (phase == PHASE_BITS'(FORWARD))
+                      || (first_block && phase == PHASE_BITS'(FORWARD + PRE_RUN));
+    assign entering    = equal_start ? '0 : metrics;
+
+    for (genvar q = 0; q < 4; q++) begin : butterfly
+        logic [15:0] high, low, ahead, gap_rising, gap_falling;
+        logic        take_rising, take_falling;
+
+        assign high         = entering[2*q+1];
+        assign low          = entering[2*q];
+        assign ahead        = high + ~low;
+        assign gap_rising   = ahead + bias_rising;
+        assign gap_falling  = ahead + bias_falling;
+        assign take_rising  = ~gap_rising[15];
+        assign take_falling = ~gap_falling[15];
+
+        assign stepped[4+q] = (take_rising ? high : low)
+                            + 16'($signed(take_rising ? rising[2*q+1] : rising[2*q]));
+        assign stepped[q]   = (take_falling ? high : low)
+                            + 16'($signed(take_falling ? isi[2*q+1] : isi[2*q]));
+        assign row[4+q]     = take_rising;
+        assign row[q]       = take_falling;
+    end
+
+    always_ff @(posedge clk)
+        metrics <= stepped;
+
+    // --------------------------------------------------------------------------
+    // Survivors
+    // --------------------------------------------------------------------------
+
+    // The rows run through a shift register whose direction turns at every
+    // block's end: a block's rows enter at one end while the previous block's
+    // leave at the other, newest first, for its traceback.
+    logic [ROWS-1:0][7:0] rows;
+    logic                 leftward;
+    logic [7:0]           leaving;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                           leftward <= 1'b0;
+        else if (phase == PHASE_BITS'(BEST))  leftward <= ~leftward;
+
+    always_ff @(posedge clk)
+        if (leftward) rows <= {row, rows[ROWS-1:1]};
+        else          rows <= {rows[ROWS-2:0], row};
+
+    assign leaving = leftward ? rows[0] : rows[ROWS-1];
+
+    // --------------------------------------------------------------------------
+    // Best final state and traceback
+    // --------------------------------------------------------------------------
+
+    // The higher state wins a match only when strictly ahead, so the tree
+    // picks the lowest index among equal final metrics.
+    logic [2:0]  leader [15];
+    logic [15:0] lead   [15];
+    logic [2:0]  state;
+
+    for (genvar s_ = 0; s_ < 8; s_++) begin : entry
+        assign leader[s_] = 3'(s_);
+        assign lead[s_]   = metrics[s_];
+    end
+
+    for (genvar n = 0; n < 7; n++) begin : match
+        logic [15:0] gap;
+
+        assign gap         = lead[2*n+1] + ~lead[2*n];
+        assign leader[8+n] = ~gap[15] ? leader[2*n+1] : leader[2*n];
+        assign lead[8+n]   = ~gap[15] ? lead[2*n+1] : lead[2*n];
+    end
+
+    always_ff @(posedge clk)
+        if (phase == PHASE_BITS'(BEST))
+            state <= leader[14];
+        else if (phase != '0)
+            state <= {state[1:0], leaving[state]};
+
+    // --------------------------------------------------------------------------
+    // Decisions and hand-out
+    // --------------------------------------------------------------------------
+
+    // Decisions leave the traceback newest first and shift on every cycle, so
+    // in hand-out cycle w symbol j of the block sits at place j + w.
+    logic [BLOCK+WORDS-2:0]   decided;
+    logic                     handing;
+    logic [WORDS-1:0][31:0]   words;
+
+    assign handing = traced && phase >= PHASE_BITS'(HAND_OUT)
+                  && phase < PHASE_BITS'(HAND_OUT + WORDS);
+
+    for (genvar w = 0; w < WORDS; w++) begin : hand_out
+        assign words[w] = decided[32*w + w +: 32];
+    end
+
+    always_ff @(posedge clk)
+        decided <= {decided[BLOCK+WORDS-3:0], state[2]};
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            bits_valid <= 1'b0;
+            bits       <= '0;
+        end else begin
+            bits_valid <= handing;
+            bits       <= handing ? words[(WORDS > 1) ? $clog2(WORDS)'(phase - PHASE_BITS'(HAND_OUT)) : 0]
+                                  : '0;
+        end
+
+endmodule
