@@ -135,8 +135,8 @@ margins: $(SETUP)
 # ------------------------------------------------------------------------------
 # Logic size
 # ------------------------------------------------------------------------------
-# Yosys with the asap7 flow's mapping, one decoder stage and the whole decoder
-# at both block lengths
+# Yosys with the asap7 flow's mapping: one decoder unit, and the decoder and
+# lane_logic around black-box units
 cells:
 	syn/cells.sh
 

@@ -87,9 +87,25 @@ def test_terms_known_answer():
     assert decoder.flash_codes([-9.0, -6.0, -5.9, 0.0, 0.1, 6.1]).tolist() == [0, 0, 1, 3, 4, 7]
 
 
+def test_saturated_format():
+    assert decoder.saturate_taps([-5, 100, -100, 3]).tolist() == [0, 63, -64, 3]
+    assert decoder.saturate_taps([127, -64, 63, -128]).tolist() == [127, -64, 63, -64]
+    # 48 * 32 + 32 * 16 + 16 * 16 = 2304 is 72 in units of 1/8; 1280 is 40 and 768 is 24
+    assert decoder.correlation([48, 32, 16, 16]).tolist() == [72, 40, 24]
+    # rounding half up on either sign: 16 -> 1, 15 -> 0, -16 -> 0, -17 -> -1
+    assert decoder.correlation([16, 1, 0, 0]).tolist() == [1, 0, 0]
+    assert decoder.correlation([15, 1, 0, 0]).tolist() == [0, 0, 0]
+    assert decoder.correlation([16, -1, 0, 0]).tolist() == [0, 0, 0]
+    assert decoder.correlation([17, -1, 0, 0]).tolist() == [-1, 0, 0]
+
+
 def test_width_bound():
-    assert decoder.metric_bound() == (966656, decoder.METRIC_BITS)
-    assert decoder.METRIC_BITS == 21
+    # 3 * (7 * 319 + 2 * (510 + 382 + 254)) + 2 * 254
+    assert decoder.metric_bound() == (14083, 15)
+    assert decoder.METRIC_BITS == 16
+    assert decoder.metric_bound()[0] < 2 ** (decoder.METRIC_BITS - 1)
+    # 3 * (7 * 111 + 2 * (43 + 6 + 0)) + 0 for the taps of the logic bench
+    assert decoder.metric_bound([94, 15, -2, 0]) == (2625, 13)
 
 
 @pytest.mark.parametrize("codes", [[0, 8], [-1, 3], [1.0, np.nan], [1.5, 2.0], []])
@@ -112,28 +128,35 @@ def test_matches_exhaustive_search():
     count = 9
     sequences = np.array(list(itertools.product((-1, 1), repeat=count + 3)))
     rng = np.random.default_rng(11)
-    for _ in range(12):
+    checked = 0
+    for _ in range(16):
         codes = rng.integers(0, 8, count)
-        taps_q = rng.integers(-60, 61, 4)
+        taps_q = np.concatenate([rng.integers(0, 128, 1), rng.integers(-60, 61, 3)])
         z = decoder.matched_filter(codes, taps_q) / 16
-        s = decoder.autocorrelation(taps_q) / 256
+        s = decoder.correlation(taps_q) / 8
 
         total = np.zeros(len(sequences))
         for k in range(count):
             past = sequences[:, k + 2::-1][:, :3].T
             total += decoder.branch_metric(z[k], sequences[:, k + 3], past, s)
         expected = (sequences[np.argmax(total), 3:] > 0).astype(np.uint8)
-        assert np.sort(total)[-2] < total.max()
+        if np.sort(total)[-2] == total.max():
+            continue    # a tie, which the float search does not order
         assert np.array_equal(decoder.decode_whole(codes, taps_q), expected)
         assert np.array_equal(decoder.decode(codes, taps_q), expected)
+        checked += 1
+    assert checked >= 12
 
 
 def reference_decode(codes, taps_q, block):
-    """Plain block-parallel Viterbi over unbounded integers, written apart."""
+    """Plain block-parallel Viterbi over unbounded integers, written apart.
+
+    Metrics are twice the decoder's, less z on every branch: b z - 2 b isi.
+    """
     count = len(codes)
     r = [2 * int(code) - 7 for code in codes] + [0, 0, 0]
-    h = [int(tap) for tap in taps_q]
-    s = [sum(h[i] * h[i + j] for i in range(4 - j)) for j in (1, 2, 3)]
+    h = [min(max(int(tap), low), high) for tap, low, high in zip(taps_q, (0, -64, -64, -64), (127, 63, 63, 63))]
+    s = [(sum(h[i] * h[i + j] for i in range(4 - j)) + 16) >> 5 for j in (1, 2, 3)]
     z = [sum(h[j] * r[k + j] for j in range(4)) for k in range(count)]
     states = list(itertools.product((-1, 1), repeat=3))
 
@@ -149,8 +172,8 @@ def reference_decode(codes, taps_q, block):
             for b, b1, b2 in states:
                 candidates = []
                 for b3 in (-1, 1):
-                    value = (metric[(b1, b2, b3)] + b * 16 * z[k]
-                             - b * (s[0] * b1 + s[1] * b2 + s[2] * b3))
+                    value = (metric[(b1, b2, b3)] + b * z[k]
+                             - 2 * b * (s[0] * b1 + s[1] * b2 + s[2] * b3))
                     candidates.append((value, (b1, b2, b3)))
                 lower, upper = candidates
                 value, previous = upper if upper[0] > lower[0] else lower
@@ -247,7 +270,7 @@ def test_modulo_metrics_equal_unbounded():
     bits = random_bits(50000, seed=8)
     codes = link_codes(bits, 10.0, seed=4)
 
-    # whole trellis wraps the 21-bit metrics many times
+    # whole trellis wraps the 16-bit metrics many times
     ranges = decoder.metric_ranges(codes, taps_q, block=None)
     assert ranges["path"] > 20 * 2 ** decoder.METRIC_BITS
     assert np.array_equal(decoder.decode_whole(codes, taps_q),
