@@ -1,0 +1,267 @@
+# ==============================================================================
+# flow_reports.py    readers of OpenROAD reports on the final layout
+# ==============================================================================
+
+import dataclasses
+import math
+import re
+
+TIME_PREFIX_NS = {"f": 1e-6, "p": 1e-3, "n": 1.0, "u": 1e3, "m": 1e6, "": 1e9}
+UNIT_LINE      = re.compile(r"^\s*time\s+1(?:\.0*)?([fpnum]?)s\s*$", re.MULTILINE)
+NUMBER         = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+POINT          = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s+([\^v])\s+(\S+)(?:\s+\((.*)\))?\s*$")
+ARRIVAL        = re.compile(rf"^\s*({NUMBER})\s+data arrival time\s*$")
+SLACK          = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)\s*$")
+WORST_SLACK    = re.compile(rf"^worst slack (max|min) ({NUMBER})\s*$", re.MULTILINE)
+PATH_TYPE      = re.compile(r"^Path Type: (max|min)\s*$", re.MULTILINE)
+CLOCK_ROW      = re.compile(rf"^(\S+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})(\s+\(generated\))?\s*$")
+POWER_TOTAL    = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+", re.MULTILINE)
+WORST_SLACK_TOLERANCE = 0.01  # report units, well above the rounding of -digits 4
+
+
+class ReportError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class TimingPath:
+    startpoint: str
+    endpoint: str
+    kind: str
+    points: list        # (pin, time) of every point of the data path, in report units
+    arrival: float
+    slack: float
+
+
+@dataclasses.dataclass
+class Macro:
+    name: str
+    lef: str
+    slow_lib: str
+    fast_lib: str
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{what} is not finite: {text!r}")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Units
+# ------------------------------------------------------------------------------
+
+def time_unit_ns(text):
+    """ns per time unit of a report that begins with report_units."""
+    units = UNIT_LINE.findall(text)
+    if len(units) != 1:
+        raise ReportError("the report holds no time unit" if not units else
+                          "the report holds more than one time unit")
+    return TIME_PREFIX_NS[units[0]]
+
+
+# ------------------------------------------------------------------------------
+# Detailed-routing check
+# ------------------------------------------------------------------------------
+
+def route_violations(text):
+    """Violations in a report of drt::check_drc; an empty report is a clean layout."""
+    count = 0
+    open_violation = False
+    for number_, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if stripped.startswith("violation type:"):
+            if open_violation:
+                raise ReportError(f"line {number_}: violation without a bounding box")
+            if not stripped.removeprefix("violation type:").strip():
+                raise ReportError(f"line {number_}: violation without a type")
+            open_violation = True
+            count += 1
+        elif stripped.startswith(("srcs:", "comment:")) and open_violation:
+            continue
+        elif re.match(rf"bbox = \(\s*{NUMBER},\s*{NUMBER}\s*\) - \(\s*{NUMBER},\s*{NUMBER}\s*\) "
+                      r"on Layer \S+$", stripped) and open_violation:
+            open_violation = False
+        else:
+            raise ReportError(f"line {number_} of the route check is not understood: {stripped[:80]!r}")
+    if open_violation:
+        raise ReportError("the last violation has no bounding box")
+    return count
+
+
+# ------------------------------------------------------------------------------
+# Paths
+# ------------------------------------------------------------------------------
+
+def split_paths(text):
+    """Blocks of report_checks -format full text, one a path."""
+    if "No paths found." in text:
+        raise ReportError("the timer found no paths")
+    blocks = re.split(r"^(?=Startpoint: )", text, flags=re.MULTILINE)
+    return [block for block in blocks if block.startswith("Startpoint: ")]
+
+
+def parse_path(block):
+    header = re.match(r"Startpoint: (\S+)", block)
+    endpoint = re.search(r"^Endpoint: (\S+)", block, re.MULTILINE)
+    kind = PATH_TYPE.search(block)
+    if endpoint is None or kind is None:
+        raise ReportError(f"path from {header.group(1)} has no endpoint or path type")
+    startpoint = header.group(1)
+
+    points = []
+    arrival = slack = None
+    for line in block.splitlines():
+        if arrival is None:
+            point = POINT.match(line)
+            if point:
+                points.append((point.group(4), number(point.group(2), "a point's time")))
+                continue
+            found = ARRIVAL.match(line)
+            if found:
+                arrival = number(found.group(1), "the data arrival time")
+        else:
+            found = SLACK.match(line)
+            if found:
+                slack = number(found.group(1), "the slack")
+                break
+    if arrival is None or slack is None:
+        raise ReportError(f"path from {startpoint} has no arrival time or slack")
+
+    for index, (pin, _) in enumerate(points):
+        if pin == startpoint or pin.startswith(startpoint + "/"):
+            break
+    else:
+        raise ReportError(f"path from {startpoint} does not pass its startpoint")
+    return TimingPath(startpoint, endpoint.group(1), kind.group(1), points[index:], arrival, slack)
+
+
+def timing_paths(text, kind):
+    """Every path of a report_checks report; kind is max (setup) or min (hold)."""
+    paths = [parse_path(block) for block in split_paths(text)]
+    if not paths:
+        raise ReportError("the report holds no path")
+    wrong = [path.startpoint for path in paths if path.kind != kind]
+    if wrong:
+        raise ReportError(f"path from {wrong[0]} is not a {kind} path")
+    return paths
+
+
+def worst_slack_ns(text, kind):
+    """Worst slack over the paths of the report, checked against report_worst_slack."""
+    scale = time_unit_ns(text)
+    worst = min(path.slack for path in timing_paths(text, kind))
+    totals = [(found_kind, value) for found_kind, value in WORST_SLACK.findall(text)]
+    if len(totals) != 1 or totals[0][0] != kind:
+        raise ReportError(f"the report needs exactly one 'worst slack {kind}' line")
+    timer = number(totals[0][1], "the worst slack")
+    if abs(timer - worst) > WORST_SLACK_TOLERANCE:
+        raise ReportError(f"the worst path slack {worst} differs from the timer's {timer}")
+    return worst * scale
+
+
+def data_path_delay(path):
+    """Delay from the startpoint to the data arrival, in report units."""
+    return path.arrival - path.points[0][1]
+
+
+def derate_percent(derated_text, plain_text, kind):
+    """Derate of one path, from its delay with the SDC's derate and without any.
+
+    kind max reads the late derate (percent above 1), min the early one (percent below 1).
+    """
+    paths = []
+    for text in (derated_text, plain_text):
+        found = timing_paths(text, kind)
+        if len(found) != 1:
+            raise ReportError(f"a derate report holds {len(found)} paths, not one")
+        paths.append((found[0], data_path_delay(found[0]) * time_unit_ns(text)))
+    (derated_path, derated), (plain_path, plain) = paths
+    if [pin for pin, _ in derated_path.points] != [pin for pin, _ in plain_path.points]:
+        raise ReportError("the derated and plain reports follow different paths")
+    if plain <= 0 or derated <= 0:
+        raise ReportError(f"the path from {plain_path.startpoint} has no delay to derate")
+    ratio = derated / plain
+    return 100 * (ratio - 1) if kind == "max" else 100 * (1 - ratio)
+
+
+# ------------------------------------------------------------------------------
+# Clocks
+# ------------------------------------------------------------------------------
+
+def clock_periods_ns(text):
+    """Period of every clock of report_clock_properties."""
+    scale = time_unit_ns(text)
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines)
+                     if re.match(r"^Clock\s+Period\s+Waveform", line))
+    except StopIteration:
+        raise ReportError("the report holds no clock table") from None
+    periods = {}
+    for line in lines[start + 2:]:
+        if not line.strip():
+            break
+        row = CLOCK_ROW.match(line)
+        if row is None:
+            raise ReportError(f"clock row is not understood: {line.strip()[:80]!r}")
+        if row.group(1) in periods:
+            raise ReportError(f"clock {row.group(1)} appears twice")
+        period = number(row.group(2), f"the period of {row.group(1)}")
+        if period <= 0:
+            raise ReportError(f"clock {row.group(1)} has no period")
+        periods[row.group(1)] = period * scale
+    if not periods:
+        raise ReportError("the clock table is empty")
+    return periods
+
+
+def clock_period_ns(text, name):
+    periods = clock_periods_ns(text)
+    if name not in periods:
+        raise ReportError(f"clock {name} is not defined (clocks: {', '.join(sorted(periods))})")
+    return periods[name]
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+def total_power_mw(text):
+    """Total of report_power, which the timer gives in watts."""
+    if not re.search(r"^\s+Power\s+Power\s+Power\s+Power \(Watts\)\s*$", text, re.MULTILINE):
+        raise ReportError("the power report has no header in watts")
+    totals = POWER_TOTAL.findall(text)
+    if len(totals) != 1:
+        raise ReportError("the power report needs exactly one total row")
+    parts = [number(value, "a power") for value in totals[0]]
+    if parts[3] <= 0 or any(part < 0 for part in parts):
+        raise ReportError(f"the power total {parts[3]} W is not positive")
+    if abs(sum(parts[:3]) - parts[3]) > 0.01 * parts[3]:
+        raise ReportError("internal, switching and leakage power do not add up to the total")
+    return parts[3] * 1e3
+
+
+# ------------------------------------------------------------------------------
+# Hardened macros
+# ------------------------------------------------------------------------------
+
+def macro_views(text):
+    """Rows of macros.txt: NAME LEF SLOW_LIB FAST_LIB, paths relative to the project's root."""
+    macros = []
+    for number_, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 4:
+            raise ReportError(f"macros line {number_} has {len(fields)} fields, not 4")
+        if any(macro.name == fields[0] for macro in macros):
+            raise ReportError(f"macro {fields[0]} is listed twice")
+        macros.append(Macro(*fields))
+    return macros
