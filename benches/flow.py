@@ -164,6 +164,7 @@ sta::redirect_file_end
 # derate
 # OpenSTA gives the derate back through no command, so the worst path of each
 # kind is reported with it and again once unset_timing_derate has removed it.
+# Six digits keep the rounding of a short hold path well below 0.001 %.
 foreach {{kind name}} {{max late min early}} {{
     set worst [lindex [find_timing_paths -path_delay $kind -sort_by_slack] 0]
     if {{$worst eq ""}} {{
@@ -177,7 +178,8 @@ foreach state {{derated plain}} {{
         lassign $ends($name) from to
         sta::redirect_file_begin {folder}/${{name}}_$state.rpt
         report_units
-        report_checks -path_delay $kind -from $from -to $to -format full -digits 4 -no_line_splits
+        report_checks -path_delay $kind -from $from -to $to -format full -digits 6 \
+            -no_line_splits
         sta::redirect_file_end
     }}
 }}

@@ -174,12 +174,12 @@ def test_slack_missing_or_garbled():
 
 def test_late_derate():
     value = flow_reports.derate_percent(case("late_derated"), case("late_plain"), "max")
-    assert value == pytest.approx(5.0, abs=0.01)
+    assert value == pytest.approx(5.0, abs=1e-3)
 
 
 def test_early_derate():
     value = flow_reports.derate_percent(case("early_derated"), case("early_plain"), "min")
-    assert value == pytest.approx(5.0, abs=0.01)
+    assert value == pytest.approx(5.0, abs=1e-3)
 
 
 def test_derate_sign():
@@ -189,7 +189,7 @@ def test_derate_sign():
 
 def test_data_path_delay():
     path = flow_reports.timing_paths(case("late_derated"), "max")[0]
-    assert flow_reports.data_path_delay(path) == pytest.approx(1080.0576 - 80.8398, abs=1e-4)
+    assert flow_reports.data_path_delay(path) == pytest.approx(1080.057617 - 80.839760, abs=1e-6)
     hold = flow_reports.timing_paths(case("early_derated"), "min")[0]
     assert hold.points[0][0] == "req_msg[13]"
 
