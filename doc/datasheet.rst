@@ -93,9 +93,12 @@ The logic top is ``lane_logic`` in ``rtl/``. It takes the 16-code word at 1 GHz,
 32-code words at 500 MHz (``clk_logic``, clk1 divided by 2), trains the front end and the
 decoder, and decodes. The decoder reads r = 2c - 7 from each code, forms the matched filter
 z(k) = sum h(j) r(k+j) over four taps and maximises b*z - b*sum s(j) b(k-j) with the
-autocorrelation taps s(j), in 21-bit modulo metrics. Each block of B = 128 decisions starts 16
-symbols early with equal metrics and runs 25 symbols past its end before its traceback. The RTL
-decoder matches ``model/decoder.py`` bit for bit. Its ports are given in the following table.
+autocorrelation taps s(j), in 16-bit modulo metrics. It saturates h0 to 0..127 and h1 to h3 to
+-64..63 (units of r/16) and rounds s(j) to units of 1/8, which bounds every compare below
+2^15. Each block of B = 128 decisions starts 16 symbols early with equal metrics and runs 25
+symbols past its end before its traceback. The blocks are dealt in turn to 43 copies of
+``viterbi_unit``, each running one trellis step a cycle and tracing back during its next block.
+The RTL decoder matches ``model/decoder.py`` bit for bit. Its ports are given in the following table.
 Every output except ``clk_logic`` is clocked by ``clk_logic``.
 
 .. list-table::
@@ -290,26 +293,21 @@ The APB registers are listed in the following table, with reset values in parent
      - rw
      - slice s at [6s+5:6s]; written and read as CTLE_TRIM
 
-The size of the logic from Yosys (``make cells``, worst-case asap7 Liberty, the flow's adder
-mapping, 251 s on this machine at commit df47486) is given in the following table. B = 128 gives
-fewer cells than B = 64 (299,567 against 334,955 with plain adders, 271,830 against 300,120 with
-the flow's), so it is the default. The decoder is counted as one stage times the number of
-stages plus the logic around the stages, because a flat synthesis of the whole decoder did not
-finish its first ABC pass in 15 minutes.
+The size of the logic from Yosys (``make cells`` at commit 6a9f70c, worst-case asap7 Liberty, the
+flow's adder mapping, 112 CPU-s) is given in the following table. The unit is mapped once and
+lane_logic is read with its units as black boxes.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Cells
-   * - One decoder stage (one trellis step, eight ACS units)
-     - 4,956
-   * - Decoder at B = 128 (43 stages and the logic around them)
-     - 271,830
-   * - lane_logic around the stages (67,379) less the decoder's own
-     - 8,657
+   * - One decoder unit (2,309 flip-flops, 195 pins)
+     - 11,561 (plan: 8,000)
+   * - lane_logic beside its 43 units
+     - 15,199 (plan: 40,000)
    * - lane_logic
-     - 280,487 (plan: 35,000)
+     - 512,322
 
 5. Model, training and offsets
 ------------------------------

@@ -304,6 +304,47 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    error belongs to its older typed pulse (commit f6d910c) and its own training, which were not
    examined further.
 
+4.5 Decoder as whole-block units
+   The pipeline of 4.2 could not be hardened as one repeated macro, so the decoder is now 43
+   copies of ``viterbi_unit``, each decoding one block of B = 128 at one trellis step a cycle
+   (169 steps in a period of 172 cycles), dealt a block in turn every 4 cycles. A unit loads
+   its 172 codes from the broadcast word into a shift register that brings code k to place 0
+   at step k, keeps its survivor rows in a shift register whose direction turns at every
+   block's end, so that one block's rows enter at one end while the previous block's leave
+   newest first at the other, traces back one step a cycle during the next block's forward
+   pass, and hands out its 128 decisions 32 a cycle. Its ports are the word, seven-bit taps,
+   the rounded autocorrelation, start, first and the 32 decided bits, 195 pins.
+
+   The metrics are 16 bits. The decoder saturates h0 to 0..127 and h1 to h3 to -64..63 in
+   units of r/16, rounds the autocorrelation to units of 1/8 and carries each branch as
+   (1 + b) z - b isi, so every candidate compare differs by at most 14,083 against 2^15, and
+   the model's decoder uses the same format, widths, wrap and tie rules. The RTL matched the
+   Python decoder on 2,944 random codes with four tap sets, two of them beyond the format, and
+   the decoder bench gave 0 mismatches in 200,192 model symbols (190 CPU-s, commit 3016722).
+   Narrower metrics did not cost range at tt. The model bench gave a phase range of 0.625 UI at
+   the new format (``signoff sim signoff/lane.toml model --corner tt`` on commit 3016722) and
+   0.625 UI at the old 21-bit format (CI run of 5c61bd3), and 0.8125 UI at both with the taps
+   retrained at every phase. The other corners at the new format are given by CI.
+
+4.6 Decoder unit above its budget
+   ``make cells`` gives 11,561 cells for a unit (2,309 flip-flops), 15,199 in lane_logic
+   beside its 43 units and 512,322 in all, against the plan's 8,000 a unit and 40,000 in the
+   top. The first unit came to 12,293. Handing out from a free-running decision register
+   instead of a held one, and ABC's area script, gave 12,021 and 11,953. Computing four ISI
+   terms and negating them, and sharing one metric difference between the two compares of a
+   butterfly, gave 11,561, the unit kept. The floor is set by storage. The asap7 library has no
+   multiplexer, so ABC maps each 2:1 selection onto two cells, and the 1,232 survivor bits
+   with their direction select take about 3,700 cells and the 501 code bits with their loads
+   about 1,500 before any arithmetic. A unit holds a whole block's codes and survivors, which
+   is also why the decoder now has more cells than the pipeline of 4.2. The unit budget is
+   listed as open.
+
+4.7 Icarus time of the code register
+   The first code register chose each place's load with a function called inside an
+   ``always_ff`` loop, and Icarus spent about 40 ms a cycle on it, 130 CPU-s for 3,000 codes.
+   Each place's loading words are now found by a constant function at elaboration, which
+   brought the same run to 20 CPU-s.
+
 5. Crossed corners
 ------------------
 
