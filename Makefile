@@ -11,7 +11,7 @@ export NUMBA_CACHE_DIR := $(CURDIR)/build/numba
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: ci setup test signoff pending lane bench figures cells crossings clean
+.PHONY: ci setup test signoff pending lane bench figures layout cells crossings clean
 
 # ------------------------------------------------------------------------------
 # Python packages, pinned in one list
@@ -91,6 +91,11 @@ figures: $(SETUP)
 # make bathtub MODEL_RUNS="build/signoff/lane/spec/model/*" RUN="CI run of <commit>"
 bathtub: $(SETUP)
 	$(PYTHON) doc/figures/plot_bathtub.py --run "$(RUN)" $(wildcard $(MODEL_RUNS))
+
+# Routed logic from the final database of make flow
+# make layout RUN="make flow run of <commit>"
+layout: $(SETUP)
+	$(PYTHON) doc/figures/plot_layout.py --run "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI

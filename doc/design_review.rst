@@ -208,8 +208,8 @@ parts still to be built against the budgets. The table gives each finding with i
 
 The landing with the lane error-free at three corners was read as netlists, RTL and bench code,
 and its figures were checked against a fresh CI run and against checks made outside the
-project. The table gives each finding with its cover. Rows U1, U5 and U6 belong to the hardened
-decoder unit and the logic's flow, which are not built yet and stand in ``signoff/pending``.
+project. The table gives each finding with its cover. Rows U1 and U5 belong to the logic's flow,
+which does not yet run in CI, and their open parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,8 @@ decoder unit and the logic's flow, which are not built yet and stand in ``signof
      - high
      - One repeated decoder unit of at most 8,000 cells is hardened as a macro and its 43
        copies are placed by the same flow script; at most 40,000 cells in the top.
-     - *pending*: the hardened decoder unit, ``make cells`` for unit, top and total, and the
+     - ``make cells`` at commit 6a9f70c: 11,561 cells a unit against 8,000, 15,199 in the top
+       and 512,322 in all (design notes, section 4.6). *pending*: the unit's budget and the
        flow in CI (``signoff/pending``: ``logic_size_budget``, ``flow``).
    * - U2
      - CI took 83 minutes and 416 CPU-minutes on 8 cores, about 300 of them in threshold
@@ -275,8 +276,10 @@ decoder unit and the logic's flow, which are not built yet and stand in ``signof
      - high
      - Whole-block units with their own codes, survivors and traceback, about 200 pins, metrics
        of at most 16 bits from a bound over a saturated tap format.
-     - *pending*: the decoder bench against Python at the new format and the model's phase
-       range at both formats (``signoff/pending``: ``logic_size_budget``, ``flow``).
+     - ``decoder`` bench at the new format, 0 mismatches in 200,192 model symbols
+       (``signoff sim`` on commit 3016722 and in CI); the model bench's phase range at tt,
+       0.625 UI at the new format (commit 3016722) and at the old (CI run of 5c61bd3), design
+       notes, section 4.5. The unit misses its cell budget (``logic_size_budget``).
    * - U7
      - The README said that CI meets 45 minutes and 200 CPU-minutes; it met neither.
      - low

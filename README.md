@@ -63,7 +63,7 @@ model characterised at that seed.
 | Lane bench CPU time, whole bench | 2201 / 2053 / 2406 CPU-s | plan: 1,320 CPU-s | ngspice and Icarus | `lane` bench, CI run of 5c61bd3 |
 | Model bench CPU time | 1043 / 1001 / 1186 CPU-s | plan: 360 CPU-s | ngspice, Icarus and the estimate | `model` bench, CI run of 5c61bd3 |
 | Offset bench CPU time, five seeds | 3406 / 3590 / 4085 CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench, CI run of 5c61bd3 |
-| Logic size, lane_logic | 280,487 cells | plan: 40,000 beside the decoder units | Yosys, worst-case asap7 Liberty | `make cells` at commit df47486, not in CI |
+| Logic size: decoder unit, lane_logic beside its 43 units, total | 11,561 / 15,199 / 512,322 cells | plan: 8,000 a unit, 40,000 beside the units | Yosys, worst-case asap7 Liberty, the flow's adder mapping | `make cells` at commit 6a9f70c, not in CI |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
 whole `signoff run`. The eye rows compare the plain eye, every bit's ISI left in, and the
@@ -127,14 +127,15 @@ phase after the same training and writes the same file.
 `signoff run signoff/lane.toml` whole, then prints `signoff/pending` and the wall time and
 CPU-minutes of each stage.
 
-Four targets run outside CI. `make cells` synthesises one decoder stage, the decoder at B = 64
-and 128, and lane_logic with Yosys and prints their cell counts. `make crossings` runs the short
+Four targets run outside CI. `make cells` synthesises one decoder unit, and the decoder and
+lane_logic around black-box units, with Yosys and prints the unit, the top and the total. `make crossings` runs the short
 benches at crossed corners (slow transistors cold, fast transistors hot at low supply, passives
 against transistors). `make margins` runs every corner bench at wire = 1 and 2 at the three
 corners, each run in its own folder under `build/margins/runs` with at most 8 ngspice processes
 at once, and writes `doc/margins.rst`, its CSV and `doc/figures/margin_scan.png`. It prints its
 estimate of the time when it starts. `make bathtub MODEL_RUNS=... RUN=...` draws
-`doc/figures/bathtub.png` from model bench run folders.
+`doc/figures/bathtub.png` from model bench run folders, and `make layout RUN=...` will draw
+`doc/figures/layout.png` from the flow's final database once a flow script makes it.
 
 The plots in `doc/figures/` are drawn by the scripts beside them from run folders: the channel
 loss (`plot_channel.py`), the plain eyes at tt (`plot_eyes.py`, a lane run's `eyes.npz`), the
@@ -144,10 +145,18 @@ bathtub (`plot_bathtub.py`, the model runs' `bathtub.csv`), the training trace
 
 ## 4. Open items
 
-The logic's OpenROAD flow and its eight rows, the layout fault and the BER-against-SNR
-comparison are not built. At doubled wire loads every row holds at tt and ff_cold, but at
+The decoder is built as 43 copies of one whole-block unit with 16-bit metrics (design notes,
+sections 4.5 to 4.7), and the `flow` bench (`benches/flow.py`) reads a final database back in
+OpenROAD: it counts routing violations again with the detailed router's check, times the
+layout at the slow and at the fast corner one corner at a time with the project's SDC and
+parasitics from the kit's extraction rules, measures the derate from the timer and prints the
+logic's power at the slow corner. The stock flow script that makes that database is not
+finished. The decoder unit alone took 26 minutes and about 90 CPU-minutes through the stock
+asap7 flow outside CI, above the plan's budget for the whole flow, so the eight flow rows fail
+on the missing database and stand in `signoff/pending` with the layout fault and the
+BER-against-SNR comparison. At doubled wire loads every row holds at tt and ff_cold, but at
 ss_hot the offset, lane and model benches fail because the comparator's capacitor trim runs
 out of range (design notes, section 7.5), so those rows stand under wire2 keys. The threshold
-searches, the lane, model and offset benches and CI miss the plan's CPU budgets, and
-lane_logic its size budget. Every row and part that is not met or not built stands in
+searches, the lane, model and offset benches and CI miss the plan's CPU budgets, and the
+decoder unit its size budget. Every row and part that is not met or not built stands in
 `signoff/pending`, which CI prints.
