@@ -365,9 +365,9 @@ farther from the tap.
 ----------
 
 The figures in the following table come from the bench runs of one ``.ci/run`` on a clean
-clone of commit 9b416d7 with an empty HOME. The clean-clone ``.ci/run`` of commit 5c61bd3
-printed the same value for every sign-off row of the table and ended in SIGNOFF OPEN, with
-the flow's eight rows pending and 3 of 3 planted faults caught. Analog figures are from the
+clone of commit 9b416d7 with an empty HOME. The clean-clone ``.ci/run`` runs of commits
+5c61bd3 and 915ab26 printed the same value for every sign-off row of the table and ended in
+SIGNOFF OPEN, with the flow's eight rows pending and 3 of 3 planted faults caught. Analog figures are from the
 schematic (transistors with estimated wire loads), model figures from the link model
 characterised on the schematic, and logic figures from the RTL in Icarus. Values are given
 at tt / ss_hot / ff_cold where three appear, and each bench runs as ``signoff sim

@@ -324,7 +324,9 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    Narrower metrics did not cost range at tt. The model bench gave a phase range of 0.625 UI at
    the new format (``signoff sim signoff/lane.toml model --corner tt`` on commit 3016722) and
    0.625 UI at the old 21-bit format (CI run of 5c61bd3), and 0.8125 UI at both with the taps
-   retrained at every phase. The other corners at the new format are given by CI.
+   retrained at every phase. In the CI run of 915ab26 the range at the new format came to
+   0.625 / 0.6875 / 0.6875 UI at tt / ss_hot / ff_cold, as at the old one, and the lane made
+   0 errors in 212 RTL-decoded bits at every corner.
 
 4.6 Decoder unit above its budget
    ``make cells`` gives 11,561 cells for a unit (2,309 flip-flops), 15,199 in lane_logic

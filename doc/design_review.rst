@@ -278,8 +278,9 @@ which does not yet run in CI, and their open parts stand in ``signoff/pending``.
        of at most 16 bits from a bound over a saturated tap format.
      - ``decoder`` bench at the new format, 0 mismatches in 200,192 model symbols
        (``signoff sim`` on commit 3016722 and in CI); the model bench's phase range at tt,
-       0.625 UI at the new format (commit 3016722) and at the old (CI run of 5c61bd3), design
-       notes, section 4.5. The unit misses its cell budget (``logic_size_budget``).
+       0.625 UI at the new format (commit 3016722) and at the old (CI run of 5c61bd3), and
+       0.625 / 0.6875 / 0.6875 UI at three corners in the CI run of 915ab26, design notes,
+       section 4.5. The unit misses its cell budget (``logic_size_budget``).
    * - U7
      - The README said that CI meets 45 minutes and 200 CPU-minutes; it met neither.
      - low

@@ -25,8 +25,9 @@ Every leaf block is one subcircuit in `circuits/`. The slice and lane levels are
 The figures below come from the bench runs of one `.ci/run` on a clean clone of commit
 9b416d7 with an empty HOME, on 8 cores with nothing else running, unless a row names another
 run. The clean-clone `.ci/run` of commit 5c61bd3 printed the same value for every sign-off
-row of this table; the CPU rows come from that run and name it, and its verdict and time are
-given below. The analog figures are from the schematic
+row of this table, and so did that of commit 915ab26, whose decoder is made of whole-block
+units; the CPU rows come from the run of 5c61bd3 and name it, and both runs' verdicts and
+times are given below. The analog figures are from the schematic
 (transistors with estimated wire loads, no layout), and each names its bench and says whether
 it comes from the transistors or the model. A short transient proves no low error rate: the
 PRBS7 count is the number of bits compared, and ngspice's devices are noiseless in transient.
@@ -71,16 +72,24 @@ phase range is judged on ten times the estimated BER, one decade of allowance fo
 extrapolation, where a direct count 1.5 decades below the last fitted point came to 0.9 to
 2.9 times the estimate (design notes, sections 6.9 and 6.10).
 
-CI misses the plan's 200 CPU-minutes. The last `.ci/run`, on a clean clone of commit 5c61bd3
-with an empty HOME on 8 cores with nothing else running, ended in SIGNOFF OPEN (exit 0: 27 of
-35 spec items met, the other eight the flow's rows, which stand in `signoff/pending`; 3 of 3
-planted faults caught). Its stage timer printed:
+CI misses the plan's 200 CPU-minutes. The last `.ci/run`, on a clean clone of commit 915ab26
+with an empty HOME on 8 cores, ended in SIGNOFF OPEN (exit 0: 544 unit tests passed, 27 of 35
+spec items met, the other eight the flow's rows, which stand in `signoff/pending`; 3 of 3
+planted faults caught). For its first 50 minutes it shared the machine with a six-thread
+OpenROAD run of the logic, which then ran at the lowest priority, so its wall times are longer
+than those of a run alone. The run of commit 5c61bd3 had the machine to itself. Their stage
+timers printed:
 
-| Stage | Wall | CPU | Budget |
-|---|---|---|---|
-| Unit tests | 199 s | 3.5 CPU-minutes | |
-| `signoff run` (spec 3,062 s, faults 2,260 s) | 5,322 s | 420.8 CPU-minutes | |
-| All of CI | 5,530 s (92 minutes) | 424.3 CPU-minutes | 200 CPU-minutes with the flow, 155 before it; below 100 minutes a landing |
+| Stage | 915ab26, wall | CPU | 5c61bd3, wall | CPU | Budget |
+|---|---|---|---|---|---|
+| Unit tests | 419 s | 7.1 CPU-minutes | 199 s | 3.5 CPU-minutes | |
+| `signoff run` | 6,148 s (spec 3,856 s, faults 2,290 s) | 435.9 CPU-minutes | 5,322 s (spec 3,062 s, faults 2,260 s) | 420.8 CPU-minutes | |
+| All of CI | 6,567 s (109 minutes) | 443.0 CPU-minutes | 5,530 s (92 minutes) | 424.3 CPU-minutes | 200 CPU-minutes with the flow, 155 before it; below 100 minutes a landing |
+
+The unit tests took twice as long as before because the RTL decoder's tests now simulate 43
+units in Icarus, about 20 CPU-s a stream. Alone on 8 cores the run of 915ab26 would take about
+96 minutes, from the spec stage of 5c61bd3 and its own faults and unit tests, which is close
+to the 100-minute limit of a landing.
 
 It lands below 100 minutes on 8 cores, but at 424 CPU-minutes it would take about 210 minutes
 on 2 cores and misses both CPU budgets. The threshold searches start from predicted brackets
@@ -151,9 +160,9 @@ OpenROAD: it counts routing violations again with the detailed router's check, t
 layout at the slow and at the fast corner one corner at a time with the project's SDC and
 parasitics from the kit's extraction rules, measures the derate from the timer and prints the
 logic's power at the slow corner. The stock flow script that makes that database is not
-finished. The decoder unit alone took 26 minutes and about 90 CPU-minutes through the stock
-asap7 flow outside CI, above the plan's budget for the whole flow, so the eight flow rows fail
-on the missing database and stand in `signoff/pending` with the layout fault and the
+finished. The decoder unit alone took 24 minutes and 93 CPU-minutes on 6 threads through
+the stock asap7 flow outside CI (commit 3016722), above the plan's budget for the whole flow,
+so the eight flow rows fail on the missing database and stand in `signoff/pending` with the layout fault and the
 BER-against-SNR comparison. At doubled wire loads every row holds at tt and ff_cold, but at
 ss_hot the offset, lane and model benches fail because the comparator's capacitor trim runs
 out of range (design notes, section 7.5), so those rows stand under wire2 keys. The threshold
