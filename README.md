@@ -86,8 +86,8 @@ timers printed:
 | `signoff run` | 6,148 s (spec 3,856 s, faults 2,290 s) | 435.9 CPU-minutes | 5,322 s (spec 3,062 s, faults 2,260 s) | 420.8 CPU-minutes | |
 | All of CI | 6,567 s (109 minutes) | 443.0 CPU-minutes | 5,530 s (92 minutes) | 424.3 CPU-minutes | 200 CPU-minutes with the flow, 155 before it; below 100 minutes a landing |
 
-The unit tests took twice as long as before because the RTL decoder's tests now simulate 43
-units in Icarus, about 20 CPU-s a stream. Alone on 8 cores the run of 915ab26 would take about
+The unit tests took longer than before mostly because the RTL decoder's tests now simulate
+43 units in Icarus, about 20 CPU-s a stream. Alone on 8 cores the run of 915ab26 would take about
 96 minutes, from the spec stage of 5c61bd3 and its own faults and unit tests, which is close
 to the 100-minute limit of a landing.
 
@@ -136,10 +136,10 @@ phase after the same training and writes the same file.
 `signoff run signoff/lane.toml` whole, then prints `signoff/pending` and the wall time and
 CPU-minutes of each stage.
 
-Four targets run outside CI. `make cells` synthesises one decoder unit, and the decoder and
-lane_logic around black-box units, with Yosys and prints the unit, the top and the total. `make crossings` runs the short
-benches at crossed corners (slow transistors cold, fast transistors hot at low supply, passives
-against transistors). `make margins` runs every corner bench at wire = 1 and 2 at the three
+Five targets run outside CI. `make cells` synthesises one decoder unit, and the decoder and
+lane_logic around black-box units, with Yosys and prints the unit, the top and the total.
+`make crossings` runs the short benches at crossed corners (slow transistors cold, fast
+transistors hot at low supply, passives against transistors). `make margins` runs every corner bench at wire = 1 and 2 at the three
 corners, each run in its own folder under `build/margins/runs` with at most 8 ngspice processes
 at once, and writes `doc/margins.rst`, its CSV and `doc/figures/margin_scan.png`. It prints its
 estimate of the time when it starts. `make bathtub MODEL_RUNS=... RUN=...` draws
@@ -161,8 +161,9 @@ layout at the slow and at the fast corner one corner at a time with the project'
 parasitics from the kit's extraction rules, measures the derate from the timer and prints the
 logic's power at the slow corner. The stock flow script that makes that database is not
 finished. The decoder unit alone took 24 minutes and 93 CPU-minutes on 6 threads through
-the stock asap7 flow outside CI (commit 3016722), above the plan's budget for the whole flow,
-so the eight flow rows fail on the missing database and stand in `signoff/pending` with the layout fault and the
+the stock asap7 flow outside CI (the RTL of commit 3016722, with a configuration that is not
+yet in the repository), above the plan's budget for the whole flow, so the eight flow rows
+fail on the missing database and stand in `signoff/pending` with the layout fault and the
 BER-against-SNR comparison. At doubled wire loads every row holds at tt and ff_cold, but at
 ss_hot the offset, lane and model benches fail because the comparator's capacitor trim runs
 out of range (design notes, section 7.5), so those rows stand under wire2 keys. The threshold
