@@ -320,8 +320,8 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    (1 + b) z - b isi, so every candidate compare differs by at most 14,083 against 2^15, and
    the model's decoder uses the same format, widths, wrap and tie rules. The RTL matched the
    Python decoder on 2,944 decisions of 3,000 random codes with four tap sets, two of them
-   beyond the format, and
-   the decoder bench gave 0 mismatches in 200,192 model symbols (190 CPU-s, commit 3016722).
+   beyond the format, and the decoder bench gave 0 mismatches in 200,192 model symbols
+   (190 CPU-s, commit 3016722).
    Narrower metrics did not cost range at tt. The model bench gave a phase range of 0.625 UI at
    the new format (``signoff sim signoff/lane.toml model --corner tt`` on commit 3016722) and
    0.625 UI at the old 21-bit format (CI run of 5c61bd3), and 0.8125 UI at both with the taps
