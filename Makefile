@@ -45,7 +45,7 @@ ci: $(SETUP)
 	exit $$status
 
 test: $(SETUP)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 signoff: $(SETUP)
 	signoff run $(CONFIG)

@@ -256,6 +256,20 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    (section 6.9), agreed with the transistors' within 2.6% in height and 0.8% in width. The trimmed thresholds of the model table lie within 5.0,
    4.0 and 4.1 mV of their taps, and the CTLE residual within 0.4 mV.
 
+3.12 One training a corner
+   The lane and model benches of a corner characterised and trained the same lane at the same
+   seed, each on its own, so that training was made twice a corner. It is now made once. The
+   bench that starts first takes a lock in ``build/shared``, trains and stores the result under
+   a digest of the corner's header and netlist and of every model, RTL and circuit source, and
+   the other bench waits for the lock and reads it. A planted fault in a circuit or in the
+   logic changes the digest, so its copy trains afresh. The threshold session also runs in a
+   second process beside the front-end runs, which it does not depend on. At tt, outside CI
+   with a six-thread OpenROAD run on the machine, the lane bench trained in 5 minutes 23 s
+   (front end 160 CPU-s, thresholds 279, logic 43) and took 1,230 CPU-s and 17 minutes 48 s in
+   all, and the model bench read the training after 5 minutes 8 s and took 66 CPU-s and
+   6 minutes 14 s. Every row figure at tt was the same as before (0 errors in 212 bits,
+   0.443 pJ/bit, eye errors 0.96 and 0.33%, phase range 0.625 UI).
+
 4. Logic
 --------
 

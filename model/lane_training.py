@@ -2,14 +2,16 @@
 # lane_training.py    characterisation and logic training of the lane
 # ==============================================================================
 
+import concurrent.futures
 import dataclasses
+import multiprocessing
 import re
 from pathlib import Path
 
 import numpy as np
 
 from model import (ber, characterise, front_end, link, logic_run, mismatch, operating_point, phase_pulse, prbs,
-                   spice, trim_line)
+                   shared_result, spice, trim_line)
 from model.characterise import cpu_seconds
 from model.progress import Silent
 
@@ -94,25 +96,31 @@ def train(setting, seed=mismatch.NAMED_SEED, progress=None):
     folder.mkdir(parents=True, exist_ok=True)
     cpu = {}
 
-    # front end: bias, phase and pulse at every phase
-    marks = cpu_seconds()
-    progress.line("front end: bias point, phase scan and pulse fit")
-    start_state, ladder, pad_common = front_end.idle_bias_point(setting)
-    front = front_end.characterise(setting, pad_common, start_state, draw)
-    symbols = prbs.symbols(front.fit_bits)
-    phases = phase_pulse.characterise(front.fit_waves, symbols, front_end.FIT_START,
-                                      setting["vdd"], front_end.FIT_CLOCK)
-    residual = phase_pulse.held_residual(phases.times, phases.held, symbols, front_end.FIT_START,
-                                         span=RESIDUAL_SPAN)
-    cpu["front_end"], marks = cpu_seconds() - marks, cpu_seconds()
-    progress.line(f"front end done in {cpu['front_end']:.0f} CPU-s")
-
-    # comparators and CTLE on transistors
+    # comparators and CTLE on transistors, in a process of their own beside the front end
     progress.line("thresholds: CTLE trim codes, then every comparator in one ngspice session "
-                  "(named_seed_thresholds_searches.txt)")
-    comparators = characterise.characterise(setting, seed, name="named_seed")
+                  "(named_seed_thresholds_searches.txt), in a second process")
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context,
+                                                max_tasks_per_child=1) as pool:
+        searches = pool.submit(characterise.characterise, setting, seed, None, "named_seed")
+
+        # front end: bias, phase and pulse at every phase
+        marks = cpu_seconds()
+        progress.line("front end: bias point, phase scan and pulse fit")
+        start_state, ladder, pad_common = front_end.idle_bias_point(setting)
+        front = front_end.characterise(setting, pad_common, start_state, draw)
+        symbols = prbs.symbols(front.fit_bits)
+        phases = phase_pulse.characterise(front.fit_waves, symbols, front_end.FIT_START,
+                                          setting["vdd"], front_end.FIT_CLOCK)
+        residual = phase_pulse.held_residual(phases.times, phases.held, symbols, front_end.FIT_START,
+                                             span=RESIDUAL_SPAN)
+        cpu["front_end"] = cpu_seconds() - marks
+        progress.line(f"front end done in {cpu['front_end']:.0f} CPU-s")
+
+        comparators = searches.result()
     operating = comparators.operating
-    cpu["thresholds"], marks = cpu_seconds() - marks, cpu_seconds()
+    cpu["thresholds"] = comparators.cpu_seconds
+    marks = cpu_seconds()
     progress.line(f"thresholds done in {cpu['thresholds']:.0f} CPU-s, {comparators.conversions} conversions")
 
     # the logic on the characterised link
@@ -129,6 +137,20 @@ def train(setting, seed=mismatch.NAMED_SEED, progress=None):
     return Trained(draw=draw, start_state=start_state, ladder=ladder, pad_common=pad_common,
                    front=front, operating=operating, comparators=comparators, phases=phases,
                    residual=residual, noise_v=noise_v, found=found, cpu=cpu)
+
+
+def train_shared(setting, seed=mismatch.NAMED_SEED, progress=None):
+    """(trained, made here) for the corner: the lane and model benches of one corner train
+    once, and the one that starts later reads what the other made."""
+    progress = progress or Silent()
+    digest = shared_result.key(setting, "lane_training.train", seed)
+    progress.line(f"training shared under build/shared, key {digest[:12]}")
+    trained, maker, made = shared_result.shared(
+        "training", digest, lambda: train(setting, seed, progress), setting["folder"])
+    if not made:
+        progress.line(f"training read from the run in {maker}: front end {trained.cpu['front_end']:.0f}, "
+                      f"thresholds {trained.cpu['thresholds']:.0f}, logic {trained.cpu['logic']:.0f} CPU-s there")
+    return trained, made
 
 
 # ------------------------------------------------------------------------------
