@@ -270,6 +270,14 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    6 minutes 14 s. Every row figure at tt was the same as before (0 errors in 212 bits,
    0.443 pJ/bit, eye errors 0.96 and 0.33%, phase range 0.625 UI).
 
+   signoff runs each planted fault as its own run of two jobs, so the CTLE fault's copy runs
+   its model bench two corners at a time, and that fault set the length of the faults stage
+   (2,260 s in the CI run of 5c61bd3). In a ``signoff run --only faults`` of commit 68eb779,
+   with the same OpenROAD run on the machine, the copy's model benches took 7 minutes 40 s,
+   6 minutes 49 s and 7 minutes 38 s at tt, ss_hot and ff_cold, and the fault was caught in
+   871 s (phase range 0 to 0.125 UI). That run was stopped there, before its clean baseline
+   had finished.
+
 4. Logic
 --------
 
