@@ -54,9 +54,20 @@ module lane_logic (
 
     assign rst1_n = fast_sync[1];
 
+    logic divided;
+
     always_ff @(posedge clk1 or negedge rst1_n)
-        if (!rst1_n) clk_logic <= 1'b0;
-        else         clk_logic <= ~clk_logic;
+        if (!rst1_n) divided <= 1'b0;
+        else         divided <= ~divided;
+
+    // The layout's divided clock is created on this buffer's output, because
+    // OpenROAD's tree builder fails on a clock created at a register output.
+    // The assembler reads the phase from the register, off the clock tree.
+`ifdef SYNTHESIS
+    BUFx4f_ASAP7_75t_R divided_buffer (.A(divided), .Y(clk_logic));
+`else
+    assign clk_logic = divided;
+`endif
 
     always_ff @(posedge clk_logic or negedge rst1_n)
         if (!rst1_n) logic_sync <= '0;
@@ -76,7 +87,7 @@ module lane_logic (
     word_assembler assembler (
         .clk1       (clk1),
         .rst_n      (rst1_n),
-        .clk_logic  (clk_logic),
+        .clk_logic  (divided),
         .word16     (word16),
         .word32     (assembled),
         .word_valid (assembled_valid)

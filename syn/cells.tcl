@@ -37,6 +37,8 @@ if {$top eq "lane_logic"} {
     set sources [lsort [glob rtl/*.sv]]
     set options [list --blackboxed-module viterbi_unit]
 }
+# lane_logic places one buffer cell by hand
+foreach lib $libs { read_liberty -lib $lib }
 read_slang -D SYNTHESIS --top $top {*}$options {*}$sources
 hierarchy -check -top $top
 
