@@ -94,8 +94,8 @@ module channel_estimator #(
         word_sum = '0;
         for (int i = 0; i < 32; i++)
             if (!(quarter == 2'd3 && i == 31))
-                word_sum = local_bits[i] ? word_sum + 10'(sample(codes[3 * i +: 3]))
-                                         : word_sum - 10'(sample(codes[3 * i +: 3]));
+                word_sum = word_sum + 10'(local_bits[i] ? sample(codes[3 * i +: 3])
+                                                        : -sample(codes[3 * i +: 3]));
     end
 
     assign slip = codes_valid && ((phase == CORRELATE && quarter == 2'd3 && results != 9'(RESULTS))
@@ -247,7 +247,7 @@ module channel_estimator #(
     always_comb begin
         estimate = '0;
         for (int j = 0; j < 4; j++)
-            estimate = past[j] ? estimate + ERROR_BITS'(tap[j]) : estimate - ERROR_BITS'(tap[j]);
+            estimate = estimate + (past[j] ? ERROR_BITS'(tap[j]) : -ERROR_BITS'(tap[j]));
         error      = (ERROR_BITS'(sample(codes[93 +: 3])) <<< FRACTION) - estimate;
         correction = (updates < 12'(COARSE_UPDATES)) ? error >>> COARSE_SHIFT : error >>> FINE_SHIFT;
     end

@@ -25,7 +25,10 @@ module prbs7_checker #(
     logic [31:0] expected;
     logic [5:0]  mismatches;
 
-    assign locked = (phase == LOCKED);
+    logic [32:0] error_sum;
+
+    assign locked    = (phase == LOCKED);
+    assign error_sum = 33'(errors) + 33'(mismatches);
 
     // seed from the newest seven bits, oldest in bit 6
     always_comb
@@ -86,8 +89,7 @@ module prbs7_checker #(
             errors  <= '0;
             checked <= '0;
         end else if (advance && phase == LOCKED) begin
-            errors  <= (errors > 32'hFFFF_FFFF - 32'(mismatches)) ? 32'hFFFF_FFFF
-                                                                  : errors + 32'(mismatches);
+            errors  <= error_sum[32] ? 32'hFFFF_FFFF : error_sum[31:0];
             checked <= (checked > 32'hFFFF_FFDF) ? 32'hFFFF_FFFF : checked + 32'd32;
         end
 
