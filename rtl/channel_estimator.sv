@@ -262,10 +262,12 @@ module channel_estimator #(
         return TAP_BITS'(value);
     endfunction
 
-    // 16 h rounded half up and saturated to 8 bits, as the decoder takes it
-    function automatic logic [7:0] quantize(input logic signed [TAP_BITS-1:0] value);
-        logic signed [TAP_BITS:0] rounded;
-        rounded = ((TAP_BITS + 1)'(value) + (TAP_BITS + 1)'(1 <<< (FRACTION - 5))) >>> (FRACTION - 4);
+    // 16 h rounded half up and saturated to 8 bits, as the decoder takes it.
+    // A tap's sum gives the same code before saturate as after it, so the
+    // final update quantizes the sum and skips a compare.
+    function automatic logic [7:0] quantize(input logic signed [ERROR_BITS-1:0] value);
+        logic signed [ERROR_BITS:0] rounded;
+        rounded = ((ERROR_BITS + 1)'(value) + (ERROR_BITS + 1)'(1 <<< (FRACTION - 5))) >>> (FRACTION - 4);
         if (rounded > 127)
             return 8'sd127;
         if (rounded < -128)
@@ -290,8 +292,8 @@ module channel_estimator #(
                 tap[j] <= saturate(ERROR_BITS'(tap[j]) + (past[j] ? correction : -correction));
             if (updates == 12'(COARSE_UPDATES + FINE_UPDATES - 1))
                 for (int j = 0; j < 4; j++)
-                    taps_q[8 * j +: 8] <= quantize(saturate(ERROR_BITS'(tap[j])
-                                                   + (past[j] ? correction : -correction)));
+                    taps_q[8 * j +: 8] <= quantize(ERROR_BITS'(tap[j])
+                                                   + (past[j] ? correction : -correction));
         end
 
     // ------------------------------------------------------------------------------
