@@ -236,20 +236,24 @@ module channel_estimator #(
     // units of r, and the step is 2^-5 for the first updates, then 2^-9.
 
     logic signed [TAP_BITS-1:0]   tap [4];
-    logic signed [ERROR_BITS-1:0] estimate;
     logic signed [ERROR_BITS-1:0] error;
     logic signed [ERROR_BITS-1:0] correction;
+    logic signed [ERROR_BITS-1:0] stepped [4];
     logic [11:0]                  updates;
     logic [3:0]                   past;
 
     assign past = {local_bits[28], local_bits[29], local_bits[30], local_bits[31]};
 
+    // error = r - sum of +-h, and each tap steps by +-correction. A negated
+    // term is written ~x + 1 with the ones in the same sum, so that every sum
+    // is one adder tree.
     always_comb begin
-        estimate = '0;
+        error = ERROR_BITS'(sample(codes[93 +: 3])) <<< FRACTION;
         for (int j = 0; j < 4; j++)
-            estimate = estimate + (past[j] ? ERROR_BITS'(tap[j]) : -ERROR_BITS'(tap[j]));
-        error      = (ERROR_BITS'(sample(codes[93 +: 3])) <<< FRACTION) - estimate;
+            error = error + (past[j] ? ~ERROR_BITS'(tap[j]) : ERROR_BITS'(tap[j])) + ERROR_BITS'(past[j]);
         correction = (updates < 12'(COARSE_UPDATES)) ? error >>> COARSE_SHIFT : error >>> FINE_SHIFT;
+        for (int j = 0; j < 4; j++)
+            stepped[j] = ERROR_BITS'(tap[j]) + (past[j] ? correction : ~correction) + ERROR_BITS'(!past[j]);
     end
 
     localparam logic signed [ERROR_BITS-1:0] TAP_HIGH = (ERROR_BITS'(1) <<< (TAP_BITS - 1)) - 1;
@@ -289,11 +293,10 @@ module channel_estimator #(
         end else if (codes_valid) begin
             updates <= updates + 12'd1;
             for (int j = 0; j < 4; j++)
-                tap[j] <= saturate(ERROR_BITS'(tap[j]) + (past[j] ? correction : -correction));
+                tap[j] <= saturate(stepped[j]);
             if (updates == 12'(COARSE_UPDATES + FINE_UPDATES - 1))
                 for (int j = 0; j < 4; j++)
-                    taps_q[8 * j +: 8] <= quantize(ERROR_BITS'(tap[j])
-                                                   + (past[j] ? correction : -correction));
+                    taps_q[8 * j +: 8] <= quantize(stepped[j]);
         end
 
     // ------------------------------------------------------------------------------

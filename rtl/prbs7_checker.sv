@@ -25,10 +25,13 @@ module prbs7_checker #(
     logic [31:0] expected;
     logic [5:0]  mismatches;
 
-    logic [32:0] error_sum;
+    // The count adds below bit 6 and carries into an increment made ahead
+    logic [6:0]  low_sum;
+    logic [25:0] high_up;
 
-    assign locked    = (phase == LOCKED);
-    assign error_sum = 33'(errors) + 33'(mismatches);
+    assign locked  = (phase == LOCKED);
+    assign low_sum = 7'(errors[5:0]) + 7'(mismatches);
+    assign high_up = errors[31:6] + 26'd1;
 
     // seed from the newest seven bits, oldest in bit 6
     always_comb
@@ -89,7 +92,9 @@ module prbs7_checker #(
             errors  <= '0;
             checked <= '0;
         end else if (advance && phase == LOCKED) begin
-            errors  <= error_sum[32] ? 32'hFFFF_FFFF : error_sum[31:0];
+            errors  <= !low_sum[6]      ? {errors[31:6], low_sum[5:0]}
+                     : (&errors[31:6]) ? 32'hFFFF_FFFF
+                     :                   {high_up, low_sum[5:0]};
             checked <= (checked > 32'hFFFF_FFDF) ? 32'hFFFF_FFFF : checked + 32'd32;
         end
 
