@@ -25,10 +25,12 @@ export ADDER_MAP_FILE    =
 # ------------------------------------------------------------------------------
 # Floorplan and grid
 # ------------------------------------------------------------------------------
-export CORE_UTILIZATION  = 55
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN       = 1
-export PLACE_DENSITY     = 0.65
+# A square of 30 times 2.16 um, the top's placement grid, at 46% utilization.
+# At 35% the detailed router took as long, and hold repair after the tree
+# ten times as long.
+export DIE_AREA          = 0 0 64.8 64.8
+export CORE_AREA         = 1.08 1.08 63.72 63.72
+export PLACE_DENSITY     = 0.55
 
 # M6 belongs to the top's grid, which meets the unit's M5 stripes.
 export PDN_TCL           = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
@@ -37,8 +39,19 @@ export IO_PLACER_H       = M4
 export IO_PLACER_V       = M5
 
 # ------------------------------------------------------------------------------
-# Repair
+# Placement
 # ------------------------------------------------------------------------------
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export SKIP_REPORT_METRICS    = 1
+
+# ------------------------------------------------------------------------------
+# Repair and routing
+# ------------------------------------------------------------------------------
+# The detailed router reuses the global router's pin access, which takes as
+# long again on asap7.
+export DETAILED_ROUTE_ARGS = -no_pin_access -drc_report_iter_step 5 -verbose 1
+
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 0
 
