@@ -145,5 +145,19 @@ margins: $(SETUP)
 cells:
 	syn/cells.sh
 
+# ------------------------------------------------------------------------------
+# Logic layout
+# ------------------------------------------------------------------------------
+# The stock ORFS flow of one decoder unit, lane_logic around its 43 copies, and
+# the finishing step, into build/flow. flow-finish reruns the finishing step
+# alone on the routed database.
+.PHONY: flow flow-finish
+
+flow:
+	flow/flow.sh
+
+flow-finish:
+	flow/flow.sh finish
+
 clean:
 	rm -rf build

@@ -1,0 +1,96 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# flow.sh    stock ORFS flow of the decoder unit and lane_logic
+# ==============================================================================
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+final=$work/final
+times=$work/stage_times.txt
+cores=${NUM_CORES:-6}
+
+unit=(DESIGN_CONFIG="$root/flow/viterbi_unit/config.mk")
+top=(DESIGN_CONFIG="$root/flow/config.mk")
+export FINAL_DIR=$final PROJECT_DIR=$root
+
+orfs() { make --no-print-directory -C "$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$cores" "$@"; }
+
+# stage NAME COMMAND...: runs one stage into build/flow/NAME.log and times it
+stage() {
+    local name=$1; shift
+    echo "==== $name"
+    if ! /usr/bin/time -a -o "$times" -f "$name|%e|%U|%S" "$0" --stage "$@" > "$work/$name.log" 2>&1; then
+        tail -n 30 "$work/$name.log"
+        echo "flow: stage $name failed, see build/flow/$name.log" >&2
+        exit 1
+    fi
+}
+
+# ------------------------------------------------------------------------------
+# Stages
+# ------------------------------------------------------------------------------
+unit_flow() { orfs "${unit[@]}" finish; }
+
+# One session for each corner, since a session with both gives every view the
+# slow corner's clock-to-output delays.
+unit_views() {
+    orfs "${unit[@]}" CORNERS=slow do-generate_abstract
+    orfs "${unit[@]}" CORNERS=fast do-generate_abstract
+}
+
+top_flow() { orfs "${top[@]}" route; }
+
+finishing() {
+    orfs "${top[@]}" run RUN_SCRIPT="$root/flow/finish.tcl" RUN_LOG_NAME_STEM=6_finish
+    orfs "${top[@]}" do-gds
+    cp "$work/results/asap7/lane_logic/base/6_final.gds" "$final/lane_logic.gds"
+    local views=${work#"$root"/}/results/asap7/viterbi_unit/base
+    echo "viterbi_unit $views/viterbi_unit.lef $views/viterbi_unit_slow.lib $views/viterbi_unit_fast.lib" \
+        > "$final/macros.txt"
+    for corner in slow fast; do
+        orfs "${top[@]}" run RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM="6_report_$corner" \
+            REPORT_CORNER=$corner
+    done
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+if [ "${1:-}" = --stage ]; then
+    shift
+    "$@"
+    exit
+fi
+
+mkdir -p "$work"
+rm -f "$times"
+case ${1:-all} in
+    all)
+        rm -rf "$final" "$work"/{logs,objects,reports,results}/asap7/{viterbi_unit,lane_logic}
+        stage unit unit_flow
+        stage unit_views unit_views
+        stage top top_flow
+        stage finish finishing
+        ;;
+    finish)
+        stage finish finishing
+        ;;
+    *)
+        echo "usage: flow/flow.sh [all | finish]" >&2
+        exit 2
+        ;;
+esac
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+echo "==== results"
+grep -h "Number of violations" "$work/logs/asap7/lane_logic/base/5_2_route.log" | tail -n 1 \
+    | sed 's/.*=/flow: routing violations/'
+grep -h "^flow:" "$work"/logs/asap7/lane_logic/base/6_report_{slow,fast}.log
+
+echo "==== stage times"
+awk -F'|' 'NF == 4 { printf "%-12s %7.0f s wall %8.1f CPU-min\n", $1, $2, ($3 + $4) / 60; \
+             wall += $2; cpu += $3 + $4 } \
+           END { printf "%-12s %7.0f s wall %8.1f CPU-min\n", "all stages", wall, cpu / 60 }' "$times"
