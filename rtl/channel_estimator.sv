@@ -94,8 +94,8 @@ module channel_estimator #(
         word_sum = '0;
         for (int i = 0; i < 32; i++)
             if (!(quarter == 2'd3 && i == 31))
-                word_sum = local_bits[i] ? word_sum + 10'(sample(codes[3 * i +: 3]))
-                                         : word_sum - 10'(sample(codes[3 * i +: 3]));
+                word_sum = word_sum + 10'(local_bits[i] ? sample(codes[3 * i +: 3])
+                                                        : -sample(codes[3 * i +: 3]));
     end
 
     assign slip = codes_valid && ((phase == CORRELATE && quarter == 2'd3 && results != 9'(RESULTS))
@@ -236,20 +236,24 @@ module channel_estimator #(
     // units of r, and the step is 2^-5 for the first updates, then 2^-9.
 
     logic signed [TAP_BITS-1:0]   tap [4];
-    logic signed [ERROR_BITS-1:0] estimate;
     logic signed [ERROR_BITS-1:0] error;
     logic signed [ERROR_BITS-1:0] correction;
+    logic signed [ERROR_BITS-1:0] stepped [4];
     logic [11:0]                  updates;
     logic [3:0]                   past;
 
     assign past = {local_bits[28], local_bits[29], local_bits[30], local_bits[31]};
 
+    // error = r - sum of +-h, and each tap steps by +-correction. A negated
+    // term is written ~x + 1 with the ones in the same sum, so that every sum
+    // is one adder tree.
     always_comb begin
-        estimate = '0;
+        error = ERROR_BITS'(sample(codes[93 +: 3])) <<< FRACTION;
         for (int j = 0; j < 4; j++)
-            estimate = past[j] ? estimate + ERROR_BITS'(tap[j]) : estimate - ERROR_BITS'(tap[j]);
-        error      = (ERROR_BITS'(sample(codes[93 +: 3])) <<< FRACTION) - estimate;
+            error = error + (past[j] ? ~ERROR_BITS'(tap[j]) : ERROR_BITS'(tap[j])) + ERROR_BITS'(past[j]);
         correction = (updates < 12'(COARSE_UPDATES)) ? error >>> COARSE_SHIFT : error >>> FINE_SHIFT;
+        for (int j = 0; j < 4; j++)
+            stepped[j] = ERROR_BITS'(tap[j]) + (past[j] ? correction : ~correction) + ERROR_BITS'(!past[j]);
     end
 
     localparam logic signed [ERROR_BITS-1:0] TAP_HIGH = (ERROR_BITS'(1) <<< (TAP_BITS - 1)) - 1;
@@ -262,10 +266,12 @@ module channel_estimator #(
         return TAP_BITS'(value);
     endfunction
 
-    // 16 h rounded half up and saturated to 8 bits, as the decoder takes it
-    function automatic logic [7:0] quantize(input logic signed [TAP_BITS-1:0] value);
-        logic signed [TAP_BITS:0] rounded;
-        rounded = ((TAP_BITS + 1)'(value) + (TAP_BITS + 1)'(1 <<< (FRACTION - 5))) >>> (FRACTION - 4);
+    // 16 h rounded half up and saturated to 8 bits, as the decoder takes it.
+    // A tap's sum gives the same code before saturate as after it, so the
+    // final update quantizes the sum and skips a compare.
+    function automatic logic [7:0] quantize(input logic signed [ERROR_BITS-1:0] value);
+        logic signed [ERROR_BITS:0] rounded;
+        rounded = ((ERROR_BITS + 1)'(value) + (ERROR_BITS + 1)'(1 <<< (FRACTION - 5))) >>> (FRACTION - 4);
         if (rounded > 127)
             return 8'sd127;
         if (rounded < -128)
@@ -287,11 +293,10 @@ module channel_estimator #(
         end else if (codes_valid) begin
             updates <= updates + 12'd1;
             for (int j = 0; j < 4; j++)
-                tap[j] <= saturate(ERROR_BITS'(tap[j]) + (past[j] ? correction : -correction));
+                tap[j] <= saturate(stepped[j]);
             if (updates == 12'(COARSE_UPDATES + FINE_UPDATES - 1))
                 for (int j = 0; j < 4; j++)
-                    taps_q[8 * j +: 8] <= quantize(saturate(ERROR_BITS'(tap[j])
-                                                   + (past[j] ? correction : -correction)));
+                    taps_q[8 * j +: 8] <= quantize(stepped[j]);
         end
 
     // ------------------------------------------------------------------------------

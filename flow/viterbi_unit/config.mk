@@ -1,0 +1,59 @@
+# ==============================================================================
+# config.mk    ORFS configuration of the hardened decoder unit
+# ==============================================================================
+
+PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
+
+export PLATFORM          = asap7
+export DESIGN_NAME       = viterbi_unit
+
+export VERILOG_FILES     = $(PROJECT)/rtl/viterbi_unit.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE          = $(PROJECT)/flow/viterbi_unit/viterbi_unit.sdc
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+export CORNER            = WC
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
+
+# The flow's full-adder cells miss 2 ns at the slow corner, so adders go to ABC.
+export ADDER_MAP_FILE    =
+
+# ------------------------------------------------------------------------------
+# Floorplan and grid
+# ------------------------------------------------------------------------------
+# A square of 30 times 2.16 um, the top's placement grid, at 46% utilization.
+# At 35% the detailed router took as long, and hold repair after the tree
+# ten times as long.
+export DIE_AREA          = 0 0 64.8 64.8
+export CORE_AREA         = 1.08 1.08 63.72 63.72
+export PLACE_DENSITY     = 0.55
+
+# M6 belongs to the top's grid, which meets the unit's M5 stripes.
+export PDN_TCL           = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
+export MAX_ROUTING_LAYER = M5
+export IO_PLACER_H       = M4
+export IO_PLACER_V       = M5
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export SKIP_REPORT_METRICS    = 1
+
+# ------------------------------------------------------------------------------
+# Repair and routing
+# ------------------------------------------------------------------------------
+# The detailed router reuses the global router's pin access, which takes as
+# long again on asap7.
+export DETAILED_ROUTE_ARGS = -no_pin_access -drc_report_iter_step 5 -verbose 1
+
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 0
+
+export GND_NETS_VOLTAGES =
+export PWR_NETS_VOLTAGES =
