@@ -370,6 +370,58 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    Each place's loading words are now found by a constant function at elaboration, which
    brought the same run to 20 CPU-s.
 
+4.8 Logic flow not closed
+   ``flow/flow.sh`` (``make flow``) takes one decoder unit through the stock asap7 flow as a
+   block, writes its abstract and its slow and fast Liberty views in one session a corner,
+   takes lane_logic through the same flow with the 43 copies as macros on a 7 by 7 grid with
+   the logic in the middle, and ends in a finishing step (``flow/finish.tcl``) that places the
+   fillers and writes the final database. The unit closes. The top has not yet reached a
+   routed database, so the finishing step and the read-back have never run on it and the
+   ``flow`` bench fails on the missing database. The attempts were made outside CI with six
+   OpenROAD threads and other runs on the machine, on the RTL of commit ec86a76, whose unit
+   configuration is F2's. The top's configuration is committed in 4c4774f as T6 left it,
+   without the two settings of T7 that skip the repair after the tree. The runs are given in
+   the following table.
+
+   ====  ===================================================  ==========================================
+   Run   Change                                               Result
+   ====  ===================================================  ==========================================
+   U1    unit at 45% utilization, untimed placement           558 s, 2,217 CPU-s, 0 violations,
+                                                              slow setup +26.2 ps
+   F1    unit at 35%, ABC's buffers removed                   917 s, 2,849 CPU-s, hold repair 241 s
+   F2    unit die 64.8 um square (46%), density 0.55          583 s, 2,456 CPU-s, 0 violations
+   T1    top die 509.76 um square, 71.28 um slots             placement 50 s a pass, legaliser failed
+                                                              (DPL-0036) on 34 buffers over units
+   T2    legaliser reach 60 um                                placed; repair after the tree at -166 ps
+   T3    ports on the bottom edge between 140 and 370 um      trim select a 28-buffer chain, -705 ps
+   T4    fanout limit of 16 before resizing                   repair from -985 to -302 ps (prdata)
+   T5    repair ended at 5% of the total negative slack       still -302 ps after 7 minutes
+   T6    repair after the tree limited to 150 moves           setup -418 ps; 1,018 hold endpoints,
+                                                              worst -1,571 ps
+   T7    no repair after the tree, to reach the routers       global route 279 s and 0 overflow;
+                                                              detailed route 30% of its first pass
+                                                              after 8 minutes at 13.6 GB, stopped
+   ====  ===================================================  ==========================================
+
+   The unit F2 kept has 0 routing violations and, timed on its own layout and parasitics one
+   corner at a time, setup and hold slack of +31.9 and +50.8 ps at slow and +744 and +24.4 ps
+   at fast. It takes 583 s and 41 CPU-minutes, of which detailed routing is 292 s and
+   1,537 CPU-s at 46% or at 35% utilization alike, so the unit alone nearly fills the plan's
+   45 CPU-minutes for the whole flow. The top takes about 8.2 minutes and 830 CPU-s through
+   global routing without repair after the tree.
+
+   Three causes keep the top open. The divider's output also feeds the word assembler in the
+   flow's netlist, so its buffering put six buffers and an inverter ahead of the clock
+   buffer, and with the three delay buffers that the tree builder added at its root to balance
+   the 43 macros, clk_logic reaches the assembler's registers 720 ps after clk1 at the fast
+   corner (hold -637 ps on ``word[1]``, T7's tree database, one corner a session). The APB
+   read data passes through the trim select, whose 170 loads the flow spread along the port
+   edge, so ``prdata`` stays about 300 ps short at the slow corner after repair. The
+   estimator's tap update is about 800 ps short at the slow corner before repair. The next
+   attempts are a phase signal of its own for the assembler, so that the clock buffer sits
+   alone on the divider, registered read data and trim outputs, a register stage on the
+   nets broadcast to the 43 units, and a pipelined tap update.
+
 5. Crossed corners
 ------------------
 

@@ -228,8 +228,10 @@ which does not yet run in CI, and their open parts stand in ``signoff/pending``.
      - One repeated decoder unit of at most 8,000 cells is hardened as a macro and its 43
        copies are placed by the same flow script; at most 40,000 cells in the top.
      - ``make cells`` at commit 6a9f70c: 11,561 cells a unit against 8,000, 15,199 in the top
-       and 512,322 in all (design notes, section 4.6). *pending*: the unit's budget and the
-       flow in CI (``signoff/pending``: ``logic_size_budget``, ``flow``).
+       and 512,322 in all (design notes, section 4.6). ``make flow`` outside CI on the RTL of
+       commit ec86a76 routes the unit with 0 violations and positive slack at both corners in
+       583 s (design notes, section 4.8). *pending*: the unit's budget, and the top, which has
+       not reached a routed database (``signoff/pending``: ``logic_size_budget``, ``flow``).
    * - U2
      - CI took 83 minutes and 416 CPU-minutes on 8 cores, about 300 of them in threshold
        searches of 88 conversions at 6 to 8 CPU-s, so the flow would push CI past 110 minutes.
@@ -268,8 +270,10 @@ which does not yet run in CI, and their open parts stand in ``signoff/pending``.
      - high
      - The flow ends in a short finishing step that makes the final database; the fault patches
        that step alone, and the flow bench counts violations and times the final database.
-     - *pending*: the flow, its bench and the layout fault (``signoff/pending``: ``flow``,
-       ``fault_layout`` and the eight flow rows).
+     - ``flow/finish.tcl`` is the finishing step and ``benches/flow.py`` the read-back, with
+       ``tests/test_flow_reports.py`` on its report readers; neither has run on a routed top.
+       *pending*: the top's flow, the layout fault and the flow rows in CI
+       (``signoff/pending``: ``flow``, ``fault_layout`` and the eight flow rows).
    * - U6
      - A pipeline-stage macro must hold the deepest survivor wait of all 43 positions, about
        1,900 flip-flops a copy, and had 1,072 pins.

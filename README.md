@@ -141,7 +141,7 @@ of every model, RTL and circuit source. The other waits for it, reads it and pri
 one worker a core), then `signoff run signoff/lane.toml` whole, then prints `signoff/pending`
 and the wall time and CPU-minutes of each stage.
 
-Five targets run outside CI. `make cells` synthesises one decoder unit, and the decoder and
+Six targets run outside CI. `make cells` synthesises one decoder unit, and the decoder and
 lane_logic around black-box units, with Yosys and prints the unit, the top and the total.
 `make crossings` runs the short benches at crossed corners (slow transistors cold, fast
 transistors hot at low supply, passives against transistors). `make margins` runs every corner bench at wire = 1 and 2 at the three
@@ -149,7 +149,8 @@ corners, each run in its own folder under `build/margins/runs` with at most 8 ng
 at once, and writes `doc/margins.rst`, its CSV and `doc/figures/margin_scan.png`. It prints its
 estimate of the time when it starts. `make bathtub MODEL_RUNS=... RUN=...` draws
 `doc/figures/bathtub.png` from model bench run folders, and `make layout RUN=...` will draw
-`doc/figures/layout.png` from the flow's final database once a flow script makes it.
+`doc/figures/layout.png` from the flow's final database once the flow reaches it. `make flow`
+runs the stock OpenROAD flow of the logic into `build/flow` (design notes, section 4.8).
 
 The plots in `doc/figures/` are drawn by the scripts beside them from run folders: the channel
 loss (`plot_channel.py`), the plain eyes at tt (`plot_eyes.py`, a lane run's `eyes.npz`), the
@@ -164,11 +165,12 @@ sections 4.5 to 4.7), and the `flow` bench (`benches/flow.py`) reads a final dat
 OpenROAD: it counts routing violations again with the detailed router's check, times the
 layout at the slow and at the fast corner one corner at a time with the project's SDC and
 parasitics from the kit's extraction rules, measures the derate from the timer and prints the
-logic's power at the slow corner. The stock flow script that makes that database is not
-finished. The decoder unit alone took 24 minutes and 93 CPU-minutes on 6 threads through
-the stock asap7 flow outside CI (the RTL of commit 3016722, with a configuration that is not
-yet in the repository), above the plan's budget for the whole flow, so the eight flow rows
-fail on the missing database and stand in `signoff/pending` with the layout fault and the
+logic's power at the slow corner. `make flow` (`flow/flow.sh`) runs the stock asap7 flow
+outside CI. It closes the decoder unit (583 s and 41 CPU-minutes on 6 threads, 0 routing
+violations, setup and hold slack positive at both corners), but lane_logic around the 43 unit
+macros has not yet reached a routed database in seven recorded attempts (design notes,
+section 4.8), so the finishing step, the layout fault and the layout PNG wait for it, and the
+eight flow rows fail on the missing database and stand in `signoff/pending` with the
 BER-against-SNR comparison. At doubled wire loads every row holds at tt and ff_cold, but at
 ss_hot the offset, lane and model benches fail because the comparator's capacitor trim runs
 out of range (design notes, section 7.5), so those rows stand under wire2 keys. The threshold
