@@ -23,11 +23,12 @@ WIRES   = (1, 2)
 
 # CPU-minutes of one run in all and the ngspice processes it holds at once. The
 # long benches' times are those of the CI run of e73b9dd at wire = 1, the short
-# ones those of the scan; the offset bench simulates two seeds at once.
+# ones those of the scan. The offset bench simulates two seeds at once, and the
+# lane and model benches run their threshold session beside the front end.
 BENCHES = {
     "offset":       {"cpu_minutes": 70.0, "processes": 2},
-    "lane":         {"cpu_minutes": 36.0, "processes": 1},
-    "model":        {"cpu_minutes": 20.0, "processes": 1},
+    "lane":         {"cpu_minutes": 36.0, "processes": 2},
+    "model":        {"cpu_minutes": 20.0, "processes": 2},
     "ctle_crossed": {"cpu_minutes": 1.6,  "processes": 1},
     "ctle":         {"cpu_minutes": 0.9,  "processes": 1},
     "slice_timing": {"cpu_minutes": 0.8,  "processes": 1},
