@@ -366,8 +366,10 @@ farther from the tap.
 
 The figures in the following table come from the bench runs of one ``.ci/run`` on a clean
 clone of commit 9b416d7 with an empty HOME. The clean-clone ``.ci/run`` runs of commits
-5c61bd3 and 915ab26 printed the same value for every sign-off row of the table and ended in
-SIGNOFF OPEN, with the flow's eight rows pending and 3 of 3 planted faults caught. Analog figures are from the
+5c61bd3, 915ab26 and 9dece84 printed the same value for every sign-off row of the table and
+ended in SIGNOFF OPEN, with the flow's eight rows pending and 3 of 3 planted faults caught.
+The CPU rows come from the run of 9dece84, in which the lane bench of each corner made the
+training that the model bench read. Analog figures are from the
 schematic (transistors with estimated wire loads), model figures from the link model
 characterised on the schematic, and logic figures from the RTL in Icarus. Values are given
 at tt / ss_hot / ff_cold where three appear, and each bench runs as ``signoff sim
@@ -418,10 +420,10 @@ with the trims and taps that lane_logic found on the model.
      - model estimate
      - ``model`` bench
    * - Direct count over the estimate, worst of both ends and the nominal phase
-     - 1.77 / 2.88 / 1.35
+     - 1.73 / 2.70 / 1.35
      - watch
      - model, 1.5 decades below the last fitted point
-     - ``model`` bench
+     - ``model`` bench, CI run of 9dece84 (16-bit decoder metrics)
    * - Range with the taps retrained at every phase
      - 0.8125 / 0.8125 / 0.8125 UI
      - none
@@ -493,30 +495,30 @@ with the trims and taps that lane_logic found on the model.
      - RTL in Icarus
      - ``reset`` bench
    * - Threshold session of one seed, conversions and CPU
-     - 59 / 56 / 71; 574 / 531 / 731 CPU-s
+     - 59 / 56 / 71; 314 / 288 / 388 CPU-s
      - plan: 150 CPU-s
      - ngspice session, four slices
-     - ``model`` bench, named seed, CI run of 5c61bd3
+     - ``lane`` bench, named seed, CI run of 9dece84
    * - Lane transient CPU per simulated bit
-     - 4.51 / 4.16 / 4.62 CPU-s
+     - 2.59 / 2.40 / 2.68 CPU-s
      - plan: 2 CPU-s
      - ngspice, one thread, machine shared with the other benches
-     - ``lane`` bench, CI run of 5c61bd3
-   * - Lane bench CPU time, whole bench
-     - 2201 / 2053 / 2406 CPU-s
+     - ``lane`` bench, CI run of 9dece84
+   * - Lane bench CPU time, whole bench with the corner's training
+     - 1293 / 1199 / 1410 CPU-s (training 534 / 494 / 624)
      - plan: 1,320 CPU-s
      - ngspice and Icarus
-     - ``lane`` bench, CI run of 5c61bd3
-   * - Model bench CPU time
-     - 1043 / 1001 / 1186 CPU-s
+     - ``lane`` bench, CI run of 9dece84
+   * - Model bench CPU time, own and with the training it read
+     - 74 / 78 / 82 CPU-s; 608 / 572 / 706 CPU-s
      - plan: 360 CPU-s
      - ngspice, Icarus and the estimate
-     - ``model`` bench, CI run of 5c61bd3
+     - ``model`` bench, CI run of 9dece84
    * - Offset bench CPU time, five seeds
-     - 3406 / 3590 / 4085 CPU-s
+     - 1954 / 2038 / 2293 CPU-s
      - plan: 780 CPU-s
      - ngspice and Icarus
-     - ``offset`` bench, CI run of 5c61bd3
+     - ``offset`` bench, CI run of 9dece84
 
 The PRBS7 count is the number of bits compared in a noiseless transient, so it proves no low
 error rate. The logic bench's cases are the mission case at the link model's own seed 1 (0 errors in 33,792

@@ -276,7 +276,11 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    with the same OpenROAD run on the machine, the copy's model benches took 7 minutes 40 s,
    6 minutes 49 s and 7 minutes 38 s at tt, ss_hot and ff_cold, and the fault was caught in
    871 s (phase range 0 to 0.125 UI). That run was stopped there, before its clean baseline
-   had finished.
+   had finished. The clean-clone CI run of 9dece84 took 2,654 s and 221.3 CPU-minutes against
+   5,530 s and 424.3 for that of 5c61bd3 (spec 1,646 against 3,062 s, faults 944 against
+   2,260 s) and printed the same value for every row. Its threshold sessions took 288 to 388
+   CPU-s for the same 56 to 71 conversions that took 531 to 731 in the run of 5c61bd3, so a
+   conversion costs about half as much with fewer sessions on the machine at once.
 
 4. Logic
 --------

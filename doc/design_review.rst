@@ -242,8 +242,10 @@ which does not yet run in CI, and their open parts stand in ``signoff/pending``.
      - Each search prints its conversions and CPU seconds (``threshold_conversions``,
        ``thresholds_cpu_s``; the offset bench per seed), design notes 6.11 to 6.13 compare the
        new searches with the old at every corner, and CI prints each stage's wall time and
-       CPU-minutes. The budgets are still missed and stand in ``signoff/pending``
-       (``threshold_cpu_budget``, ``ci_budget`` and the bench budgets).
+       CPU-minutes. With one training a corner (design notes, section 3.12) the clean-clone
+       CI run of 9dece84 took 44 minutes and 221.3 CPU-minutes. The budgets are still missed
+       and stand in ``signoff/pending`` (``threshold_cpu_budget``, ``ci_budget`` and the bench
+       budgets).
    * - U3
      - With three bits of ISI removed the eye stays open over 0.97 to 0.98 UI on model and
        transistors alike, so the width row holds whatever the front end does.

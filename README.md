@@ -24,10 +24,10 @@ Every leaf block is one subcircuit in `circuits/`. The slice and lane levels are
 
 The figures below come from the bench runs of one `.ci/run` on a clean clone of commit
 9b416d7 with an empty HOME, on 8 cores with nothing else running, unless a row names another
-run. The clean-clone `.ci/run` of commit 5c61bd3 printed the same value for every sign-off
-row of this table, and so did that of commit 915ab26, whose decoder is made of whole-block
-units; the CPU rows come from the run of 5c61bd3 and name it, and both runs' verdicts and
-times are given below. The analog figures are from the schematic
+run. The clean-clone CI runs of commits 5c61bd3, 915ab26 (the decoder as whole-block
+units) and 9dece84 (one training a corner) printed the same value for every sign-off row of
+this table. The CPU rows come from the run of 9dece84 and name it, and its verdict and times
+are given below. The analog figures are from the schematic
 (transistors with estimated wire loads, no layout), and each names its bench and says whether
 it comes from the transistors or the model. A short transient proves no low error rate: the
 PRBS7 count is the number of bits compared, and ngspice's devices are noiseless in transient.
@@ -44,7 +44,7 @@ model characterised at that seed.
 | Eye with three bits of ISI removed, height and width errors | 0.83 / 0.07 / 2.47 %; 0.44 / 0.80 / 0.38 % | watch | transistors and model | `lane` bench |
 | Sampling-phase range, ten times the estimated BER <= 1e-12 | 0.625 / 0.6875 / 0.6875 UI | >= 0.25 UI (stretch 0.35) | model estimate, 1.5 mV rms input noise plus kT/C, 0.015 UI rms jitter, taps frozen | `model` bench |
 | The same range without the allowance | 0.625 / 0.6875 / 0.6875 UI | watch | model estimate | `model` bench |
-| Direct count over the estimate, worst of both ends and the nominal phase | 1.77 / 2.88 / 1.35 | watch | model, 1.5 decades below the last fitted point | `model` bench |
+| Direct count over the estimate, worst of both ends and the nominal phase | 1.73 / 2.70 / 1.35 | watch | model, 1.5 decades below the last fitted point | `model` bench, CI run of 9dece84 (16-bit decoder metrics) |
 | Range with the taps retrained at every phase | 0.8125 / 0.8125 / 0.8125 UI | none | model estimate | `model` bench |
 | Held-value residual to a 20-tap linear fit | 1.17 / 1.40 / 1.00 mV rms | watch | transistors | `model` bench |
 | Worst comparator offset after trim, five seeds | 5.61 / 6.78 / 5.35 mV | <= 10 mV | transistors, through the track switch, 1 mV bracket | `offset` bench, 140 comparators |
@@ -59,11 +59,11 @@ model characterised at that seed.
 | RTL against Python decoder | 0 mismatches in 200192 symbols | 0 in >= 1e5 | RTL in Icarus, model symbols | `decoder` bench |
 | Logic around the link model | 0 failed checks, calibration failure flagged (1) | 0 failures, flag set | RTL in Icarus under cocotb | `logic` bench |
 | Unknown outputs after reset | 0 of 1640360 bits | 0 | RTL in Icarus | `reset` bench |
-| Threshold session of one seed, conversions and CPU | 59 / 56 / 71; 574 / 531 / 731 CPU-s | plan: 150 CPU-s | ngspice session, four slices | `model` bench, named seed, CI run of 5c61bd3 |
-| Lane transient CPU per simulated bit | 4.51 / 4.16 / 4.62 CPU-s | plan: 2 CPU-s | ngspice, one thread, machine shared with the other benches | `lane` bench, CI run of 5c61bd3 |
-| Lane bench CPU time, whole bench | 2201 / 2053 / 2406 CPU-s | plan: 1,320 CPU-s | ngspice and Icarus | `lane` bench, CI run of 5c61bd3 |
-| Model bench CPU time | 1043 / 1001 / 1186 CPU-s | plan: 360 CPU-s | ngspice, Icarus and the estimate | `model` bench, CI run of 5c61bd3 |
-| Offset bench CPU time, five seeds | 3406 / 3590 / 4085 CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench, CI run of 5c61bd3 |
+| Threshold session of one seed, conversions and CPU | 59 / 56 / 71; 314 / 288 / 388 CPU-s | plan: 150 CPU-s | ngspice session, four slices | `lane` bench, named seed, CI run of 9dece84 |
+| Lane transient CPU per simulated bit | 2.59 / 2.40 / 2.68 CPU-s | plan: 2 CPU-s | ngspice, one thread, machine shared with the other benches | `lane` bench, CI run of 9dece84 |
+| Lane bench CPU time, whole bench with the corner's training | 1293 / 1199 / 1410 CPU-s (training 534 / 494 / 624) | plan: 1,320 CPU-s | ngspice and Icarus | `lane` bench, CI run of 9dece84 |
+| Model bench CPU time, own and with the training it read | 74 / 78 / 82 CPU-s; 608 / 572 / 706 CPU-s | plan: 360 CPU-s | ngspice, Icarus and the estimate | `model` bench, CI run of 9dece84 |
+| Offset bench CPU time, five seeds | 1954 / 2038 / 2293 CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench, CI run of 9dece84 |
 | Logic size: decoder unit, lane_logic beside its 43 units, total | 11,561 / 15,199 / 512,322 cells | plan: 8,000 a unit, 40,000 beside the units | Yosys, worst-case asap7 Liberty, the flow's adder mapping | `make cells` at commit 6a9f70c, not in CI |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
@@ -72,33 +72,27 @@ phase range is judged on ten times the estimated BER, one decade of allowance fo
 extrapolation, where a direct count 1.5 decades below the last fitted point came to 0.9 to
 2.9 times the estimate (design notes, sections 6.9 and 6.10).
 
-CI misses the plan's 200 CPU-minutes. The last `.ci/run`, on a clean clone of commit 915ab26
-with an empty HOME on 8 cores, ended in SIGNOFF OPEN (exit 0: 544 unit tests passed, 27 of 35
-spec items met, the other eight the flow's rows, which stand in `signoff/pending`; 3 of 3
-planted faults caught). For its first 50 minutes it shared the machine with a six-thread
-OpenROAD run of the logic, which then ran at the lowest priority, so its wall times are longer
-than those of a run alone. The run of commit 5c61bd3 had the machine to itself. Their stage
-timers printed:
+The last `.ci/run`, on a clean clone of commit 9dece84 with an empty HOME on 8 cores with
+nothing else running, ended in SIGNOFF OPEN (exit 0: 551 unit tests passed, 27 of 35 spec
+items met, the other eight the flow's rows, which stand in `signoff/pending`; 3 of 3 planted
+faults caught). Its stage timer printed the following figures, beside those of the run of
+commit 5c61bd3, the last before the lane and model benches shared their training.
 
-| Stage | 915ab26, wall | CPU | 5c61bd3, wall | CPU | Budget |
+| Stage | 9dece84, wall | CPU | 5c61bd3, wall | CPU | Budget |
 |---|---|---|---|---|---|
-| Unit tests | 419 s | 7.1 CPU-minutes | 199 s | 3.5 CPU-minutes | |
-| `signoff run` | 6,148 s (spec 3,856 s, faults 2,290 s) | 435.9 CPU-minutes | 5,322 s (spec 3,062 s, faults 2,260 s) | 420.8 CPU-minutes | |
-| All of CI | 6,567 s (109 minutes) | 443.0 CPU-minutes | 5,530 s (92 minutes) | 424.3 CPU-minutes | 200 CPU-minutes with the flow, 155 before it; below 100 minutes a landing |
+| Unit tests | 59 s | 4.3 CPU-minutes | 199 s | 3.5 CPU-minutes | |
+| `signoff run` | 2,590 s (spec 1,646 s, faults 944 s) | 217.1 CPU-minutes | 5,322 s (spec 3,062 s, faults 2,260 s) | 420.8 CPU-minutes | |
+| All of CI | 2,654 s (44 minutes) | 221.3 CPU-minutes | 5,530 s (92 minutes) | 424.3 CPU-minutes | 200 CPU-minutes with the flow, 155 before it; below 100 minutes a landing |
 
-The unit tests took longer than before mostly because the RTL decoder's tests now simulate
-43 units in Icarus, about 20 CPU-s a stream. Alone on 8 cores the run of 915ab26 would take about
-96 minutes, from the spec stage of 5c61bd3 and its own faults and unit tests, which is close
-to the 100-minute limit of a landing.
-
-It lands below 100 minutes on 8 cores, but at 424 CPU-minutes it would take about 210 minutes
-on 2 cores and misses both CPU budgets. The threshold searches start from predicted brackets
-in a deck that ends at the encoder's first rank, and take 56 to 71 conversions a seed against
-86 to 89, but still 531 to 731 CPU-s in this run against the plan's 150 (design notes,
-sections 6.11 to 6.14). Each lane and model bench also spends 276 to 323 CPU-s characterising
-the front end, and the lane transient 1,199 to 1,332 CPU-s with the three corners running at
-once. The bench CPU times above therefore stay above their budgets, and they are listed in
-`signoff/pending` with the logic's size.
+The lane and model benches of a corner now train once, and the threshold session runs beside
+the front-end runs (design notes, section 3.12). The faults stage was set by the CTLE fault,
+whose copy runs the model bench two corners at a time, and fell with the model bench's time.
+The unit tests run on one worker a core. The same conversions also cost about half the CPU
+with fewer sessions on the machine at once: the threshold sessions took 288 to 388 CPU-s and
+the offset bench's 257 to 396 a seed, against 531 to 731 in the run of 5c61bd3. CI still misses
+the plan's 155 CPU-minutes before the flow and would take about 110 minutes on 2 cores. The
+threshold sessions, the lane transient and the offset and model benches stay above their
+budgets and are listed in `signoff/pending` with the logic's size.
 
 The `make margins` run of commit eb1308b (48 runs outside CI, 122 minutes with 8 ngspice
 processes) ran every corner bench at wire = 1 and wire = 2 and wrote `doc/margins.rst` and
