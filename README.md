@@ -144,7 +144,8 @@ at once, and writes `doc/margins.rst`, its CSV and `doc/figures/margin_scan.png`
 estimate of the time when it starts. `make bathtub MODEL_RUNS=... RUN=...` draws
 `doc/figures/bathtub.png` from model bench run folders, and `make layout RUN=...` will draw
 `doc/figures/layout.png` from the flow's final database once the flow reaches it. `make flow`
-runs the stock OpenROAD flow of the logic into `build/flow` (design notes, section 4.8).
+runs the stock OpenROAD flow of the logic into `build/flow` (design notes, section 4.8), with
+OpenROAD-flow-scripts at `$FLOW_HOME` and Yosys and OpenROAD on the path.
 
 The plots in `doc/figures/` are drawn by the scripts beside them from run folders: the channel
 loss (`plot_channel.py`), the plain eyes at tt (`plot_eyes.py`, a lane run's `eyes.npz`), the
