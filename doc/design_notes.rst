@@ -263,11 +263,11 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    a digest of the corner's header and netlist and of every model, RTL and circuit source, and
    the other bench waits for the lock and reads it. A planted fault in a circuit or in the
    logic changes the digest, so its copy trains afresh. The threshold session also runs in a
-   second process beside the front-end runs, which it does not depend on. At tt, outside CI
-   with a six-thread OpenROAD run on the machine, the lane bench trained in 5 minutes 23 s
-   (front end 160 CPU-s, thresholds 279, logic 43) and took 1,230 CPU-s and 17 minutes 48 s in
-   all, and the model bench read the training after 5 minutes 8 s and took 66 CPU-s and
-   6 minutes 14 s. Every row figure at tt was the same as before (0 errors in 212 bits,
+   second process beside the front-end runs, which it does not depend on. At tt, on the code of
+   commit 68eb779 outside CI with a six-thread OpenROAD run on the machine, the lane bench
+   trained in 5 minutes 23 s (front end 160 CPU-s, thresholds 279, logic 43) and took
+   1,230 CPU-s and 17 minutes 48 s in all, and the model bench read the training after
+   5 minutes 8 s and took 66 CPU-s and 6 minutes 14 s. Every row figure at tt was the same as before (0 errors in 212 bits,
    0.443 pJ/bit, eye errors 0.96 and 0.33%, phase range 0.625 UI).
 
    signoff runs each planted fault as its own run of two jobs, so the CTLE fault's copy runs
