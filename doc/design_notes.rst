@@ -426,6 +426,50 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    alone on the divider, registered read data and trim outputs, a register stage on the
    nets broadcast to the 43 units, and a pipelined tap update.
 
+4.9 Logic flow after the first attempts
+   A second series of attempts, outside CI after the CI run of 9dece84, tried the first of the
+   fixes of section 4.8 on the unit views of F2, with six OpenROAD threads. Its RTL and
+   configuration changes are not in this release. They gave the following results, with the
+   timing read one corner a session on the database of each step.
+
+   ====  ===================================================  ==========================================
+   Run   Change                                               Result
+   ====  ===================================================  ==========================================
+   T8    a phase toggle of the assembler's own, so that the   six buffers gone, but clk_logic still
+         divider drives only the clock buffer                 721 ps late at the assembler (fast)
+   T8c   the clock buffer fixed beside the divider before     hold -400 ps at fast, -757 ps at slow;
+         the tree, which otherwise moves it to its sinks      setup -856 ps at slow (prdata)
+   T9    T8c from synthesis with repair after the tree        legaliser failed (DPL-0036) on 196 cells
+                                                              at the port edge
+   T10   the logic's six slots in the bottom two rows,        first tree database with repair; global
+         beside its ports                                     route 897 s, 0 overflow; after it hold
+                                                              -325 ps at fast, -603 ps at slow, setup
+                                                              -479 ps at slow (an APB write); detailed
+                                                              route 40% of its first pass after
+                                                              13 minutes at 15.5 GB, stopped
+   A1    read data registered in the APB setup phase          logic bench 0 failures, but two register
+                                                              reads changed (sampled two cycles
+                                                              earlier), so not kept
+   H1    hold repair at the fast corner alone, in its own     fast hold +20.8 ps, slow hold +53.0 ps
+         session, on T10's tree database                      with 3,370 buffers in 12.6 CPU-s, not
+                                                              legalised
+   ====  ===================================================  ==========================================
+
+   The remaining skew is the clk_logic tree itself. The tree builder adds seven delay buffers
+   at its root and ten levels down to the registers, 348 ps at fast, to match the top's
+   registers to the units' own clock latency, against 50 ps of clk1 at the assembler, so
+   every clk1 to clk_logic crossing and every input port is short of hold. In one session
+   with both corners the flow's hold repair never moved its worst endpoint (about -900 ps),
+   because the divided clock takes the slow corner's latency to its divider at both corners,
+   while the same repair at the fast corner alone closed hold at both corners in seconds. The
+   hold buffers it added before then lengthened the APB write paths from the input ports by
+   about 900 ps at slow, because the ports' delays count from clk_logic's source while its
+   registers sit at the end of a tree balanced to the units. The next attempts are hold repair
+   one corner a session in the flow's repair hooks, port delays taken from the tree's mean
+   arrival, and the tap update of section 4.8. At T10's pace the top's first detailed-routing
+   pass alone would take about 33 minutes and 15 GB, beyond the plan's budget for the whole
+   flow.
+
 5. Crossed corners
 ------------------
 

@@ -144,7 +144,7 @@ at once, and writes `doc/margins.rst`, its CSV and `doc/figures/margin_scan.png`
 estimate of the time when it starts. `make bathtub MODEL_RUNS=... RUN=...` draws
 `doc/figures/bathtub.png` from model bench run folders, and `make layout RUN=...` will draw
 `doc/figures/layout.png` from the flow's final database once the flow reaches it. `make flow`
-runs the stock OpenROAD flow of the logic into `build/flow` (design notes, section 4.8), with
+runs the stock OpenROAD flow of the logic into `build/flow` (design notes, sections 4.8 and 4.9), with
 OpenROAD-flow-scripts at `$FLOW_HOME` and Yosys and OpenROAD on the path.
 
 The plots in `doc/figures/` are drawn by the scripts beside them from run folders: the channel
@@ -163,8 +163,8 @@ parasitics from the kit's extraction rules, measures the derate from the timer a
 logic's power at the slow corner. `make flow` (`flow/flow.sh`) runs the stock asap7 flow
 outside CI. It closes the decoder unit (583 s and 41 CPU-minutes on 6 threads, 0 routing
 violations, setup and hold slack positive at both corners), but lane_logic around the 43 unit
-macros has not yet reached a routed database in seven recorded attempts (design notes,
-section 4.8), so the finishing step, the layout fault and the layout PNG wait for it, and the
+macros has not yet reached a routed database in the recorded attempts (design notes,
+sections 4.8 and 4.9), so the finishing step, the layout fault and the layout PNG wait for it, and the
 eight flow rows fail on the missing database and stand in `signoff/pending` with the
 BER-against-SNR comparison. At doubled wire loads every row holds at tt and ff_cold, but at
 ss_hot the offset, lane and model benches fail because the comparator's capacitor trim runs
