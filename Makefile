@@ -92,10 +92,12 @@ figures: $(SETUP)
 bathtub: $(SETUP)
 	$(PYTHON) doc/figures/plot_bathtub.py --run "$(RUN)" $(wildcard $(MODEL_RUNS))
 
-# Routed logic from the final database of make flow
-# make layout RUN="make flow run of <commit>"
+# Routed layout of lane_logic from the final GDS of make flow
 layout: $(SETUP)
-	$(PYTHON) doc/figures/plot_layout.py --run "$(RUN)"
+	@if [ -z "$(strip $(RUN))" ]; then \
+	    echo 'make layout: RUN must name the flow run, as in RUN="make flow at commit <commit>"' >&2; exit 1; fi
+	$(PYTHON) doc/figures/plot_layout.py --run "$(RUN)" --output doc/figures/layout.png \
+	    build/flow/final/lane_logic.gds
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI

@@ -144,9 +144,12 @@ foreach macro {{{tcl_list(macros)}}} {{
     }}
 }}
 
+# The constraints count port delays from the tree's mean arrival, so the
+# parasitics come first.
+read_spef {{{spef}}}
+set ::clock_tree_built 1
 read_sdc {{{constraints}}}
 set_propagated_clock [all_clocks]
-read_spef {{{spef}}}
 
 # worst paths
 foreach {{kind file}} {{max setup min hold}} {{

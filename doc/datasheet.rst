@@ -105,7 +105,9 @@ each hop, so unit n takes blocks n, n + 43 and so on, and the decisions leave un
 order 371 cycles of 500 MHz after the word that carries the first symbol (``decoder`` bench).
 The RTL decoder
 matches ``model/decoder.py`` bit for bit. Its ports are given in the following table.
-Every output except ``clk_logic`` is clocked by ``clk_logic``.
+Every output except ``clk_logic`` is clocked by ``clk_logic``. In the layout the port delays
+count from the registers' mean clock arrival on the balanced tree, about 1.5 ns after clk1 at
+the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +128,8 @@ Every output except ``clk_logic`` is clocked by ``clk_logic``.
    * - word16
      - in
      - 48
-     - 16 codes, oldest in [2:0]; the slice is the code position modulo 4
+     - 16 codes, oldest in [2:0]; the slice is the code position modulo 4; taken on both
+       edges of clk_logic, so that only the divider and the first reset stage run on clk1
    * - clk_logic
      - out
      - 1

@@ -612,6 +612,118 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    512,322 before. The unit reads its taps and autocorrelation from the registered copy
    without registering them again, and the top no longer merges 43 outputs.
 
+4.12 Chained top through the flow
+   lane_logic now goes through the stock flow with the units as macros from the flow's BLOCKS
+   mechanism. The unit's results lie under ``lane_logic_viterbi_unit``, the name that BLOCKS
+   looks for, and ``flow/flow.sh`` writes its typical view from the kit's typical Liberty
+   beside the slow and fast views, one corner a session. The units sit in two rows
+   (``flow/macro_placement.tcl``): unit 0 to unit 21 run east along the lower row, and unit 22
+   to unit 42 run back west along the upper row, each mirrored left to right with setOrient
+   and setLocation. Neighbours and the two rows are 6.48 um apart, the row turn keeps a
+   21.6 um strip at the east end, and lane_logic's cells fill a 20.5 um strip west of unit 0
+   and the free slot above it, where unit 42 ends the chain. The die is 1,614.6 by 154.44 um.
+   The clock ports sit mid-west, and the divider and the clock buffer are fixed beside them
+   before placement (``flow/clock_root.tcl``).
+
+   The clock tree sets the design of the top. A tree balanced over 1.6 mm of units reaches
+   them and the registers about 1.5 ns after clk1 at the slow corner, close to a clk_logic
+   cycle. Three changes follow from it. The word assembler takes the 1 GHz words on both
+   edges of clk_logic, so that clk1 clocks only the divider and the first reset synchroniser
+   and no data crosses between the two trees. The port delays count from the registers' mean
+   clock arrival (``at_mean_arrival`` of the sign-off tool's ``sdc.tcl``), and
+   ``flow/post_cts.tcl`` reads the constraints again once the tree exists. The units' reset,
+   released while every unit is idle, has a two-cycle path across the rows. The assembler's
+   falling-edge half carries no reset, so that it maps to the library's falling-edge
+   flip-flop (DFFLQx4) and not to a rising-edge one behind an inverter. The logic bench (0
+   failures, calibration failure flagged) and the reset bench (0 unknown outputs in 1,640,360
+   bits) passed on this RTL, run by hand on the uncommitted tree of 2026-12-22.
+
+   Hold is repaired one corner a session between the tree and global routing
+   (``flow/hold_repair.tcl``, fast corner first), and the flow's own repairs after the tree and
+   after global routing fix setup alone, with at most 600 moves. In one session with both
+   corners the hold repair stalled at -190 ps at unit 0's inputs (run T17). The hold session
+   uses the flow's list of cells not to use, because the kit's hold cells (HB4xp67) are three
+   times slower at the slow corner than at the fast one and took the 1 GHz inputs' setup margin
+   at slow (T19 to T21). The tree builder estimates clock wires with M5's resistance, since
+   the platform's clock estimate of 2.5 times that made it balance the registers to the units
+   with delay buffers whose delay moves with the corner while the wire's does not (T15, T16).
+   The balance still moves with the corner and with routing (T22, T23), and it decides the
+   one interface that both corners bind, unit 42's bus into the PRBS checker.
+
+   The attempts were made by hand, one stage at a time with ``make`` in ``$FLOW_HOME`` and the
+   project's configuration, on the uncommitted tree of 2026-12-22, with 8 OpenROAD threads and
+   the unit of run C2. Slack before routing is the placement estimate, read one corner a
+   session. The runs are given in the following table.
+
+   ====  ===================================================  ==========================================
+   Run   Change                                               Result
+   ====  ===================================================  ==========================================
+   T11   two rows, no repair after the tree                   tree in 226 s; clk_logic's buffer placed
+                                                              mid-die behind five gates, 1.77 ns of
+                                                              source latency at fast
+   T12   assembler's own phase register, divider and buffer   source latency 0.3 ns at slow; 45 delay
+         fixed at the clock ports, 150 um wire limit          buffers balance registers to units at
+                                                              2.0 ns; prdata -1.4 ns, clk1 to clk_logic
+                                                              hold -0.93 ns
+   T13   both-edge assembler on clk_logic, port delays from   hold -406 ps at unit 0's inputs, 1,570
+         the mean arrival, reset crossing bound               endpoints
+   T14   clock net kept from the long-wire repair             no change: the repeaters came from the
+                                                              tree builder's own net repair
+   T15   tree buffers every 100 um                            no change: registers 430 ps ahead of the
+                                                              units at fast, 615 ps behind at slow
+   T16   clock wires estimated on M5                          34 delay buffers; hold -181 ps at fast,
+                                                              -42 ps at slow
+   T17   the flow's route step, repair of both corners        hold repair stalled at -190 ps; stopped
+   T18   setup-only repair (600 moves), hold a corner a       hold met; setup -101 ps at slow (units'
+         session                                              reset across the rows)
+   T19   two-cycle release of the units' reset                setup -55 ps at slow: three hold cells on
+                                                              each 1 GHz input
+   T20   falling-edge half without reset (DFFLQx4)            setup -60 ps at slow, the same cause
+   T21   hold session without the hold cells                  setup -0.2 ps at slow, hold +18.5 and
+                                                              +45.6 ps; 7,476 hold buffers
+   T22   T21 routed and finished                              0 routing violations after 7 detailed
+                                                              passes; on the extracted layout setup /
+                                                              hold +14.2 / -111.7 ps at slow and
+                                                              +522.9 / +13.0 ps at fast
+   T23   clock wires estimated on M7                          28 delay buffers, 4,437 hold buffers;
+                                                              after global routing setup -198 ps at
+                                                              slow (unit 42's bus into the PRBS
+                                                              checker); stopped
+   ====  ===================================================  ==========================================
+
+   T22 missed hold at the slow corner on unit 42's bus into the PRBS checker. Routed, the
+   units' tree came 260 ps earlier than its estimate on M5, while the registers' delay
+   buffers stayed as estimated, so the registers lagged unit 42 by about 540 ps. T22 took the
+   following time by stage, on 8 threads.
+
+   ======================================  ==================  ==================
+   Stage                                   Wall                CPU
+   ======================================  ==================  ==================
+   Unit, with its views (run C2)           449 s               35.5 CPU-minutes
+   Synthesis and floorplan                 59 s                1.0 CPU-minutes
+   Placement                               147 s               6.9 CPU-minutes
+   Tree and setup repair                   274 s               21.1 CPU-minutes
+   Hold, one session a corner (T23)        42 s                1.4 CPU-minutes
+   Global routing and setup repair         331 s               23.2 CPU-minutes
+   Detailed routing, 7 passes              1,502 s             179.4 CPU-minutes
+   Finishing step and reports              47 s                1.2 CPU-minutes
+   All                                     about 47 minutes    about 270 CPU-minutes
+   ======================================  ==================  ==================
+
+   The flow is therefore 1.6 times its 30-minute budget and 2.7 times its 100 CPU-minutes, and
+   with it CI would pass 100 minutes, so it stays out of CI. Detailed routing takes 60% of
+   the wall time at up to 13.3 GB. Its first pass left 5,972 violations, and 7,476 hold buffers
+   sat beside the logic's 12,000 cells. The route check of the
+   flow bench (``drt::check_drc`` on the whole final database) rose past 22 GB on this 24 GB
+   machine and was stopped, so route_violations has no read-back figure yet and the router's
+   own count of 0 stands in no row. With the attempts of sections 4.8 and 4.9 (T7 and T10,
+   stopped in the first detailed-routing pass) and T22, three recorded attempts leave the
+   top's routing beyond its budget, so register exchange over the 25-symbol window is the next
+   lever. A register stage on unit 42's bus would take that interface out of the balance
+   between the two trees, and a route check by region or by the kit's KLayout deck would fit
+   the machine.
+
+
 5. Crossed corners
 ------------------
 

@@ -274,9 +274,11 @@ which does not yet run in CI, and their open parts stand in ``signoff/pending``.
      - The flow ends in a short finishing step that makes the final database; the fault patches
        that step alone, and the flow bench counts violations and times the final database.
      - ``flow/finish.tcl`` is the finishing step and ``benches/flow.py`` the read-back, with
-       ``tests/test_flow_reports.py`` on its report readers; neither has run on a routed top.
-       *pending*: the top's flow, the layout fault and the flow rows in CI
-       (``signoff/pending``: ``flow``, ``fault_layout`` and the eight flow rows).
+       ``tests/test_flow_reports.py`` on its report readers. The finishing step ran on the
+       routed tops of runs T22 and T23 (design notes, section 4.12) in under a minute. The
+       read-back's route check ran out of memory on T22's database. *pending*: the flow in CI,
+       the layout fault and the flow rows (``signoff/pending``: ``flow``, ``fault_layout`` and
+       the eight flow rows).
    * - U6
      - A pipeline-stage macro must hold the deepest survivor wait of all 43 positions, about
        1,900 flip-flops a copy, and had 1,072 pins.
@@ -302,7 +304,7 @@ left lane_logic's top short of its first detailed-routing pass, were read as RTL
 bench code and design notes, and a fresh CI run was made. The top had broadcast 162 nets to 43
 units across a 510 um die and gathered 1,419 outputs to the middle. The plan now chains the
 units. The table gives each finding with its cover. Rows V2, V3 and V5 belong to the routed top,
-which does not yet run in CI, and V7 to the comparator, and their open parts stand in
+which now routes by hand but does not yet run in CI, and V7 to the comparator, and their open parts stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -336,15 +338,22 @@ which does not yet run in CI, and V7 to the comparator, and their open parts sta
      - high
      - A channel between neighbours, each chain pin facing its partner at the same height, and
        clock and reset reachable from a channel.
-     - The unit's pins (section 4.10 of the design notes) face their partners across a channel.
-       *pending*: the top's floorplan and the flow in CI (``signoff/pending``: ``flow``).
+     - The unit's pins (section 4.10 of the design notes) face their partners across a channel,
+       and ``flow/macro_placement.tcl`` leaves 6.48 um channels with 4.32 um of rows in each.
+       Runs T22 and T23 of design notes section 4.12 (by hand, uncommitted tree of
+       2026-12-22) routed the top with 0 violations in the router's own count.
+       *pending*: the flow in CI and the route check's figure (``signoff/pending``: ``flow``
+       and the eight flow rows).
    * - V3
      - At each turn of a serpentine about 195 nets climb one unit's height outside the array,
        and the chain's ends lie about 389 um apart.
      - low
      - A strip at each row end, and two rows of 22 and 21 units with one turn, unit 42 beside
        unit 0.
-     - *pending*: the top's floorplan and the flow in CI (``signoff/pending``: ``flow``).
+     - ``flow/macro_placement.tcl``: rows of 22 and 21 units, the upper row mirrored left to
+       right, a 21.6 um strip at the east turn, and lane_logic beside unit 0 and unit 42
+       (``doc/figures/layout.png``, routed layout of run T22). *pending*: the flow in CI
+       (``signoff/pending``: ``flow``).
    * - V4
      - The unit alone took 9.7 minutes and 41 CPU-minutes, and the top's detailed routing scales
        to about 26 minutes and 96 CPU-minutes before its repair and reports. Every chained input
@@ -366,8 +375,10 @@ which does not yet run in CI, and V7 to the comparator, and their open parts sta
      - low
      - The aim for 2 cores is 170 CPU-minutes, with the offset bench and the flow as the other
        sources.
-     - CI's stage timer and the benches' CPU figures (README, section 2). *pending*:
-       ``ci_budget`` and the bench budgets, and the flow's time once it runs in CI.
+     - CI's stage timer and the benches' CPU figures (README, section 2). The routed top took
+       about 47 minutes and 270 CPU-minutes on 8 threads in run T22 (design notes, section
+       4.12), so the flow stays out of CI. *pending*: ``ci_budget``, the bench budgets and
+       ``flow``.
    * - V6
      - The lane and model benches of a corner shared one training through a keyed store in
        ``build/shared``, so a figure of the model bench came from a run of the lane bench.

@@ -3,10 +3,11 @@
 # ==============================================================================
 
 PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-UNIT    := $(WORK_HOME)/results/asap7/viterbi_unit/base
 
 export PLATFORM           = asap7
 export DESIGN_NAME        = lane_logic
+# BLOCKS reads the nickname before the flow gives it its default
+export DESIGN_NICKNAME    = lane_logic
 
 # The units come from their Liberty view. With their source among the files,
 # slang would pass its parameters to that view, which has none.
@@ -14,20 +15,25 @@ export VERILOG_FILES      = $(filter-out %/viterbi_unit.sv,$(sort $(wildcard $(P
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT)/flow/lane_logic.sdc
 
+# The flow unsets SDC_FILE after synthesis, and flow/post_cts.tcl reads the
+# constraints again once the tree is built.
+export LANE_LOGIC_SDC     = $(PROJECT)/flow/lane_logic.sdc
+
 # ------------------------------------------------------------------------------
 # Hardened unit
 # ------------------------------------------------------------------------------
-export ADDITIONAL_LEFS    = $(UNIT)/viterbi_unit.lef
-export ADDITIONAL_LIBS    = $(UNIT)/viterbi_unit_slow.lib
-export ADDITIONAL_GDS     = $(UNIT)/6_final.gds
+# The stock flow's BLOCKS hands the top the unit's LEF, GDS and Liberty views
+# from flow/viterbi_unit (results/asap7/lane_logic_viterbi_unit). flow/flow.sh
+# builds them first, one corner a session.
+export BLOCKS             = viterbi_unit
 
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
 export CORNER             = WC
 export CORNERS            = slow fast
-export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES) $(UNIT)/viterbi_unit_slow.lib
-export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES) $(UNIT)/viterbi_unit_fast.lib
+export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES) $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
 export ADDER_MAP_FILE     =
 
 # ABC buffers wide fanouts as chains of ten-load buffers, 700 ps deep on the
@@ -37,30 +43,37 @@ export REMOVE_ABC_BUFFERS = 1
 # ------------------------------------------------------------------------------
 # Floorplan and grid
 # ------------------------------------------------------------------------------
-# Seven columns and rows of 71.28 um slots, each a 64.8 um unit inside a
-# 6.48 um channel, with 5.4 um of core margin. The core is no larger than the
-# array, because the global placer's fillers and bins follow the free area:
-# with a core sized by utilization each pass took 5 minutes. Its
-# timing-driven passes crashed in the rebuffering (RequiredCmp assertion).
-export DIE_AREA           = 0 0 509.76 509.76
-export CORE_AREA          = 5.4 5.4 504.36 504.36
+# Two rows of units (flow/macro_placement.tcl): 22 and 21 slots of 71.28 um,
+# each a 64.8 um unit and a 6.48 um channel, one 6.48 um channel between the
+# rows, a 20.5 um strip west of unit 0 for the logic and a 21.6 um strip east
+# of the row turn for the nets that climb to the upper row. The core is no
+# larger than that, because the global placer's fillers and bins follow the
+# free area.
+export DIE_AREA           = 0 0 1614.6 154.44
+export CORE_AREA          = 5.4 5.4 1609.2 149.04
 export PLACE_DENSITY      = 0.50
 export GPL_ROUTABILITY_DRIVEN = 0
 export GPL_TIMING_DRIVEN  = 0
 export SKIP_REPORT_METRICS = 1
 
-# The ports sit on the bottom edge below the middle columns, the shortest way
-# to the lane logic's place in the array. Spread around the die, they drew
-# the trim multiplexers to all four edges and the trim select across them.
-export PLACE_PINS_ARGS    = -exclude left:* -exclude right:* -exclude top:* \
-                            -exclude bottom:0-140 -exclude bottom:370-510
+# Rows stop 1.08 um short of a unit, which leaves 4.32 um of rows in each
+# channel for the clock and reset buffers.
+export MACRO_ROWS_HALO_X  = 1.08
+export MACRO_ROWS_HALO_Y  = 1.08
+
+# The ports sit on the west edge, beside unit 0 and unit 42.
+export PLACE_PINS_ARGS    = -exclude right:* -exclude top:* -exclude bottom:*
+export PRE_IO_PLACEMENT_TCL = $(PROJECT)/flow/pins.tcl
 
 export MACRO_PLACEMENT_TCL = $(PROJECT)/flow/macro_placement.tcl
 export PDN_TCL            = $(PLATFORM_DIR)/openRoad/pdn/BLOCKS_grid_strategy.tcl
 export PRE_FLOORPLAN_TCL  = $(PROJECT)/flow/keep_divider.tcl
-export PRE_RESIZE_TCL     = $(PROJECT)/flow/fanout_limit.tcl
+export PRE_RESIZE_TCL     = $(PROJECT)/flow/repair_limits.tcl
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(PROJECT)/flow/clock_root.tcl
 export PRE_DETAIL_PLACE_TCL = $(PROJECT)/flow/placement_reach.tcl
 export PRE_CTS_TCL        = $(PROJECT)/flow/step_hooks.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL       = $(PROJECT)/flow/post_cts.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(PROJECT)/flow/step_hooks.tcl
 
 # ------------------------------------------------------------------------------

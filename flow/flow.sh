@@ -11,6 +11,7 @@ times=$work/stage_times.txt
 cores=${NUM_CORES:-$(nproc)}
 
 unit=(DESIGN_CONFIG="$root/flow/viterbi_unit/config.mk")
+unit_results=$work/results/asap7/lane_logic_viterbi_unit/base
 top=(DESIGN_CONFIG="$root/flow/config.mk")
 export FINAL_DIR=$final PROJECT_DIR=$root
 
@@ -34,23 +35,35 @@ unit_flow() { orfs "${unit[@]}" finish; }
 
 # One session for each corner, since a session with both gives every view the
 # slow corner's clock-to-output delays. The unit's slack is read the same way.
+# The typical view, which the top's BLOCKS names for synthesis, comes from the
+# kit's typical Liberty.
 unit_views() {
     for corner in slow fast; do
         orfs "${unit[@]}" CORNERS=$corner do-generate_abstract
         orfs "${unit[@]}" run RUN_SCRIPT="$root/flow/viterbi_unit/report.tcl" \
             RUN_LOG_NAME_STEM="6_report_$corner" REPORT_CORNER=$corner \
-            REPORT_DB="$work/results/asap7/viterbi_unit/base/6_final.odb" \
+            REPORT_DB="$unit_results/6_final.odb" \
             REPORT_SDC="$root/flow/viterbi_unit/viterbi_unit.sdc"
     done
+    orfs "${unit[@]}" CORNERS= CORNER=TC do-generate_abstract
 }
 
-top_flow() { orfs "${top[@]}" route; }
+# Hold is repaired between the tree and global routing, one corner a session,
+# the fast corner first.
+top_flow() {
+    orfs "${top[@]}" cts
+    for corner in fast slow; do
+        orfs "${top[@]}" CORNERS=$corner run RUN_SCRIPT="$root/flow/hold_repair.tcl" \
+            RUN_LOG_NAME_STEM="4_2_hold_$corner"
+    done
+    orfs "${top[@]}" route
+}
 
 finishing() {
     orfs "${top[@]}" run RUN_SCRIPT="$root/flow/finish.tcl" RUN_LOG_NAME_STEM=6_finish
     orfs "${top[@]}" do-gds
     cp "$work/results/asap7/lane_logic/base/6_final.gds" "$final/lane_logic.gds"
-    local views=${work#"$root"/}/results/asap7/viterbi_unit/base
+    local views=${unit_results#"$root"/}
     echo "viterbi_unit $views/viterbi_unit.lef $views/viterbi_unit_slow.lib $views/viterbi_unit_fast.lib" \
         > "$final/macros.txt"
     for corner in slow fast; do
@@ -72,14 +85,14 @@ mkdir -p "$work"
 rm -f "$times"
 case ${1:-all} in
     all)
-        rm -rf "$final" "$work"/{logs,objects,reports,results}/asap7/{viterbi_unit,lane_logic}
+        rm -rf "$final" "$work"/{logs,objects,reports,results}/asap7/{lane_logic_viterbi_unit,lane_logic}
         stage unit unit_flow
         stage unit_views unit_views
         stage top top_flow
         stage finish finishing
         ;;
     unit)
-        rm -rf "$work"/{logs,objects,reports,results}/asap7/viterbi_unit
+        rm -rf "$work"/{logs,objects,reports,results}/asap7/lane_logic_viterbi_unit
         stage unit unit_flow
         stage unit_views unit_views
         ;;
@@ -106,7 +119,7 @@ show() {
 
 echo "==== results"
 if [ "${1:-all}" = unit ]; then
-    logs=$work/logs/asap7/viterbi_unit/base
+    logs=$work/logs/asap7/lane_logic_viterbi_unit/base
     show "Number of violations" "$logs/5_2_route.log" | tail -n 1 \
         | sed 's/.*=/flow: unit routing violations/'
     show "^flow:" "$logs/6_report_slow.log"

@@ -18,23 +18,53 @@ create_generated_clock -name clk_logic -source [get_ports clk1] -divide_by 2 \
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-# ------------------------------------------------------------------------------
-# Ports
-# ------------------------------------------------------------------------------
-set fast_inputs  [get_ports {word16[*] rst_n}]
-set logic_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
-set outputs      [lsearch -all -inline -not [all_outputs] [get_ports clk_logic]]
-
-set_input_delay  -clock clk1      -max [expr {0.2 * $fast_period}]  $fast_inputs
-set_input_delay  -clock clk1      -min 0                            $fast_inputs
-set_input_delay  -clock clk_logic -max [expr {0.2 * $logic_period}] $logic_inputs
-set_input_delay  -clock clk_logic -min 0                            $logic_inputs
-set_output_delay -clock clk_logic -max [expr {0.2 * $logic_period}] $outputs
-set_output_delay -clock clk_logic -min 0                            $outputs
 set_load 2 [all_outputs]
 
 # The units' views carry no transition limit of their own.
 set_max_transition 320 [current_design]
+
+# ------------------------------------------------------------------------------
+# Reset crossing
+# ------------------------------------------------------------------------------
+# clk1 clocks only the divider and the first reset synchroniser, whose output
+# releases the second synchroniser on clk_logic. That release keeps a bound
+# of one clk1 cycle without the trees' latencies, which differ by the units'.
+set_max_delay $fast_period -ignore_clock_latency -from [get_clocks clk1] -to [get_clocks clk_logic]
+set_false_path -hold -from [get_clocks clk1] -to [get_clocks clk_logic]
+
+# The units' reset crosses 1.6 mm of rows. It is released while every unit is
+# idle, with enable low and the bundle it passes on held, so a unit that
+# leaves reset a cycle later than its neighbour keeps the same state. The
+# release therefore has two cycles.
+set unit_resets [get_pins */rst_n]
+set_multicycle_path -setup 2 -to $unit_resets
+set_multicycle_path -hold  1 -to $unit_resets
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+# Port delays count from the mean clock arrival at the registers, because the
+# tree is balanced to the units' own latency, about as long as a clk_logic
+# cycle. The 1 GHz words are taken on both edges of clk_logic.
+source /opt/signoff/sdc.tcl
+
+set fast_clock  [at_mean_arrival clk1]
+set logic_clock [at_mean_arrival clk_logic]
+
+set word_inputs  [get_ports {word16[*]}]
+set logic_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
+set outputs      [lsearch -all -inline -not [all_outputs] [get_ports clk_logic]]
+
+set_input_delay  {*}$fast_clock  -max [expr {0.2 * $fast_period}] [get_ports rst_n]
+set_input_delay  {*}$fast_clock  -min 0 [get_ports rst_n]
+set_input_delay  {*}$logic_clock -max [expr {0.2 * $fast_period}] $word_inputs
+set_input_delay  {*}$logic_clock -min 0 $word_inputs
+set_input_delay  {*}$logic_clock -clock_fall -add_delay -max [expr {0.2 * $fast_period}] $word_inputs
+set_input_delay  {*}$logic_clock -clock_fall -add_delay -min 0 $word_inputs
+set_input_delay  {*}$logic_clock -max [expr {0.2 * $logic_period}] $logic_inputs
+set_input_delay  {*}$logic_clock -min 0 $logic_inputs
+set_output_delay {*}$logic_clock -max [expr {0.2 * $logic_period}] $outputs
+set_output_delay {*}$logic_clock -min 0 $outputs
 
 # ------------------------------------------------------------------------------
 # APB reads

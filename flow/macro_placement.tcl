@@ -1,26 +1,28 @@
 # ==============================================================================
-# macro_placement.tcl    decoder units on a 7 x 7 grid around the logic
+# macro_placement.tcl    decoder units in two chained rows
 # ==============================================================================
+# Unit 0 starts the lower row at its west end and the chain runs east to the
+# last unit of that row. The upper row runs back west, each unit mirrored left
+# to right, so that every unit's outputs face the next unit's inputs at the
+# same height across a channel. The row turn lies at the east end, and the
+# chain ends above the lower row's second unit, which leaves the slot above
+# unit 0 and a strip west of it to lane_logic's own cells.
 
-set block   [ord::get_db_block]
-set core    [$block getCoreArea]
-set columns 7
-set rows    7
+set block [ord::get_db_block]
+set dbu   [$block getDefUnits]
 
-# The middle two rows leave three slots each to the lane logic.
-proc is_hole {row column} {
-    expr {$row >= 2 && $row <= 3 && $column >= 2 && $column <= 4}
-}
+# Origins on a 2.16 um grid keep the units' M4 pins on the top's M4 tracks
+# (0.048 um pitch), their M5 stripes on its M5 pitch and their rows on its
+# rows (0.27 um).
+set grid 2.16
 
-set slots {}
-for {set row 0} {$row < $rows} {incr row} {
-    for {set column 0} {$column < $columns} {incr column} {
-        if {![is_hole $row $column]} { lappend slots [list $row $column] }
-    }
-}
+set west    [expr {12 * $grid}]   ;# 25.92 um: the logic's strip beside unit 0
+set bottom  [expr {4 * $grid}]    ;#  8.64 um: rows below the lower units
+set channel [expr {3 * $grid}]    ;#  6.48 um between neighbours and between rows
+set lower   22                    ;# units in the lower row
 
 # ------------------------------------------------------------------------------
-# Units by index, each centred in its slot
+# Units by index
 # ------------------------------------------------------------------------------
 set units {}
 foreach inst [$block getInsts] {
@@ -28,26 +30,40 @@ foreach inst [$block getInsts] {
         lappend units [list $index $inst]
     }
 }
-if {[llength $units] > [llength $slots]} {
-    error "[llength $units] units for [llength $slots] slots"
+set count [llength $units]
+if {$count < 2 || $count > 2 * $lower} {
+    error "macro placement: $count units for two rows of $lower"
 }
 
-set pitch_x [expr {([$core xMax] - [$core xMin]) / $columns}]
-set pitch_y [expr {([$core yMax] - [$core yMin]) / $rows}]
+set master [[lindex $units 0 1] getMaster]
+set size   [expr {[$master getWidth] / double($dbu)}]
+if {abs($size / $grid - round($size / $grid)) > 1e-6} {
+    error "macro placement: unit width $size um is off the $grid um grid"
+}
+set pitch  [expr {$size + $channel}]
 
-# Origins on a 2.16 um grid keep the units' M4 and M5 pins on the top's tracks
-# and their rows on its rows.
-set grid [expr {round(2.16 * [$block getDefUnits])}]
-
-foreach entry [lsort -integer -index 0 $units] slot [lrange $slots 0 [expr {[llength $units] - 1}]] {
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+foreach entry [lsort -integer -index 0 $units] {
     lassign $entry index inst
-    lassign $slot row column
-    set master [$inst getMaster]
-    set x [expr {[$core xMin] + $column * $pitch_x + ($pitch_x - [$master getWidth]) / 2}]
-    set y [expr {[$core yMin] + $row * $pitch_y + ($pitch_y - [$master getHeight]) / 2}]
-    set x [expr {$x / $grid * $grid}]
-    set y [expr {$y / $grid * $grid}]
-    $inst setOrient R0
-    $inst setOrigin $x $y
+    if {$index < $lower} {
+        set column $index
+        set row    0
+        set orient R0
+    } else {
+        # Upper row: unit $lower sits above unit $lower - 1 and the row runs west
+        set column [expr {2 * $lower - 1 - $index}]
+        set row    1
+        set orient MY
+    }
+    set x [expr {round(($west + $column * $pitch) * $dbu)}]
+    set y [expr {round(($bottom + $row * $pitch) * $dbu)}]
+
+    # setLocation places the mirrored outline itself at (x, y); setOrigin
+    # would move it one width west.
+    $inst setOrient $orient
+    $inst setLocation $x $y
     $inst setPlacementStatus FIRM
 }
+puts "macro placement: $count units in rows of $lower and [expr {$count - $lower}]"

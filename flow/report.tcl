@@ -6,8 +6,9 @@ set corner $::env(REPORT_CORNER)
 
 foreach lib $::env([string toupper $corner]_LIB_FILES) { read_liberty $lib }
 read_db $::env(REPORT_DB)
-read_sdc $::env(REPORT_SDC)
 read_spef $::env(RESULTS_DIR)/6_final.spef
+set ::clock_tree_built 1
+read_sdc $::env(REPORT_SDC)
 set_propagated_clock [all_clocks]
 
 # ------------------------------------------------------------------------------

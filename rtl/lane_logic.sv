@@ -62,7 +62,6 @@ module lane_logic (
 
     // The layout's divided clock is created on this buffer's output, because
     // OpenROAD's tree builder fails on a clock created at a register output.
-    // The assembler reads the phase from the register, off the clock tree.
 `ifdef SYNTHESIS
     BUFx4f_ASAP7_75t_R divided_buffer (.A(divided), .Y(clk_logic));
 `else
@@ -85,9 +84,8 @@ module lane_logic (
     logic        word_valid;
 
     word_assembler assembler (
-        .clk1       (clk1),
-        .rst_n      (rst1_n),
-        .clk_logic  (divided),
+        .clk        (clk_logic),
+        .rst_n      (rst_logic_n),
         .word16     (word16),
         .word32     (assembled),
         .word_valid (assembled_valid)

@@ -3,29 +3,32 @@
 // ==============================================================================
 
 module word_assembler (
-    input  logic        clk1,
+    input  logic        clk,
     input  logic        rst_n,
-    input  logic        clk_logic,
     input  logic [47:0] word16,
     output logic [95:0] word32,
     output logic        word_valid
 );
 
-    logic [47:0] previous;
+    logic [47:0] early, late;
 
-    // Capture on the clk1 edge where clk_logic falls, so that word32 is
-    // steady for a whole 1 ns on either side of the next clk_logic rise.
-    always_ff @(posedge clk1 or negedge rst_n)
-        if (!rst_n) begin
-            previous   <= '0;
-            word32     <= '0;
-            word_valid <= 1'b0;
-        end else begin
-            previous <= word16;
-            if (clk_logic) begin
-                word32     <= {word16, previous};
-                word_valid <= 1'b1;
-            end
-        end
+    // The 1 GHz words are taken on both edges of clk, so that no register of
+    // the lane logic runs on clk1 and no data crosses from clk1's tree to
+    // clk's, whose latency follows the decoder units. The two halves carry
+    // no reset, so that the falling-edge half maps to the library's
+    // falling-edge flip-flop and not to a rising-edge one behind an inverter,
+    // whose later clock cost the port its hold margin. The word register
+    // after them is reset.
+    always_ff @(posedge clk)
+        early <= word16;
+
+    always_ff @(negedge clk)
+        late <= word16;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) word_valid <= 1'b0;
+        else        word_valid <= 1'b1;
+
+    assign word32 = {late, early};
 
 endmodule

@@ -7,6 +7,9 @@ PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 export PLATFORM          = asap7
 export DESIGN_NAME       = viterbi_unit
 
+# The name under which the top's BLOCKS looks for the unit's views
+export DESIGN_NICKNAME   = lane_logic_viterbi_unit
+
 export VERILOG_FILES     = $(PROJECT)/rtl/viterbi_unit.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE          = $(PROJECT)/flow/viterbi_unit/viterbi_unit.sdc

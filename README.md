@@ -67,6 +67,7 @@ model characterised at that seed.
 | Model bench CPU time, whole bench with its own training | 554 / 527 / 732 CPU-s (training 487 / 458 / 660) | plan: 600 CPU-s | ngspice, Icarus and the estimate | `model` bench |
 | Offset bench CPU time, five seeds | 1906 / 1963 / 2242 CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench |
 | Logic size: decoder unit, lane_logic beside its 43 units, total | 10,817 / 12,021 / 477,152 cells | plan: 8,000 a unit, 40,000 beside the units | Yosys, worst-case asap7 Liberty, the flow's adder mapping | `make cells` at commit 66d4a9e, not in CI |
+| lane_logic with its 43 units through the stock flow | about 47 minutes and 270 CPU-minutes; 0 routing violations in the router's count; setup / hold +14.2 / -111.7 ps at slow, +522.9 / +13.0 ps at fast | slack >= 0; 30 minutes and 100 CPU-minutes | extracted layout, 5% derate, read by the flow's own report one corner a session | run T22 by hand (design notes, section 4.12), uncommitted tree of 2026-12-22, not in CI |
 | Decoder unit through the stock flow, alone | 449 s and 35.5 CPU-minutes; 0 routing violations; setup / hold +43.5 / +32.3 ps at slow, +315.2 / +7.8 ps at fast | slack >= 0 | extracted layout of the unit, 5% derate | `make flow-unit` (run C2, design notes, section 4.10), the unit sources of 66d4a9e, not in CI |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
@@ -142,12 +143,16 @@ transistors hot at low supply, passives against transistors). `make margins` run
 corners, each run in its own folder under `build/margins/runs` with at most 8 ngspice processes
 at once, and writes `doc/margins.rst`, its CSV and `doc/figures/margin_scan.png`. It prints its
 estimate of the time when it starts. `make bathtub MODEL_RUNS=... RUN=...` draws
-`doc/figures/bathtub.png` from model bench run folders, and `make layout RUN=...` will draw
-`doc/figures/layout.png` from the flow's final database once the flow reaches it. `make flow`
-runs the stock OpenROAD flow of the logic into `build/flow` (design notes, sections 4.8 to 4.10),
-with OpenROAD-flow-scripts at `$FLOW_HOME` and Yosys and OpenROAD on the path, on every core
-unless NUM_CORES is set. `make flow-unit` runs the decoder unit alone, with its slow and fast
-views and the slack of its final layout at both corners.
+`doc/figures/bathtub.png` from model bench run folders, and `make layout RUN=...` draws
+`doc/figures/layout.png` from the GDS that the flow writes from its final database. `make flow`
+runs the stock OpenROAD flow of the logic into `build/flow` (design notes, sections 4.8 to
+4.12), with OpenROAD-flow-scripts at `$FLOW_HOME` and Yosys and OpenROAD on the path, on every
+core unless NUM_CORES is set: the decoder unit with its slow, fast and typical views, then
+lane_logic with the 43 units as macros through the flow's BLOCKS, hold repair one corner a
+session after the tree, routing, and the finishing step (`flow/finish.tcl`), which places
+the fillers and writes `build/flow/final`. `make flow-unit` runs the decoder unit alone, and
+`make flow-finish` reruns the finishing step on the routed database. The flow is not part of
+CI (section 4).
 
 The plots in `doc/figures/` are drawn by the scripts beside them from run folders: the channel
 loss (`plot_channel.py`), the plain eyes at tt (`plot_eyes.py`, a lane run's `eyes.npz`), the
@@ -166,11 +171,17 @@ with the detailed router's check, times the layout at the slow and at the fast c
 corner at a time with the project's SDC and parasitics from the kit's extraction rules,
 measures the derate from the timer and prints the logic's power at the slow corner.
 `make flow-unit` closes the chained unit (449 s and 35.5 CPU-minutes on 8 threads, 0 routing
-violations, slack positive at both corners), but lane_logic around the 43 unit macros has not
-yet reached a routed database (design notes, sections 4.8 and 4.9, on the earlier unchained
-top), so the flow is not in CI, the finishing step, the layout fault and the layout PNG wait
-for it, and the eight flow rows fail on the missing database and stand in `signoff/pending`
-with the BER-against-SNR comparison. At doubled wire loads every row holds at tt and ff_cold, but at
+violations, slack positive at both corners). lane_logic now routes around the 43 unit macros
+in two rows of 22 and 21 (design notes, section 4.12, and `doc/figures/layout.png`): run T22,
+made by hand on 8 threads, reached 0 violations in the router's count, with setup and hold
+slack of +14.2 and -111.7 ps at the slow corner and +522.9 and +13.0 ps at the fast corner on
+the extracted layout. The one miss is unit 42's bus into the PRBS checker at the slow corner,
+where the balance between the units' tree and the registers' delay buffers moves with the
+corner. The run took about 47 minutes and 270 CPU-minutes, 179 of them in detailed routing,
+against the flow's budget of 30 minutes and 100 CPU-minutes, and the flow bench's route check
+ran out of memory on its database. The flow therefore stays out of CI, which would pass
+100 minutes with it, and the eight flow rows fail on the missing database and stand in
+`signoff/pending` with the layout fault and the BER-against-SNR comparison. At doubled wire loads every row holds at tt and ff_cold, but at
 ss_hot the offset, lane and model benches fail because the comparator's capacitor trim runs
 out of range (design notes, section 7.5), so those rows stand under wire2 keys. The threshold
 searches, the lane, model and offset benches and CI miss the plan's CPU budgets, and the
