@@ -317,6 +317,14 @@ the flow's adder mapping, 41 CPU-s) is given in the following table. The unit is
    * - lane_logic
      - 477,152
 
+The logic's layout places the 43 units in two rows of 22 and 21 on a die of 1,614.6 by
+154.44 um, the upper row mirrored left to right and running back west, with lane_logic's own
+cells beside unit 0 and unit 42 (``doc/figures/layout.png``). In run T22 of the design notes,
+section 4.12, made by hand with the stock flow, it routed with 0 violations in the router's
+count, and its extracted layout met setup at both corners and hold at the fast corner but
+missed hold by 111.7 ps at the slow corner, on unit 42's bus into the PRBS checker. The flow
+is not yet part of CI.
+
 5. Model, training and offsets
 ------------------------------
 
@@ -376,7 +384,9 @@ The figures in the following table come from the bench runs of one ``.ci/run`` o
 clone of commit 66d4a9e with an empty HOME, with the decoder as a chain of units and every
 bench training for itself. It ended in SIGNOFF OPEN, with the flow's eight rows pending and
 3 of 3 planted faults caught. The clean-clone ``.ci/run`` runs of commits 9b416d7, 5c61bd3,
-915ab26 and 9dece84 printed the same value for every sign-off row of the table. Analog figures are from the
+915ab26 and 9dece84 printed the same value for every sign-off row of the table, and that of
+commit 401e0a3, with the word assembler on both edges of clk_logic, the same worst value and
+range. Analog figures are from the
 schematic (transistors with estimated wire loads), model figures from the link model
 characterised on the schematic, and logic figures from the RTL in Icarus. Values are given
 at tt / ss_hot / ff_cold where three appear, and each bench runs as ``signoff sim

@@ -32,9 +32,9 @@ set_max_transition 320 [current_design]
 set_max_delay $fast_period -ignore_clock_latency -from [get_clocks clk1] -to [get_clocks clk_logic]
 set_false_path -hold -from [get_clocks clk1] -to [get_clocks clk_logic]
 
-# The units' reset crosses 1.6 mm of rows. It is released while every unit is
-# idle, with enable low and the bundle it passes on held, so a unit that
-# leaves reset a cycle later than its neighbour keeps the same state. The
+# The units' reset crosses 1.6 mm of rows. It is released long before enable
+# first rises, and every block starts from equal metrics after that rise, so a
+# unit that leaves reset a cycle after its neighbour decodes the same. The
 # release therefore has two cycles.
 set unit_resets [get_pins */rst_n]
 set_multicycle_path -setup 2 -to $unit_resets

@@ -76,17 +76,28 @@ phase range is judged on ten times the estimated BER, one decade of allowance fo
 extrapolation, where a direct count 1.5 decades below the last fitted point came to 0.9 to
 2.9 times the estimate (design notes, sections 6.9 and 6.10).
 
-The last `.ci/run`, on a clean clone of commit 66d4a9e with an empty HOME on 8 cores with
-nothing else running, ended in SIGNOFF OPEN (exit 0: 560 unit tests passed, 29 of 37 spec
+The last `.ci/run`, on a clean clone of commit 401e0a3 (the word assembler on both edges of
+clk_logic, with the flow's changes, which CI does not run) with an empty HOME on 8 cores with
+nothing else running, ended in SIGNOFF OPEN (exit 0: 570 unit tests passed, 29 of 37 spec
 items met, the other eight the flow's rows, which stand in `signoff/pending`; 3 of 3 planted
-faults caught). Its stage timer printed the following figures, beside those of the run of
-commit 9dece84, in which the lane and model benches of a corner still shared one training.
+faults caught). Every sign-off row printed the same worst value and range over the corners as
+in the run of 66d4a9e. The lane
+benches took 1,233 to 1,446 CPU-s a corner and the offset benches 2,004 to 2,318. Its stage timer printed the following figures,
+beside those of the run of commit 66d4a9e.
 
-| Stage | 66d4a9e, wall | CPU | 9dece84, wall | CPU | Budget |
+| Stage | 401e0a3, wall | CPU | 66d4a9e, wall | CPU | Budget |
 |---|---|---|---|---|---|
-| Unit tests | 51 s | 3.6 CPU-minutes | 59 s | 4.3 CPU-minutes | 2 minutes |
-| `signoff run` | 2,603 s (spec 1,799 s, faults 804 s) | 234.9 CPU-minutes | 2,590 s (spec 1,646 s, faults 944 s) | 217.1 CPU-minutes | spec 35 and faults 20 minutes |
-| All of CI | 2,658 s (44 minutes) | 238.5 CPU-minutes | 2,654 s (44 minutes) | 221.3 CPU-minutes | below 100 minutes a landing; 170 CPU-minutes for 2 cores |
+| Unit tests | 60 s | 4.5 CPU-minutes | 51 s | 3.6 CPU-minutes | 2 minutes |
+| `signoff run` | 2,585 s (spec 1,837 s, faults 748 s) | 242.4 CPU-minutes | 2,603 s (spec 1,799 s, faults 804 s) | 234.9 CPU-minutes | spec 35 and faults 20 minutes |
+| All of CI | 2,645 s (44 minutes) | 246.9 CPU-minutes | 2,658 s (44 minutes) | 238.5 CPU-minutes | below 100 minutes a landing; 170 CPU-minutes for 2 cores |
+| `make flow`, by hand, not in CI | about 47 minutes | about 270 CPU-minutes | | | 30 minutes and 100 CPU-minutes |
+
+The flow's figure sums the stages of run T22 (design notes, section 4.12), each run by hand on
+8 threads: the unit with its views 449 s and 35.5 CPU-minutes, synthesis and floorplan 59 s
+and 1.0, placement 147 s and 6.9, the tree with setup repair 274 s and 21.1, hold repair one
+corner a session 42 s and 1.4 (from run T23), global routing with setup repair 331 s and
+23.2, detailed routing 1,502 s and 179.4, and the finishing step with its reports 47 s and
+1.2.
 
 Each of the lane and model benches now characterises and trains for itself (design notes,
 section 3.13), which added about 18 CPU-minutes to the spec stage and 2.5 minutes to its wall
