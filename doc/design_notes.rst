@@ -627,7 +627,7 @@ Each entry is a failure met while the lane was built, with its cause and the fix
 
    The clock tree sets the design of the top. A tree balanced over 1.6 mm of units reaches
    them and the registers about 1.5 ns after clk1 at the slow corner, close to a clk_logic
-   cycle. Three changes follow from it. The word assembler takes the 1 GHz words on both
+   cycle, and the following changes answer it. The word assembler takes the 1 GHz words on both
    edges of clk_logic, so that clk1 clocks only the divider and the first reset synchroniser
    and no data crosses between the two trees. The port delays count from the registers' mean
    clock arrival (``at_mean_arrival`` of the sign-off tool's ``sdc.tcl``), and
@@ -676,8 +676,8 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    T17   the flow's route step, repair of both corners        hold repair stalled at -190 ps; stopped
    T18   setup-only repair (600 moves), hold a corner a       hold met; setup -101 ps at slow (units'
          session                                              reset across the rows)
-   T19   two-cycle release of the units' reset                setup -55 ps at slow: three hold cells on
-                                                              each 1 GHz input
+   T19   two-cycle release of the units' reset                setup -55 ps at slow: up to three hold
+                                                              cells on a 1 GHz input
    T20   falling-edge half without reset (DFFLQx4)            setup -60 ps at slow, the same cause
    T21   hold session without the hold cells                  setup -0.2 ps at slow, hold +18.5 and
                                                               +45.6 ps; 7,476 hold buffers
@@ -692,7 +692,7 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    ====  ===================================================  ==========================================
 
    T22 missed hold at the slow corner on unit 42's bus into the PRBS checker. Routed, the
-   units' tree came 260 ps earlier than its estimate on M5, while the registers' delay
+   units' tree came about 250 ps earlier than its estimate on M5, while the registers' delay
    buffers stayed as estimated, so the registers lagged unit 42 by about 540 ps. T22 took the
    following time by stage, on 8 threads.
 
