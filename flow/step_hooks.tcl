@@ -6,7 +6,7 @@ set flow_folder [file dirname [file normalize [info script]]]
 source $flow_folder/placement_reach.tcl
 source $flow_folder/repair_limit.tcl
 
-# Released for the tree builder after flow/repair_limits.tcl held it
+# Released for the tree builder after flow/buffering_limits.tcl held it
 unset_dont_touch [get_nets clk_logic]
 
 # Clock nets are routed on M4 to M7, while the platform estimates them with

@@ -120,7 +120,7 @@ def along_rows(units):
     """Units along the chain: bottom row west to east, the next row east to west."""
     ordered = []
     for number, row in enumerate(unit_rows(units)):
-        ordered += sorted(row, key=lambda unit: unit.box.left, reverse=number % 2 == 1)
+        ordered += row[::-1] if number % 2 else row
     return ordered
 
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# repair_limits.tcl    fanout and wire limits for the flow's buffering
+# buffering_limits.tcl    fanout and wire limits for the flow's buffering
 # ==============================================================================
 
 # Without a fanout limit, repair_design buffers the trim select, 170 loads
