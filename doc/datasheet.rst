@@ -96,15 +96,21 @@ z(k) = sum h(j) r(k+j) over four taps and maximises b*z - b*sum s(j) b(k-j) with
 autocorrelation taps s(j), in 16-bit modulo metrics. It saturates h0 to 0..127 and h1 to h3 to
 -64..63 (units of r/16) and rounds s(j) to units of 1/8, which bounds every compare below
 2^15. Each block of B = 128 decisions starts 16 symbols early with equal metrics and runs 25
-symbols past its end before its traceback. The blocks go to 43 copies of ``viterbi_unit``,
-each running one trellis step a cycle and tracing back during its next block. The copies form a
-chain. Each registers the word, the block token, the taps and the enable, passes its copy to the
-next, and merges its decisions into a registered 33-bit bus that runs the same way. The token
-carries the block's index modulo 43, counted from 0 at every rise of enable and decremented at
-each hop, so unit n takes blocks n, n + 43 and so on, and the decisions leave unit 42 in block
-order 371 cycles of 500 MHz after the word that carries the first symbol (``decoder`` bench).
-The RTL decoder
-matches ``model/decoder.py`` bit for bit. Its ports are given in the following table.
+symbols past its end. Every state keeps the last 23 compare decisions of its survivor path in
+a register (register exchange), and symbol k is read from the register of the best state after
+step k + 25, the lowest state index among equal metrics. The blocks go to 43 copies of
+``viterbi_unit``, each running one trellis step a cycle and deciding each symbol of its block
+25 steps after the symbol's own. The copies form a chain. Each registers the word, the block
+token, the taps and the enable, passes its copy to the next, and merges its decisions into a
+registered 33-bit bus that runs the same way. The token carries the block's index modulo 43,
+counted from 0 at every rise of enable and decremented at each hop, so unit n takes blocks n,
+n + 43 and so on. The decoder launches unit 0's inputs on the falling edge of clk_logic and
+takes unit 42's outputs on the falling edge and then on the rising one, so that the two
+crossings between the units' branch of the clock tree and the logic's keep half a cycle of
+margin against the skew between the branches. The decisions leave the decoder in block order
+215 cycles of 500 MHz after the word that carries the first symbol (``decoder`` bench on the
+uncommitted tree of 2026-12-22). The RTL decoder matches ``model/decoder.py`` bit for bit. Its
+ports are given in the following table.
 Every output except ``clk_logic`` is clocked by ``clk_logic``. In the layout the port delays
 count from the registers' mean clock arrival on the balanced tree, about 1.5 ns after clk1 at
 the slow corner.
@@ -302,28 +308,33 @@ The APB registers are listed in the following table, with reset values in parent
      - rw
      - slice s at [6s+5:6s]; written and read as CTLE_TRIM
 
-The size of the logic from Yosys (``make cells`` at commit 66d4a9e, worst-case asap7 Liberty,
-the flow's adder mapping, 41 CPU-s) is given in the following table. The unit is mapped once and lane_logic is read with its units as black boxes.
+The size of the logic from Yosys (``make cells`` on the uncommitted tree of 2026-12-22,
+worst-case asap7 Liberty, the flow's adder mapping, 38 CPU-s) is given in the following table.
+The flow's own synthesis maps the unit to 8,483 cells (run C3 of the design notes, section
+4.14). The unit is mapped once and lane_logic is read with its units
+as black boxes.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Cells
-   * - One decoder unit (2,414 flip-flops, 400 pins)
-     - 10,817 (plan: 8,000)
+   * - One decoder unit (1,356 flip-flops, 1,056 um^2, 400 pins)
+     - 7,426 (plan: 8,000)
    * - lane_logic beside its 43 units
-     - 12,021 (plan: 40,000)
+     - 11,916 (plan: 40,000)
    * - lane_logic
-     - 477,152
+     - 331,234
 
-The logic's layout places the 43 units in two rows of 22 and 21 on a die of 1,614.6 by
-154.44 um, the upper row mirrored left to right and running back west, with lane_logic's own
-cells beside unit 0 and unit 42 (``doc/figures/layout.png``). In run T22 of the design notes,
-section 4.12, made by hand with the stock flow, it routed with 0 violations in the router's
-count, and its extracted layout met setup at both corners and hold at the fast corner but
-missed hold by 111.7 ps at the slow corner, on unit 42's bus into the PRBS checker. The flow
-is not yet part of CI.
+The logic's layout places the 43 units in two rows of 22 and 21 on a die of 1,377.0 by
+132.84 um, the upper row mirrored left to right and running back west, with lane_logic's own
+cells beside unit 0 and unit 42 (``doc/figures/layout.png``). In run T26 of the design notes,
+section 4.14, made by hand with the stock flow, it routed with 0 violations in the router's
+count, and its extracted layout met setup and hold at both corners with a 5% derate: +29.7 /
++44.2 ps at the slow corner and +507.2 / +10.5 ps at the fast one. The logic beside the units
+draws 0.689 mW at the slow corner with an input activity of 0.5, a figure that leaves out the
+units themselves. The route check has no figure yet, and the flow, at about 37 minutes and 190
+CPU-minutes, is not yet part of CI.
 
 5. Model, training and offsets
 ------------------------------
@@ -507,10 +518,11 @@ with the trims and taps that lane_logic found on the model.
      - RTL in Icarus
      - ``decoder`` bench
    * - Decoder latency, word with the first symbol to the first decided word
-     - 371 cycles of 500 MHz
+     - 215 cycles of 500 MHz (371 in the CI run of 401e0a3, with traceback and without the
+       output's half-cycle stage)
      - none
      - RTL in Icarus
-     - ``decoder`` bench
+     - ``decoder`` bench on the uncommitted tree of 2026-12-22
    * - Logic around the link model
      - 0 failed checks, calibration failure flagged (1)
      - 0 failures, flag set

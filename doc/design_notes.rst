@@ -723,6 +723,169 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    between the two trees, and a route check by region or by the kit's KLayout deck would fit
    the machine.
 
+4.13 Register exchange in the decoder unit
+   The traceback of section 4.5 held 154 rows of eight decisions in every unit, 1,232
+   flip-flops each behind a two-way select, and it handed a block out only during the next
+   block's period. The unit now decides by register exchange
+   over the same 25-symbol window. Every state keeps a register of the last 23 compare
+   decisions of its survivor path, b(k-3) back to b(k-25), because the state index already
+   holds b(k), b(k-1) and b(k-2). At each step a state's register becomes that of its chosen
+   predecessor, shifted by one with the new decision in bit 0. Symbol k is read from the top
+   bit of the best state's register after step k + 25, and the best state is the lowest index
+   among equal metrics, as in the traceback. Registers of 25 bits would hold two bits that are
+   never read and that synthesis removes. ``model/decoder.py`` follows the same rule, and where
+   the end of a stream cuts a block short it reads the remaining symbols from the path of the
+   best final state. The RTL never meets that case, because it decides only blocks with their
+   whole look-ahead.
+
+   The best-state tree reads the registered metrics and registers, so the decision of step k is
+   taken in the following cycle with no adder ahead of the tree, and the window stays at 25
+   symbols. In OpenSTA on the Yosys netlist of the unit (slow Liberty, ideal clock, no wires,
+   uncommitted tree of 2026-12-22) the path through the tree into the decision register
+   arrives at 1,634 ps, 342 ps inside the 2 ns cycle. The metric update behind the start
+   compare, which is unchanged, arrives at 2,410 ps in the same netlist and was closed by the
+   flow's own synthesis and repair in run C2 of section 4.10. Symbol j of a block is decided in
+   phase 44 + j and waits in a 125-bit shift register for the four hand-out cycles, phases 169
+   to 171 and phase 0 of the next period. Blocks, pre-run, look-ahead, the token schedule, the
+   ports and the bus order are unchanged, and the words leave unit 42 in block order 157 cycles
+   earlier.
+
+   The two designs are compared in the following table. The traceback column is commit
+   89c197b and the other the same commit with register exchange alone (uncommitted tree of
+   2026-12-22, before the half-cycle stages of section 4.14, which add one cycle of latency). The cell counts come from the
+   three Yosys runs of ``make cells``, made one at a time (worst-case asap7 Liberty, the flow's
+   adder mapping). The decoder figures come from ``python3 benches/decoder.py`` with
+   ``SIGNOFF_DIR`` set, on the RTL in Icarus with model symbols.
+
+   ======================================  ==================  ==================
+   Figure                                  Traceback           Register exchange
+   ======================================  ==================  ==================
+   Unit cells (flip-flops)                 10,817 (2,414)      7,426 (1,356)
+   Unit area (um^2)                        1,648.6             1,055.6
+   Flip-flop area in the unit (um^2)       880.6               494.9
+   lane_logic in all                       476,676             330,863
+   RTL against Python decoder              0 in 200,192        0 in 200,192
+   Latency (cycles of 500 MHz)             371                 214
+   Model errors, quiet and noisy stream    1 and 97            1 and 97
+   Noisy model error rate                  9.69e-4             9.69e-4
+   Decoder bench CPU time                  53 CPU-s            67 CPU-s
+   ======================================  ==================  ==================
+
+   On the bench's two streams of 100,200 symbols the register-exchange decisions equal those
+   of the traceback and those of one trellis over the whole stream, at B = 64 and 128 (the
+   Python decoders of both trees). The rules part only where two paths stay apart for more
+   than 25 steps, and ``tests/test_decoder.py`` holds a case checked by hand. With taps (1, 1)
+   an alternating stream ties its two phases until an equal pair of samples at step 88 picks
+   one. Traceback from the end of block 0 then decides 1, 0, 1 and so on to 0 at symbol 63,
+   while register exchange sees the pair for symbol 63 alone and decides 1 for every other
+   symbol of the block, so the two differ on the odd symbols 1 to 61. The window-edge test
+   places the pair on either side of each edge, and a reference with whole paths, written
+   apart, checks both block lengths on random samples of +-1, where the two rules differ.
+
+   In this count the unit meets the plan's 8,000 cells, while the flow's own synthesis maps it
+   to 8,483 (run C3 of section 4.14). The model and lane benches, whose figures also come from
+   ``model/decoder.py``, ran on it in the CI run given in the README.
+
+4.14 Half-cycle crossings, smaller units and the estimator's step
+   Run T22 missed hold at the slow corner where unit 42's bus enters the PRBS checker, because
+   the registers' branch of the tree lagged the units' by about 540 ps there. The decoder now
+   launches unit 0's inputs on the falling edge of clk_logic and takes unit 42's outputs on
+   the falling edge, then on the rising one. Each crossing between the two branches keeps
+   half a cycle of margin against their skew, and the logic no longer needs hold buffers at
+   either end of the chain. On T22's extracted layout the checker's logic behind unit 42's
+   bus takes 1,460 ps at the slow corner, more than the half cycle that a falling-edge stage
+   alone would leave it, so the rising-edge stage follows, and the decisions leave one cycle
+   later (215 cycles of 500 MHz with register exchange). Unit 0's inputs keep their timing.
+   The decoder bench (0 mismatches in 200,192 symbols), the logic bench (0 failures,
+   calibration failure flagged) and the reset bench (0 unknown outputs in 1,640,360 bits)
+   passed on this RTL, run by hand on the uncommitted tree of 2026-12-22.
+
+   The unit with register exchange (section 4.13) went through the flow as run C3 on a square
+   of 54 um, 25 times 2.16 um, at 46% utilization. It routed with 0 violations, and its
+   extracted layout gave setup / hold slack of +38.6 / +37.1 ps at the slow corner and
+   +311.1 / +1.9 ps at the fast one. It took 689 s and 30.2 CPU-minutes on 4 threads while
+   run T24 routed beside it. The top's die shrank with it to 1,377.0 by 132.84 um, and the
+   clock ports and the clock root moved to the channel between the rows at 65.88 um.
+
+   Hold between neighbouring units is the one hold repair left in the top. With the tree of
+   T24 (traceback units, the floorplan of T22), the neighbours' hold slack at the fast corner
+   on the placement estimate was 45 to 159 ps at most hops and -116, -40, -19, +4 and +6 ps
+   from units 17, 9, 29, 41 and 37 to their successors. The tree builder gathers the units in
+   11 clusters of up to four before it builds their tree. The fast session inserted 4,513 hold buffers on 1,218 chained
+   inputs, against the 20 ps margin. Trial trees with clusters of two, or of eight within
+   300 um, brought the worst neighbour to -55 ps but left three to eight hops negative, so the
+   stock clustering stays. The trials and run C3 ran beside T24's detailed routing, each trial
+   loading the design with both corners, and the machine ran out of memory, so the kernel
+   stopped T24's router in its second pass after 24 minutes. T24 was not repeated, and no
+   other OpenROAD session runs beside the detailed router since.
+
+   The first attempt at T25 stopped in the global placement before the pins were placed, where
+   RePlAce diverged (GPL-0305) after 3,290 steps at a target density of 0.50. At 0.45 it
+   converged in 358 steps, and at 0.60 it converged too, so the top now places at 0.45. T25
+   routed with 0 violations after 5 detailed passes, in 22.6 minutes and 156 CPU-minutes of
+   detailed routing. The first pass took 9.5 minutes against T22's 9.7, although the die is a
+   quarter smaller, so the top's routing time is not set by its area.
+   Its finishing step's own reports gave setup / hold slack of -76.2 / +44.4 ps at the slow
+   corner and +547.9 / +11.7 ps at the fast one. Hold now holds at both corners, and the one
+   miss is setup at the slow corner in the channel estimator's LMS update.
+
+   The LMS update ran in one cycle from the local sequence's state through the error sum, the
+   choice of step and the tap's add and saturation back into the tap, about 1,880 ps of logic
+   at the slow corner. The error of each word is now registered with the four signs it was
+   formed on, and the taps take its step in the following cycle. Every error is therefore
+   formed on taps that still lack the step of the word before it, which is the delayed LMS
+   w(n+1) = w(n) + mu e(n-1) x(n-1). The step sizes, the 1,024 coarse and 2,048 fine updates,
+   the saturation and the final quantization to ``taps_q`` are unchanged. ADAPT ends on the
+   edge that applies the last step, one cycle later than before, and the word on that edge is
+   not taken. An error is pending only when its word arrived in ADAPT, so no step uses an
+   error formed in SEEK or in an earlier training. The model's LMS in ``model/training.py``
+   keeps the undelayed step, since no figure compares the two bit for bit. In OpenSTA on the
+   Yosys netlist of lane_logic with black-box units (slow Liberty, ideal clock, no wires,
+   uncommitted tree of 2026-12-23) the path into the taps arrived at 2,541 ps before the
+   change, and after it the error stage arrives at 1,434 ps and the step at 1,414 ps. The
+   correlator's sum into its accumulator, at 1,934 ps, is now the worst path of that netlist.
+   In the logic bench every case passes, training ends after 5,538 cycles against 5,537, and
+   ``taps_q`` is unchanged at 94, 15, -2, 0 on the mission case and 48, 32, 16, 16 on the
+   closed eye.
+
+   Run T26 repeated T25 with the delayed LMS. The repair after the tree found little to do
+   and took 31 s against T25's 334, and the setup repair after global routing 24 s. The fast
+   hold session inserted 3,144 hold buffers on 1,050 chained inputs, and the slow session found
+   no violation. The router reached 0 violations after 5 passes. On the extracted layout the
+   finishing step's reports gave setup / hold slack of +29.7 / +44.2 ps at the slow corner and
+   +507.2 / +10.5 ps at the fast one. The flow bench, run by hand on T26's final database with
+   its route check left out (``benches/flow.py`` with the route check step removed from a copy
+   outside the project), printed the same four slacks, a derate of 5.000 %, periods of 2.0 and
+   1.0 ns and 0.689 mW of logic power at the slow corner with an input activity of 0.5. The
+   power leaves out the 43 units, whose Liberty views carry no power tables.
+   ``doc/figures/layout.png`` is drawn from T26's GDS. T26 took the following time by stage
+   on 8 threads, read from the flow's logs and its stage timer. The hold row is the rest of the
+   timer's figure for the steps up to routing.
+
+   ======================================  ==================  ==================
+   Stage                                   Wall                CPU
+   ======================================  ==================  ==================
+   Synthesis and floorplan                 56 s                1.0 CPU-minutes
+   Placement                               64 s                3.5 CPU-minutes
+   Tree and setup repair                   31 s                1.5 CPU-minutes
+   Hold, one session a corner              35 s                0.9 CPU-minutes
+   Global routing and setup repair         89 s                6.4 CPU-minutes
+   Detailed routing, 5 passes              1,199 s             147.3 CPU-minutes
+   Finishing step and reports              37 s                0.9 CPU-minutes
+   Top, all                                1,512 s             161.4 CPU-minutes
+   ======================================  ==================  ==================
+
+   With the unit of run C3 (689 s and 30.2 CPU-minutes, on 4 threads beside another run) the
+   flow comes to about 37 minutes and 190 CPU-minutes, against its budget of 30 minutes and 100.
+   Detailed routing alone is 79% of the top's time and uses more CPU than the whole flow's
+   budget, so with T22, T25 and T26 and the attempts of sections 4.8 and 4.9 the budget stays
+   open and the flow stays out of CI. The route check of the flow bench still has no figure.
+   ``drt::check_drc`` rose past 22 GB on T22's database with ``-box`` limited to 200 um as well,
+   and on the unit of run C2 alone it took 12.9 GB and 166 CPU-s and found 159 markers, 108 of
+   them end-of-line keep-outs on M2 to M4, where the router's last pass had counted 0. The
+   kit's KLayout deck held 13 GB after 22 minutes at line 160 of its 561 on T22's GDS and was
+   stopped.
+
 
 5. Crossed corners
 ------------------

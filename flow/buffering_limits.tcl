@@ -13,7 +13,7 @@ set_max_fanout 16 [current_design]
 # flow/step_hooks.tcl releases it before the tree.
 set_dont_touch [get_nets clk_logic]
 
-# The reset reaches 43 units along 1.6 mm of rows, and unbuffered it arrived
+# The reset reaches 43 units along 1.4 mm of rows, and unbuffered it arrived
 # 1.9 ns late. Every call of repair_design gets repeaters at most 150 um
 # apart, unless it gives its own length.
 if {[info commands stock_repair_design] eq ""} {

@@ -43,15 +43,17 @@ export REMOVE_ABC_BUFFERS = 1
 # ------------------------------------------------------------------------------
 # Floorplan and grid
 # ------------------------------------------------------------------------------
-# Two rows of units (flow/macro_placement.tcl): 22 and 21 slots of 71.28 um,
-# each a 64.8 um unit and a 6.48 um channel, one 6.48 um channel between the
+# Two rows of units (flow/macro_placement.tcl): 22 and 21 slots of 60.48 um,
+# each a 54 um unit and a 6.48 um channel, one 6.48 um channel between the
 # rows, a 20.5 um strip west of unit 0 for the logic and a 21.6 um strip east
 # of the row turn for the nets that climb to the upper row. The core is no
 # larger than that, because the global placer's fillers and bins follow the
 # free area.
-export DIE_AREA           = 0 0 1614.6 154.44
-export CORE_AREA          = 5.4 5.4 1609.2 149.04
-export PLACE_DENSITY      = 0.50
+export DIE_AREA           = 0 0 1377.0 132.84
+export CORE_AREA          = 5.4 5.4 1371.6 127.44
+# At 0.50 the global placer diverged (GPL-0305) on this die and at 0.45 it
+# converged in 358 steps.
+export PLACE_DENSITY      = 0.45
 export GPL_ROUTABILITY_DRIVEN = 0
 export GPL_TIMING_DRIVEN  = 0
 export SKIP_REPORT_METRICS = 1

@@ -36,8 +36,17 @@ import numpy as np
 # metric_bound() gives the bound for a given tap set and metric_ranges() the
 # figures observed on a stream.
 #
+# Decisions. Every state keeps a survivor register of its path's compare
+# decisions, b(k-3) in bit 0 back to b(k-25) in bit 22, because the state
+# index itself holds b(k), b(k-1) and b(k-2). At step k a state's register
+# becomes its chosen predecessor's, shifted up by one with the new decision
+# in bit 0, and symbol k - LOOK_AHEAD is read from the top bit of the best
+# state's register. Near the end of the stream, where a block has fewer than
+# LOOK_AHEAD symbols after it, the rest of the block is read from the path of
+# the best final state.
+#
 # Ties. On equal candidates the predecessor with b(k-3) = -1 wins. On equal
-# final metrics the lowest state index wins.
+# metrics the lowest state index is the best, at every step.
 
 TAP_COUNT         = 4
 TAP_FRACTION_BITS = 4
@@ -202,76 +211,98 @@ def _wrap(value, width):
 
 
 @numba.njit(cache=False)
-def _forward(metric, isi, start, stop, width, survivors, stats):
-    path = np.zeros(STATES, np.int64)
+def _add_compare_select(metrics, z, isi, width, row, stats):
     update = np.empty(STATES, np.int64)
-    for t in range(start, stop):
-        m = metric[t]
+    for state in range(STATES):
+        low = (state & 3) << 1
+        high = low | 1
+        if state >> 2:
+            branch_low = z - isi[low]
+            branch_high = z - isi[high]
+        else:
+            branch_low = isi[low]
+            branch_high = isi[high]
+        stats[2] = max(stats[2], abs(branch_low), abs(branch_high))
+        candidate_low = _wrap(metrics[low] + branch_low, width)
+        candidate_high = _wrap(metrics[high] + branch_high, width)
+        difference = _wrap(candidate_high - candidate_low, width)
+        stats[1] = max(stats[1], abs(difference))
+        row[state] = difference > 0
+        update[state] = candidate_high if row[state] else candidate_low
+    metrics[:] = update
 
-        # add, compare, select
-        for state in range(STATES):
-            low = (state & 3) << 1
-            high = low | 1
-            if state >> 2:
-                branch_low = m - isi[low]
-                branch_high = m - isi[high]
-            else:
-                branch_low = isi[low]
-                branch_high = isi[high]
-            stats[2] = max(stats[2], abs(branch_low), abs(branch_high))
-            candidate_low = _wrap(path[low] + branch_low, width)
-            candidate_high = _wrap(path[high] + branch_high, width)
-            difference = _wrap(candidate_high - candidate_low, width)
-            stats[1] = max(stats[1], abs(difference))
-            if difference > 0:
-                update[state] = candidate_high
-                survivors[t - start, state] = 1
-            else:
-                update[state] = candidate_low
-                survivors[t - start, state] = 0
-        path[:] = update
+    # observed ranges
+    for state in range(STATES):
+        stats[3] = max(stats[3], abs(metrics[state]))
+        for other in range(state):
+            stats[0] = max(stats[0], abs(_wrap(metrics[state] - metrics[other], width)))
 
-        # observed ranges
-        for state in range(STATES):
-            stats[3] = max(stats[3], abs(path[state]))
-            for other in range(state):
-                stats[0] = max(stats[0], abs(_wrap(path[state] - path[other], width)))
 
+@numba.njit(cache=False)
+def _best(metrics, width):
     best = 0
     for state in range(1, STATES):
-        if _wrap(path[state] - path[best], width) > 0:
+        if _wrap(metrics[state] - metrics[best], width) > 0:
             best = state
     return best
 
 
 @numba.njit(cache=False)
-def _decode_blocks(metric, isi, block, pre, post, width, stats):
-    count = metric.size
+def _path_bit(state, survivor, age):
+    """b(k - age) on the path that ends in state at step k."""
+    if age < 3:
+        return (state >> (2 - age)) & 1
+    return (survivor >> (age - 3)) & 1
+
+
+@numba.njit(cache=False)
+def _decode_blocks(z, isi, block, pre, post, width, stats):
+    count = z.size
     decided = np.zeros(count, np.uint8)
-    survivors = np.empty((pre + block + post, STATES), np.uint8)
+    states = np.arange(STATES)
+    top = post - 3
+    mask = (np.int64(1) << (post - 2)) - 1
+    metrics = np.zeros(STATES, np.int64)
+    survivors = np.zeros(STATES, np.int64)
+    row = np.zeros(STATES, np.int64)
     for first in range(0, count, block):
         last = min(first + block, count)
         start = max(first - pre, 0)
         stop = min(last + post, count)
-        state = _forward(metric, isi, start, stop, width, survivors, stats)
+        metrics[:] = 0
+        survivors[:] = 0
 
-        # trace back through the look-ahead, keep the block
-        for t in range(stop - 1, first - 1, -1):
-            if t < last:
-                decided[t] = state >> 2
-            state = ((state & 3) << 1) | survivors[t - start, state]
+        for t in range(start, stop):
+            _add_compare_select(metrics, z[t], isi, width, row, stats)
+
+            # register exchange
+            predecessors = ((states & 3) << 1) | row
+            survivors = ((survivors[predecessors] << 1) | row) & mask
+
+            # b(t - post) of the best path
+            if t - post >= first:
+                decided[t - post] = (survivors[_best(metrics, width)] >> top) & 1
+
+        # stream end
+        best = _best(metrics, width)
+        for k in range(max(stop - post, first), last):
+            decided[k] = _path_bit(best, survivors[best], stop - 1 - k)
     return decided
 
 
 @numba.njit(cache=False)
-def _decode_whole(metric, isi, width, stats):
-    count = metric.size
-    survivors = np.empty((count, STATES), np.uint8)
+def _decode_whole(z, isi, width, stats):
+    count = z.size
+    rows = np.empty((count, STATES), np.uint8)
+    metrics = np.zeros(STATES, np.int64)
+    for t in range(count):
+        _add_compare_select(metrics, z[t], isi, width, rows[t], stats)
+
     decided = np.zeros(count, np.uint8)
-    state = _forward(metric, isi, 0, count, width, survivors, stats)
+    state = _best(metrics, width)
     for t in range(count - 1, -1, -1):
         decided[t] = state >> 2
-        state = ((state & 3) << 1) | survivors[t, state]
+        state = ((state & 3) << 1) | rows[t, state]
     return decided
 
 # ------------------------------------------------------------------------------
@@ -294,10 +325,11 @@ def decode(codes, taps_q, block=BLOCK, width=METRIC_BITS):
     """Block-parallel decisions (bits) of a code stream.
 
     Block n decides symbols nB .. nB+B-1. It starts PRE_RUN symbols earlier
-    with equal metrics and runs LOOK_AHEAD symbols past its end, then traces
-    back from the best state. The first block starts at symbol 0, and blocks
-    near the end trace back from the last symbol. width=None runs unbounded
-    int64 metrics.
+    with equal metrics and runs LOOK_AHEAD symbols past its end, and symbol k
+    is read from the survivor register of the best state at step k +
+    LOOK_AHEAD. The first block starts at symbol 0, and a block cut short by
+    the end of the stream reads its remaining symbols from the path of the
+    best final state. width=None runs unbounded int64 metrics.
     """
     if block not in BLOCKS_ALLOWED:
         raise ValueError(f"block length must be one of {BLOCKS_ALLOWED}, got {block}")

@@ -234,15 +234,25 @@ module channel_estimator #(
     // ------------------------------------------------------------------------------
     // One update a word, on its newest code. Taps carry 12 fraction bits in
     // units of r, and the step is 2^-5 for the first updates, then 2^-9.
+    //
+    // The error of a word is registered with the signs it was formed on and
+    // steps the taps one cycle later, so each error sees taps that still lack
+    // the step of the word before it. The loop from the taps through the error
+    // sum and the step then spans two cycles.
 
     logic signed [TAP_BITS-1:0]   tap [4];
     logic signed [ERROR_BITS-1:0] error;
+    logic signed [ERROR_BITS-1:0] pending_error;
     logic signed [ERROR_BITS-1:0] correction;
     logic signed [ERROR_BITS-1:0] stepped [4];
     logic [11:0]                  updates;
     logic [3:0]                   past;
+    logic [3:0]                   pending_past;
+    logic                         pending;
+    logic                         last_update;
 
-    assign past = {local_bits[28], local_bits[29], local_bits[30], local_bits[31]};
+    assign past        = {local_bits[28], local_bits[29], local_bits[30], local_bits[31]};
+    assign last_update = pending && updates == 12'(COARSE_UPDATES + FINE_UPDATES - 1);
 
     // error = r - sum of +-h, and each tap steps by +-correction. A negated
     // term is written ~x + 1 with the ones in the same sum, so that every sum
@@ -251,10 +261,30 @@ module channel_estimator #(
         error = ERROR_BITS'(sample(codes[93 +: 3])) <<< FRACTION;
         for (int j = 0; j < 4; j++)
             error = error + (past[j] ? ~ERROR_BITS'(tap[j]) : ERROR_BITS'(tap[j])) + ERROR_BITS'(past[j]);
-        correction = (updates < 12'(COARSE_UPDATES)) ? error >>> COARSE_SHIFT : error >>> FINE_SHIFT;
-        for (int j = 0; j < 4; j++)
-            stepped[j] = ERROR_BITS'(tap[j]) + (past[j] ? correction : ~correction) + ERROR_BITS'(!past[j]);
     end
+
+    // Tap step
+    always_comb begin
+        correction = (updates < 12'(COARSE_UPDATES)) ? pending_error >>> COARSE_SHIFT
+                                                     : pending_error >>> FINE_SHIFT;
+        for (int j = 0; j < 4; j++)
+            stepped[j] = ERROR_BITS'(tap[j]) + (pending_past[j] ? correction : ~correction)
+                         + ERROR_BITS'(!pending_past[j]);
+    end
+
+    // Error stage
+    // The word after the last error is not taken, because ADAPT ends on the
+    // edge that applies the last step.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            pending       <= 1'b0;
+            pending_error <= '0;
+            pending_past  <= '0;
+        end else begin
+            pending       <= phase == ADAPT && codes_valid && !last_update;
+            pending_error <= error;
+            pending_past  <= past;
+        end
 
     localparam logic signed [ERROR_BITS-1:0] TAP_HIGH = (ERROR_BITS'(1) <<< (TAP_BITS - 1)) - 1;
 
@@ -290,11 +320,11 @@ module channel_estimator #(
             if (phase != DONE)
                 for (int j = 0; j < 4; j++)
                     tap[j] <= '0;
-        end else if (codes_valid) begin
+        end else if (pending) begin
             updates <= updates + 12'd1;
             for (int j = 0; j < 4; j++)
                 tap[j] <= saturate(stepped[j]);
-            if (updates == 12'(COARSE_UPDATES + FINE_UPDATES - 1))
+            if (last_update)
                 for (int j = 0; j < 4; j++)
                     taps_q[8 * j +: 8] <= quantize(stepped[j]);
         end
@@ -341,7 +371,7 @@ module channel_estimator #(
                     if (lag_count == lag)
                         phase <= ADAPT;
                 ADAPT:
-                    if (codes_valid && updates == 12'(COARSE_UPDATES + FINE_UPDATES - 1))
+                    if (last_update)
                         phase <= DONE;
                 default: ;
             endcase

@@ -122,13 +122,41 @@ module viterbi_decoder #(
     logic [UNITS:0][27:0]  link_taps;
     logic [UNITS:0][32:0]  link_correlation, link_bus;
 
-    assign link_enable[0]      = chain_enable;
-    assign link_valid[0]       = token_valid;
-    assign link_first[0]       = token_first;
-    assign link_index[0]       = token_index;
-    assign link_word[0]        = broadcast;
-    assign link_taps[0]        = held;
-    assign link_correlation[0] = correlation;
+    // --------------------------------------------------------------------------
+    // Half-cycle crossings
+    // --------------------------------------------------------------------------
+
+    // The units and these registers hang on two branches of the 500 MHz tree,
+    // whose arrivals routing moves apart by up to about 0.55 ns at the slow
+    // corner. Unit 0's inputs therefore leave on the falling edge, and unit
+    // UNITS - 1's outputs are taken on the falling edge and then on the rising
+    // one, so that each crossing keeps half a cycle of setup and of hold
+    // against that skew with no hold buffers. The inputs keep their timing;
+    // the decisions leave one cycle later. The falling-edge stages carry no
+    // reset, so that they map to the library's falling-edge flip-flop.
+    logic        launch_enable, launch_valid, launch_first;
+    logic [5:0]  launch_index;
+    logic [95:0] launch_word;
+    logic [27:0] launch_taps;
+    logic [32:0] launch_correlation, caught, decided;
+
+    always_ff @(negedge clk) begin
+        launch_enable      <= chain_enable;
+        launch_valid       <= token_valid;
+        launch_first       <= token_first;
+        launch_index       <= token_index;
+        launch_word        <= broadcast;
+        launch_taps        <= held;
+        launch_correlation <= correlation;
+    end
+
+    assign link_enable[0]      = launch_enable;
+    assign link_valid[0]       = launch_valid;
+    assign link_first[0]       = launch_first;
+    assign link_index[0]       = launch_index;
+    assign link_word[0]        = launch_word;
+    assign link_taps[0]        = launch_taps;
+    assign link_correlation[0] = launch_correlation;
     assign link_bus[0]         = '0;
 
     for (genvar u = 0; u < UNITS; u++) begin : unit
@@ -154,7 +182,14 @@ module viterbi_decoder #(
         );
     end
 
-    assign bits_valid = link_bus[UNITS][32];
-    assign bits       = link_bus[UNITS][31:0];
+    always_ff @(negedge clk)
+        caught <= link_bus[UNITS];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) decided <= '0;
+        else        decided <= caught;
+
+    assign bits_valid = decided[32];
+    assign bits       = decided[31:0];
 
 endmodule

@@ -40,10 +40,12 @@ module viterbi_unit #(
     localparam int SPAN       = (CODES + PRE_RUN + 31) / 32;
     localparam int PERIOD     = WORDS * UNITS;
     localparam int HELD       = CODES - SPAN + 1;
-    localparam int ROWS       = BLOCK + LOOK_AHEAD + 1;
     localparam int FORWARD    = 2;
-    localparam int BEST       = FORWARD + STEPS;
-    localparam int HAND_OUT   = LOOK_AHEAD + BLOCK + 1;
+    localparam int SURVIVOR   = LOOK_AHEAD - 2;
+    localparam int DECIDING   = FORWARD + PRE_RUN + LOOK_AHEAD + 1;
+    localparam int KEPT       = BLOCK - WORDS + 1;
+    localparam int HAND_OUT   = DECIDING + KEPT;
+    localparam int LAST_OUT   = (HAND_OUT + WORDS - 1) % PERIOD;
     localparam int PHASE_BITS = $clog2(PERIOD);
 
     // --------------------------------------------------------------------------
@@ -92,10 +94,11 @@ module viterbi_unit #(
     // Schedule
     // --------------------------------------------------------------------------
 
-    // The phase is 0 in the start cycle and runs on modulo PERIOD, so a block's
-    // traceback and hand-out fall in the phases of the next block's period.
+    // The phase is 0 in the start cycle and runs on modulo PERIOD. A block's
+    // last word leaves in phase LAST_OUT, which is 0 at both block lengths, so
+    // the hand-out ends in the start cycle of the unit's next block.
     logic [PHASE_BITS-1:0] phase_held, phase;
-    logic                  running, traced, first_block;
+    logic                  running, handing, first_block;
 
     assign phase = start ? '0 : phase_held;
 
@@ -108,23 +111,23 @@ module viterbi_unit #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             running     <= 1'b0;
-            traced      <= 1'b0;
+            handing     <= 1'b0;
             first_block <= 1'b0;
         end else if (!enable) begin
             running     <= 1'b0;
-            traced      <= 1'b0;
+            handing     <= 1'b0;
             first_block <= 1'b0;
         end else begin
             if (start) begin
                 running     <= 1'b1;
                 first_block <= first;
-            end else if (phase == PHASE_BITS'(BEST)) begin
+            end else if (phase == PHASE_BITS'(HAND_OUT - 1)) begin
                 running <= 1'b0;
             end
-            if (phase == PHASE_BITS'(BEST))
-                traced <= running;
-            else if (phase == PHASE_BITS'(HAND_OUT + WORDS - 1))
-                traced <= 1'b0;
+            if (phase == PHASE_BITS'(HAND_OUT - 1))
+                handing <= running;
+            else if (phase == PHASE_BITS'(LAST_OUT))
+                handing <= 1'b0;
         end
 
     // --------------------------------------------------------------------------
@@ -285,35 +288,39 @@ module viterbi_unit #(
         metrics <= stepped;
 
     // --------------------------------------------------------------------------
-    // Survivors
+    // Register exchange
     // --------------------------------------------------------------------------
 
-    // The rows run through a shift register whose direction turns at every
-    // block's end: a block's rows enter at one end while the previous block's
-    // leave at the other, newest first, for its traceback.
-    logic [ROWS-1:0][7:0] rows;
-    logic                 leftward;
-    logic [7:0]           leaving;
+    // A state's register holds its path's decisions, b(k-3) in bit 0 back to
+    // b(k-25) in the top bit, since the state index holds the newest three
+    // symbols. The registers are not cleared when a block starts, because
+    // every bit that reaches a decision of the block is written after its
+    // metrics start equal.
+    logic [7:0][SURVIVOR-1:0] survivors, exchanged;
+    logic [7:0]               oldest;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)                           leftward <= 1'b0;
-        else if (phase == PHASE_BITS'(BEST))  leftward <= ~leftward;
+    for (genvar p = 0; p < 8; p++) begin : exchange
+        localparam int LOW = (p & 3) << 1;
+
+        assign exchanged[p] = {row[p] ? survivors[LOW+1][SURVIVOR-2:0] : survivors[LOW][SURVIVOR-2:0],
+                               row[p]};
+        assign oldest[p]    = survivors[p][SURVIVOR-1];
+    end
 
     always_ff @(posedge clk)
-        if (leftward) rows <= {row, rows[ROWS-1:1]};
-        else          rows <= {rows[ROWS-2:0], row};
-
-    assign leaving = leftward ? rows[0] : rows[ROWS-1];
+        survivors <= exchanged;
 
     // --------------------------------------------------------------------------
-    // Best final state and traceback
+    // Best state
     // --------------------------------------------------------------------------
 
-    // The higher state wins a match only when strictly ahead, so the tree
-    // picks the lowest index among equal final metrics.
+    // The tree reads the registered metrics, so in phase p it ranks the states
+    // after step p - FORWARD - 1 and reads b(k-25) of the same step's
+    // registers. The higher state wins a match only when strictly ahead, so
+    // the tree picks the lowest index among equal metrics.
     logic [2:0]  leader [15];
     logic [15:0] lead   [15];
-    logic [2:0]  state;
+    logic        decision;
 
     for (genvar s_ = 0; s_ < 8; s_++) begin : entry
         assign leader[s_] = 3'(s_);
@@ -328,33 +335,27 @@ module viterbi_unit #(
         assign lead[8+n]   = ~gap[15] ? lead[2*n+1] : lead[2*n];
     end
 
-    always_ff @(posedge clk)
-        if (phase == PHASE_BITS'(BEST))
-            state <= leader[14];
-        else if (phase != '0)
-            state <= {state[1:0], leaving[state]};
+    assign decision = oldest[leader[14]];
 
     // --------------------------------------------------------------------------
     // Decisions and hand-out
     // --------------------------------------------------------------------------
 
-    // Decisions leave the traceback newest first and shift on every cycle, so
-    // in hand-out cycle w symbol j of the block sits at place j + w. A unit
-    // hands out in the four bus cycles that belong to its block and passes
-    // every other word on, so an OR merges its words into the bus.
-    logic [BLOCK+WORDS-2:0]   decided;
-    logic                     handing;
-    logic [WORDS-1:0][31:0]   words;
-
-    assign handing = traced && phase >= PHASE_BITS'(HAND_OUT)
-                  && phase < PHASE_BITS'(HAND_OUT + WORDS);
+    // Symbol j of the block is decided in phase DECIDING + j and shifts down
+    // one place a cycle from the top, so in hand-out cycle w it sits at place
+    // j - w. A unit hands out in the WORDS bus cycles that belong to its block
+    // and passes every other word on, so an OR merges its words into the bus.
+    // PERIOD and the phase counter's range are multiples of WORDS, so the low
+    // phase bits count the words across the wrap to phase 0.
+    logic [KEPT-1:0]        decided;
+    logic [WORDS-1:0][31:0] words;
 
     for (genvar w = 0; w < WORDS; w++) begin : hand_out
-        assign words[w] = decided[32*w + w +: 32];
+        assign words[w] = decided[31*w +: 32];
     end
 
     always_ff @(posedge clk)
-        decided <= {decided[BLOCK+WORDS-3:0], state[2]};
+        decided <= {decision, decided[KEPT-1:1]};
 
     logic [31:0] own;
 

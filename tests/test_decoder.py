@@ -148,10 +148,13 @@ def test_matches_exhaustive_search():
     assert checked >= 12
 
 
-def reference_decode(codes, taps_q, block):
-    """Plain block-parallel Viterbi over unbounded integers, written apart.
+def reference_decode(codes, taps_q, block, exchange=True):
+    """Plain block-parallel Viterbi over unbounded integers and whole paths, written apart.
 
-    Metrics are twice the decoder's, less z on every branch: b z - 2 b isi.
+    Metrics are twice the decoder's, less z on every branch: b z - 2 b isi. With
+    exchange, symbol k is taken from the best path at step k + 25 and a block cut
+    short by the stream's end takes the rest from its best final path; without,
+    every block takes its symbols from its best final path (traceback).
     """
     count = len(codes)
     r = [2 * int(code) - 7 for code in codes] + [0, 0, 0]
@@ -160,7 +163,10 @@ def reference_decode(codes, taps_q, block):
     z = [sum(h[j] * r[k + j] for j in range(4)) for k in range(count)]
     states = list(itertools.product((-1, 1), repeat=3))
 
-    decided = []
+    def best(metric):
+        return max(states, key=lambda state: (metric[state], -states.index(state)))
+
+    decided = [None] * count
     for first in range(0, count, block):
         last = min(first + block, count)
         start = max(first - 16, 0)
@@ -180,41 +186,75 @@ def reference_decode(codes, taps_q, block):
                 new_metric[(b, b1, b2)] = value
                 new_paths[(b, b1, b2)] = paths[previous] + [b]
             metric, paths = new_metric, new_paths
-        final = max(states, key=lambda state: (metric[state], -states.index(state)))
-        decided += paths[final][first - start: last - start]
+            if exchange and first <= k - 25:
+                decided[k - 25] = paths[best(metric)][k - 25 - start]
+        final = paths[best(metric)]
+        for k in range(first, last):
+            if decided[k] is None:
+                decided[k] = final[k - start]
     return (np.array(decided) > 0).astype(np.uint8)
 
 
 @pytest.mark.parametrize("block", decoder.BLOCKS_ALLOWED)
 def test_matches_reference_schedule(block):
-    # pure noise as codes, so that decisions hang on the exact window edges
+    # Random samples of +-1 against large taps leave paths apart for long, so
+    # that decisions hang on the exact window edges and the two rules differ.
     assert (decoder.PRE_RUN, decoder.LOOK_AHEAD) == (16, 25)
     taps_q = np.array([48, 35, 17, 10])
-    codes = np.random.default_rng(block).integers(0, 8, 5 * block + 37)
+    codes = np.random.default_rng(block).integers(3, 5, 5 * block + 37)
     expected = reference_decode(codes, taps_q, block)
+    assert not np.array_equal(expected, reference_decode(codes, taps_q, block, exchange=False))
     assert np.array_equal(decoder.decode(codes, taps_q, block=block), expected)
     assert np.array_equal(decoder.decode(codes, taps_q, block=block, width=None), expected)
 
 
-@pytest.mark.parametrize("pair, value, span, expected", [
-    (88, -1, slice(0, 64), [0, 1]),     # last step of block 0 (63 + 25)
-    (89, -1, slice(0, 64), [0, 1]),     # one step past it
-    (48, +1, slice(64, 128), [1, 0]),   # first step of block 1 (64 - 16)
-    (47, -1, slice(64, 128), [0, 1]),   # one step ahead of it
-])
-def test_window_edges(pair, value, span, expected):
-    # With taps (1, 1) an alternating r gives z = 0, and both phases of an
-    # alternating b tie until an equal pair of samples picks one. A pair
-    # outside the window leaves the tie rules to pick the other phase.
-    taps_q = [16, 16, 0, 0]
-    index = np.arange(200)
+def alternating_codes(pair, value, count=200):
+    """Alternating samples r = +-1 with one equal pair, r(pair) = r(pair + 1) = value."""
+    index = np.arange(count)
     distance = np.where(index <= pair, pair - index, index - pair - 1)
     r = value * (1 - 2 * (distance % 2))
     assert r[pair] == r[pair + 1] == value
+    return (r + 7) // 2
 
-    decided = decoder.decode((r + 7) // 2, taps_q)
-    assert decided[span].tolist() == expected * 32
-    assert np.array_equal(decided, reference_decode((r + 7) // 2, taps_q, 64))
+
+@pytest.mark.parametrize("pair, value, span, seen", [
+    (88, +1, slice(0, 64), slice(63, 64)),      # last step of block 0 (63 + 25), seen by symbol 63 alone
+    (89, +1, slice(0, 64), slice(0, 0)),        # one step past it
+    (48, +1, slice(0, 64), slice(23, 64)),      # symbols 23 to 63 of block 0 look 25 ahead onto it
+    (48, +1, slice(64, 128), slice(64, 128)),   # first step of block 1 (64 - 16)
+    (48, -1, slice(64, 128), slice(64, 128)),
+    (47, +1, slice(64, 128), slice(0, 0)),      # one step ahead of it
+    (47, -1, slice(64, 128), slice(0, 0)),
+])
+def test_window_edges(pair, value, span, seen):
+    # With taps (1, 1) an alternating r gives z = 0, and the two phases of an
+    # alternating b, which end in states 2 and 5, tie at every step until an
+    # equal pair of samples picks the one whose b(pair) has the pair's sign.
+    # Before that the best state is 2, with b(k) = 0, so a symbol read 25
+    # steps back from it (an odd distance) is 1 whatever its place.
+    taps_q = [16, 16, 0, 0]
+    codes = alternating_codes(pair, value)
+    decided = decoder.decode(codes, taps_q)
+    index = np.arange(span.start, span.stop)
+    phase = ((1 + value) // 2) ^ ((pair - index) % 2)
+    expected = np.where((index >= seen.start) & (index < seen.stop), phase, 1)
+    assert decided[span].tolist() == expected.tolist()
+    assert np.array_equal(decided, reference_decode(codes, taps_q, 64))
+
+
+def test_exchange_and_traceback_differ_before_a_late_pair():
+    # Block 0 with the pair on its last step. Traceback from the block's end
+    # sees the pair for every symbol, so it decides the alternating phase
+    # 1, 0, 1, ..., 0. Register exchange sees it for symbol 63 alone, and the
+    # tie decides 1 for every other symbol, so the two differ on the 31 odd
+    # symbols 1 to 61.
+    taps_q = [16, 16, 0, 0]
+    codes = alternating_codes(88, +1)
+    exchange = decoder.decode(codes, taps_q)[:64]
+    traceback = reference_decode(codes, taps_q, 64, exchange=False)[:64]
+    assert traceback.tolist() == [1, 0] * 32
+    assert exchange.tolist() == [1] * 63 + [0]
+    assert np.flatnonzero(exchange != traceback).tolist() == list(range(1, 62, 2))
 
 
 def test_ties_pick_lower_predecessor_and_state():

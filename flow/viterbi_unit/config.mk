@@ -28,11 +28,12 @@ export ADDER_MAP_FILE    =
 # ------------------------------------------------------------------------------
 # Floorplan and grid
 # ------------------------------------------------------------------------------
-# A square of 30 times 2.16 um, the top's placement grid, at 46% utilization.
+# A square of 25 times 2.16 um, the top's placement grid, at 46% utilization.
 # At 35% the detailed router took as long, and hold repair after the tree
-# ten times as long.
-export DIE_AREA          = 0 0 64.8 64.8
-export CORE_AREA         = 1.08 1.08 63.72 63.72
+# ten times as long. The chained pins of an edge span 1,036 of its 1,125
+# M4 tracks (flow/viterbi_unit/pins.tcl).
+export DIE_AREA          = 0 0 54.0 54.0
+export CORE_AREA         = 1.08 1.08 52.92 52.92
 export PLACE_DENSITY     = 0.55
 
 # M6 belongs to the top's grid, which meets the unit's M5 stripes.

@@ -66,9 +66,9 @@ model characterised at that seed.
 | Lane bench CPU time, whole bench with its own training | 1275 / 1191 / 1375 CPU-s (training 493 / 464 / 565) | plan: 1,320 CPU-s | ngspice and Icarus | `lane` bench |
 | Model bench CPU time, whole bench with its own training | 554 / 527 / 732 CPU-s (training 487 / 458 / 660) | plan: 600 CPU-s | ngspice, Icarus and the estimate | `model` bench |
 | Offset bench CPU time, five seeds | 1906 / 1963 / 2242 CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench |
-| Logic size: decoder unit, lane_logic beside its 43 units, total | 10,817 / 12,021 / 477,152 cells | plan: 8,000 a unit, 40,000 beside the units | Yosys, worst-case asap7 Liberty, the flow's adder mapping | `make cells` at commit 66d4a9e, not in CI |
-| lane_logic with its 43 units through the stock flow | about 47 minutes and 270 CPU-minutes; 0 routing violations in the router's count; setup / hold +14.2 / -111.7 ps at slow, +522.9 / +13.0 ps at fast | slack >= 0; 30 minutes and 100 CPU-minutes | extracted layout, 5% derate, read by the flow's own report one corner a session | run T22 by hand (design notes, section 4.12), uncommitted tree of 2026-12-22, not in CI |
-| Decoder unit through the stock flow, alone | 449 s and 35.5 CPU-minutes; 0 routing violations; setup / hold +43.5 / +32.3 ps at slow, +315.2 / +7.8 ps at fast | slack >= 0 | extracted layout of the unit, 5% derate | `make flow-unit` (run C2, design notes, section 4.10), the unit sources of 66d4a9e, not in CI |
+| Logic size: decoder unit, lane_logic beside its 43 units, total | 7,426 / 11,916 / 331,234 cells | plan: 8,000 a unit, 40,000 beside the units | Yosys, worst-case asap7 Liberty, the flow's adder mapping | `make cells` on the uncommitted tree of 2026-12-23, not in CI |
+| lane_logic with its 43 units through the stock flow | about 37 minutes and 190 CPU-minutes; 0 routing violations in the router's count; setup / hold +29.7 / +44.2 ps at slow, +507.2 / +10.5 ps at fast | slack >= 0; 30 minutes and 100 CPU-minutes | extracted layout, 5% derate, read by the flow's own report and by the flow bench without its route check | runs C3 and T26 by hand (design notes, section 4.14), uncommitted tree of 2026-12-23, not in CI |
+| Decoder unit through the stock flow, alone | 689 s and 30.2 CPU-minutes on 4 threads beside another run; 0 routing violations; setup / hold +38.6 / +37.1 ps at slow, +311.1 / +1.9 ps at fast | slack >= 0 | extracted layout of the unit, 5% derate | run C3 by hand (design notes, section 4.14), the register-exchange unit, not in CI |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
 whole `signoff run`. The eye rows compare the plain eye, every bit's ISI left in, and the
