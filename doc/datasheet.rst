@@ -108,8 +108,8 @@ n + 43 and so on. The decoder launches unit 0's inputs on the falling edge of cl
 takes unit 42's outputs on the falling edge and then on the rising one, so that the two
 crossings between the units' branch of the clock tree and the logic's keep half a cycle of
 margin against the skew between the branches. The decisions leave the decoder in block order
-215 cycles of 500 MHz after the word that carries the first symbol (``decoder`` bench on the
-uncommitted tree of 2026-12-22). The RTL decoder matches ``model/decoder.py`` bit for bit. Its
+215 cycles of 500 MHz after the word that carries the first symbol (``decoder`` bench, CI run
+of e1e4ac4). The RTL decoder matches ``model/decoder.py`` bit for bit. Its
 ports are given in the following table.
 Every output except ``clk_logic`` is clocked by ``clk_logic``. In the layout the port delays
 count from the registers' mean clock arrival on the balanced tree, about 1.5 ns after clk1 at
@@ -396,8 +396,9 @@ clone of commit 66d4a9e with an empty HOME, with the decoder as a chain of units
 bench training for itself. It ended in SIGNOFF OPEN, with the flow's eight rows pending and
 3 of 3 planted faults caught. The clean-clone ``.ci/run`` runs of commits 9b416d7, 5c61bd3,
 915ab26 and 9dece84 printed the same value for every sign-off row of the table, and that of
-commit 401e0a3, with the word assembler on both edges of clk_logic, the same worst value and
-range. Analog figures are from the
+commit 401e0a3, with the word assembler on both edges of clk_logic, and that of commit
+e1e4ac4, with register exchange in the units, the half-cycle crossings and the delayed LMS
+step, the same worst value and range. Analog figures are from the
 schematic (transistors with estimated wire loads), model figures from the link model
 characterised on the schematic, and logic figures from the RTL in Icarus. Values are given
 at tt / ss_hot / ff_cold where three appear, and each bench runs as ``signoff sim
@@ -518,11 +519,11 @@ with the trims and taps that lane_logic found on the model.
      - RTL in Icarus
      - ``decoder`` bench
    * - Decoder latency, word with the first symbol to the first decided word
-     - 215 cycles of 500 MHz (371 in the CI run of 401e0a3, with traceback and without the
-       output's half-cycle stage)
+     - 215 cycles of 500 MHz (CI run of e1e4ac4; 371 with traceback and without the output's
+       half-cycle stage)
      - none
      - RTL in Icarus
-     - ``decoder`` bench on the uncommitted tree of 2026-12-22
+     - ``decoder`` bench
    * - Logic around the link model
      - 0 failed checks, calibration failure flagged (1)
      - 0 failures, flag set

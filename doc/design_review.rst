@@ -275,8 +275,10 @@ which does not yet run in CI, and their open parts stand in ``signoff/pending``.
        that step alone, and the flow bench counts violations and times the final database.
      - ``flow/finish.tcl`` is the finishing step and ``benches/flow.py`` the read-back, with
        ``tests/test_flow_reports.py`` on its report readers. The finishing step ran on the
-       routed tops of runs T22 and T23 (design notes, section 4.12) in under a minute. The
-       read-back's route check ran out of memory on T22's database. *pending*: the flow in CI,
+       routed tops of runs T22, T23, T25 and T26 (design notes, sections 4.12 and 4.14) in
+       under a minute, and the flow bench's timing, read by hand on T26's final database, met
+       both corners. The read-back's route check ran out of memory on T22's database, with a
+       200 um box as well. *pending*: the flow in CI,
        the layout fault and the flow rows (``signoff/pending``: ``flow``, ``fault_layout`` and
        the eight flow rows).
    * - U6
@@ -340,8 +342,9 @@ which now routes by hand but does not yet run in CI, and V7 to the comparator, a
        clock and reset reachable from a channel.
      - The unit's pins (section 4.10 of the design notes) face their partners across a channel,
        and ``flow/macro_placement.tcl`` leaves 6.48 um channels with 4.32 um of rows in each.
-       Runs T22 and T23 of design notes section 4.12 (by hand, uncommitted tree of
-       2026-12-22) routed the top with 0 violations in the router's own count.
+       Runs T22, T23, T25 and T26 of design notes sections 4.12 and 4.14 (by hand, uncommitted
+       trees of 2026-12-22 and 2026-12-23) routed the top with 0 violations in the router's own
+       count.
        *pending*: the flow in CI and the route check's figure (``signoff/pending``: ``flow``
        and the eight flow rows).
    * - V3
@@ -352,7 +355,7 @@ which now routes by hand but does not yet run in CI, and V7 to the comparator, a
        unit 0.
      - ``flow/macro_placement.tcl``: rows of 22 and 21 units, the upper row mirrored left to
        right, a 21.6 um strip at the east turn, and lane_logic beside unit 0 and unit 42
-       (``doc/figures/layout.png``, routed layout of run T22). *pending*: the flow in CI
+       (``doc/figures/layout.png``, routed layout of run T26). *pending*: the flow in CI
        (``signoff/pending``: ``flow``).
    * - V4
      - The unit alone took 9.7 minutes and 41 CPU-minutes, and the top's detailed routing scales
@@ -367,8 +370,11 @@ which now routes by hand but does not yet run in CI, and V7 to the comparator, a
        +43.5 / +32.3 ps setup / hold at slow and +315.2 / +7.8 ps at fast on the extracted
        layout, with 476 hold buffers against 2,292 at a minimum input delay of 0. The inputs
        are still padded at the slow corner, where the unit's own tree is slower than the fast
-       figure that the minimum input delay holds. *pending*: the flow's budget, set again
-       from its first whole run in CI (``signoff/pending``: ``flow``).
+       figure that the minimum input delay holds. The unit with register exchange, run C3 of
+       section 4.14 on a 54 um square, took 689 s and 30.2 CPU-minutes on 4 threads beside
+       another run, with +38.6 / +37.1 ps at slow and +311.1 / +1.9 ps at fast. *pending*: the
+       flow's budget, set again from its first whole run in CI (``signoff/pending``:
+       ``flow``).
    * - V5
      - A CI run holds 24 threshold sessions, and the floor of about 43 conversions saves only
        25 to 60 CPU-minutes, so the 200 CPU-minute aim could not come from the search.
@@ -377,7 +383,8 @@ which now routes by hand but does not yet run in CI, and V7 to the comparator, a
        sources.
      - CI's stage timer and the benches' CPU figures (README, section 2). The routed top took
        about 47 minutes and 270 CPU-minutes on 8 threads in run T22 (design notes, section
-       4.12), so the flow stays out of CI. *pending*: ``ci_budget``, the bench budgets and
+       4.12), and the flow about 37 minutes and 190 CPU-minutes with run C3's unit and run T26's
+       top (section 4.14), so the flow stays out of CI. *pending*: ``ci_budget``, the bench budgets and
        ``flow``.
    * - V6
      - The lane and model benches of a corner shared one training through a keyed store in

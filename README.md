@@ -58,7 +58,7 @@ model characterised at that seed.
 | Hold-node common mode before the fire | 0.342 / 0.324 / 0.360 V | plan: 0.35 V +- 25 mV | transistors | `lane` bench |
 | RTL against Python decoder | 0 mismatches in 200192 symbols | 0 in >= 1e5 | RTL in Icarus, model symbols | `decoder` bench |
 | Distinct blocks started by the 43 units, first round and after an enable toggle | 43 and 43 | own rows: 43 each | RTL in Icarus | `decoder` bench |
-| Decoder latency, word with the first symbol to the first decided word | 371 cycles of 500 MHz | none | RTL in Icarus | `decoder` bench |
+| Decoder latency, word with the first symbol to the first decided word | 215 cycles of 500 MHz | none | RTL in Icarus | `decoder` bench, CI run of e1e4ac4 |
 | Logic around the link model | 0 failed checks, calibration failure flagged (1) | 0 failures, flag set | RTL in Icarus under cocotb | `logic` bench |
 | Unknown outputs after reset | 0 of 1640360 bits | 0 | RTL in Icarus | `reset` bench |
 | Threshold session of one seed, conversions and CPU | 59 / 56 / 71; 290 / 269 / 347 CPU-s | plan: 150 CPU-s | ngspice session, four slices | `lane` bench, named seed |
@@ -76,35 +76,37 @@ phase range is judged on ten times the estimated BER, one decade of allowance fo
 extrapolation, where a direct count 1.5 decades below the last fitted point came to 0.9 to
 2.9 times the estimate (design notes, sections 6.9 and 6.10).
 
-The last `.ci/run`, on a clean clone of commit 401e0a3 (the word assembler on both edges of
-clk_logic, with the flow's changes, which CI does not run) with an empty HOME on 8 cores with
-nothing else running, ended in SIGNOFF OPEN (exit 0: 570 unit tests passed, 29 of 37 spec
-items met, the other eight the flow's rows, which stand in `signoff/pending`; 3 of 3 planted
-faults caught). Every sign-off row printed the same worst value and range over the corners as
-in the run of 66d4a9e. The lane
-benches took 1,233 to 1,446 CPU-s a corner and the offset benches 2,004 to 2,318. Its stage timer printed the following figures,
-beside those of the run of commit 66d4a9e.
+The last `.ci/run`, on a clean clone of commit e1e4ac4 (register exchange in the units, the
+half-cycle crossings and the delayed LMS step, with the flow's changes, which CI does not run)
+with an empty HOME on 8 cores with nothing else running, ended in SIGNOFF OPEN (exit 0: 574
+unit tests passed, 29 of 37 spec items met, the other eight the flow's rows, which stand in
+`signoff/pending`; 3 of 3 planted faults caught). Every sign-off row printed the same worst
+value and range over the corners as the figures recorded from the run of 401e0a3, and the
+lane made 0 errors in 212 RTL-decoded bits at every corner. The lane benches took 1,189 to
+1,366 CPU-s a corner, the model benches 602 to 732 and the offset benches 1,906 to 2,277. The
+faults stage took 313 s longer than in the run of 401e0a3, which was not traced further. Its
+stage timer printed the following figures, beside those of the run of commit 401e0a3.
 
-| Stage | 401e0a3, wall | CPU | 66d4a9e, wall | CPU | Budget |
+| Stage | e1e4ac4, wall | CPU | 401e0a3, wall | CPU | Budget |
 |---|---|---|---|---|---|
-| Unit tests | 60 s | 4.5 CPU-minutes | 51 s | 3.6 CPU-minutes | 2 minutes |
-| `signoff run` | 2,585 s (spec 1,837 s, faults 748 s) | 242.4 CPU-minutes | 2,603 s (spec 1,799 s, faults 804 s) | 234.9 CPU-minutes | spec 35 and faults 20 minutes |
-| All of CI | 2,645 s (44 minutes) | 246.9 CPU-minutes | 2,658 s (44 minutes) | 238.5 CPU-minutes | below 100 minutes a landing; 170 CPU-minutes for 2 cores |
-| `make flow`, by hand, not in CI | about 47 minutes | about 270 CPU-minutes | | | 30 minutes and 100 CPU-minutes |
+| Unit tests | 67 s | 5.0 CPU-minutes | 60 s | 4.5 CPU-minutes | 2 minutes |
+| `signoff run` | 2,895 s (spec 1,834 s, faults 1,061 s) | 247.1 CPU-minutes | 2,585 s (spec 1,837 s, faults 748 s) | 242.4 CPU-minutes | spec 35 and faults 20 minutes |
+| All of CI | 2,962 s (49 minutes) | 252.1 CPU-minutes | 2,645 s (44 minutes) | 246.9 CPU-minutes | below 100 minutes a landing; 170 CPU-minutes for 2 cores |
+| `make flow`, by hand, not in CI | about 37 minutes (runs C3 and T26) | about 190 CPU-minutes | about 47 minutes (run T22) | about 270 CPU-minutes | 30 minutes and 100 CPU-minutes |
 
-The flow's figure sums the stages of run T22 (design notes, section 4.12), each run by hand on
-8 threads: the unit with its views 449 s and 35.5 CPU-minutes, synthesis and floorplan 59 s
-and 1.0, placement 147 s and 6.9, the tree with setup repair 274 s and 21.1, hold repair one
-corner a session 42 s and 1.4 (from run T23), global routing with setup repair 331 s and
-23.2, detailed routing 1,502 s and 179.4, and the finishing step with its reports 47 s and
-1.2.
+The flow's figure sums the register-exchange unit of run C3 (689 s and 30.2 CPU-minutes on 4
+threads beside another run) and the stages of the top's run T26 (design notes, section 4.14),
+each run by hand on 8 threads: synthesis and floorplan 56 s and 1.0 CPU-minutes, placement
+64 s and 3.5, the tree with setup repair 31 s and 1.5, hold repair one corner a session 35 s
+and 0.9, global routing with setup repair 89 s and 6.4, detailed routing 1,199 s and 147.3, and
+the finishing step with its reports 37 s and 0.9.
 
 Each of the lane and model benches now characterises and trains for itself (design notes,
 section 3.13), which added about 18 CPU-minutes to the spec stage and 2.5 minutes to its wall
 time, while the faults stage fell by 140 s. The model bench takes 527 to 732 CPU-s a corner
 with its own training, against the plan's 600. CI still misses the 170 CPU-minutes that would
-keep a 2-core machine near 100 minutes: at 238.5 CPU-minutes it would take about two hours
-there. The threshold sessions, the lane transient, the offset bench and the model bench at
+keep a 2-core machine near 100 minutes: at 252.1 CPU-minutes (run of e1e4ac4) it would take
+about two hours there. The threshold sessions, the lane transient, the offset bench and the model bench at
 ff_cold stay above their budgets and are listed in `signoff/pending` with the logic's size.
 
 The `make margins` run of commit eb1308b (48 runs outside CI, 122 minutes with 8 ngspice
@@ -157,7 +159,7 @@ estimate of the time when it starts. `make bathtub MODEL_RUNS=... RUN=...` draws
 `doc/figures/bathtub.png` from model bench run folders, and `make layout RUN=...` draws
 `doc/figures/layout.png` from the GDS that the flow writes from its final database. `make flow`
 runs the stock OpenROAD flow of the logic into `build/flow` (design notes, sections 4.8 to
-4.12), with OpenROAD-flow-scripts at `$FLOW_HOME` and Yosys and OpenROAD on the path, on every
+4.14), with OpenROAD-flow-scripts at `$FLOW_HOME` and Yosys and OpenROAD on the path, on every
 core unless NUM_CORES is set: the decoder unit with its slow, fast and typical views, then
 lane_logic with the 43 units as macros through the flow's BLOCKS, hold repair one corner a
 session after the tree, routing, and the finishing step (`flow/finish.tcl`), which places
@@ -173,26 +175,28 @@ bathtub (`plot_bathtub.py`, the model runs' `bathtub.csv`), the training trace
 
 ## 4. Open items
 
-The decoder is built as a chain of 43 copies of one whole-block unit with 16-bit metrics
-(design notes, sections 4.5 to 4.7 and 4.10). Each unit registers the word, the block token,
-the taps and the enable and passes them to the next, and the decisions run along a registered
-bus to the last unit, so every net between two units joins neighbours. The `flow` bench
-(`benches/flow.py`) reads a final database back in OpenROAD: it counts routing violations again
-with the detailed router's check, times the layout at the slow and at the fast corner one
-corner at a time with the project's SDC and parasitics from the kit's extraction rules,
-measures the derate from the timer and prints the logic's power at the slow corner.
-`make flow-unit` closes the chained unit (449 s and 35.5 CPU-minutes on 8 threads, 0 routing
-violations, slack positive at both corners). lane_logic now routes around the 43 unit macros
-in two rows of 22 and 21 (design notes, section 4.12, and `doc/figures/layout.png`): run T22,
-made by hand on 8 threads, reached 0 violations in the router's count, with setup and hold
-slack of +14.2 and -111.7 ps at the slow corner and +522.9 and +13.0 ps at the fast corner on
-the extracted layout. The one miss is unit 42's bus into the PRBS checker at the slow corner,
-where the balance between the units' tree and the registers' delay buffers moves with the
-corner. The run took about 47 minutes and 270 CPU-minutes, 179 of them in detailed routing,
-against the flow's budget of 30 minutes and 100 CPU-minutes, and the flow bench's route check
-ran out of memory on its database. The flow therefore stays out of CI, which would pass
-100 minutes with it, and the eight flow rows fail on the missing database and stand in
-`signoff/pending` with the layout fault and the BER-against-SNR comparison. At doubled wire loads every row holds at tt and ff_cold, but at
+The decoder is built as a chain of 43 copies of one whole-block unit with 16-bit metrics and
+register exchange over the 25-symbol window (design notes, sections 4.5 to 4.7, 4.10 and
+4.13). Each unit registers the word, the block token, the taps and the enable and passes them
+to the next, and the decisions run along a registered bus to the last unit, so every net
+between two units joins neighbours. The decoder crosses between the units' branch of the clock
+tree and the logic's on the falling edge at both ends of the chain (section 4.14). The `flow`
+bench (`benches/flow.py`) reads a final database back in OpenROAD: it counts routing
+violations again with the detailed router's check, times the layout at the slow and at the
+fast corner one corner at a time with the project's SDC and parasitics from the kit's
+extraction rules, measures the derate from the timer and prints the logic's power at the slow
+corner. lane_logic routes around the 43 unit macros in two rows of 22 and 21 (design notes,
+section 4.14, and `doc/figures/layout.png`): run T26, made by hand on 8 threads, reached 0
+violations in the router's count, with setup and hold slack of +29.7 and +44.2 ps at the slow
+corner and +507.2 and +10.5 ps at the fast corner on the extracted layout, as the flow bench
+read them without its route check. The route check itself ran out of memory, and the kit's
+KLayout deck, tried on T22's GDS, held 13 GB after 22 minutes at line 160 of its 561 and was
+stopped. The flow took about 37 minutes and 190
+CPU-minutes with the unit, 147 CPU-minutes of them in the top's detailed routing, against its
+budget of 30 minutes and 100 CPU-minutes. It therefore stays out of CI, which would pass 100
+minutes with it, and the eight flow rows fail on the missing database and stand in
+`signoff/pending` with the layout fault, the units' missing power and the BER-against-SNR
+comparison. At doubled wire loads every row holds at tt and ff_cold, but at
 ss_hot the offset, lane and model benches fail because the comparator's capacitor trim runs
 out of range (design notes, section 7.5), so those rows stand under wire2 keys. The threshold
 searches, the lane, model and offset benches and CI miss the plan's CPU budgets, and the
