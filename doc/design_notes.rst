@@ -811,8 +811,8 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    T24 (traceback units, the floorplan of T22), the neighbours' hold slack at the fast corner
    on the placement estimate was 45 to 159 ps at most hops and -116, -40, -19, +4 and +6 ps
    from units 17, 9, 29, 41 and 37 to their successors. The tree builder gathers the units in
-   11 clusters of up to four before it builds their tree. The fast session inserted 4,513 hold buffers on 1,218 chained
-   inputs, against the 20 ps margin. Trial trees with clusters of two, or of eight within
+   11 clusters of up to four before it builds their tree. The fast session inserted 4,513
+   hold buffers on 1,218 chained inputs, against the 20 ps margin. Trial trees with clusters of two, or of eight within
    300 um, brought the worst neighbour to -55 ps but left three to eight hops negative, so the
    stock clustering stays. The trials and run C3 ran beside T24's detailed routing, each trial
    loading the design with both corners, and the machine ran out of memory, so the kernel
