@@ -259,11 +259,11 @@ def _path_bit(state, survivor, age):
 def _decode_blocks(z, isi, block, pre, post, width, stats):
     count = z.size
     decided = np.zeros(count, np.uint8)
-    states = np.arange(STATES)
     top = post - 3
     mask = (np.int64(1) << (post - 2)) - 1
     metrics = np.zeros(STATES, np.int64)
     survivors = np.zeros(STATES, np.int64)
+    exchanged = np.zeros(STATES, np.int64)
     row = np.zeros(STATES, np.int64)
     for first in range(0, count, block):
         last = min(first + block, count)
@@ -276,8 +276,10 @@ def _decode_blocks(z, isi, block, pre, post, width, stats):
             _add_compare_select(metrics, z[t], isi, width, row, stats)
 
             # register exchange
-            predecessors = ((states & 3) << 1) | row
-            survivors = ((survivors[predecessors] << 1) | row) & mask
+            for state in range(STATES):
+                predecessor = ((state & 3) << 1) | row[state]
+                exchanged[state] = ((survivors[predecessor] << 1) | row[state]) & mask
+            survivors[:] = exchanged
 
             # b(t - post) of the best path
             if t - post >= first:
