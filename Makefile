@@ -66,9 +66,9 @@ pending:
 # ------------------------------------------------------------------------------
 # The lane bench writes its steps to progress.txt in its run folder, which is shown
 # here every few seconds. signoff's own output is held back until it returns.
-LANE_CPU_MIN  := 46
-LANE_WALL_MIN := 48
-LANE_MEASURED := make lane at tt of d9e4d28, 2,764 CPU-s and 2,891 s wall, 8 cores shared with other runs
+LANE_CPU_MIN  := 20
+LANE_WALL_MIN := 17
+LANE_MEASURED := make lane at tt of c5ba1ad, 1,183 CPU-s and 1,033 s wall, nothing else running
 LANE_DIR      := build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 
 lane: $(SETUP)
@@ -185,6 +185,38 @@ flow-unit:
 
 flow-finish:
 	flow/flow.sh finish
+
+# ------------------------------------------------------------------------------
+# Kit DRC of one decoder unit, outside CI
+# ------------------------------------------------------------------------------
+# The flow's ASAP7 deck runs flat, from a copy in build/unit_drc whose one
+# change is its deep line. In deep mode its latch-up rule ACTIVE.LUP.1, which
+# grows every device region by 30 um on a 54 um die, held 9.24 GB after 1,182 s
+# and had not finished.
+.PHONY: unit_drc
+UNIT_GDS  := build/flow/results/asap7/lane_logic_viterbi_unit/base/6_final.gds
+UNIT_DRC  := build/unit_drc
+DRC_DECK   = $(FLOW_HOME)/platforms/asap7/drc/asap7.lydrc
+
+unit_drc: $(SETUP)
+	@if [ -z "$(FLOW_HOME)" ] || [ ! -f "$(DRC_DECK)" ]; then \
+	    echo "make unit_drc: no ASAP7 deck at '$(DRC_DECK)'; FLOW_HOME must name OpenROAD-flow-scripts' flow folder" >&2; exit 1; fi
+	@if [ ! -f $(UNIT_GDS) ]; then \
+	    echo "make unit_drc: no $(UNIT_GDS); run make flow (or make flow-unit) first" >&2; exit 1; fi
+	@rm -rf $(UNIT_DRC); mkdir -p $(UNIT_DRC)
+	@sed 's/^deep\(\r\?\)$$/flat\1/' $(DRC_DECK) > $(UNIT_DRC)/asap7_flat.lydrc; \
+	changed=$$(diff $(DRC_DECK) $(UNIT_DRC)/asap7_flat.lydrc | grep -c '^>'); \
+	if [ "$$changed" != 1 ]; then \
+	    echo "make unit_drc: the deck's deep line was not found once ($$changed lines changed)" >&2; exit 1; fi
+	@echo "==== unit_drc: $(DRC_DECK), flat, on $(UNIT_GDS); log in $(UNIT_DRC)/klayout.log"
+	@/usr/bin/time -o $(UNIT_DRC)/time.txt -f 'unit_drc|%e|%U|%S|%M' \
+	    klayout -b -r $(UNIT_DRC)/asap7_flat.lydrc -rd in_gds=$(CURDIR)/$(UNIT_GDS) \
+	    -rd report_file=$(CURDIR)/$(UNIT_DRC)/unit_drc.lyrdb > $(UNIT_DRC)/klayout.log 2>&1; status=$$?; \
+	awk -F'|' 'NF == 5 { printf "==== unit_drc: %.0f s wall %.1f CPU-min, peak %.2f GB resident\n", \
+	                     $$2, ($$3 + $$4) / 60, $$5 * 1024 / 1e9 }' $(UNIT_DRC)/time.txt; \
+	if [ $$status != 0 ]; then tail -n 20 $(UNIT_DRC)/klayout.log; \
+	    echo "make unit_drc: klayout failed ($$status), see $(UNIT_DRC)/klayout.log" >&2; exit 1; fi
+	$(PYTHON) -m model.drc_report $(UNIT_DRC)/unit_drc.lyrdb --summary $(UNIT_DRC)/summary.txt
 
 clean:
 	rm -rf build

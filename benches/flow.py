@@ -247,9 +247,17 @@ foreach {{kind file}} {{max word_setup min word_hold}} {{
 }}
 {power}
 # derate
-# OpenSTA gives the derate back through no command, so the worst path of each
-# kind is reported with it and again once unset_timing_derate has removed it.
-# Six digits keep the rounding of a short hold path well below 0.001 %.
+# The timer holds each factor, delay and arrival in single precision, so a
+# path's ratio of derated to plain delay drifts from the factor by the rounding
+# of its sums, some 1e-5. The factors are read back as the timer holds them:
+# write_sdc at nine decimals tells single-precision numbers near 1 apart, and a
+# closing line shows that the file was written whole. The worst path of each
+# kind is then reported with the derate and again once unset_timing_derate has
+# removed it, for the bench to check that the timer applies what it holds.
+write_sdc -digits {flow_reports.HELD_DECIMALS} {{{folder}/derate.rpt}}
+set read_back [open {{{folder}/derate.rpt}} a]
+puts $read_back "{flow_reports.DERATE_END}"
+close $read_back
 foreach {{kind name}} {{max late min early}} {{
     set worst [lindex [find_timing_paths -path_delay $kind -sort_by_slack] 0]
     if {{$worst eq ""}} {{
@@ -446,6 +454,35 @@ def report(path):
 # Bench
 # ------------------------------------------------------------------------------
 
+def derate_figures(folder):
+    """The smallest derate that the timer holds at either corner, in percent at single
+    precision, and the derate that it applies on each corner's worst late and early paths,
+    which must agree with what it holds within the rounding of their sums."""
+    worst = None
+    paths = []
+    for corner in ("slow", "fast"):
+        reports = folder / corner
+        read_back = report(reports / "derate.rpt")
+        held = flow_reports.held_derates(read_back)
+        for side, (percent, scope) in flow_reports.derate_read_back(read_back).items():
+            if worst is None or percent < worst[0]:
+                worst = (percent, corner, side, scope)
+        for kind, side in (("max", "late"), ("min", "early")):
+            paths.append((corner, side) + flow_reports.derate_applied(
+                report(reports / f"{side}_derated.rpt"), report(reports / f"{side}_plain.rpt"),
+                kind, [factor for _, factor in held[side]]))
+    return {"derate_pct": worst[0], "derate_worst": worst[1:], "derate_paths": paths}
+
+
+def derate_note(figures):
+    """One line on where the derate figure comes from."""
+    corner, side, scope = figures["derate_worst"]
+    applied = ", ".join(f"{where} {kind} {percent:.5f} +/- {bound:.5f} %"
+                        for where, kind, percent, bound in figures["derate_paths"])
+    return (f"derate held by the timer, at single precision: smallest at {corner} {side} on "
+            f"{scope}; applied on the worst paths: {applied}")
+
+
 def measure(arguments, folder):
     project = Path(arguments.project).resolve()
     files = recorded_files(project_path(arguments.record, "finishing step's record", project),
@@ -484,7 +521,6 @@ def measure(arguments, folder):
             steps.append(Step(corner, corner_folder, script, f"{corner} corner finished"))
     run_steps(steps, threads=1)
 
-    derates = []
     for corner in ("slow", "fast"):
         reports = folder / corner
         figures[f"setup_slack_{corner}_ns"] = flow_reports.worst_slack_ns(
@@ -495,11 +531,7 @@ def measure(arguments, folder):
             figures[f"word_crossing_{name}_{corner}_ns"] = flow_reports.crossing_slack_ns(
                 report(reports / f"word_{name}.rpt"), kind, WORD_LAUNCH, arguments.fast_clock,
                 arguments.word_clock)
-        for kind, name in (("max", "late"), ("min", "early")):
-            derates.append(flow_reports.derate_percent(
-                report(reports / f"{name}_derated.rpt"), report(reports / f"{name}_plain.rpt"),
-                kind))
-    figures["derate_pct"] = min(derates)
+    figures.update(derate_figures(folder))
 
     periods = [flow_reports.clock_periods_ns(report(folder / corner / "clocks.rpt"))
                for corner in ("slow", "fast")]
@@ -628,7 +660,8 @@ def main():
                      "word_crossing_hold_fast_ns", "word_clock_period_ns",
                      "fast_clock_period_ns"):
             print(f"{name} = {figures[name]:.4f}")
-        print(f"derate_pct = {figures['derate_pct']:.3f}")
+        print(f"derate_pct = {figures['derate_pct']:.5f}")
+        print(f"flow bench: {derate_note(figures)}", file=sys.stderr)
         print(f"input_activity = {figures['input_activity']:g}")
     for name in ("unit_count", "unit_workload_index", "unit_workload_cycles",
                  "unit_workload_decisions"):

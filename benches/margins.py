@@ -21,19 +21,19 @@ RUNS = ROOT / "build" / "margins" / "runs"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 WIRES   = (1, 2)
 
-# CPU-minutes of one run in all and the ngspice processes it holds at once. The
-# long benches' times are those of the CI run of e73b9dd at wire = 1, the short
-# ones those of the scan. The offset bench simulates two seeds at once, and the
-# lane and model benches run their threshold session beside the front end.
+# CPU-minutes of one run in all and the ngspice processes it holds at once, the
+# mean over the runs of the scan of c5ba1ad that ended without error. The offset
+# bench simulates two seeds at once, and the lane and model benches run their
+# threshold session beside the front end.
 BENCHES = {
-    "offset":       {"cpu_minutes": 70.0, "processes": 2},
-    "lane":         {"cpu_minutes": 36.0, "processes": 2},
-    "model":        {"cpu_minutes": 20.0, "processes": 2},
-    "ctle_crossed": {"cpu_minutes": 1.6,  "processes": 1},
-    "ctle":         {"cpu_minutes": 0.9,  "processes": 1},
-    "slice_timing": {"cpu_minutes": 0.8,  "processes": 1},
-    "word_timing":  {"cpu_minutes": 1.0,  "processes": 1},
-    "comparator":   {"cpu_minutes": 0.2,  "processes": 1},
+    "offset":       {"cpu_minutes": 40.0, "processes": 2},
+    "lane":         {"cpu_minutes": 23.0, "processes": 2},
+    "model":        {"cpu_minutes": 10.0, "processes": 2},
+    "ctle_crossed": {"cpu_minutes": 0.6,  "processes": 1},
+    "ctle":         {"cpu_minutes": 0.3,  "processes": 1},
+    "slice_timing": {"cpu_minutes": 0.3,  "processes": 1},
+    "word_timing":  {"cpu_minutes": 0.7,  "processes": 1},
+    "comparator":   {"cpu_minutes": 0.1,  "processes": 1},
     "channel":      {"cpu_minutes": 0.1,  "processes": 1},
 }
 
@@ -178,7 +178,7 @@ def main():
     print(f"margins: {len(runs)} runs of {', '.join(benches)} at {', '.join(corners)}, "
           f"wire {', '.join(f'{wire:g}' for wire in wires)}; about {cpu:.0f} CPU-minutes, "
           f"{wall:.0f} minutes with {arguments.processes} ngspice processes at once "
-          f"(CI run of e73b9dd at wire = 1)", flush=True)
+          f"(scan of c5ba1ad)", flush=True)
     if arguments.dry_run:
         for bench, corner, wire in runs:
             print(" ".join(command(bench, corner, wire)))

@@ -312,8 +312,8 @@ The APB registers are listed in the following table, with reset values in parent
      - rw
      - slice s at [6s+5:6s]; written and read as CTLE_TRIM
 
-The size of the logic from Yosys (``make cells`` on the uncommitted tree of 2026-12-22,
-worst-case asap7 Liberty, the flow's adder mapping, 38 CPU-s) is given in the following table.
+The size of the logic from Yosys (``make cells`` at c5ba1ad, worst-case asap7 Liberty, full
+adders mapped onto FAx1 as in the stock asap7 flow, 46 CPU-s) is given in the following table.
 The flow's own synthesis maps the unit to 8,483 cells (run C3 of the design notes, section
 4.14). The unit is mapped once and lane_logic is read with its units
 as black boxes.
@@ -326,9 +326,9 @@ as black boxes.
    * - One decoder unit (1,356 flip-flops, 1,056 um^2, 400 pins)
      - 7,426 (plan: 8,000)
    * - lane_logic beside its 43 units
-     - 11,916 (plan: 40,000)
+     - 12,120 (plan: 40,000)
    * - lane_logic
-     - 331,234
+     - 331,438
 
 The logic's layout places the 43 units in two rows of 22 and 21 on a die of 1,377.0 by
 132.84 um, the upper row mirrored left to right and running back west, with lane_logic's own
@@ -340,6 +340,22 @@ word crossing's worst paths, and the logic's power at the slow and the typical c
 CI run of 1be176e it routed with 0 violations in the router's own report and met setup and
 hold at both corners, and ``doc/figures/layout.png`` is drawn from that run's final
 database.
+
+``make unit_drc`` runs the flow's ASAP7 KLayout deck on the decoder unit's final GDS, outside
+CI. The deck runs flat, because in its own deep mode the latch-up rule did not finish on the
+unit (design notes, section 4.21). The run on the unit of the CI run of c5ba1ad is summarised
+in the following table. Every rule but M4.W.5 is one that stock ASAP7 blocks also break,
+by the list that ``signoff`` keeps for its own DRC of ASAP7 blocks.
+
+==========================  =======  ==============================================
+Rules                       Markers  Source of the markers
+==========================  =======  ==============================================
+Cell rules (9 rules)        3,288    the kit's cells, their abutment and pin vias
+M4.S.3, M4.S.4, M4.S.5      176      wire spacing that the router's LEF does not give
+V2.M3.AUX.2, V4.M5.AUX.2    10,147   vias under the supply straps
+M4.W.5                      42       21 M4 ends of 40 nm at the east edge's outputs
+All 258 rules               13,653   1,620 s, 27.0 CPU-minutes, 1.65 GB
+==========================  =======  ==============================================
 
 5. Model, training and offsets
 ------------------------------
@@ -628,8 +644,8 @@ stated wire load is multiplied by the parameter wire, which is 1 in the signed-o
 ``make margins`` runs each corner bench at wire = 1 and wire = 2 at tt, ss_hot and ff_cold
 (``signoff sim ... --at wire=2``). The full table, with each row's limit, margin and change,
 is the generated ``doc/margins.rst``, and ``doc/figures/margin_scan.png`` plots it. The
-figures below come from the ``make margins`` run of commit eb1308b, 48 runs outside CI:
-the channel, CTLE, comparator, slice timing, offset and lane figures from the schematic, the
+figures below come from the ``make margins`` run of commit c5ba1ad, 54 runs outside CI:
+the channel, CTLE, comparator, slice timing, deserializer, offset and lane figures from the schematic, the
 phase range from the link model characterised on the schematic. Values are given as
 wire = 1 / wire = 2 at each corner; the analog energy is judged at tt only.
 
@@ -671,6 +687,16 @@ wire = 1 / wire = 2 at each corner; the analog energy is judged at tt only.
      - 91.5 ps / 91.6 ps
      - 81.4 ps / 82.4 ps
      - at least 20 ps
+   * - Deserializer, clk1 to word16, largest
+     - 73.6 ps / 102.9 ps
+     - 107.1 ps / 158.4 ps (missed)
+     - 55.1 ps / 72.7 ps
+     - at most 110 ps
+   * - Deserializer, clk1 to word16, smallest
+     - 66.5 ps / 94.4 ps
+     - 95.1 ps / 140.0 ps
+     - 49.6 ps / 67.5 ps
+     - at least 40 ps
    * - Trimmed offset, worst of five seeds
      - 5.61 mV / 5.43 mV
      - 6.78 mV / no figure (bench failed)
@@ -683,12 +709,12 @@ wire = 1 / wire = 2 at each corner; the analog energy is judged at tt only.
      - at most 0 bits
    * - Plain eye height, model against transistors
      - 0.96 % / 0.56 %
-     - 1.18 % / no figure (bench failed)
-     - 1.77 % / 0.24 %
+     - 1.16 % / no figure (bench failed)
+     - 1.77 % / 0.23 %
      - at most 20 %
    * - Plain eye width, model against transistors
      - 0.33 % / 0.23 %
-     - 2.09 % / no figure (bench failed)
+     - 2.08 % / no figure (bench failed)
      - 0.77 % / 0.78 %
      - at most 20 %
    * - Phase range at BER x 10 < 1e-12
@@ -711,6 +737,10 @@ rows stand in ``signoff/pending`` under wire2 keys with that reason; a trim with
 switch a side kept 63 mV of range in a block experiment and is not yet in the product. The
 slow corner's first-rank setup margin is the smallest of the timing rows, 32.6 ps at wire =
 2, after the comparator's SR latch and the encoder were widened (design notes, section 7.2).
+The deserializer's largest clk1 to word16 delay at ss_hot rises from 107.1 to 158.4 ps with
+wire = 2, past the 110 ps input delay that the logic's SDC gives word16. The logic holds it,
+because setup slack on the word16 paths at the slow corner is +789.7 ps with that 110 ps in
+the CI run of c5ba1ad (design notes, section 7.6), and the row stands in ``signoff/pending``.
 The channel carries no wire load, so its two figures are equal.
 
 
@@ -869,6 +899,5 @@ two stretch rows included (0.443 pJ/bit and 0.625 UI). The open rows of
 ``signoff/pending`` are the project's own and are not judged by the release. They hold the
 plan's CPU, size and flow-time budgets, the rows at doubled wire loads at ss_hot (section
 7), three figures that depart from the plan's tables (clock to code at ss_hot, the CTLE's
-headroom at crossed corners and the hold common mode at ss_hot), the unbuilt KLayout check
-of the decoder unit, the word_timing figures at wire = 2 and the derate's full-precision
-reading.
+headroom at crossed corners and the hold common mode at ss_hot) and the M4.W.5 markers of
+the decoder unit's KLayout DRC.

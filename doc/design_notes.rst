@@ -753,8 +753,8 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    The two designs are compared in the following table. The traceback column is commit
    89c197b and the other the same commit with register exchange alone (uncommitted tree of
    2026-12-22, before the half-cycle stages of section 4.14, which add one cycle of latency). The cell counts come from the
-   three Yosys runs of ``make cells``, made one at a time (worst-case asap7 Liberty, the flow's
-   adder mapping). The decoder figures come from ``python3 benches/decoder.py`` with
+   three Yosys runs of ``make cells``, made one at a time (worst-case asap7 Liberty, full
+   adders on FAx1 as in the stock asap7 flow). The decoder figures come from ``python3 benches/decoder.py`` with
    ``SIGNOFF_DIR`` set, on the RTL in Icarus with model symbols.
 
    ======================================  ==================  ==================
@@ -1132,6 +1132,71 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    stage took more than there, the unit's flow 42% more wall time and CI as a whole 15%,
    while the finishing step and the faults stage took the same, so a landing with the flow takes
    about 85 minutes on this machine, 15 inside the 100 allowed.
+
+4.20 Derate read back from the timer
+   The flow bench took the derate as the ratio of each corner's worst path delay with the
+   SDC's derate to the same path's delay after ``unset_timing_derate``, and printed it to three
+   decimals as 5.000 %. At full precision the four paths of the CI run of 4a54eca gave 4.99997
+   to 5.00010 %, the slow corner's paths a few 1e-5 below the row's 5. The cause is the timer's
+   single precision. OpenSTA holds the derate factor, every arc delay and every arrival as
+   32-bit floats (its ``write_sdc -digits 9`` gives back 0.949999988 and 1.049999952), and each
+   arrival adds the derated arc delay to the one before and rounds the sum. On the slow
+   corner's worst late path in the CI run of c5ba1ad, 1.79 ns of data path ending 3.28 ns
+   after the clock edge, the rounding steps are 1.2 to 2.4e-4 ps, and the path's ratio came
+   to 1.049999516 where the exact sum of its plain arcs times the held factor gives
+   1.0499999523. Replaying the path's 66 arrivals from the timer's own arc delays at single
+   precision gave every one of them exactly. The delay calculator's results (``report_dcalc``) are the same with and without the
+   derate and from run to run, and ``set_timing_derate 1.0`` gives the same reports as
+   ``unset_timing_derate``. Adding 100 ns of clock source latency moved the same paths' ratios
+   to 4.99127 and 5.00364 %, so the error follows the size of the arrivals and not the delays.
+
+   The bench now reads the factors back from the timer with ``write_sdc -digits 9``, which
+   tells the single-precision numbers near 1 apart, and prints the smallest derate held on any
+   cell or net delay of either corner, at five decimals. A factor is written as the shortest
+   decimal that single precision holds as the same number, so 1.049999952 reads as 1.05. The
+   worst late and early path of each corner must still show the held factor within a bound on
+   that rounding (0.0002 to 0.0027 % on the CI run's paths), or the bench stops. On the
+   inputs of the CI run of c5ba1ad, rerun outside CI, it printed 5.00000 %, and with a copy of
+   the SDC at 0.96 and 1.04 it printed 4.00000 %. The figure resolves one single-precision step
+   of the factor, about 1.2e-5 percentage points on the late side, so an SDC value that single
+   precision cannot tell from 1.05 passes as 1.05.
+
+4.21 Kit DRC of the decoder unit
+   ``make unit_drc`` runs the flow's ASAP7 deck (265 rule outputs) in batch KLayout 0.30.8 on
+   the unit's final GDS (12.5 MB, 54 by 54 um, 125,388 placements of 85 cells). The deck sets
+   deep mode, eight threads and 1 mm tiles. On the unit of the CI run of c5ba1ad, pinned to two
+   cores, its first 43 outputs took about 90 s under 0.94 GB, and the first latch-up rule
+   (ACTIVE.LUP.1) then ran on one thread for 1,085 s, growing by 0.46 GB a minute, until it was
+   stopped at 9.24 GB. The rule grows every device region by 30 um, more than half the die, so
+   in deep mode its ``not_interacting`` relates nearly every placement to every other. The
+   tile size has no effect in deep mode, and the deck reads no variable that changes its mode.
+   The target therefore runs a copy of the deck whose one change is ``flat`` in place of
+   ``deep``. Flat, in ``make unit_drc`` on one core beside the margin scan, the whole deck took
+   1,620 s and 27.0 CPU-minutes at 1.65 GB and gave 13,653 markers in 15 of 258 rules
+   (datasheet, section 4).
+
+   Fourteen of the 15 rules are on the list of rules that stock ASAP7 blocks break, which
+   ``signoff`` keeps for its own DRC of ASAP7 blocks: the kit's cells and their abutment, wire
+   spacing that the router's LEF does not carry, and vias under the supply straps. The
+   fifteenth, M4.W.5 (minimum horizontal width of M4, 44 nm), marks 21 M4 shapes 40 nm long at
+   x = 53.737 to 53.777 um, where the router's wires end on the outputs along the east edge.
+   The pins themselves are 240 nm long.
+
+   Cause. The platform's stream map writes a pin shape only to its pin datatype (M4 to
+   40/251), and the deck reads M4 as 40/0 alone. Each marked shape is the M4 landing of the
+   unit router's via at the west end of a pin, with no drawn metal over the rest of the pin.
+   The top's GDS showed the fault to be wider than the width rule: of its 17,550 M4 pin
+   shapes, 17,034 held two separate pieces of drawn M4, the unit's wire and the top's, joined
+   only through the pin datatype (bus_out[32] of unit 0, for example, ends at x = 1047.377 um
+   and the top's wire begins at 1047.564 um). By the kit's own layers nearly every unit pin of
+   lane_logic was open in the GDS, while the database, its extraction and its timing held
+   the pins as metal. Every M5 pin was already covered by drawn metal.
+
+   Fix. ``flow/flow.sh`` streams with a copy of the platform's map that also writes each metal
+   pin to that metal's drawing datatype, and stops if any of the nine pin layers is not found
+   in the platform's map. Streaming the final databases of the CI run of c5ba1ad again with it
+   (outside CI) drew all 400 of the unit's pins, and left each of the top's 17,550 M4 pins
+   with one piece of drawn metal.
 
 
 5. Crossed corners
@@ -1564,3 +1629,16 @@ of it. Both still peak above 6 dB.
    benches at every corner and both wire loads. That has not been done, and the rows of the
    three benches at ss_hot with wire = 2 stay in ``signoff/pending`` under wire2 keys after
    the three recorded attempts of sections 7.3, 7.4 and this one.
+
+7.6 Deserializer delay at ss_hot with wire = 2
+   The ``make margins`` run of commit c5ba1ad, the first to scan the word_timing bench, gave
+   every other figure of the run of eb1308b again, to the eye rows' second decimal, and the
+   same failures at ss_hot with wire = 2. Its new rows are the deserializer's clk1 to word16
+   delays. The largest is 73.6 / 107.1 / 55.1 ps at wire = 1 (tt / ss_hot / ff_cold) and
+   102.9 / 158.4 / 72.7 ps at wire = 2, so at ss_hot with wire = 2 it passes the 110 ps input
+   delay that the logic's SDC gives word16 by 48.4 ps. The smallest stays at 49.6 ps or more
+   against the 40 ps of the SDC's minimum. The logic holds the larger delay: on the final
+   database of the CI run of c5ba1ad, rerun outside CI at the slow corner, the worst setup path
+   from word16 (word16[20] to assembler.word32[68]) has +789.7 ps of slack with the 110 ps
+   input delay. The SDC and the row are left as they are, and the miss stands in
+   ``signoff/pending`` as wire2_word_delay_max.

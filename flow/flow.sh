@@ -15,7 +15,28 @@ unit_results=$work/results/asap7/lane_logic_viterbi_unit/base
 top=(DESIGN_CONFIG="$root/flow/config.mk")
 export FINAL_DIR=$final PROJECT_DIR=$root
 
-orfs() { make --no-print-directory -C "$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$cores" "$@"; }
+# The platform's stream map writes a pin only to its pin datatype, which the
+# kit's deck does not read as metal, so each unit pin joined the unit's wire to
+# the top's through no drawn metal. The copy writes every pin to the drawing
+# datatype as well.
+stream_map=$work/asap7_pins_drawn.lyt
+
+orfs() {
+    make --no-print-directory -C "$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$cores" \
+        KLAYOUT_TECH_FILE="$stream_map" "$@"
+}
+
+pins_drawn() {
+    local platform=$FLOW_HOME/platforms/asap7/KLayout/asap7.lyt
+    sed "s#'\(M[1-9]\)\.PIN : \([0-9]*\)/251'#'\1.PIN : \2/251';'+\1.PIN : \2/0'#g" \
+        "$platform" > "$stream_map"
+    local added
+    added=$(grep -o "'+M[1-9]\.PIN : [0-9]*/0'" "$stream_map" | wc -l)
+    if [ "$added" != 9 ]; then
+        echo "flow: $added of the 9 metal pin layers found in $platform" >&2
+        exit 1
+    fi
+}
 
 # stage NAME COMMAND...: runs one stage into build/flow/NAME.log and times it
 stage() {
@@ -86,6 +107,7 @@ if [ "${1:-}" = --stage ]; then
 fi
 
 mkdir -p "$work"
+pins_drawn
 rm -f "$times"
 case ${1:-all} in
     all)

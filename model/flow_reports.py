@@ -3,8 +3,10 @@
 # ==============================================================================
 
 import dataclasses
+import decimal
 import math
 import re
+import struct
 
 TIME_PREFIX_NS = {"f": 1e-6, "p": 1e-3, "n": 1.0, "u": 1e3, "m": 1e6, "": 1e9}
 UNIT_LINE      = re.compile(r"^\s*time\s+1(?:\.0*)?([fpnum]?)s\s*$", re.MULTILINE)
@@ -239,24 +241,179 @@ def data_path_delay(path):
     return path.arrival - path.points[0][1]
 
 
-def derate_percent(derated_text, plain_text, kind):
-    """Derate of one path, from its delay with the SDC's derate and without any.
+# ------------------------------------------------------------------------------
+# Derate
+# ------------------------------------------------------------------------------
+# OpenSTA keeps a derate factor, an arc delay and an arrival in single precision. An arrival
+# adds the arcs' delays, each multiplied by the factor, and rounds every product and every sum
+# to 24 bits, so the ratio of a path's derated delay to its plain one departs from the factor
+# by up to about 1e-5 where a short path ends long after its clock edge. The factors are
+# therefore read back as the timer holds them (write_sdc at nine decimals), and the worst paths
+# confirm, within a bound on that rounding, that the timer applies them.
 
-    kind max reads the late derate (percent above 1), min the early one (percent below 1).
+SDC_WRITTEN    = "# Created by write_sdc"
+DERATE_END     = "# end of the derate read-back"   # the corner script appends it to write_sdc's
+DERATE_LINE    = re.compile(rf"^set_timing_derate((?:\s+-\w+)+)\s+({NUMBER})(?:\s+(\[.*\]))?\s*$")
+DERATE_DELAYS  = ("-cell_delay", "-net_delay")     # -cell_check scales check times, not delays
+DERATE_GROUPS  = {"side": ("-early", "-late"), "kind": DERATE_DELAYS + ("-cell_check",),
+                  "path": ("-clock", "-data"), "edge": ("-rise", "-fall")}
+HELD_DECIMALS  = 9     # write_sdc -digits: tells every single-precision factor near 1 apart
+ARCS_PER_POINT = 2     # a wire and a cell arc lead to each point a full report shows
+
+
+def single(value):
+    """value rounded to single precision."""
+    try:
+        return struct.unpack("f", struct.pack("f", value))[0]
+    except OverflowError:
+        raise ReportError(f"{value} is out of single precision's range") from None
+
+
+def single_spacing(value):
+    """Spacing of the single-precision numbers at |value|."""
+    if value == 0:
+        return math.ldexp(1.0, -149)
+    return math.ldexp(1.0, math.frexp(abs(value))[1] - 24)
+
+
+def single_decimal(value):
+    """The shortest decimal that single precision holds as the same number as value."""
+    held = single(value)
+    for digits in range(1, 10):
+        text = f"{held:.{digits}g}"
+        if single(float(text)) == held:
+            return decimal.Decimal(text)
+    raise ReportError(f"{value} has no decimal of nine digits")   # single precision always has
+
+
+def derate_side_percent(side, factor):
+    """A held factor in percent: above 1 on the late side, below 1 on the early side."""
+    written = single_decimal(factor)
+    return float(100 * (written - 1 if side == "late" else 1 - written))
+
+
+def held_derates(text):
+    """Delay derates of write_sdc's output as the timer holds them: {side: [(scope, factor)]}.
+
+    A global combination of cell or net delay, clock or data path and rise or fall that no
+    line sets keeps the factor 1. Lines on instances, library cells or nets follow the global
+    ones. Check derates (-cell_check) scale setup and hold times and are left out.
     """
-    paths = []
+    lines = text.splitlines()
+    if not any(line.startswith(SDC_WRITTEN) for line in lines):
+        raise ReportError("the derate read-back is not write_sdc's output")
+    if not lines or lines[-1].strip() != DERATE_END:
+        raise ReportError("the derate read-back does not end with its closing line")
+    table = {(side, kind, path, edge): 1.0 for side in DERATE_GROUPS["side"]
+             for kind in DERATE_DELAYS for path in DERATE_GROUPS["path"]
+             for edge in DERATE_GROUPS["edge"]}
+    scoped = []
+    for number_, line in enumerate(lines, 1):
+        if not line.startswith("set_timing_derate"):
+            continue
+        found = DERATE_LINE.match(line)
+        if found is None:
+            raise ReportError(f"derate line {number_} is not understood: {line.strip()[:80]!r}")
+        flags = found.group(1).split()
+        chosen = {group: [flag for flag in flags if flag in names]
+                  for group, names in DERATE_GROUPS.items()}
+        if (sum(map(len, chosen.values())) != len(flags) or len(chosen["side"]) != 1
+                or any(len(group) > 1 for group in chosen.values())):
+            raise ReportError(f"derate line {number_} has flags {' '.join(flags)!r}")
+        written = found.group(2)
+        factor = single(number(written, f"the factor of derate line {number_}"))
+        if factor <= 0 or f"{factor:.{HELD_DECIMALS}f}" != written:
+            raise ReportError(f"derate line {number_}: {written} is not a positive single-"
+                              f"precision factor at {HELD_DECIMALS} decimals")
+        if chosen["kind"] == ["-cell_check"]:
+            continue
+        if found.group(3):
+            scoped.append((chosen["side"][0], f"{' '.join(flags)} {found.group(3)}", factor))
+            continue
+        for kind in chosen["kind"] or DERATE_DELAYS:
+            for path in chosen["path"] or DERATE_GROUPS["path"]:
+                for edge in chosen["edge"] or DERATE_GROUPS["edge"]:
+                    table[(chosen["side"][0], kind, path, edge)] = factor
+    held = {"early": [], "late": []}
+    for (side, kind, path, edge), factor in table.items():
+        held[side[1:]].append((f"{kind} {path} {edge} {side}", factor))
+    for side, scope, factor in scoped:
+        held[side[1:]].append((scope, factor))
+    return held
+
+
+def derate_read_back(text):
+    """{side: (percent, scope)}: the smallest derate that each side holds anywhere."""
+    found = {}
+    for side, factors in held_derates(text).items():
+        percent, scope = min((derate_side_percent(side, factor), scope)
+                             for scope, factor in factors)
+        if all(derate_side_percent(side, factor) == percent
+               for scope_, factor in factors if not scope_.endswith("]")):
+            scope = "every cell and net delay"
+        found[side] = (percent, scope)
+    return found
+
+
+def rounding_bound(path, text):
+    """Bound on the single-precision rounding of a path's reported data delay, in report units.
+
+    Each arc rounds a sum, by at most half the spacing of single-precision seconds at the
+    path's largest time, and a product no larger than twice that time, by at most half the
+    spacing there; the report rounds its start and its arrival once more in its own unit and
+    again to its decimals.
+    """
+    seconds = time_unit_ns(text) * 1e-9
+    largest = max(abs(time) for time in [time for _, time in path.points] + [path.arrival])
+    decimals = re.search(r"^\s*-?\d+(?:\.(\d*))?\s+data arrival time\s*$", text, re.MULTILINE)
+    if decimals is None:
+        raise ReportError(f"the path from {path.startpoint} has no arrival in fixed decimals")
+    arcs = ARCS_PER_POINT * (len(path.points) - 1)
+    return (arcs * 1.5 * single_spacing(largest * seconds) / seconds
+            + 2 * single_spacing(largest) + 10.0 ** -len(decimals.group(1) or ""))
+
+
+def derate_pair(derated_text, plain_text, kind):
+    """[(path, data path delay in ns, its rounding bound in ns)], derated first, of one path."""
+    pair = []
     for text in (derated_text, plain_text):
         found = timing_paths(text, kind)
         if len(found) != 1:
             raise ReportError(f"a derate report holds {len(found)} paths, not one")
-        paths.append((found[0], data_path_delay(found[0]) * time_unit_ns(text)))
-    (derated_path, derated), (plain_path, plain) = paths
+        scale = time_unit_ns(text)
+        pair.append((found[0], data_path_delay(found[0]) * scale,
+                     rounding_bound(found[0], text) * scale))
+    (derated_path, derated, _), (plain_path, plain, _) = pair
     if [pin for pin, _ in derated_path.points] != [pin for pin, _ in plain_path.points]:
         raise ReportError("the derated and plain reports follow different paths")
     if plain <= 0 or derated <= 0:
         raise ReportError(f"the path from {plain_path.startpoint} has no delay to derate")
+    return pair
+
+
+def derate_applied(derated_text, plain_text, kind, factors):
+    """(percent, bound) of the derate the timer applied on one path, checked against factors.
+
+    factors are the held factors of the path's side; the path's ratio of derated to plain
+    delay must lie between the smallest and the largest of them, give or take the rounding
+    bound of both delays.
+    """
+    if not factors:
+        raise ReportError("no derate factor to check the path against")
+    (path, derated, derated_bound), (_, plain, plain_bound) = derate_pair(derated_text,
+                                                                         plain_text, kind)
+    low, high = min(factors), max(factors)
     ratio = derated / plain
-    return 100 * (ratio - 1) if kind == "max" else 100 * (1 - ratio)
+    below = (derated_bound + low * plain_bound) / plain
+    above = (derated_bound + high * plain_bound) / plain
+    percent = 100 * (ratio - 1) if kind == "max" else 100 * (1 - ratio)
+    bound = 100 * max(below, above)
+    if not low - below <= ratio <= high + above:
+        held = (f"{single_decimal(low)}" if low == high
+                else f"{single_decimal(low)} to {single_decimal(high)}")
+        raise ReportError(f"the timer scales the path from {path.startpoint} by {ratio:.7f} "
+                          f"(+/- {bound / 100:.7f}), not by the factor it holds, {held}")
+    return percent, bound
 
 
 # ------------------------------------------------------------------------------

@@ -477,19 +477,29 @@ def test_power_scripts():
 # Derate
 # ------------------------------------------------------------------------------
 
+LATE  = [flow_reports.single(1.05)]
+EARLY = [flow_reports.single(0.95)]
+
+
 def test_late_derate():
-    value = flow_reports.derate_percent(case("late_derated"), case("late_plain"), "max")
-    assert value == pytest.approx(5.0, abs=1e-3)
+    percent, bound = flow_reports.derate_applied(case("late_derated"), case("late_plain"), "max",
+                                                 LATE)
+    assert percent == pytest.approx(5.0, abs=1e-3)
+    assert 0 < bound < 1e-2
 
 
 def test_early_derate():
-    value = flow_reports.derate_percent(case("early_derated"), case("early_plain"), "min")
-    assert value == pytest.approx(5.0, abs=1e-3)
+    percent, _ = flow_reports.derate_applied(case("early_derated"), case("early_plain"), "min",
+                                             EARLY)
+    assert percent == pytest.approx(5.0, abs=1e-3)
 
 
 def test_derate_sign():
-    value = flow_reports.derate_percent(case("late_plain"), case("late_derated"), "max")
-    assert value == pytest.approx(-4.76, abs=0.01)
+    with pytest.raises(ReportError):
+        flow_reports.derate_applied(case("late_plain"), case("late_derated"), "max", LATE)
+    percent, _ = flow_reports.derate_applied(case("late_plain"), case("late_derated"), "max",
+                                             [1 / flow_reports.single(1.05)])
+    assert percent == pytest.approx(-4.76, abs=0.01)
 
 
 def test_data_path_delay():
@@ -501,17 +511,282 @@ def test_data_path_delay():
 
 def test_derate_needs_one_path_each():
     with pytest.raises(ReportError):
-        flow_reports.derate_percent(case("setup"), case("late_plain"), "max")
+        flow_reports.derate_applied(case("setup"), case("late_plain"), "max", LATE)
     with pytest.raises(ReportError):
-        flow_reports.derate_percent(case("late_derated"), case("early_plain"), "max")
+        flow_reports.derate_applied(case("late_derated"), case("early_plain"), "max", LATE)
     with pytest.raises(ReportError):
-        flow_reports.derate_percent(case("late_derated"), "", "max")
+        flow_reports.derate_applied(case("late_derated"), "", "max", LATE)
 
 
 def test_derate_on_another_path():
     plain = case("late_plain").replace("_295_/Y", "_296_/Y")
     with pytest.raises(ReportError):
-        flow_reports.derate_percent(case("late_derated"), plain, "max")
+        flow_reports.derate_applied(case("late_derated"), plain, "max", LATE)
+
+
+# The timer's derate at single precision. flow_derate_held.rpt and flow_derate_four.rpt are
+# OpenROAD's write_sdc -digits 9 at the slow corner of the CI run of c5ba1ad, with the lane's
+# SDC (0.95 / 1.05) and with a copy at 0.96 / 1.04, and the corner script's closing line;
+# of write_sdc's lines only the comments, clocks, derates and design rule are kept.
+# flow_derate_mixed.rpt is the same with derates added on a net, an instance and a library
+# cell, a larger late derate on rising data cell delays and a check derate.
+# flow_derate_{late,early}_{derated,plain} are that corner's worst paths, byte for byte those
+# of the CI run, and flow_derate_four_* the same paths under 0.96 / 1.04.
+
+SINGLE_1_05 = 1.0499999523162842    # the single-precision number nearest 1.05
+
+
+def held(name):
+    return flow_reports.held_derates(case(f"derate_{name}"))
+
+
+def factors(name, side):
+    return [factor for _, factor in held(name)[side]]
+
+
+def test_single_precision():
+    assert flow_reports.single(1.05) == SINGLE_1_05
+    assert flow_reports.single_spacing(1.05) == 2.0 ** -23
+    assert flow_reports.single_spacing(3000.0) == 2.0 ** -12
+    assert str(flow_reports.single_decimal(1.049999952)) == "1.05"
+    assert str(flow_reports.single_decimal(0.949999988)) == "0.95"
+    below = SINGLE_1_05 - 2.0 ** -23     # one single-precision step under 1.05
+    assert str(flow_reports.single_decimal(below)) == "1.0499998"
+    assert flow_reports.derate_side_percent("late", below) == pytest.approx(4.99998, abs=1e-9)
+    assert flow_reports.derate_side_percent("late", SINGLE_1_05) == 5.0
+    assert flow_reports.derate_side_percent("early", flow_reports.single(0.95)) == 5.0
+    assert flow_reports.derate_side_percent("early", 1.05) == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_derate_read_back():
+    assert flow_reports.derate_read_back(case("derate_held")) == {
+        "early": (5.0, "every cell and net delay"), "late": (5.0, "every cell and net delay")}
+    four = flow_reports.derate_read_back(case("derate_four"))
+    assert four["late"][0] == 4.0 and four["early"][0] == 4.0
+    assert set(factors("held", "late")) == {SINGLE_1_05}
+    assert len(factors("held", "late")) == 8     # cell and net, clock and data, rise and fall
+
+
+def test_derate_read_back_scoped():
+    text = case("derate_mixed")
+    found = flow_reports.derate_read_back(text)
+    assert found["late"] == (4.0, "-cell_delay -late [get_cells {_20148_}]")
+    assert found["early"][0] == pytest.approx(3.0, abs=1e-12)
+    assert "get_lib_cells" in found["early"][1]
+    late = factors("mixed", "late")
+    assert min(late) == flow_reports.single(1.04) and max(late) == flow_reports.single(1.06)
+    assert flow_reports.single(1.02) not in late          # the check derate is left out
+    # the smallest is found whether the scoped lines come before or after the global ones
+    lines = text.splitlines(keepends=True)
+    scoped = [line for line in lines if line.startswith("set_timing_derate") and "[" in line]
+    rest = [line for line in lines if line not in scoped]
+    first = lines.index(next(line for line in lines if line.startswith("set_timing_derate")))
+    moved = "".join(rest[:first] + scoped + rest[first:])
+    assert moved != text
+    assert flow_reports.derate_read_back(moved) == found
+
+
+@pytest.mark.parametrize("line, late, early", [
+    ("set_timing_derate -late 1.039999962\n", 4.0, 5.0),
+    ("set_timing_derate -early 0.959999979\n", 5.0, 4.0),
+    ("set_timing_derate -net_delay -late 1.039999962\n", 4.0, 5.0),
+    ("set_timing_derate -cell_delay -clock -fall -early 0.959999979\n", 5.0, 4.0),
+    ("set_timing_derate -cell_delay -late 1.019999981 [get_cells {x}]\n", 2.0, 5.0),
+    ("set_timing_derate -net_delay -early 0.899999976 [get_nets {y}]\n", 5.0, 10.0),
+    ("set_timing_derate -cell_check -late 1.019999981\n", 5.0, 5.0),
+])
+def test_derate_read_back_worst_line(line, late, early):
+    """The smallest derate on either side, from a line after the global ones or, on an
+    object, before them."""
+    text = case("derate_held")
+    placed = [text.replace("# Design Rules", "# Design Rules\n" + line.rstrip())]
+    if "[" in line:
+        placed.append(text.replace("set_timing_derate -early", line + "set_timing_derate -early"))
+    for each in placed:
+        assert each != text
+        found = flow_reports.derate_read_back(each)
+        assert found["late"][0] == pytest.approx(late, abs=1e-12)
+        assert found["early"][0] == pytest.approx(min(early, 5.0), abs=1e-12)
+
+
+def test_derate_read_back_global_order():
+    """A later global line overrides an earlier one, as in the timer."""
+    text = case("derate_held")
+    lower = text.replace("set_timing_derate -late 1.049999952\n",
+                         "set_timing_derate -late 1.049999952\n"
+                         "set_timing_derate -net_delay -late 1.039999962\n")
+    assert flow_reports.derate_read_back(lower)["late"] == (4.0, "-net_delay -clock -fall -late")
+    earlier = text.replace("set_timing_derate -early 0.949999988\n",
+                           "set_timing_derate -net_delay -late 1.039999962\n"
+                           "set_timing_derate -early 0.949999988\n")
+    assert flow_reports.derate_read_back(earlier)["late"][0] == 5.0
+
+
+def test_derate_read_back_unset():
+    text = case("derate_held")
+    none = text.replace("set_timing_derate -early 0.949999988\n", "").replace(
+        "set_timing_derate -late 1.049999952\n", "")
+    assert flow_reports.derate_read_back(none)["late"][0] == 0.0
+    assert flow_reports.derate_read_back(none)["early"][0] == 0.0
+    cells_only = text.replace("-late 1.049999952", "-cell_delay -late 1.049999952")
+    assert flow_reports.derate_read_back(cells_only)["late"] == (0.0, "-net_delay -clock -fall -late")
+    assert flow_reports.derate_read_back(cells_only)["early"][0] == 5.0
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: "",
+    lambda text: text.replace("# Created by write_sdc", "# Created by hand"),
+    lambda text: text.replace("# end of the derate read-back\n", ""),
+    lambda text: text[:text.index("set_timing_derate -late")],
+    lambda text: text.replace("-late 1.049999952", "-late 1.05"),
+    lambda text: text.replace("-late 1.049999952", "-late 1.050000000"),
+    lambda text: text.replace("-late 1.049999952", "-late 1.04999995x"),
+    lambda text: text.replace("-late 1.049999952", "-late -1.049999952"),
+    lambda text: text.replace("-late 1.049999952", "-late 0.000000000"),
+    lambda text: text.replace("-late 1.049999952", "-late -early 1.049999952"),
+    lambda text: text.replace("-late 1.049999952", "1.049999952"),
+    lambda text: text.replace("-late 1.049999952", "-late -late 1.049999952"),
+    lambda text: text.replace("-late 1.049999952", "-late -cell_delay -net_delay 1.049999952"),
+    lambda text: text.replace("-late 1.049999952", "-late -rise -fall 1.049999952"),
+    lambda text: text.replace("-late 1.049999952", "-late -cell 1.049999952"),
+    lambda text: text.replace("-late 1.049999952", "-late 1.049999952 get_cells x"),
+])
+def test_derate_read_back_garbled(change):
+    with pytest.raises(ReportError):
+        flow_reports.derate_read_back(change(case("derate_held")))
+
+
+def test_derate_applied():
+    late = flow_reports.derate_applied(case("derate_late_derated"), case("derate_late_plain"),
+                                       "max", factors("held", "late"))
+    early = flow_reports.derate_applied(case("derate_early_derated"),
+                                        case("derate_early_plain"), "min",
+                                        factors("held", "early"))
+    # the paths' ratios, 1878.953369 / 1789.480225 and 98.236008 / 103.406281 ps
+    assert late[0] == pytest.approx(4.999952, abs=1e-6)
+    assert early[0] == pytest.approx(4.999960, abs=1e-6)
+    # 35 points up to 3.3 ns: 70 arcs at 1.5 x 2.2e-4 ps, twice over 1789 ps
+    assert 0.0024 < late[1] < 0.0029
+    assert 0.0003 < early[1] < 0.0006
+    four = flow_reports.derate_applied(case("derate_four_late_derated"),
+                                       case("derate_four_late_plain"), "max",
+                                       factors("four", "late"))
+    assert four[0] == pytest.approx(3.99996, abs=1e-5)
+
+
+def test_derate_applied_must_match_held():
+    with pytest.raises(ReportError, match="not by the factor it holds, 1.04"):
+        flow_reports.derate_applied(case("derate_late_derated"), case("derate_late_plain"),
+                                    "max", factors("four", "late"))
+    with pytest.raises(ReportError, match="1.05"):
+        flow_reports.derate_applied(case("derate_four_late_derated"),
+                                    case("derate_four_late_plain"), "max",
+                                    factors("held", "late"))
+    with pytest.raises(ReportError):       # derated and plain swapped
+        flow_reports.derate_applied(case("derate_late_plain"), case("derate_late_derated"),
+                                    "max", factors("held", "late"))
+    with pytest.raises(ReportError):       # the late factor on the early path
+        flow_reports.derate_applied(case("derate_early_derated"), case("derate_early_plain"),
+                                    "min", factors("held", "late"))
+    with pytest.raises(ReportError):
+        flow_reports.derate_applied(case("derate_late_derated"), case("derate_late_plain"),
+                                    "max", [])
+    # within [1.04, 1.06] the path passes, as under derates set on a few cells
+    flow_reports.derate_applied(case("derate_late_derated"), case("derate_late_plain"), "max",
+                                factors("mixed", "late"))
+
+
+def scaled(text, start, factor):
+    """The report with every time after start (ps) moved to start + factor * (time - start)."""
+    def move(found):
+        value = float(found.group(0))
+        return f"{start + factor * (value - start):.6f}" if value > start else found.group(0)
+    head, tail = text.split("data arrival time", 1)
+    body = re.sub(r"(?<=\s)\d+\.\d{6}(?=\s+[v^]|\s+data arrival)", move, head + "data arrival time")
+    return body + tail
+
+
+def test_derate_applied_resolution():
+    """A path derated by 1e-4 less than the factor fails; the exact factor passes."""
+    plain = case("derate_late_plain")
+    start = 1331.441895
+    exact = scaled(plain, start, SINGLE_1_05)
+    percent, bound = flow_reports.derate_applied(exact, plain, "max", [SINGLE_1_05])
+    assert percent == pytest.approx(4.9999952, abs=2e-6)
+    with pytest.raises(ReportError):
+        flow_reports.derate_applied(scaled(plain, start, 1.0499), plain, "max", [SINGLE_1_05])
+
+
+def derate_corner(folder, read_back="held", late="", early=""):
+    folder.mkdir(parents=True)
+    (folder / "derate.rpt").write_text(case(f"derate_{read_back}"))
+    for side, prefix in (("late", late), ("early", early)):
+        for state in ("derated", "plain"):
+            (folder / f"{side}_{state}.rpt").write_text(case(f"derate_{prefix}{side}_{state}"))
+
+
+def test_derate_figures(tmp_path):
+    derate_corner(tmp_path / "slow")
+    derate_corner(tmp_path / "fast")
+    figures = flow_bench.derate_figures(tmp_path)
+    assert figures["derate_pct"] == 5.0
+    assert [path[:2] for path in figures["derate_paths"]] == [
+        ("slow", "late"), ("slow", "early"), ("fast", "late"), ("fast", "early")]
+    assert figures["derate_paths"][0][2] == pytest.approx(4.999952, abs=1e-6)
+    note = flow_bench.derate_note(figures)
+    assert "slow late 4.99995 +/- 0.00" in note
+    assert not re.match(r"\s*\w+\s*=", note)
+
+
+@pytest.mark.parametrize("lower", ["slow", "fast"])
+def test_derate_figures_worst_corner(tmp_path, lower):
+    for corner in ("slow", "fast"):
+        if corner == lower:
+            derate_corner(tmp_path / corner, "four", late="four_", early="four_")
+        else:
+            derate_corner(tmp_path / corner)
+    figures = flow_bench.derate_figures(tmp_path)
+    assert figures["derate_pct"] == 4.0
+    assert figures["derate_worst"][0] == lower
+    paths = {path[:2]: path[2] for path in figures["derate_paths"]}
+    assert paths[(lower, "late")] == pytest.approx(4.0, abs=1e-4)
+    assert paths[(lower, "early")] == pytest.approx(4.0, abs=1e-4)
+
+
+def test_derate_figures_held_and_applied_disagree(tmp_path):
+    derate_corner(tmp_path / "slow", "held", late="four_", early="")
+    derate_corner(tmp_path / "fast")
+    with pytest.raises(ReportError, match="not by the factor it holds, 1.05"):
+        flow_bench.derate_figures(tmp_path)
+
+
+def test_derate_figures_missing_or_garbled(tmp_path):
+    derate_corner(tmp_path / "slow")
+    derate_corner(tmp_path / "fast")
+    (tmp_path / "fast" / "derate.rpt").unlink()
+    with pytest.raises(flow_bench.BenchError):
+        flow_bench.derate_figures(tmp_path)
+    (tmp_path / "fast" / "derate.rpt").write_text(case("derate_held")[:400])
+    with pytest.raises(ReportError):
+        flow_bench.derate_figures(tmp_path)
+    (tmp_path / "fast" / "derate.rpt").write_text(case("derate_held"))
+    (tmp_path / "slow" / "late_plain.rpt").write_text(case("derate_late_plain")[:1500])
+    with pytest.raises(ReportError):
+        flow_bench.derate_figures(tmp_path)
+    (tmp_path / "slow" / "late_plain.rpt").unlink()
+    with pytest.raises(flow_bench.BenchError):
+        flow_bench.derate_figures(tmp_path)
+
+
+def test_derate_script():
+    settings = {"messages": "messages.tcl", "slow": ["slow.lib"], "fast": ["fast.lib"],
+                "rcx": "rules"}
+    script = flow_bench.corner_script("slow", settings, ["slow.lib"], ["viterbi_unit"], "top.odb",
+                                      "top.sdc", "top.spef", "slow", 0.5, "clk_logic", "clk1")
+    write = script.index("write_sdc -digits 9 {slow/derate.rpt}")
+    closing = script.index('puts $read_back "# end of the derate read-back"')
+    assert write < closing < script.index('{$state eq "plain"} unset_timing_derate')
+    assert "report_checks -path_delay $kind -from $from -to $to -format full -digits 6" in script
 
 
 # ------------------------------------------------------------------------------

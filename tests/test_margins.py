@@ -193,9 +193,9 @@ def test_every_run_has_its_own_folder():
 def test_estimate_keeps_to_the_process_budget():
     runs = [("offset", "tt", 1.0)] * 4 + [("channel", "tt", 1.0)] * 2
     cpu, wall = scan.estimate(runs, 8)
-    assert cpu == pytest.approx(4 * 70.0 + 2 * 0.1)
-    assert wall == pytest.approx(35.1)
-    assert scan.estimate(runs, 4)[1] == pytest.approx(70.1)
-    assert scan.estimate(runs[::-1], 4)[1] == pytest.approx(70.1)
+    assert cpu == pytest.approx(4 * 40.0 + 2 * 0.1)
+    assert wall == pytest.approx(20.1)
+    assert scan.estimate(runs, 4)[1] == pytest.approx(40.1)
+    assert scan.estimate(runs[::-1], 4)[1] == pytest.approx(40.1)
     with pytest.raises(SystemExit):
         scan.plan(["nokit"])

@@ -72,7 +72,7 @@ transient. The lane, model and offset benches run with the named mismatch seed 7
 | Lane bench CPU time, whole bench with its own training | 1272 / 1182 / 1401 CPU-s (training 520 / 483 / 602) | plan: 1,320 CPU-s | ngspice and Icarus | `lane` bench |
 | Model bench CPU time, whole bench with its own training | 613 / 590 / 687 CPU-s (training 521 / 492 / 572) | plan: 600 CPU-s | ngspice, Icarus and the estimate | `model` bench |
 | Offset bench CPU time, five seeds | 1917 / 1981 / 2341 CPU-s | plan: 780 CPU-s | ngspice and Icarus | `offset` bench |
-| Logic size: decoder unit, lane_logic beside its 43 units, total | 7,426 / 11,916 / 331,234 cells | plan: 8,000 a unit, 40,000 beside the units | Yosys, worst-case asap7 Liberty, the flow's adder mapping | `make cells` on the uncommitted tree of 2026-12-23, not in CI |
+| Logic size: decoder unit, lane_logic beside its 43 units, total | 7,426 / 12,120 / 331,438 cells | plan: 8,000 a unit, 40,000 beside the units | Yosys, worst-case asap7 Liberty, full adders on FAx1 as in the stock asap7 flow | `make cells` at c5ba1ad, not in CI |
 | Deserializer, clk1 to word16, smallest and largest | 66.5 to 73.6 / 95.1 to 107.1 / 49.6 to 55.1 ps | own rows: <= 110 ps, >= 40 ps (word16's input delays) | transistors, real divider, retimer and deserializer, 100 transitions | `word_timing` bench |
 | lane_logic routed with its 43 units, violations in the router's report | 0 | 0 | extracted layout | `flow` bench |
 | lane_logic setup / hold slack | +45.3 / +22.6 ps at slow, +527.2 / +6.5 ps at fast; derate 5.000 % | >= 0 at both, 5% derate | extracted layout, OpenSTA | `flow` bench |
@@ -82,6 +82,7 @@ transient. The lane, model and offset benches run with the named mismatch seed 7
 | BER against SNR, Viterbi against MMSE FFE 4 / DFE 3 | 14.7 against 14.8 dB at 1e-6, 12.2 against 12.3 dB at 1e-4 (FFE 7 alone 15.6 dB at 1e-6) | comparison, no limit | model at tt, noise on the held value, no jitter, 100 errors or 3e8 bits a point (`doc/ber_snr.rst`) | `make ber_snr` of 4eaff6a |
 | `make flow` on 8 cores | 2,292 s and 213.4 CPU-minutes (unit 509 s, top 1,708 s, detailed routing 1,223 s and 150.4 CPU-minutes) | aim: 30 minutes and 100 CPU-minutes | stock flow | CI stage timer |
 | Decoder unit through the stock flow, alone | 0 routing violations; setup / hold +38.6 / +37.1 ps at slow, +311.1 / +1.9 ps at fast | slack >= 0 | extracted layout of the unit, 5% derate | flow in CI, the unit's own reports |
+| Decoder unit, the flow's KLayout deck run flat | 13,653 markers in 15 of 258 rules; 42 of them (M4.W.5) in a rule that stock ASAP7 blocks do not break | none; M4.W.5 open in `signoff/pending` | the unit's final GDS from the CI run of c5ba1ad | `make unit_drc`, not in CI (1,620 s, 27.0 CPU-minutes) |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
 whole `signoff run`. The eye rows compare the plain eye, every bit's ISI left in, and the
@@ -121,17 +122,19 @@ run, on that run's flow, and ended in SIGNOFF PASS (exit 0, 2,933 s: the lock's 
 39 of 39 spec items, 4 of 4 faults), with the same worst value and range for every spec
 row. It has not been run on a landed commit. The release bars judge signoff's own items, and no item of signoff's is pending. The
 rows of `signoff/pending` are the project's own (the plan's CPU, size and flow-time budgets,
-the rows at wire = 2 from `make margins`, three departures from the plan's tables, the
-unbuilt KLayout target of the unit and two further checks), which signoff does not judge. Not every one of them has three recorded
+the rows at wire = 2 from `make margins`, three departures from the plan's tables and the
+M4.W.5 markers of the unit's KLayout DRC), which signoff does not judge. Not every one of them has three recorded
 attempts, so the release is not claimed to meet the plan beyond the specification.
 
-The `make margins` run of commit eb1308b (48 runs outside CI, 122 minutes with 8 ngspice
-processes) ran every corner bench at wire = 1 and wire = 2 and wrote `doc/margins.rst` and
-`doc/figures/margin_scan.png`. Every row holds at wire = 2 at tt and ff_cold. At ss_hot with
-wire = 2 the offset, lane and model benches fail with comparator_range: the comparator's trim
-step falls from about 3 to 1.7 mV a code with wire = 2 and its range at ss_hot to about
-25 mV, short of one comparator of the named seed (design notes, section 7.5, and datasheet,
-section 7).
+The `make margins` run of commit c5ba1ad (54 runs outside CI, 79 minutes and 452
+CPU-minutes with 8 ngspice processes and a KLayout run beside them) ran every corner bench at wire = 1 and wire = 2 and
+wrote `doc/margins.rst` and `doc/figures/margin_scan.png`. Every row holds at wire = 2 at tt
+and ff_cold. At ss_hot with wire = 2 the offset, lane and model benches fail with
+comparator_range: the comparator's trim step falls from about 3 to 1.7 mV a code with wire
+= 2 and its range at ss_hot to about 25 mV, short of one comparator of the named seed
+(design notes, section 7.5). There the deserializer's clk1 to word16 delay also reaches
+158.4 ps against the 110 ps input delay of the logic's SDC, which the logic's +789.7 ps of
+setup slack on those paths absorbs (design notes, section 7.6, and datasheet, section 7).
 
 ## 3. Running it
 
