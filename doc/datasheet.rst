@@ -343,18 +343,18 @@ database.
 
 ``make unit_drc`` runs the flow's ASAP7 KLayout deck on the decoder unit's final GDS, outside
 CI. The deck runs flat, because in its own deep mode the latch-up rule did not finish on the
-unit (design notes, section 4.21). The run on the unit of the CI run of c5ba1ad is summarised
-in the following table. Every rule but M4.W.5 is one that stock ASAP7 blocks also break,
-by the list that ``signoff`` keeps for its own DRC of ASAP7 blocks.
+unit (design notes, section 4.21). Its markers on the unit of the CI run of e7c5a62, whose
+pins are streamed to the drawing datatype as well, are summarised in the following table.
+Every rule with markers is one that stock ASAP7 blocks also break, by the list that
+``signoff`` keeps for its own DRC of ASAP7 blocks.
 
 ==========================  =======  ==============================================
 Rules                       Markers  Source of the markers
 ==========================  =======  ==============================================
 Cell rules (9 rules)        3,288    the kit's cells, their abutment and pin vias
-M4.S.3, M4.S.4, M4.S.5      176      wire spacing that the router's LEF does not give
+M4.S.3, M4.S.4, M4.S.5      154      wire spacing that the router's LEF does not give
 V2.M3.AUX.2, V4.M5.AUX.2    10,147   vias under the supply straps
-M4.W.5                      42       21 M4 ends of 40 nm at the east edge's outputs
-All 258 rules               13,653   1,620 s, 27.0 CPU-minutes, 1.65 GB
+All 258 rules               13,589   1,677 s, 27.1 CPU-minutes, 1.65 GB
 ==========================  =======  ==============================================
 
 5. Model, training and offsets
@@ -856,7 +856,8 @@ saying that it is a deliberate test bug.
 --------------------
 
 CI runs the unit tests, ``make flow`` on every core and ``signoff run``. The following table
-gives the stage times of the clean-clone ``.ci/run`` of 1be176e on 8 cores.
+gives the stage times of the clean-clone ``.ci/run`` of e7c5a62 on 8 cores, in which a
+single-threaded KLayout run shared the machine during the first 20 minutes of the flow.
 
 .. list-table::
    :header-rows: 1
@@ -866,38 +867,40 @@ gives the stage times of the clean-clone ``.ci/run`` of 1be176e on 8 cores.
      - CPU
      - Budget
    * - Unit tests
-     - 75 s
-     - 6.0 CPU-minutes
+     - 65 s
+     - 4.8 CPU-minutes
      - 2 minutes
    * - ``make flow``: unit, its views, top, finishing step
-     - 2,292 s (509, 35, 1,708 and 39 s)
-     - 213.4 CPU-minutes
+     - 2,188 s (426, 25, 1,693 and 44 s)
+     - 206.0 CPU-minutes
      - aim: 30 minutes and 100 CPU-minutes
    * - ``signoff run``: spec, faults
-     - 2,724 s (1,911 and 812 s)
-     - 246.8 CPU-minutes
+     - 2,850 s (1,946 and 904 s)
+     - 260.6 CPU-minutes
      - spec 35 and faults 20 minutes
    * - All of CI
-     - 5,090 s (85 minutes)
-     - 466.3 CPU-minutes
+     - 5,108 s (85 minutes)
+     - 471.4 CPU-minutes
      - below 100 minutes a landing; 170 CPU-minutes for 2 cores
 
-The longest benches at a corner are the offset bench (1,917 to 2,341 CPU-s for five seeds),
-the lane bench (1,182 to 1,401 CPU-s) and the model bench (590 to 687 CPU-s), each with its
-own characterisation and training. The same work in the CI run of 80bd820, on a faster
-machine, took 4,440 s and 417.3 CPU-minutes in all. ``make ber_snr`` takes 15.7 CPU-minutes and ``make
-margins`` about 122 minutes on 8 ngspice processes, both outside CI. The budgets that these
+The longest benches at a corner are the offset bench (2,022 / 2,130 / 2,407 CPU-s for five
+seeds at tt / ss_hot / ff_cold), the lane bench (1,357 / 1,265 / 1,474 CPU-s) and the model
+bench (637 / 594 / 760 CPU-s), each with its own characterisation and training. The CI run of
+1be176e on the same machine took 5,090 s and 466.3 CPU-minutes in all, with the offset, lane
+and model benches at 1,917 to 2,341, 1,182 to 1,401 and 590 to 687 CPU-s. ``make ber_snr``
+takes 15.7 CPU-minutes, ``make margins`` 79 minutes and 452 CPU-minutes on 8 ngspice
+processes and ``make unit_drc`` 27 CPU-minutes on one, all outside CI. The budgets that these
 figures miss are listed in ``signoff/pending``.
 
 12. Release
 -----------
 
-``signoff run signoff/lane.toml --release`` ran once, in the clone of 80bd820 after its CI
-run and on that run's flow, and ended in SIGNOFF PASS (exit 0, 2,933 s), with the lock's 2
-items, 39 of 39 spec items and 4 of 4 faults. It has not been run on a landed commit. Every row of the specification is met, the
-two stretch rows included (0.443 pJ/bit and 0.625 UI). The open rows of
+``signoff run signoff/lane.toml --release`` ran in the clone of e7c5a62 after its CI run and
+on that run's flow, and ended in SIGNOFF PASS (exit 0, 2,919 s), with the lock's 2 items, 39
+of 39 spec items and 4 of 4 faults, every figure equal to the CI run's. Every row of the
+specification is met, the two stretch rows included (0.443 pJ/bit and 0.625 UI). The open rows of
 ``signoff/pending`` are the project's own and are not judged by the release. They hold the
 plan's CPU, size and flow-time budgets, the rows at doubled wire loads at ss_hot (section
 7), three figures that depart from the plan's tables (clock to code at ss_hot, the CTLE's
-headroom at crossed corners and the hold common mode at ss_hot) and the M4.W.5 markers of
-the decoder unit's KLayout DRC.
+headroom at crossed corners and the hold common mode at ss_hot). Not every one of them has
+three recorded attempts, so the release covers the specification and not the whole plan.

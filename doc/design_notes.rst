@@ -1133,6 +1133,15 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    while the finishing step and the faults stage took the same, so a landing with the flow takes
    about 85 minutes on this machine, 15 inside the 100 allowed.
 
+   The clean-clone ``.ci/run`` of e7c5a62, with the derate of section 4.20 and the pins of
+   section 4.21, took 5,108 s and 471.4 CPU-minutes and ended in SIGNOFF PASS with 738 unit
+   tests, the lock's 2 items, 39 of 39 spec items and 4 of 4 faults. All 42 sign-off figures
+   equal those of the run of 1be176e, and the flow bench printed the derate as 5.00000 %. The
+   flow took 2,188 s and 206.0 CPU-minutes (unit 426 s, top 1,693 s, of which detailed routing
+   1,275 s and 150.7 CPU-minutes at up to 12.8 GB, with the same violation counts after every
+   pass), and the signoff stage 2,850 s (spec 1,946 s, faults 904 s). A single-threaded
+   KLayout run shared the machine during the first 20 minutes of the flow.
+
 4.20 Derate read back from the timer
    The flow bench took the derate as the ratio of each corner's worst path delay with the
    SDC's derate to the same path's delay after ``unset_timing_derate``, and printed it to three
@@ -1172,10 +1181,9 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    tile size has no effect in deep mode, and the deck reads no variable that changes its mode.
    The target therefore runs a copy of the deck whose one change is ``flat`` in place of
    ``deep``. Flat, in ``make unit_drc`` on one core beside the margin scan, the whole deck took
-   1,620 s and 27.0 CPU-minutes at 1.65 GB and gave 13,653 markers in 15 of 258 rules
-   (datasheet, section 4).
+   1,620 s and 27.0 CPU-minutes at 1.65 GB and gave 13,653 markers in 15 of 258 rules.
 
-   Fourteen of the 15 rules are on the list of rules that stock ASAP7 blocks break, which
+   Fourteen of those 15 rules are on the list of rules that stock ASAP7 blocks break, which
    ``signoff`` keeps for its own DRC of ASAP7 blocks: the kit's cells and their abutment, wire
    spacing that the router's LEF does not carry, and vias under the supply straps. The
    fifteenth, M4.W.5 (minimum horizontal width of M4, 44 nm), marks 21 M4 shapes 40 nm long at
@@ -1196,7 +1204,14 @@ Each entry is a failure met while the lane was built, with its cause and the fix
    pin to that metal's drawing datatype, and stops if any of the nine pin layers is not found
    in the platform's map. Streaming the final databases of the CI run of c5ba1ad again with it
    (outside CI) drew all 400 of the unit's pins, and left each of the top's 17,550 M4 pins
-   with one piece of drawn metal.
+   with one piece of drawn metal. ``make unit_drc`` on that unit GDS took 1,677 s and 27.1
+   CPU-minutes at 1.65 GB and gave 13,589 markers in 14 rules, every one of them a rule that
+   stock ASAP7 blocks break. M4.W.5 has no marker, and M4.S.5 fell from 164 to 142. The unit
+   GDS of the CI run of e7c5a62, streamed with the new map, holds the same shapes on all 30
+   of its layers (an XOR in KLayout, outside CI), so the count is that unit's as well
+   (datasheet, section 4).
+   The final GDS of lane_logic in the CI run of e7c5a62 holds each of its 17,550 M4 pins under
+   one piece of drawn metal (checked in KLayout outside CI).
 
 
 5. Crossed corners

@@ -31,8 +31,9 @@ every sign-off row that they had, except the flow's slacks, which moved with the
 layers. Commits 4a54eca, f31d558, 53b6ca2 and 80bd820 were made on a machine that was shut
 down before they landed, so they are not in the history: their work landed as 4eaff6a, and
 80bd820's tree differs from 1be176e's only in documents and in a clean-up of shared helpers
-with no change of behaviour. The runs named by them ran on those trees. The verdict and
-times of the run of 1be176e are given below. The analog
+with no change of behaviour. The runs named by them ran on those trees. The clean-clone CI
+run of e7c5a62 printed the same 42 sign-off figures as that of 1be176e, the derate at five
+decimals, and its verdict and times are given below. The analog
 figures are from the schematic (transistors with estimated wire loads, no layout), the flow's
 from the extracted layout of the logic, and each names its bench and says whether it comes
 from the transistors, the model or the layout. A short transient proves no low error rate:
@@ -75,14 +76,14 @@ transient. The lane, model and offset benches run with the named mismatch seed 7
 | Logic size: decoder unit, lane_logic beside its 43 units, total | 7,426 / 12,120 / 331,438 cells | plan: 8,000 a unit, 40,000 beside the units | Yosys, worst-case asap7 Liberty, full adders on FAx1 as in the stock asap7 flow | `make cells` at c5ba1ad, not in CI |
 | Deserializer, clk1 to word16, smallest and largest | 66.5 to 73.6 / 95.1 to 107.1 / 49.6 to 55.1 ps | own rows: <= 110 ps, >= 40 ps (word16's input delays) | transistors, real divider, retimer and deserializer, 100 transitions | `word_timing` bench |
 | lane_logic routed with its 43 units, violations in the router's report | 0 | 0 | extracted layout | `flow` bench |
-| lane_logic setup / hold slack | +45.3 / +22.6 ps at slow, +527.2 / +6.5 ps at fast; derate 5.000 % | >= 0 at both, 5% derate | extracted layout, OpenSTA | `flow` bench |
+| lane_logic setup / hold slack | +45.3 / +22.6 ps at slow, +527.2 / +6.5 ps at fast; derate 5.00000 % as the timer holds it (CI run of e7c5a62) | >= 0 at both, 5% derate | extracted layout, OpenSTA | `flow` bench |
 | Word crossing, clk1 pair to clk_logic, setup / hold slack | +967.2 / +749.4 ps at slow, +527.2 / +1,314.0 ps at fast | inside the slack rows | extracted layout, OpenSTA | `flow` bench |
 | Logic power at the slow / typical corner | 43 units 108.2 / 136.6 mW (2.516 / 3.178 mW each); lane_logic's own cells 1.08 / 1.33 mW; sum 109.3 / 138.0 mW | none | extracted layout, OpenSTA; the units' activity from a zero-delay gate-level simulation of unit 21 in the RTL chain (decoder bench's quiet stream, 688 cycles, every pin annotated, glitches not counted), lane_logic's own cells vectorless at 0.5 transitions a clk1 cycle (design notes, section 4.16) | `flow` bench |
 | Energy per bit at tt, analog and logic | 9.07 pJ/bit: analog 0.443, units 8.54, lane_logic's own cells 0.08 | analog row only | transistors for the analog part, extracted layout for the logic (datasheet, section 8) | `lane` and `flow` benches |
 | BER against SNR, Viterbi against MMSE FFE 4 / DFE 3 | 14.7 against 14.8 dB at 1e-6, 12.2 against 12.3 dB at 1e-4 (FFE 7 alone 15.6 dB at 1e-6) | comparison, no limit | model at tt, noise on the held value, no jitter, 100 errors or 3e8 bits a point (`doc/ber_snr.rst`) | `make ber_snr` of 4eaff6a |
 | `make flow` on 8 cores | 2,292 s and 213.4 CPU-minutes (unit 509 s, top 1,708 s, detailed routing 1,223 s and 150.4 CPU-minutes) | aim: 30 minutes and 100 CPU-minutes | stock flow | CI stage timer |
 | Decoder unit through the stock flow, alone | 0 routing violations; setup / hold +38.6 / +37.1 ps at slow, +311.1 / +1.9 ps at fast | slack >= 0 | extracted layout of the unit, 5% derate | flow in CI, the unit's own reports |
-| Decoder unit, the flow's KLayout deck run flat | 13,653 markers in 15 of 258 rules; 42 of them (M4.W.5) in a rule that stock ASAP7 blocks do not break | none; M4.W.5 open in `signoff/pending` | the unit's final GDS from the CI run of c5ba1ad | `make unit_drc`, not in CI (1,620 s, 27.0 CPU-minutes) |
+| Decoder unit, the flow's KLayout deck run flat | 13,589 markers in 14 of 258 rules, each a rule that stock ASAP7 blocks break (13,653 in 15 before the pins were streamed as drawn metal, design notes, section 4.21) | none | the unit's final GDS, same shapes as that of the CI run of e7c5a62 | `make unit_drc`, not in CI (1,677 s, 27.1 CPU-minutes) |
 
 A bench named here runs as `signoff sim signoff/lane.toml BENCH --corner CORNER`, or in the
 whole `signoff run`. The eye rows compare the plain eye, every bit's ISI left in, and the
@@ -90,41 +91,44 @@ phase range is judged on ten times the estimated BER, one decade of allowance fo
 extrapolation, where a direct count 1.5 decades below the last fitted point came to 0.9 to
 2.9 times the estimate (design notes, sections 6.9 and 6.10).
 
-The last `.ci/run`, on a clean clone of commit 1be176e with an empty HOME on 8 cores with
-nothing else running and the lock beside it, ended in SIGNOFF PASS (exit 0: 685 unit tests
-passed, the lock's 2 items, 39 of 39 spec items met, 4 of 4 planted faults caught). Every
-sign-off row printed the same worst value and range over the corners as in the run of
-80bd820, and the lane made 0 errors in 212 RTL-decoded bits at every corner. The layout
-fault moved hold slack at the fast corner to -63.3 ps. Its stage timer printed the following
-figures, beside those of the run of 80bd820 on another machine.
+The last `.ci/run`, on a clean clone of commit e7c5a62 with an empty HOME on 8 cores and the
+lock beside it, ended in SIGNOFF PASS (exit 0: 738 unit tests passed, the lock's 2 items,
+39 of 39 spec items met, 4 of 4 planted faults caught). Every one of its 42 sign-off figures
+equals that of the run of 1be176e, and the lane made 0 errors in 212 RTL-decoded bits at
+every corner. The flow bench now prints the derate as the timer holds it, 5.00000 %
+(design notes, section 4.20), and the final GDS holds each of its 17,550 M4 pins under one
+piece of drawn metal (section 4.21). The layout fault moved hold slack at the fast corner to
+-63.3 ps. A single-threaded KLayout run shared the machine during the first 20 minutes of
+the flow. Its stage timer printed the following figures, beside those of the run of 1be176e
+on the same machine.
 
-| Stage | 1be176e, wall | CPU | 80bd820, wall | CPU | Budget |
+| Stage | e7c5a62, wall | CPU | 1be176e, wall | CPU | Budget |
 |---|---|---|---|---|---|
-| Unit tests | 75 s | 6.0 CPU-minutes | 56 s | 4.6 CPU-minutes | 2 minutes |
-| `make flow` | 2,292 s (unit 509 s, views 35 s, top 1,708 s, finishing 39 s) | 213.4 CPU-minutes | 1,841 s | 179.4 CPU-minutes | aim: 30 minutes and 100 CPU-minutes |
-| `signoff run` | 2,724 s (spec 1,911 s, faults 812 s) | 246.8 CPU-minutes | 2,539 s (spec 1,724 s, faults 815 s) | 233.3 CPU-minutes | spec 35 and faults 20 minutes |
-| All of CI | 5,090 s (85 minutes) | 466.3 CPU-minutes | 4,440 s (74 minutes) | 417.3 CPU-minutes | below 100 minutes a landing; 170 CPU-minutes for 2 cores |
+| Unit tests | 65 s | 4.8 CPU-minutes | 75 s | 6.0 CPU-minutes | 2 minutes |
+| `make flow` | 2,188 s (unit 426 s, views 25 s, top 1,693 s, finishing 44 s) | 206.0 CPU-minutes | 2,292 s | 213.4 CPU-minutes | aim: 30 minutes and 100 CPU-minutes |
+| `signoff run` | 2,850 s (spec 1,946 s, faults 904 s) | 260.6 CPU-minutes | 2,724 s (spec 1,911 s, faults 812 s) | 246.8 CPU-minutes | spec 35 and faults 20 minutes |
+| All of CI | 5,108 s (85 minutes) | 471.4 CPU-minutes | 5,090 s (85 minutes) | 466.3 CPU-minutes | below 100 minutes a landing; 170 CPU-minutes for 2 cores |
 
 The flow runs inside CI at its measured time, and its aim of 30 minutes and 100 CPU-minutes
-stays open in `signoff/pending` (`flow_time`). The same work took 15% more wall time and 12%
-more CPU than on the machine of 80bd820: the unit's flow 42% more wall time, the top's
-detailed routing 13% more (1,223 against 1,087 s), the signoff stage 7% more, with the same
-routing, the same violation counts after every pass and the same figures, so the machine was
-slower (its speed was not measured). On this machine a landing with the flow takes 85
-minutes on 8 cores, inside the 100 allowed with 15 to spare. CI misses the 170 CPU-minutes
-that would keep a 2-core machine near 100 minutes by more than a factor of two, so the
-project stays on 8 cores. The threshold sessions, the lane transient, the offset bench and
-the model bench stay above their budgets and are listed in `signoff/pending` with the
-logic's size.
+stays open in `signoff/pending` (`flow_time`). The top's detailed routing took 1,275 s and
+150.7 CPU-minutes at up to 12.8 GB, with 4,764 and 468 violations after its first two passes
+and 0 after the seventh, as in the run of 1be176e. The runs of 1be176e and e7c5a62 took 15%
+more wall time than that of 80bd820 on another machine, with the same routing and figures. On
+this machine a landing with the flow takes 85 minutes on 8 cores, inside the 100 allowed with
+15 to spare. CI misses the 170 CPU-minutes that would keep a 2-core machine near 100 minutes
+by more than a factor of two, so the project stays on 8 cores. The threshold sessions, the
+lane transient and bench, the offset bench and the model bench stay above their budgets and
+are listed in `signoff/pending` with the logic's size.
 
-`signoff run signoff/lane.toml --release` ran once, in the clone of 80bd820 after its CI
-run, on that run's flow, and ended in SIGNOFF PASS (exit 0, 2,933 s: the lock's 2 items,
-39 of 39 spec items, 4 of 4 faults), with the same worst value and range for every spec
-row. It has not been run on a landed commit. The release bars judge signoff's own items, and no item of signoff's is pending. The
-rows of `signoff/pending` are the project's own (the plan's CPU, size and flow-time budgets,
-the rows at wire = 2 from `make margins`, three departures from the plan's tables and the
-M4.W.5 markers of the unit's KLayout DRC), which signoff does not judge. Not every one of them has three recorded
-attempts, so the release is not claimed to meet the plan beyond the specification.
+`signoff run signoff/lane.toml --release` ran in the clone of e7c5a62 after its CI run, on
+that run's flow, and ended in SIGNOFF PASS (exit 0, 2,919 s: the lock's 2 items, 39 of 39
+spec items in 1,995 s, 4 of 4 faults in 923 s), with every one of the 42 sign-off figures
+equal to those of the CI run. The earlier release run, in the clone of 80bd820, which did not
+land, also ended in SIGNOFF PASS. The release bars judge signoff's own items, and no item of
+signoff's is pending. The rows of `signoff/pending` are the project's own (the plan's CPU,
+size and flow-time budgets, the rows at wire = 2 from `make margins` and three departures
+from the plan's tables), which signoff does not judge. Not every one of them has three
+recorded attempts, so the release is not claimed to meet the plan beyond the specification.
 
 The `make margins` run of commit c5ba1ad (54 runs outside CI, 79 minutes and 452
 CPU-minutes with 8 ngspice processes and a KLayout run beside them) ran every corner bench at wire = 1 and wire = 2 and
