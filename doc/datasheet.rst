@@ -59,8 +59,10 @@ followed by ``vdd vss``. Buses are flattened with bit 0 first.
 3. Operating conditions
 -----------------------
 
-The lane is signed off at the three corners in the following table. Resistors and capacitors
-are ideal and carry the spread as rscale and cscale.
+The lane is signed off at the three corners in the following table. The far end is
+AC-coupled. The termination holds the pads at 9/14 of vdd, the common mode for which the CTLE
+and its bias replica are designed, and every bench drives the channel about it. Resistors and
+capacitors are ideal and carry the spread as rscale and cscale.
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +515,8 @@ the trims and taps that lane_logic found on the model.
    * - Comparator, 10 mV to SR latch output
      - 40.1 / 54.8 / 30.7 ps
      - <= 80 ps
-     - transistors
+     - transistors, comparator alone at a zero threshold, clocked by two kit inverters in
+       place of the clock buffer
      - ``comparator`` bench
    * - First-rank setup margin
      - 95.0 / 65.0 / 109.0 ps
@@ -627,6 +630,11 @@ comparator offset beyond the trim range (failure code 1), a line that never leav
 and random far-end data (code 5). The figures that miss a plan budget are listed in
 ``signoff/pending`` with their reasons.
 
+The comparator trim reaches about 44 mV at ss_hot with wire = 1 (design notes, section 7.5),
+against a worst raw offset of 38.4 mV in the five seeds. A lane with a comparator whose offset
+exceeds the trim ends calibration with failure code 1, and the share of lanes that do so at the
+stated mismatch has not been measured.
+
 The phase range runs from -0.219 to +0.375 UI around the nominal phase at tt (-0.281 to +0.375
 at ss_hot, -0.375 to +0.281 at ff_cold). At its late end the pre-cursor reaches 0.23 / 0.33 /
 0.42 of h0, and at its early end the tail beyond h3 reaches 0.11 / 0.15 / 0.08 of h0, both
@@ -672,7 +680,8 @@ wire = 1 / wire = 2 at each corner; the analog energy is judged at tt only.
      - 6.00 dB / 5.80 dB
      - 9.59 dB / 9.38 dB
      - at least 5 dB
-   * - Comparator, 10 mV to SR latch output
+   * - Comparator, 10 mV to SR latch output (transistors, comparator alone at a zero
+       threshold, clocked by two kit inverters in place of the clock buffer)
      - 40.1 ps / 46.0 ps
      - 54.8 ps / 64.0 ps
      - 30.7 ps / 34.5 ps

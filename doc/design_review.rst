@@ -298,6 +298,12 @@ which does not yet run in CI, and their open parts stand in ``signoff/pending``.
      - low
      - The README states the measured CI time and what it misses.
      - README, section 2, gives the CI run's time by stage against the plan's budgets.
+   * - U8
+     - The datasheet gave no input coupling or common mode, no comparator trim reach and no
+       conditions for the comparator's resolve time.
+     - medium
+     - Each stated beside its figures.
+     - Datasheet, sections 3, 6 and 7, and the README.
 
 5. Review of the decoder that routes
 ------------------------------------

@@ -12,8 +12,8 @@ stands in for the front end around it.
 
 ```
 far-end driver -> channel (RLGC, pads) -> term -> ctle -+-> track_hold x4 -> comparator x7 -> encoder -> retimer -> deserializer -> decoder
-   450 mVppd        14.5 dB at 8 GHz                   |    (4 GHz, 4 phases)  (per slice)              (2 GHz)     (1 GHz, 16 codes)
-                                 ref_ladder (taps, cal bus)+
+ 450 mVppd,         14.5 dB at 8 GHz                   |    (4 GHz, 4 phases)  (per slice)              (2 GHz)     (1 GHz, 16 codes)
+ AC-coupled                      ref_ladder (taps, cal bus)+
 bench: 4 x 4 GHz phases -> clock_buffer x4 -> divider (2 GHz, 1 GHz); bench bias current -> bias (replica of the load resistor)
 ```
 
@@ -59,7 +59,7 @@ transient. The lane, model and offset benches run with the named mismatch seed 7
 | Analog energy, all blocks and clock buffers | 0.443 pJ/bit at tt | <= 1 pJ/bit (stretch 0.6) | transistors | `lane` bench at tt |
 | CTLE peaking at 8 GHz over DC | 9.36 / 7.79 / 9.59 dB | >= 5 dB | transistors | `ctle` bench |
 | CTLE peaking, passives at 0.85 and 1.15, the lower | 8.53 / 6.00 / 9.59 dB | >= 5 dB (own row) | transistors | `ctle_crossed` bench |
-| Comparator, 10 mV to SR latch output | 40.1 / 54.8 / 30.7 ps | <= 80 ps | transistors | `comparator` bench |
+| Comparator, 10 mV to SR latch output | 40.1 / 54.8 / 30.7 ps | <= 80 ps | transistors, comparator alone at a zero threshold, clocked by two kit inverters in place of the clock buffer | `comparator` bench |
 | First-rank setup margin | 95.0 / 65.0 / 109.0 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
 | First-rank hold margin | 86.0 / 91.5 / 81.4 ps | >= 20 ps (own row) | transistors | `slice_timing` bench |
 | Hold-node common mode before the fire | 0.342 / 0.324 / 0.360 V | plan: 0.35 V +- 25 mV | transistors | `lane` bench |
