@@ -630,10 +630,11 @@ comparator offset beyond the trim range (failure code 1), a line that never leav
 and random far-end data (code 5). The figures that miss a plan budget are listed in
 ``signoff/pending`` with their reasons.
 
-The comparator trim reaches about 44 mV at ss_hot with wire = 1 (design notes, section 7.5),
-against a worst raw offset of 38.4 mV in the five seeds. A lane with a comparator whose offset
-exceeds the trim ends calibration with failure code 1, and the share of lanes that do so at the
-stated mismatch has not been measured.
+The comparator trim reaches about 44 mV at ss_hot with wire = 1, from transistors in a deck of
+one comparator outside the repository (design notes, section 7.5), against a worst raw offset
+of 38.4 mV in the five seeds of the ``offset`` bench (table above). A lane with a comparator
+whose offset exceeds the trim ends calibration with failure code 1, and the share of lanes that
+do so at the stated mismatch has not been measured.
 
 The phase range runs from -0.219 to +0.375 UI around the nominal phase at tt (-0.281 to +0.375
 at ss_hot, -0.375 to +0.281 at ff_cold). At its late end the pre-cursor reaches 0.23 / 0.33 /
